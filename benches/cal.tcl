@@ -1,0 +1,193 @@
+# cal: the start-up search with the transistors in the loop, then the rows at the searched code.
+#
+# 1. search   The whole circuit and rtl/pintrap_cal.sv, compiled by Icarus and co-simulated
+#             through ngspice's d_cosim. The 2.44 GHz tone (-15 dBm available, EMF 112.5 mV
+#             peak) is the EMF of the 50 ohm port, gated by the logic's tone_en, so it is on from
+#             start to done. Prints code and search_ns (start rising to done rising).
+# 2. scan     AC at 2.44 GHz at each of the 32 codes, normal operation: best_code (least gain)
+#             and code_error = |code - best_code|.
+# 3. trimmed  AC 1.1-5.0 GHz (10 MHz steps) and .noise 3.1-4.8 GHz at the searched code, calm
+#             low: gain_min_db (3.1-4.8 GHz), rej_db (gain at 4 GHz less gain at 2.44 GHz),
+#             rej_band_db (less the largest gain over 2.40-2.48 GHz), s11_max_db, nf_max_db.
+# 4. reset    AC at the reset code 16: rej_untrimmed_db, rej_band_untrimmed_db.
+# Gain is |v(out) / (emf / 2)|; S11 = 2 v(src) / emf - 1 at the port's 50 ohm node; NF is the
+# input-referred noise over the source resistor's own, 4 k T 50, at the run's temperature.
+set root [pwd]
+source [file join $root tcl raw.tcl]
+source [file join $root tcl notch.tcl]
+source [file join $root tcl sim.tcl]
+
+sim::setup
+set vdd [sim::get vdd]
+set dir [sim::get dir]
+set tstart 10e-9      ;# start rises after reset (released at 4 ns)
+set tlimit 410e-9     ;# start + 400 ns, the row's limit: a later done fails the row anyway
+
+# The circuit around the front end, shared by every deck here.
+proc frame {emf} {
+    return "vdd vdd 0 $::vdd
+iiref vdd iref 50u
+vlo lo 0 $::vdd
+$emf
+xport emf in 0 rf_port
+xdut in out vdd 0 iref code0 code1 code2 code3 code4 calm store strobe cmp pintrap
+xload out lo 0 mixer_load
+"
+}
+
+# ---- 1. the search, logic in the loop
+exec iverilog -g2012 -o [file join $dir pintrap_cal] [file join $root rtl pintrap_cal.sv]
+set half [expr {$vdd / 2.0}]
+set body [frame "bemf emf 0 v = v(tone_en) / $vdd * 0.1125 * sin(2 * pi * 2.44e9 * time)"]
+append body "
+vclk clk 0 pulse(0 $vdd 2.5n 50p 50p 2.45n 5n)
+vrst rst_n 0 pwl(0 0 4n 0 4.05n $vdd)
+vstart start 0 pwl(0 0 $tstart 0 [expr {$tstart + 50e-12}] $vdd)
+aadc \[clk rst_n start cmp\] \[dclk drst dstart dcmp\] adc_in
+.model adc_in adc_bridge in_low=$half in_high=$half rise_delay=1p fall_delay=1p
+acal \[dclk drst dstart dcmp\] \[dc4 dc3 dc2 dc1 dc0 dcalm dtone dstore dstrobe dbusy ddone\] logic
+.model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $dir pintrap_cal]\"\]
+adac \[dc4 dc3 dc2 dc1 dc0 dcalm dtone dstore dstrobe dbusy ddone\] \[code4 code3 code2 code1 code0 calm tone_en store strobe busy done\] dac_out
+.model dac_out dac_bridge out_low=0 out_high=$vdd t_rise=50p t_fall=50p
+rbusy busy 0 1meg
+* gear, reltol 1e-4, 10 ps steps, as in the step bench (docs/failures.md, B3)
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.det) v(cmp) v(store) v(strobe)
+tran 10p $tlimit 0 10p
+set filetype=binary
+write [sim::raw search.raw] v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.det) v(cmp) v(store) v(strobe)
+.endc
+"
+sim::run search $body {search.raw}
+set p [raw::plot [sim::raw search.raw] "Transient*"]
+set t [raw::vector $p time]
+set done [raw::vector $p v(done)]
+set tdone ""
+for {set i 1} {$i < [llength $t]} {incr i} {
+    set a [lindex $done [expr {$i - 1}]]
+    set b [lindex $done $i]
+    if {$a < $half && $b >= $half} {
+        set ta [lindex $t [expr {$i - 1}]]
+        set tdone [expr {$ta + ([lindex $t $i] - $ta) * ($half - $a) / ($b - $a)}]
+        break
+    }
+}
+if {$tdone eq ""} {
+    error "cal: done never rose within [expr {$tlimit * 1e9}] ns"
+}
+set code 0
+for {set i 0} {$i < 5} {incr i} {
+    if {[lindex [raw::vector $p v(code$i)] end] > $half} {
+        incr code [expr {1 << $i}]
+    }
+}
+sim::figure code $code
+sim::figure search_ns [expr {($tdone - $tstart) * 1e9}]
+
+# ---- 2. the AC scan of the 32 codes at 2.44 GHz
+set body [frame "vemf emf 0 dc 0 ac 1"]
+append body [sim::code_sources 0 0]
+append body "vstore store 0 dc 0\nvstrobe strobe 0 dc 0\n"
+append body "
+.control
+set num_threads=1
+set filetype=binary
+set appendwrite
+set k = 0
+while \$k < 32
+[sim::alter_code k $vdd]  ac lin 1 2.44e9 2.44e9
+  write [sim::raw scan.raw] v(out)
+  destroy
+  let kk = \$k + 1
+  set k = \"\$&kk\"
+end
+.endc
+"
+sim::run scan $body {scan.raw}
+set plots [raw::read [sim::raw scan.raw]]
+if {[llength $plots] != 32} {
+    error "cal: the scan wrote [llength $plots] plots, not 32"
+}
+set best -1
+set gbest 1e99
+set k 0
+foreach pl $plots {
+    set g [lindex [sim::mags [raw::vector $pl v(out)]] 0]
+    if {$g < $gbest} {
+        set gbest $g
+        set best $k
+    }
+    incr k
+}
+sim::figure best_code $best
+sim::figure code_error [expr {abs($code - $best)}]
+
+# ---- 3 and 4. AC (and noise) at the searched code and at the reset code
+proc ac_deck {name code noise} {
+    set body [frame "vemf emf 0 dc 0 ac 1"]
+    append body [sim::code_sources $code 0]
+    append body "vstore store 0 dc 0\nvstrobe strobe 0 dc 0\n"
+    append body "
+.control
+set num_threads=1
+set filetype=binary
+ac lin 391 1.1e9 5.0e9
+let gain = 2 * v(out)
+let s11 = 2 * v(xport.src) - 1
+write [sim::raw $name.raw] gain s11
+"
+    if {$noise} {
+        append body "noise v(out) vemf lin 35 3.1e9 4.8e9
+setplot noise1
+write [sim::raw ${name}_noise.raw] inoise_spectrum
+"
+    }
+    append body ".endc\n"
+    set raws [list $name.raw]
+    if {$noise} {
+        lappend raws ${name}_noise.raw
+    }
+    sim::run $name $body $raws
+    set pl [raw::plot [sim::raw $name.raw] "AC*"]
+    set f [sim::reals [raw::vector $pl frequency]]
+    set g [sim::mags [raw::vector $pl gain]]
+    set s [sim::mags [raw::vector $pl s11]]
+    set r [dict create f $f g $g]
+    # least gain and largest S11 over the band, at the sweep's points and the band's edges
+    set gmin 1e99
+    set smax -1e99
+    foreach fx $f gx $g sx $s {
+        if {$fx >= 3.1e9 - 1 && $fx <= 4.8e9 + 1} {
+            set gmin [expr {min($gmin, 20 * log10($gx))}]
+            set smax [expr {max($smax, 20 * log10($sx))}]
+        }
+    }
+    dict set r gain_min_db $gmin
+    dict set r s11_max_db $smax
+    dict set r rej_db [expr {[notch::gain_db $f $g 4.0e9] - [notch::gain_db $f $g 2.44e9]}]
+    dict set r rej_band_db [notch::rejection $f $g 4.0e9 2.40e9 2.48e9]
+    dict set r notch_ghz [expr {[dict get [notch::find $f $g] centre] / 1e9}]
+    dict set r gain_4g_db [notch::gain_db $f $g 4.0e9]
+    if {$noise} {
+        set np [raw::plot [sim::raw ${name}_noise.raw]]
+        set kT4R [expr {4 * 1.380649e-23 * ([sim::get temp] + 273.15) * 50.0}]
+        set nfmax -1e99
+        foreach v [raw::vector $np inoise_spectrum] {
+            set nf [expr {10 * log10($v * $v / $kT4R)}]
+            set nfmax [expr {max($nfmax, $nf)}]
+        }
+        dict set r nf_max_db $nfmax
+    }
+    return $r
+}
+
+set tr [ac_deck trimmed $code 1]
+foreach key {gain_min_db rej_db rej_band_db nf_max_db s11_max_db gain_4g_db notch_ghz} {
+    sim::figure $key [dict get $tr $key]
+}
+set un [ac_deck reset 16 0]
+sim::figure rej_untrimmed_db [dict get $un rej_db]
+sim::figure rej_band_untrimmed_db [dict get $un rej_band_db]
+sim::figure notch_untrimmed_ghz [dict get $un notch_ghz]

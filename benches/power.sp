@@ -1,0 +1,36 @@
+power: supply power of the whole front end, every block on, the calibration clock running
+* Normal operation at the reset code 16, no tone. The comparator is clocked once every 20 ns
+* (store 10 ns, compare 5 ns, strobe 5 ns), more often than the search's 70 ns step, so its
+* dynamic current is not undercounted; the
+* 50 uA reference is drawn from vdd, so its power is in the total. Power = vdd times the mean
+* supply current over 20..40 ns of a 40 ns transient. Not counted: the calibration logic's own
+* gates, which are not in this netlist (a synthesised block).
+.include benches/fixtures/rf_port.sp
+.include benches/fixtures/mixer_load.sp
+.include cells/pintrap.sp
+
+vdd   vdd 0 {vdd}
+iiref vdd iref 50u
+vlo   lo 0 {vdd}
+vemf  emf 0 dc 0
+xport emf in 0 rf_port
+xdut  in out vdd 0 iref 0 0 0 0 code4 0 store strobe cmp pintrap
+xload out lo 0 mixer_load
+vc4    code4 0 {vdd}
+vstore  store 0 pulse(0 {vdd} 0 50p 50p 10n 20n)
+vstrobe strobe 0 pulse(0 {vdd} 15n 50p 50p 5n 20n)
+* Integration: gear, reltol 1e-4, steps of at most 10 ps. The trapezoidal rule rang at the
+* comparator's strobe edge and stopped the run, and coarser settings moved det by up to 9 mV
+* against a run at reltol 1e-5 (docs/failures.md, B3).
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save vdd#branch vdd
+tran 10p 40n 0 10p
+meas tran iavg avg vdd#branch from=20n to=40n
+let p_mw = -1000 * iavg * v(vdd)[0]
+echo "total_mw = $&p_mw"
+let i_ma = -1000 * iavg
+echo "idd_ma = $&i_ma"
+.endc
+.end

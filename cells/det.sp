@@ -1,0 +1,79 @@
+* det: envelope detector of the pintrap calibration loop.
+* out (LNA output, 2.44 GHz tone) -> two AC-coupled cascoded CS gain stages
+* -> NMOS source follower near threshold (square-law detection on C_s1)
+* -> two res_high_po + MIM poles -> PMOS output follower driving det (2 pF).
+* det rises with the tone amplitude at out.
+* Currents are mirrored from vbd (gate of a 5/1 diode at 50 uA): I = 50 uA x W/5.
+.subckt det out det vdd vss vbd
+
+* ---- bias tree -------------------------------------------------------------
+* NMOS mirror 50 uA out of the PMOS diode pd.
+xmb1  pd   vbd  vss  vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
+xmpd  pd   pd   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
+* PMOS mirror 50 uA into the gain-stage replica diode vrep.
+xmpr  vrep pd   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
+* Replica of a gain device at 1/5 scale (w=2 against w=10): each gain stage carries about
+* 290 uA at tt (the replica's lower Vds costs it some DIBL current).
+xmrep vrep vrep vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
+xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Follower gate bias vbf about 1.1 V from a res_high_po divider (about 43 uA, 10 kohm
+* Thevenin). Its 3 pF bypass absorbs the charge that stage 2's rectified DC shift pushes
+* through xrg3; the node recovers with R.C near 30 ns (hand estimate).
+xrt1  vdd  vbf  vss sky130_fd_pr__res_high_po w=1 l=53.5
+xrb1  vbf  vss  vss sky130_fd_pr__res_high_po w=1 l=84.5
+xcbf  vbf  vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+
+* ---- gain stage 1 ----------------------------------------------------------
+* 100 fF coupling MIM: simulated input capacitance 17 fF at 2.44 GHz (tt); the divider
+* into g1 keeps 0.84 of the tone.
+xcc1  out  g1  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* bottom-plate parasitic of xcc1 (estimate, on the g1 side)
+cpb1  g1   vss 3f
+* 20 kohm gate bias from the replica; its corner (about 70 MHz) is far below the tone.
+xrg1  vrep g1   vss sky130_fd_pr__res_high_po w=0.69 l=30
+* CS device at about 29 uA/um (gm/Id about 9, gm 2.65 mS at tt); the cascode, gate at vdd,
+* keeps Miller capacitance off g1.
+xm1   c1   g1   vss  vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.5 as=1.8 pd=8 ps=10
+xm1c  d1   vdd  c1   vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.5 as=1.5 pd=8 ps=8
+* 1.6 kohm load: about 3.2 from g1 to d1 at 2.44 GHz (tt, simulated); out to g3 is 5.6
+* (15.0 dB) at tt, 5.5 at ss_hot, 7.1 at ss_cold, 10.6 at ff_cold.
+xrl1  vdd  d1   vss sky130_fd_pr__res_high_po w=2 l=9
+
+* ---- gain stage 2 (copy of stage 1) ----------------------------------------
+xcc2  d1   g2  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+cpb2  g2   vss 3f
+xrg2  vrep g2   vss sky130_fd_pr__res_high_po w=0.69 l=30
+xm2   c2   g2   vss  vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.5 as=1.8 pd=8 ps=10
+xm2c  d2   vdd  c2   vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.5 as=1.5 pd=8 ps=8
+xrl2  vdd  d2   vss sky130_fd_pr__res_high_po w=2 l=9
+
+* ---- square-law follower ---------------------------------------------------
+* 100 fF against about 10 fF at g3
+xcc3  d2   g3  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+cpb3  g3   vss 3f
+* 10 kohm: g3 recovers from that shift in about 1 ns
+xrg3  vbf  g3   vss sky130_fd_pr__res_high_po w=0.69 l=22
+* 100 uA in w=24: about 4 uA/um, gm/Id 17 at tt (near threshold); the current sets how
+* fast s1 follows the envelope into the filter capacitance.
+xm3   vdd  g3   s1   vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
+xm3b  s1   vbd  vss  vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
+* C_s1 holds s1 at RF (163 ohm at 2.44 GHz against about 600 ohm from the follower).
+xcs1  s1   vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* ---- two-pole filter ------------------------------------------------------
+* Impedance rises along the ladder so the second section barely loads the first:
+* pole 1: 1.0 kohm, 1 pF (1.0 ns); pole 2: 2.5 kohm, 0.5 pF (1.25 ns). Loaded, the two
+* poles sit near 2.2 and 0.6 ns; by hand they take the tone ripple at s1 down by about 500.
+xrf1  s1   f1   vss sky130_fd_pr__res_high_po w=1 l=2.1
+xcf1  f1   vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrf2  f1   f2   vss sky130_fd_pr__res_high_po w=1 l=7.1
+xcf2  f2   vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* ---- output follower --------------------------------------------------------
+* PMOS follower, body tied to its source (no body effect); 200 uA from a 4x PMOS mirror;
+* w=60: gm 2.2 mS at tt, about 450 ohm at det, so det's pole with about 4 pF is 1.8 ns.
+xm4   vss  f2   det  det sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12
+xm4b  det  pd   vdd  vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8
+* det's own 2 pF (kT/C 45 uV alone, less with the comparator's storage).
+xcdet det  vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+.ends det
