@@ -33,10 +33,12 @@ logic: | $(BUILD)
 	@$(IVERILOG) -g2012 -Wall -o $(BUILD)/pintrap_cal_tb.vvp rtl/pintrap_cal.sv tb/pintrap_cal_tb.sv
 	@$(VVP) -n $(BUILD)/pintrap_cal_tb.vvp | grep -v '\$$finish'
 
-cal:
+cal: | $(BUILD)
 	signoff sim $(CONFIG) cal --corner tt | tee $(BUILD)/cal_tt.log
-	@echo "== make cal, tt: `date -u +%F`"; \
-	grep -E 'cal tt' $(BUILD)/cal_tt.log | tr ' ' '\n' | grep -E '^(code|best_code|rej_db|rej_untrimmed_db|search_ns)='
+	@echo "== make cal: signoff sim $(CONFIG) cal --corner tt, `date -u '+%F %H:%M'` UTC"; \
+	grep -E '^cal tt' $(BUILD)/cal_tt.log | tr ', ' '\n\n' | \
+	  grep -E '^(code|best_code|code_error|search_ns|rej_db|rej_band_db|rej_untrimmed_db)=' || \
+	  { echo "make cal: the cal bench printed no figures"; exit 1; }
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

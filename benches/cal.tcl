@@ -23,22 +23,10 @@ set dir [sim::get dir]
 set tstart 10e-9      ;# start rises after reset (released at 4 ns)
 set tlimit 410e-9     ;# start + 400 ns, the row's limit: a later done fails the row anyway
 
-# The circuit around the front end, shared by every deck here.
-proc frame {emf} {
-    return "vdd vdd 0 $::vdd
-iiref vdd iref 50u
-vlo lo 0 $::vdd
-$emf
-xport emf in 0 rf_port
-xdut in out vdd 0 iref code0 code1 code2 code3 code4 calm store strobe cmp pintrap
-xload out lo 0 mixer_load
-"
-}
-
 # ---- 1. the search, logic in the loop
 exec iverilog -g2012 -o [file join $dir pintrap_cal] [file join $root rtl pintrap_cal.sv]
 set half [expr {$vdd / 2.0}]
-set body [frame "bemf emf 0 v = v(tone_en) / $vdd * 0.1125 * sin(2 * pi * 2.44e9 * time)"]
+set body [sim::frame "bemf emf 0 v = v(tone_en) / $vdd * 0.1125 * sin(2 * pi * 2.44e9 * time)"]
 append body "
 vclk clk 0 pulse(0 $vdd 2.5n 50p 50p 2.45n 5n)
 vrst rst_n 0 pwl(0 0 4n 0 4.05n $vdd)
@@ -87,29 +75,9 @@ sim::figure code $code
 sim::figure search_ns [expr {($tdone - $tstart) * 1e9}]
 
 # ---- 2. the AC scan of the 32 codes at 2.44 GHz
-set body [frame "vemf emf 0 dc 0 ac 1"]
-append body [sim::code_sources 0 0]
-append body "vstore store 0 dc 0\nvstrobe strobe 0 dc 0\n"
-append body "
-.control
-set num_threads=1
-set filetype=binary
-set appendwrite
-set k = 0
-while \$k < 32
-[sim::alter_code k $vdd]  ac lin 1 2.44e9 2.44e9
-  write [sim::raw scan.raw] v(out)
-  destroy
-  let kk = \$k + 1
-  set k = \"\$&kk\"
-end
-.endc
-"
-sim::run scan $body {scan.raw}
-set plots [raw::read [sim::raw scan.raw]]
-if {[llength $plots] != 32} {
-    error "cal: the scan wrote [llength $plots] plots, not 32"
-}
+set plots [sim::scan scan "[sim::frame {vemf emf 0 dc 0 ac 1}][sim::code_sources 0 0]
+vstore store 0 dc 0
+vstrobe strobe 0 dc 0" "ac lin 1 2.44e9 2.44e9"]
 set best -1
 set gbest 1e99
 set k 0
@@ -126,7 +94,7 @@ sim::figure code_error [expr {abs($code - $best)}]
 
 # ---- 3 and 4. AC (and noise) at the searched code and at the reset code
 proc ac_deck {name code noise} {
-    set body [frame "vemf emf 0 dc 0 ac 1"]
+    set body [sim::frame "vemf emf 0 dc 0 ac 1"]
     append body [sim::code_sources $code 0]
     append body "vstore store 0 dc 0\nvstrobe strobe 0 dc 0\n"
     append body "
@@ -168,7 +136,10 @@ write [sim::raw ${name}_noise.raw] inoise_spectrum
     dict set r s11_max_db $smax
     dict set r rej_db [expr {[notch::gain_db $f $g 4.0e9] - [notch::gain_db $f $g 2.44e9]}]
     dict set r rej_band_db [notch::rejection $f $g 4.0e9 2.40e9 2.48e9]
-    dict set r notch_ghz [expr {[dict get [notch::find $f $g] centre] / 1e9}]
+    # the notch's centre is printed when it lies inside the sweep (it judges no row)
+    if {![catch {notch::find $f $g} n]} {
+        dict set r notch_ghz [expr {[dict get $n centre] / 1e9}]
+    }
     dict set r gain_4g_db [notch::gain_db $f $g 4.0e9]
     if {$noise} {
         set np [raw::plot [sim::raw ${name}_noise.raw]]
@@ -185,9 +156,13 @@ write [sim::raw ${name}_noise.raw] inoise_spectrum
 
 set tr [ac_deck trimmed $code 1]
 foreach key {gain_min_db rej_db rej_band_db nf_max_db s11_max_db gain_4g_db notch_ghz} {
-    sim::figure $key [dict get $tr $key]
+    if {[dict exists $tr $key]} {
+        sim::figure $key [dict get $tr $key]
+    }
 }
 set un [ac_deck reset 16 0]
 sim::figure rej_untrimmed_db [dict get $un rej_db]
 sim::figure rej_band_untrimmed_db [dict get $un rej_band_db]
-sim::figure notch_untrimmed_ghz [dict get $un notch_ghz]
+if {[dict exists $un notch_ghz]} {
+    sim::figure notch_untrimmed_ghz [dict get $un notch_ghz]
+}

@@ -144,12 +144,16 @@ echo "det_step_up_mv = $&dup"
 let hv = $vddv / 2
 let down = vdown gt hv
 let up = vup lt hv
-if $best >= 3
-  if $best <= 28
-    echo "down = $&down"
-    echo "up = $&up"
-  end
+* a case that cannot be formed (the best code within 3 of the bank's end) has not decided:
+* it prints 0
+if $best > 28
+  let down = 0
 end
+if $best < 3
+  let up = 0
+end
+echo "down = $&down"
+echo "up = $&up"
 echo "cmp_down_v = $&vdown"
 echo "cmp_up_v = $&vup"
 .endc

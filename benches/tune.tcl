@@ -1,13 +1,16 @@
 # tune: the trap's tuning over its 32 codes, in both calm states, and its net resistance.
 #
-# 1. notch   The whole circuit, AC 1.2-4.0 GHz in 5 MHz steps, at every code with calm low and
+# 1. notch   The whole circuit, AC 0.8-6.0 GHz in 5 MHz steps, at every code with calm low and
 #            high. The centre of each notch is found by the notch finder (a parabola in |H|^2
 #            through the least point and its neighbours). Prints f0_ghz, f16_ghz, f31_ghz,
 #            halfspan_pct = (f(0) - f(31)) / (f(0) + f(31)), step_max_pct and step_mean_pct
 #            (the relative step between adjacent codes), calm_shift_pct (the largest
 #            |f(calm high) / f(calm low) - 1| over the 32 codes) and calm_shift_best_pct (at the
 #            best code, the least gain at 2.44 GHz with calm low).
-# 2. rnet    The bias block and the trap alone, driven at out by an AC current: Z = v(out).
+# 2. tone    The whole circuit in calibration mode under the -15 dBm tone, codes best-3..best+3
+#            around the small-signal best code with calm high: tone_shift_pct, the notch's move
+#            under the tone (second review, case 1), and tone_best_code.
+# 3. rnet    The bias block and the trap alone, driven at out by an AC current: Z = v(out).
 #            At each code the series resonance is where Im Z crosses zero (interpolated); R_net
 #            is Re Z there. Prints rnet_best_ohm (at the best code) and rnet_min_ohm (over the
 #            codes), and z0_ohm at the best code, from the slope of Im Z: Z0 = (w / 2) dX/dw.
@@ -20,35 +23,10 @@ sim::setup
 set vdd [sim::get vdd]
 
 # ---- 1. the notch of the whole circuit at each code and calm state
-set body "vdd vdd 0 $vdd
-iiref vdd iref 50u
-vlo lo 0 $vdd
-vemf emf 0 dc 0 ac 1
-xport emf in 0 rf_port
-xdut in out vdd 0 iref code0 code1 code2 code3 code4 calm 0 0 cmp pintrap
-xload out lo 0 mixer_load
-[sim::code_sources 0 0]
-.control
-set num_threads=1
-set filetype=binary
-set appendwrite
-foreach calmv 0 $vdd
-  alter vcalm dc = \$calmv
-  set k = 0
-  while \$k < 32
-[sim::alter_code k $vdd]    ac lin 561 1.2e9 4.0e9
-    write [sim::raw notch.raw] v(out)
-    destroy
-    let kk = \$k + 1
-    set k = \"\$&kk\"
-  end
-end
-.endc
-"
-sim::run notch $body {notch.raw}
-set plots [raw::read [sim::raw notch.raw]]
-if {[llength $plots] != 64} {
-    error "tune: the notch runs wrote [llength $plots] plots, not 64"
+set plots {}
+foreach calm {0 1} {
+    lappend plots {*}[sim::scan notch$calm "[sim::frame {vemf emf 0 dc 0 ac 1} {calm 0 0}]
+[sim::code_sources 0 $calm]" "ac lin 1041 0.8e9 6.0e9"]
 }
 set i 0
 foreach calm {0 1} {
@@ -60,16 +38,18 @@ foreach calm {0 1} {
             error "tune: code $k, calm $calm: $n"
         }
         set centre($calm,$k) [dict get $n centre]
-        if {$calm == 0} {
-            set g244($k) [notch::gain_db $f $h 2.44e9]
-        }
+        set g244($calm,$k) [notch::gain_db $f $h 2.44e9]
         incr i
     }
 }
 set best 0
+set best_calm 0
 for {set k 1} {$k < 32} {incr k} {
-    if {$g244($k) < $g244($best)} {
+    if {$g244(0,$k) < $g244(0,$best)} {
         set best $k
+    }
+    if {$g244(1,$k) < $g244(1,$best_calm)} {
+        set best_calm $k
     }
 }
 set steps {}
@@ -92,8 +72,76 @@ sim::figure step_mean_pct [expr {[::tcl::mathop::+ {*}$steps] / 31.0}]
 sim::figure calm_shift_pct $shift_max
 sim::figure calm_shift_best_pct [expr {100.0 * abs($centre(1,$best) / $centre(0,$best) - 1)}]
 
-# ---- 2. the trap alone: its impedance at each code
-set body "vdd vdd 0 $vdd
+# ---- 2. the notch under the calibration tone: calm high, the -15 dBm tone on, codes around the
+# small-signal best code with calm high; the 2.44 GHz amplitude at out over the last 24 periods
+# of a 30 ns transient. The fractional code of least amplitude (a parabola in amplitude^2
+# through the least code and its neighbours), against the same for the small-signal gain,
+# times the mean step, is the notch's shift under the tone.
+proc frac_min {vals} {
+    # vals: list of {code value}; parabola through the least and its neighbours
+    set vals [lsort -integer -index 0 $vals]
+    set i 0
+    for {set j 1} {$j < [llength $vals]} {incr j} {
+        if {[lindex $vals $j 1] < [lindex $vals $i 1]} {
+            set i $j
+        }
+    }
+    if {$i == 0 || $i == [llength $vals] - 1} {
+        return [lindex $vals $i 0]
+    }
+    set y0 [lindex $vals [expr {$i - 1}] 1]
+    set y1 [lindex $vals $i 1]
+    set y2 [lindex $vals [expr {$i + 1}] 1]
+    set den [expr {$y0 - 2.0 * $y1 + $y2}]
+    if {$den <= 0} {
+        return [lindex $vals $i 0]
+    }
+    return [expr {[lindex $vals $i 0] + 0.5 * ($y0 - $y2) / $den}]
+}
+set lo [expr {max(0, $best_calm - 3)}]
+set hi [expr {min(31, $best_calm + 3)}]
+set t0 [expr {30e-9 - 24 / 2.44e9}]
+set body "[sim::frame {vemf emf 0 dc 0 sin(0 0.1125 2.44e9 0 0 0)} {calm 0 0}]
+[sim::code_sources 0 1]
+* gear, reltol 1e-4, 10 ps steps, as in the other transient benches (docs/failures.md, B3)
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+[sim::code_loop $lo $hi "  save out
+  tran 5p 30n 0 10p
+  linearize out
+  let c1 = v(out) * cos(2 * pi * 2.44e9 * time)
+  let s1 = v(out) * sin(2 * pi * 2.44e9 * time)
+  meas tran tc integ c1 from=$t0 to=30n
+  meas tran ts integ s1 from=$t0 to=30n
+  let amp = 2 / (30n - $t0) * sqrt(tc^2 + ts^2)
+  echo \"tone_amp \$k = \$&amp\""].endc
+"
+set log [sim::run tone $body]
+set ls {}
+foreach line [split $log \n] {
+    if {[regexp {^tone_amp (\d+) = (\S+)} $line -> k a]} {
+        lappend ls [list $k [expr {$a * $a}]]
+    }
+}
+if {[llength $ls] != $hi - $lo + 1} {
+    error "tune: the tone runs gave [llength $ls] amplitudes, not [expr {$hi - $lo + 1}]"
+}
+set ss {}
+for {set k $lo} {$k <= $hi} {incr k} {
+    lappend ss [list $k [expr {pow(10, $g244(1,$k) / 10.0)}]]
+}
+set k_tone [frac_min $ls]
+set k_small [frac_min $ss]
+set mean_step [expr {[::tcl::mathop::+ {*}$steps] / 31.0}]
+sim::figure best_calm_code $best_calm
+sim::figure tone_best_code [expr {round($k_tone)}]
+# a least amplitude at the window's edge makes the shift below a lower bound
+sim::figure tone_min_at_edge [expr {($k_tone <= $lo || $k_tone >= $hi) ? 1 : 0}]
+sim::figure tone_shift_pct [expr {abs($k_tone - $k_small) * $mean_step}]
+
+# ---- 3. the trap alone: its impedance at each code
+set plots [sim::scan ztrap "vdd vdd 0 $vdd
 iiref vdd iref 50u
 xbias iref vdd 0 vbn vbc vbt vbd vbp bias
 xtrap out code0 code1 code2 code3 code4 vdd 0 vbt trap
@@ -101,26 +149,7 @@ xtrap out code0 code1 code2 code3 code4 vdd 0 vbt trap
 vodc odc 0 0.95
 rodc odc out 1e9
 iac 0 out dc 0 ac 1
-[sim::code_sources 0 0]
-.control
-set num_threads=1
-set filetype=binary
-set appendwrite
-set k = 0
-while \$k < 32
-[sim::alter_code k $vdd]  ac lin 561 1.2e9 4.0e9
-  write [sim::raw ztrap.raw] v(out)
-  destroy
-  let kk = \$k + 1
-  set k = \"\$&kk\"
-end
-.endc
-"
-sim::run ztrap $body {ztrap.raw}
-set plots [raw::read [sim::raw ztrap.raw]]
-if {[llength $plots] != 32} {
-    error "tune: the trap runs wrote [llength $plots] plots, not 32"
-}
+[sim::code_sources 0 0]" "ac lin 1041 0.8e9 6.0e9"]
 set rmin 1e99
 for {set k 0} {$k < 32} {incr k} {
     set pl [lindex $plots $k]
@@ -145,7 +174,7 @@ for {set k 0} {$k < 32} {incr k} {
         }
     }
     if {!$found} {
-        error "tune: code $k: the trap has no series resonance in 1.2-4.0 GHz"
+        error "tune: code $k: the trap has no series resonance in 0.8-6.0 GHz"
     }
     set rmin [expr {min($rmin, $rnet($k))}]
 }

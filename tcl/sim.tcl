@@ -8,6 +8,9 @@
 #                                 that BODY writes; returns the log
 #   sim::figure NAME VALUE     -> prints "NAME = VALUE", the line that signoff reads
 #   sim::code_bits CODE VDD    -> the five bit levels, code0 first
+#   sim::code_loop FROM TO LINES -> control lines running LINES at each code, FROM..TO
+#   sim::frame EMF ?CTL?       -> the circuit around the front end (supply, port, load)
+#   sim::scan NAME CIRCUIT ANALYSIS -> ANALYSIS at the 32 codes; returns their plots
 #
 # Every failure is an error that names the deck and its log, so the bench exits non-zero.
 
@@ -127,6 +130,21 @@ proc sim::code_sources {code calm} {
     return $s
 }
 
+# The circuit around the front end that the whole-circuit decks share: supply, reference,
+# the rf_port with EMF source line EMF, the front end, the mixer load with its lo at vdd.
+# CTL names the nodes on the front end's calm, store and strobe pins.
+proc sim::frame {emf {ctl "calm store strobe"}} {
+    set vdd [get vdd]
+    return "vdd vdd 0 $vdd
+iiref vdd iref 50u
+vlo lo 0 $vdd
+$emf
+xport emf in 0 rf_port
+xdut in out vdd 0 iref code0 code1 code2 code3 code4 $ctl cmp pintrap
+xload out lo 0 mixer_load
+"
+}
+
 # ngspice control lines that set the code sources to the value of the control variable VAR.
 proc sim::alter_code {var vdd} {
     set s ""
@@ -135,6 +153,37 @@ proc sim::alter_code {var vdd} {
         append s "  let b$i = (floor(\$$var / $d) % 2) * $vdd\n  alter vc$i dc = \$&b$i\n"
     }
     return $s
+}
+
+# ngspice control lines that run LINES once for each code from FROM to TO (inclusive), with
+# the code sources set first and the analysis's plots destroyed after; the code is $k.
+proc sim::code_loop {from to lines} {
+    set vdd [get vdd]
+    return "set k = $from
+while \$k <= $to
+[alter_code k $vdd][string trimright $lines]
+  destroy all
+  let kk = \$k + 1
+  set k = \"\$&kk\"
+end
+"
+}
+
+# Run the deck NAME: CIRCUIT, then ANALYSIS at each of the 32 codes, each result written to
+# NAME.raw; returns the 32 plots, code 0 first.
+proc sim::scan {name circuit analysis} {
+    run $name "$circuit
+.control
+set num_threads=1
+set filetype=binary
+set appendwrite
+[code_loop 0 31 "  $analysis\n  write [raw $name.raw] v(out)"].endc
+" [list $name.raw]
+    set plots [::raw::read [raw $name.raw]]
+    if {[llength $plots] != 32} {
+        error "sim: $name wrote [llength $plots] plots, not 32"
+    }
+    return $plots
 }
 
 # Magnitudes and dB of a complex vector.
