@@ -16,15 +16,24 @@ xdet out det vddd vss vbd det
 vst store 0 {vdd}
 vsb strobe 0 0
 xcmp det store strobe cmp vdd vss vbp cmp
+* second part, in the same transient on its own bias copy: the large step the search makes
+* (out 90 mV peak from the start, 6 mV from 60 ns); det2's residue 40 ns after the step
+* against its final value (170-180 ns, 110 ns or more after the step)
+ir2 vdd iref2 50u
+xbias2 iref2 vdd vss vbn2 vbc2 vbt2 vbd2 vbp2 bias
+vam2 am2 0 pwl(0 90m 60n 90m 60.01n 6m)
+bout2 out2 0 v = 0.95 + v(am2)*sin(2*3.14159265358979*f0*time)
+xdet2 out2 det2 vdd vss vbd2 det
+xcmp2 det2 store strobe cmp2 vdd vss vbp2 cmp
 * the comparator's SR latch starts from a known state (1.7 V: below every corner's vdd)
-.ic v(xcmp.q)=0 v(xcmp.qb)=1.7
-* Integration: gear, reltol 1e-4, steps of at most 10 ps. The trapezoidal rule rang at the
-* comparator's strobe edge and stopped the run, and coarser settings moved det by up to 9 mV
-* against a run at reltol 1e-5 (docs/failures.md, B3).
-.option method=gear reltol=1e-4
+.ic v(xcmp.q)=0 v(xcmp.qb)=1.7 v(xcmp2.q)=0 v(xcmp2.qb)=1.7
+* Integration: trapezoidal, reltol 1e-4, steps of at most 5 ps (82 a period at 2.44 GHz).
+* Gear at 10 ps steps moved the notch that a transient sees by 0.6 codes against AC, and
+* 20 ps steps moved det by millivolts (docs/failures.md, B3).
+.option method=trap reltol=1e-4
 .control
 set num_threads=1
-save v(det) i(vsd)
+save v(det) i(vsd) v(det2)
 tran 5p 300n 0 5p
 let a1v = 10e-3
 let a2v = 20e-3
@@ -49,6 +58,11 @@ let k_eff_per_v = dup/(a2v*a2v - a1v*a1v)
 let k0_per_v = (d1 - det0)/(a1v*a1v)
 let ripple_uv = (rmax - rmin)*1e6
 let det_dc_v = det0
+meas tran b25 find v(det2) at=85n
+meas tran b40 find v(det2) at=100n
+meas tran bfin avg v(det2) from=170n to=180n
+let bigstep_residue_mv = abs(b40 - bfin)*1e3
+let bigstep_residue25_mv = abs(b25 - bfin)*1e3
 let idd_ma = -iavg*1e3
 echo "settle_up_ns = $&su"
 echo "settle_down_ns = $&sd"
@@ -59,6 +73,8 @@ echo "ripple_uv = $&ripple_uv"
 echo "det_dc_v = $&det_dc_v"
 echo "idd_ma = $&idd_ma"
 echo "det_step_v = $&dup"
+echo "bigstep_residue_mv = $&bigstep_residue_mv"
+echo "bigstep_residue25_mv = $&bigstep_residue25_mv"
 
 .endc
 .end

@@ -6,6 +6,11 @@
 *   d  calm high, as b: Z_th in calibration mode
 *   e  calm low, trap on: 4 GHz tone alone (-50 dBm available)
 *   f  calm low, trap on: 4 GHz tone with a -20 dBm 2.44 GHz blocker
+*   g  calm high, out to AC ground through 1 nF (meter vscg), -15 dBm 2.44 GHz calibration
+*      tone (EMF 112.5 mV peak): the notch current, the current the LNA can push into the
+*      trap at its notch; small-signal (AC, scaled to the tone) and large-signal (the
+*      2.44 GHz Fourier component over 25-50 ns, 61 periods, and the peak)
+*   h  calm low, as g, AC only: the notch current in normal operation, for reference
 * Trap stand-in: ideal series 5 ohm, 29 nH, 145 fF to vss (notch 2.44 GHz, Z0 about 450
 * ohm); detector input: 20 fF to vss.
 
@@ -42,7 +47,8 @@ izb vss outb dc 0 ac 1
 * --- c ---
 iirefc vdd irefc 50u
 xbiasc irefc vdd vss vbnc vbcc vbtc vbdc vbpc bias
-xlnac inc outc calm_hi vdd vss vbnc vbcc lna
+vmlc vdd vddlc 0
+xlnac inc outc calm_hi vddlc vss vbnc vbcc lna
 xportc emfc inc vss rf_port
 vemfc emfc vss dc 0 ac 1
 xloadc outc lo vss mixer_load
@@ -86,6 +92,28 @@ ltrf trf1 trf2 29n
 ctrf trf2 vss 145f
 cdetf outf vss 20f
 
+* --- g: calm high, out shorted at RF, calibration tone ---
+iirefg vdd irefg 50u
+xbiasg irefg vdd vss vbng vbcg vbtg vbdg vbpg bias
+xlnag ing outg calm_hi vdd vss vbng vbcg lna
+xportg emfg ing vss rf_port
+vtng  emfg vss dc 0 ac 1 sin(0 112.5m 2.44e9)
+xloadg outg lo vss mixer_load
+cdetg outg vss 20f
+cscg  outg scg 1n
+vscg  scg vss 0
+
+* --- h: calm low, out shorted at RF (AC only) ---
+iirefh vdd irefh 50u
+xbiash irefh vdd vss vbnh vbch vbth vbdh vbph bias
+xlnah inh outh calm_lo vdd vss vbnh vbch lna
+xporth emfh inh vss rf_port
+vemfh emfh vss dc 0 ac 1
+xloadh outh lo vss mixer_load
+cdeth outh vss 20f
+csch  outh sch 1n
+vsch  sch vss 0
+
 .control
 set num_threads=1
 set noaskquit
@@ -95,13 +123,14 @@ op
 let idd_ma = i(vmla)*1000
 let vout_dc = v(out)
 let vout_calm_dc = v(outc)
+let idd_calm_ma = i(vmlc)*1000
 let ibias_ma = i(vmba)*1000
-let in_id_ma = (@m.xlna.xmi0.msky130_fd_pr__nfet_01v8[id]+@m.xlna.xmi1.msky130_fd_pr__nfet_01v8[id]+@m.xlna.xmi2.msky130_fd_pr__nfet_01v8[id]+@m.xlna.xmi3.msky130_fd_pr__nfet_01v8[id])*1000
-let in_gm_ms = (@m.xlna.xmi0.msky130_fd_pr__nfet_01v8[gm]+@m.xlna.xmi1.msky130_fd_pr__nfet_01v8[gm]+@m.xlna.xmi2.msky130_fd_pr__nfet_01v8[gm]+@m.xlna.xmi3.msky130_fd_pr__nfet_01v8[gm])*1000
+let in_id_ma = (@m.xlna.xmi0.msky130_fd_pr__nfet_01v8[id]+@m.xlna.xmi1.msky130_fd_pr__nfet_01v8[id]+@m.xlna.xmi2.msky130_fd_pr__nfet_01v8[id]+@m.xlna.xmi3.msky130_fd_pr__nfet_01v8[id]+@m.xlna.xmi4.msky130_fd_pr__nfet_01v8[id]+@m.xlna.xmi5.msky130_fd_pr__nfet_01v8[id]+@m.xlna.xmi6.msky130_fd_pr__nfet_01v8[id]+@m.xlna.xmi7.msky130_fd_pr__nfet_01v8[id])*1000
+let in_gm_ms = (@m.xlna.xmi0.msky130_fd_pr__nfet_01v8[gm]+@m.xlna.xmi1.msky130_fd_pr__nfet_01v8[gm]+@m.xlna.xmi2.msky130_fd_pr__nfet_01v8[gm]+@m.xlna.xmi3.msky130_fd_pr__nfet_01v8[gm]+@m.xlna.xmi4.msky130_fd_pr__nfet_01v8[gm]+@m.xlna.xmi5.msky130_fd_pr__nfet_01v8[gm]+@m.xlna.xmi6.msky130_fd_pr__nfet_01v8[gm]+@m.xlna.xmi7.msky130_fd_pr__nfet_01v8[gm])*1000
 let in_gmid = in_gm_ms/in_id_ma
 let in_vds = v(xlna.a)
 let in_vgs = v(in)
-let in_cgg_ff = (@m.xlna.xmi0.msky130_fd_pr__nfet_01v8[cgg]+@m.xlna.xmi1.msky130_fd_pr__nfet_01v8[cgg]+@m.xlna.xmi2.msky130_fd_pr__nfet_01v8[cgg]+@m.xlna.xmi3.msky130_fd_pr__nfet_01v8[cgg])*1e15
+let in_cgg_ff = (@m.xlna.xmi0.msky130_fd_pr__nfet_01v8[cgg]+@m.xlna.xmi1.msky130_fd_pr__nfet_01v8[cgg]+@m.xlna.xmi2.msky130_fd_pr__nfet_01v8[cgg]+@m.xlna.xmi3.msky130_fd_pr__nfet_01v8[cgg]+@m.xlna.xmi4.msky130_fd_pr__nfet_01v8[cgg]+@m.xlna.xmi5.msky130_fd_pr__nfet_01v8[cgg]+@m.xlna.xmi6.msky130_fd_pr__nfet_01v8[cgg]+@m.xlna.xmi7.msky130_fd_pr__nfet_01v8[cgg])*1e15
 let in_ft_ghz = in_gm_ms*1e-3/(2*pi*in_cgg_ff*1e-15)/1e9
 let in_vdsat = @m.xlna.xmi0.msky130_fd_pr__nfet_01v8[vdsat]
 let casc_id_ma = @m.xlna.xmc.msky130_fd_pr__nfet_01v8_lvt[id]*1000
@@ -112,7 +141,11 @@ let casc_cgg_ff = @m.xlna.xmc.msky130_fd_pr__nfet_01v8_lvt[cgg]*1e15
 let bleed_id_ma = @m.xlna.xmb.msky130_fd_pr__pfet_01v8_lvt[id]*1000
 let bleed_gm_ms = @m.xlna.xmb.msky130_fd_pr__pfet_01v8_lvt[gm]*1000
 let rl_ma = casc_id_ma - bleed_id_ma
-let calm_in_id_ma = (@m.xlnac.xmi0.msky130_fd_pr__nfet_01v8[id]+@m.xlnac.xmi1.msky130_fd_pr__nfet_01v8[id]+@m.xlnac.xmi2.msky130_fd_pr__nfet_01v8[id]+@m.xlnac.xmi3.msky130_fd_pr__nfet_01v8[id])*1000
+let calm_in_id_ma = (@m.xlnac.xmi0.msky130_fd_pr__nfet_01v8[id]+@m.xlnac.xmi1.msky130_fd_pr__nfet_01v8[id]+@m.xlnac.xmi2.msky130_fd_pr__nfet_01v8[id]+@m.xlnac.xmi3.msky130_fd_pr__nfet_01v8[id]+@m.xlnac.xmi4.msky130_fd_pr__nfet_01v8[id]+@m.xlnac.xmi5.msky130_fd_pr__nfet_01v8[id]+@m.xlnac.xmi6.msky130_fd_pr__nfet_01v8[id]+@m.xlnac.xmi7.msky130_fd_pr__nfet_01v8[id])*1000
+let calm_in_gm_ms = (@m.xlnac.xmi0.msky130_fd_pr__nfet_01v8[gm]+@m.xlnac.xmi1.msky130_fd_pr__nfet_01v8[gm]+@m.xlnac.xmi2.msky130_fd_pr__nfet_01v8[gm]+@m.xlnac.xmi3.msky130_fd_pr__nfet_01v8[gm]+@m.xlnac.xmi4.msky130_fd_pr__nfet_01v8[gm]+@m.xlnac.xmi5.msky130_fd_pr__nfet_01v8[gm]+@m.xlnac.xmi6.msky130_fd_pr__nfet_01v8[gm]+@m.xlnac.xmi7.msky130_fd_pr__nfet_01v8[gm])*1000
+let calm_bleed_id_ma = @m.xlnac.xmb.msky130_fd_pr__pfet_01v8_lvt[id]*1000
+let calm_shunt_ma = @m.xlnac.xmsh.msky130_fd_pr__nfet_01v8[id]*1000
+let calm_sw_ohm = v(xlnac.t)/@m.xlnac.xmsh.msky130_fd_pr__nfet_01v8[id]
 let vbn_v = v(vbn)
 let vbc_v = v(vbc)
 let vbt_v = v(vbt)
@@ -162,6 +195,14 @@ let zthcr = real(v(outd))
 let zthci = imag(v(outd))
 meas ac m_zthcr find zthcr at=2.44e9
 meas ac m_zthci find zthci at=2.44e9
+* Z_th change between the calm states at 2.44 GHz, |Z_th(calm) - Z_th| over |Z_th|
+let dzth = mag(v(outd)-v(outb))/mag(v(outb))*100
+meas ac m_dzth find dzth at=2.44e9
+* notch current into the RF short, mA peak under the 112.5 mV peak EMF
+let iscc = mag(i(vscg))*112.5
+let iscn = mag(i(vsch))*112.5
+meas ac m_iscc find iscc at=2.44e9
+meas ac m_iscn find iscn at=2.44e9
 
 * ---- noise (default solver), 3.1-4.8 GHz in 50 MHz steps ----
 noise v(out) vemf lin 35 3.1e9 4.8e9
@@ -174,7 +215,7 @@ let nf_48 = nf[34]
 
 * ---- transient: blocker (e, f); 4 GHz gain from a DFT over 25-50 ns (100 and 61 periods) ----
 tran 1p 50n 0 1p
-linearize v(oute) v(outf)
+linearize v(oute) v(outf) i(vscg)
 let n0 = 25000
 let n1 = 49999
 let tt = time[n0,n1]
@@ -185,6 +226,11 @@ let ae = 2*sqrt(mean(ve*cos(w4*tt))^2 + mean(ve*sin(w4*tt))^2)
 let af = 2*sqrt(mean(vf*cos(w4*tt))^2 + mean(vf*sin(w4*tt))^2)
 let gtone = 20*log10(ae/1m)
 let gdrop = 20*log10(ae/af)
+let ig = i(vscg)[n0,n1]
+let w2 = 2*pi*2.44e9
+let isct1 = 2*sqrt(mean(ig*cos(w2*tt))^2 + mean(ig*sin(w2*tt))^2)*1000
+let isct2 = 2*sqrt(mean(ig*cos(2*w2*tt))^2 + mean(ig*sin(2*w2*tt))^2)*1000
+let isctpk = vecmax(abs(ig-mean(ig)))*1000
 
 echo "gain_4g_db = $&ac1.m_g4"
 echo "gain_2g44_db = $&ac1.m_g244"
@@ -204,6 +250,12 @@ echo "gain_calm_2g44_db = $&ac1.m_gc244"
 echo "zth_calm_ohm = $&ac1.m_zthc"
 echo "zth_calm_re_ohm = $&ac1.m_zthcr"
 echo "zth_calm_im_ohm = $&ac1.m_zthci"
+echo "zth_calm_change_pct = $&ac1.m_dzth"
+echo "notch_i_calm_ss_ma = $&ac1.m_iscc"
+echo "notch_i_calm_ma = $&isct1"
+echo "notch_i_calm_2h_ma = $&isct2"
+echo "notch_i_calm_pk_ma = $&isctpk"
+echo "notch_i_norm_ss_ma = $&ac1.m_iscn"
 echo "rin_3g1_ohm = $&ac1.m_rin31"
 echo "rin_4g_ohm = $&ac1.m_rin4"
 echo "cin_4g_ff = $&ac1.m_cin4"
@@ -232,7 +284,12 @@ echo "casc_cgg_ff = $&op1.casc_cgg_ff"
 echo "bleed_id_ma = $&op1.bleed_id_ma"
 echo "bleed_gm_ms = $&op1.bleed_gm_ms"
 echo "load_ma = $&op1.rl_ma"
+echo "idd_calm_ma = $&op1.idd_calm_ma"
 echo "calm_in_id_ma = $&op1.calm_in_id_ma"
+echo "calm_in_gm_ms = $&op1.calm_in_gm_ms"
+echo "calm_bleed_id_ma = $&op1.calm_bleed_id_ma"
+echo "calm_shunt_ma = $&op1.calm_shunt_ma"
+echo "calm_sw_ohm = $&op1.calm_sw_ohm"
 echo "vbn = $&op1.vbn_v"
 echo "vbc = $&op1.vbc_v"
 echo "vbt = $&op1.vbt_v"

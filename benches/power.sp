@@ -19,14 +19,14 @@ xload out lo 0 mixer_load
 vc4    code4 0 {vdd}
 vstore  store 0 pulse(0 {vdd} 0 50p 50p 10n 20n)
 vstrobe strobe 0 pulse(0 {vdd} 15n 50p 50p 5n 20n)
-* Integration: gear, reltol 1e-4, steps of at most 10 ps. The trapezoidal rule rang at the
-* comparator's strobe edge and stopped the run, and coarser settings moved det by up to 9 mV
-* against a run at reltol 1e-5 (docs/failures.md, B3).
-.option method=gear reltol=1e-4
+* Integration: trapezoidal, reltol 1e-4, steps of at most 5 ps (82 a period at 2.44 GHz).
+* Gear at 10 ps steps moved the notch that a transient sees by 0.6 codes against AC, and
+* 20 ps steps moved det by millivolts (docs/failures.md, B3).
+.option method=trap reltol=1e-4
 .control
 set num_threads=1
 save vdd#branch vdd
-tran 10p 40n 0 10p
+tran 5p 40n 0 5p
 meas tran iavg avg vdd#branch from=20n to=40n
 let p_mw = -1000 * iavg * v(vdd)[0]
 echo "total_mw = $&p_mw"

@@ -20,10 +20,10 @@ vc2 code2 0 pwl(0 0 1 0)
 vc3 code3 0 pwl(0 0 1 0)
 vc4 code4 0 pwl(0 0 1 0)
 
-* Integration: gear, reltol 1e-4, steps of at most 10 ps. The trapezoidal rule rang at the
-* comparator's strobe edge and stopped the run, and coarser settings moved det by up to 9 mV
-* against a run at reltol 1e-5 (docs/failures.md, B3).
-.option method=gear reltol=1e-4
+* Integration: trapezoidal, reltol 1e-4, steps of at most 5 ps (82 a period at 2.44 GHz).
+* Gear at 10 ps steps moved the notch that a transient sees by 0.6 codes against AC, and
+* 20 ps steps moved det by millivolts (docs/failures.md, B3).
+.option method=trap reltol=1e-4
 .control
 set num_threads=1
 * --- AC scan of the 32 codes over 1.5-3.5 GHz, normal operation: the deepest notch
@@ -66,7 +66,7 @@ alter @vc2[pwl] = [ 0 $&b2 1 $&b2 ]
 alter @vc3[pwl] = [ 0 $&b3 1 $&b3 ]
 alter @vc4[pwl] = [ 0 $&b4 1 $&b4 ]
 save out
-tran 5p 24n 0 10p
+tran 5p 24n 0 5p
 meas tran ppstep pp v(out) from=2n to=4n
 meas tran pplate pp v(out) from=22n to=24n
 let ratio = pplate / ppstep

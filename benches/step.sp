@@ -35,10 +35,10 @@ vcalm calm 0 dc {calmv}
 vstore  store 0 pwl(0 {calmv} 20n {calmv} 20.05n 0 25n 0 25.05n {calmv} 65n {calmv} 65.05n 0 95n 0 95.05n {calmv} 115n {calmv} 115.05n 0 120n 0 120.05n {calmv} 160n {calmv} 160.05n 0 1 0)
 vstrobe strobe 0 pwl(0 0 90n 0 90.05n {calmv} 95n {calmv} 95.05n 0 185n 0 185.05n {calmv} 190n {calmv} 190.05n 0 1 0)
 
-* Integration: gear, reltol 1e-4, steps of at most 10 ps. The trapezoidal rule rang at the
-* comparator's strobe edge and stopped the run, and coarser settings moved det by up to 9 mV
-* against a run at reltol 1e-5 (docs/failures.md, B3).
-.option method=gear reltol=1e-4
+* Integration: trapezoidal, reltol 1e-4, steps of at most 5 ps (82 a period at 2.44 GHz).
+* Gear at 10 ps steps moved the notch that a transient sees by 0.6 codes against AC, and
+* 20 ps steps moved det by millivolts (docs/failures.md, B3).
+.option method=trap reltol=1e-4
 .control
 set num_threads=1
 * --- AC scan of the 32 codes at 2.44 GHz, normal operation (calm, store, strobe low): the best
@@ -129,7 +129,7 @@ alterparam pd4 = $&pd4
 alterparam calmv = $vddv
 reset
 save cmp out xdut.det
-tran 5p 190e-9 0 10p
+tran 5p 190e-9 0 5p
 meas tran vdown find v(cmp) at=94.5e-9
 meas tran vup find v(cmp) at=189.5e-9
 * det at the end of each store phase and just before each strobe: the step the comparator sees

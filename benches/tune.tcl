@@ -103,12 +103,12 @@ set hi [expr {min(31, $best_calm + 3)}]
 set t0 [expr {30e-9 - 24 / 2.44e9}]
 set body "[sim::frame {vemf emf 0 dc 0 sin(0 0.1125 2.44e9 0 0 0)} {calm 0 0}]
 [sim::code_sources 0 1]
-* gear, reltol 1e-4, 10 ps steps, as in the other transient benches (docs/failures.md, B3)
-.option method=gear reltol=1e-4
+* trapezoidal, reltol 1e-4, 5 ps steps, as in the transient decks (docs/failures.md, B3)
+.option method=trap reltol=1e-4
 .control
 set num_threads=1
 [sim::code_loop $lo $hi "  save out
-  tran 5p 30n 0 10p
+  tran 5p 30n 0 5p
   linearize out
   let c1 = v(out) * cos(2 * pi * 2.44e9 * time)
   let s1 = v(out) * sin(2 * pi * 2.44e9 * time)

@@ -2,6 +2,7 @@
 * out (LNA output, 2.44 GHz tone) -> two AC-coupled cascoded CS gain stages
 * -> NMOS source follower near threshold (square-law detection on C_s1)
 * -> two res_high_po + MIM poles -> PMOS output follower driving det (2 pF).
+* The follower's gate bias vbf comes from a PMOS follower (low impedance, fast recovery).
 * det rises with the tone amplitude at out.
 * Currents are mirrored from vbd (gate of a 5/1 diode at 50 uA): I = 50 uA x W/5.
 .subckt det out det vdd vss vbd
@@ -16,12 +17,16 @@ xmpr  vrep pd   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
 * 290 uA at tt (the replica's lower Vds costs it some DIBL current).
 xmrep vrep vrep vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* Follower gate bias vbf about 1.1 V from a res_high_po divider (about 43 uA, 10 kohm
-* Thevenin). Its 3 pF bypass absorbs the charge that stage 2's rectified DC shift pushes
-* through xrg3; the node recovers with R.C near 30 ns (hand estimate).
-xrt1  vdd  vbf  vss sky130_fd_pr__res_high_po w=1 l=53.5
-xrb1  vbf  vss  vss sky130_fd_pr__res_high_po w=1 l=84.5
-xcbf  vbf  vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+* Follower gate bias vbf about 1.14 V (tt; 1.07-1.25 V over the corners, simulated) from
+* the source of a PMOS follower, gate at vss, body at its source: a low-impedance node (about
+* 1/gm, 1 kohm) that takes the charge stage 2's rectified DC shift pushes through xrg3 and
+* recovers in about 1 ns. (The first cut's 10 kohm divider with 3 pF took 30 ns: failures.)
+* Its |Vgs| rises at cold and slow corners as xm3's Vgs does, so s1 holds 0.35-0.50 V.
+* 50 uA from the PMOS mirror; l=0.5 for the larger |Vgs|.
+xmfp  vbf  pd   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
+xmfs  vss  vss  vbf  vbf sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4
+* 1 pF: with about 1 kohm a 1 ns pole; keeps the gain stages' RF off vbf
+xcbf  vbf  vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ---- gain stage 1 ----------------------------------------------------------
 * 100 fF coupling MIM: simulated input capacitance 17 fF at 2.44 GHz (tt); the divider
@@ -57,23 +62,27 @@ xrg3  vbf  g3   vss sky130_fd_pr__res_high_po w=0.69 l=22
 * fast s1 follows the envelope into the filter capacitance.
 xm3   vdd  g3   s1   vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 xm3b  s1   vbd  vss  vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
-* C_s1 holds s1 at RF (163 ohm at 2.44 GHz against about 600 ohm from the follower).
-xcs1  s1   vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* C_s1 2 pF holds s1 at RF (33 ohm at 2.44 GHz against about 580 ohm from the follower): the
+* tone left at s1 is about 0.06 of g3's, so the filter after it can be faster. Its pole with
+* the follower is near 1.2 ns; it also raised k_eff (60 -> 64 /V at tt, simulated).
+xcs1  s1   vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * ---- two-pole filter ------------------------------------------------------
 * Impedance rises along the ladder so the second section barely loads the first:
-* pole 1: 1.0 kohm, 1 pF (1.0 ns); pole 2: 2.5 kohm, 0.5 pF (1.25 ns). Loaded, the two
-* poles sit near 2.2 and 0.6 ns; by hand they take the tone ripple at s1 down by about 500.
-xrf1  s1   f1   vss sky130_fd_pr__res_high_po w=1 l=2.1
+* pole 1: about 0.5 kohm (w=2), 1 pF; pole 2: about 1.7 kohm (w=1.5), 0.5 pF. Faster than
+* the first cut's 1.0 k / 2.5 k (settling), with C_s1 and det's pole carrying the ripple.
+xrf1  s1   f1   vss sky130_fd_pr__res_high_po w=2 l=2.1
 xcf1  f1   vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrf2  f1   f2   vss sky130_fd_pr__res_high_po w=1 l=7.1
+xrf2  f1   f2   vss sky130_fd_pr__res_high_po w=1.5 l=7.1
 xcf2  f2   vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ---- output follower --------------------------------------------------------
-* PMOS follower, body tied to its source (no body effect); 200 uA from a 4x PMOS mirror;
-* w=60: gm 2.2 mS at tt, about 450 ohm at det, so det's pole with about 4 pF is 1.8 ns.
-xm4   vss  f2   det  det sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12
-xm4b  det  pd   vdd  vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8
+* PMOS follower, body tied to its source (no body effect); 300 uA from a 6x PMOS mirror;
+* w=90: gm 3.3 mS at tt (simulated), about 300 ohm at det: det's pole with about 4 pF is
+* 1.2 ns, and the error while the comparator's storage common mode recovers through its
+* 2.8 kohm loads (det sees 2 pF in series with that) falls with this impedance.
+xm4   vss  f2   det  det sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=18
+xm4b  det  pd   vdd  vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12
 * det's own 2 pF (kT/C 45 uV alone, less with the comparator's storage).
 xcdet det  vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 .ends det

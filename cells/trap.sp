@@ -1,27 +1,27 @@
 * trap: series gm-C trap from the LNA output to vss (pintrap), 2.4 GHz band notch.
 * out -- C_s -- x; grounded active inductor at x made of two transconductors around node y:
-*   gm1 (x -> y, non-inverting): nfet pair, x on one gate, the other gate on vref, one shared
-*       tail resistor; the second drain reaches y through a cascode.
+*   gm1 (x -> y, non-inverting): nfet pair, x on one gate, the other gate on vref, each source
+*       degenerated (R_d/2 about 34 ohm) into one shared tail resistor; the second drain
+*       reaches y through a cascode.
 *   gm2 (y -> x, inverting): nfet M3 (source resistor about 31 ohm), gate from y through the
 *       feedback resistor R_f, drain on x (cascoded); a degenerated pfet source feeds x.
 *   Z_x = s C_y / (gm1 gm2): L = C_y / (gm1 gm2); C_y is node y (bank, devices, wires).
 *   Lags (R_f C_g3, the pair's tail node, the cascode nodes) give R_x < 0; with the losses
 *   (g_y, g_x, bank Q) the net came out near -80 ohm, so C_ff (x to y) adds a lead
-*   (gm1 + s C_ff) and is the main trim (about 49 fF); R_f (about 70 ohm) is left near its smallest.
+*   (gm1 + s C_ff) and is the main trim (about 38 fF); R_f (about 70 ohm) is left near its smallest.
 * No mirror in either transconductor: a current mirror with ratio 4 at L >= 0.3 um puts a pole
 * near 3-4 GHz in the notch path and multiplies its noise by the ratio.
 * DC: the gyrator loop sets both nodes. KCL at y (I_Mb = I_ysrc) puts x near vref; KCL at x
 * (I_M3 = I_x source) puts y at V_GS3 + I3 R_s3.
-* STATUS: first cut, typical corner only. From benches/trap.sp at tt (1.80 V, 27 C):
-*   f0 3.184, f16 2.442, f31 2.090 GHz; half-span 20.7 %; steps 0.77-2.34 %, monotonic;
-*   code 16 nearest 2.44 GHz, R_net +4.3 ohm there, -4.9 ohm lowest; Z0 507 ohm at code 16
-*   (just above the 400-500 target); idd 2.44 mA.
-*   NOT corner-robust (benches/trap.sp run once at each): f16 1.44 GHz at ss_hot, 1.73 at
-*   ss_cold, 3.54 at ff_cold (code 0 above the 4.4 GHz sweep there); R_net +85..+142 ohm at
-*   ss, -15..-20 ohm at ff_cold. gm1 and gm2 are set by
-*   device gm (M3's source resistor is about 31 ohm, the pair's R_d/2 14 ohm), the pair's tail
-*   is a resistor under a supply-ratio vref, and M3 runs out of V_DS at ss (its cascode gate
-*   tracks vdd, not V_GS). Large-signal centre shift not measured.
+* STATUS: first cut, typical corner only. tune bench at tt (1.80 V, 27 C), 2026-12-23:
+*   f0 2.933, f16 2.230, f31 1.901 GHz; half-span 21.4 %; steps 0.78-2.37 %, monotonic;
+*   best code 10 (trap resonance 2.442 GHz there), R_net +6.8 ohm there, +0.8 ohm lowest;
+*   Z0 503 ohm; under the calibration tone in calibration mode the notch moves 0.62 %
+*   (half a code), and the transistor-level search lands on the best code (cal bench, tt).
+*   NOT corner-robust: the earlier sizing (R_d/2 14 ohm) put f16 at 1.44 GHz at ss_hot, 1.73
+*   at ss_cold and 3.54 at ff_cold, and this one keeps its causes: the pair's tail is a
+*   resistor under a supply-ratio vref, the cascode gates follow vdd, and M3 runs out of V_DS
+*   at ss. Its corner figures are in docs/results.md.
 * Devices named in the design notes: M1 = the pair xma/xmb, cascode xmc, M3 = xm3 (cascode
 * xm3c), M5 = xm5 (the x bias source; this topology needs no separate sink), xmy the y source.
 * Resistor values from R = (400 + 325 l)/w ohm (res_high_po, w and l in um);
@@ -37,24 +37,24 @@ cwx x vss 4f  $ estimate: wire load on x
 * the pair shares one tail resistor, each source reaching it through R_d/2
 xma vdd x sa vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 nf=28  $ lvt: V_GS near 0.65 V leaves the tail 0.3 V
 xmb db vref sb vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 nf=28  $ matched to xma
-xrda sa t vss sky130_fd_pr__res_high_po w=40 l=0.5  $ R_d/2, about 14 ohm: small; gm1 comes mostly from the pair gm and the tail
-xrdb sb t vss sky130_fd_pr__res_high_po w=40 l=0.5
-xrt t vss vss sky130_fd_pr__res_high_po w=2 l=0.3  $ tail resistor, about 249 ohm: no headroom lost to a current source
+xrda sa t vss sky130_fd_pr__res_high_po w=40 l=3.0  $ R_d/2, about 34 ohm: widens the pair's linear range for the calibration tone (at 14 ohm the notch the search saw moved by 1 code, docs/failures.md T11)
+xrdb sb t vss sky130_fd_pr__res_high_po w=40 l=3.0
+xrt t vss vss sky130_fd_pr__res_high_po w=3 l=0.3  $ tail resistor, about 166 ohm: no headroom lost to a current source; more tail current for gm1 after the degeneration
 xmc y vcas db vss sky130_fd_pr__nfet_01v8_lvt w=16.0 l=0.15 nf=8  $ cascode: keeps Mb's g_ds off y
 * ---- y bias: pfet source, 4x the 100 uA replica
 xmy y pb sy vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8  $ L = 0.5 for a low g_ds on y; 4 x the replica
 xry vdd sy vss sky130_fd_pr__res_high_po w=8 l=4.92  $ about 250 ohm: raises its output resistance
 cwy y vss 3f  $ estimate: wire load on y
-xcff x y sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8  $ about 49 fF: lead in gm1 (zero at gm1/C_ff) against the lags; trims R_net
+xcff x y sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2  $ about 38 fF: lead in gm1 (zero at gm1/C_ff) against the lags; trims R_net (about 2.6 ohm per fF)
 * ---- gm2: M3 from y through R_f, drain on x
 xrf y g3 vss sky130_fd_pr__res_high_po w=8.0 l=0.5  $ R_f, about 70 ohm: lag R_f C_g3 (fine trim of R_net)
 xm3c x vcn d3 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=12  $ cascode: M3's g_ds at L = 0.15 would load x (series R = g_x Z0^2)
 xm3 d3 g3 s3 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=12  $ carries the notch current
 xrs3 s3 vss vss sky130_fd_pr__res_high_po w=18 l=0.5  $ about 31 ohm, mostly contact: light degeneration (DR-8 asks for more; see STATUS)
-* ---- x bias: pfet source, 12x the replica, about 1.2 mA: 1.5x the 0.8 mA peak notch current
-* (1.6 mA needed a wider xm5, whose drain capacitance on x raised Z0 and x's swing)
-xm5 x pb s5 vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=24  $ L = 0.5, 4 um fingers, 12 x the replica: about 1.20 mA
-xr5 vdd s5 vss sky130_fd_pr__res_high_po w=24 l=4.92  $ replica resistor scaled in w: about 83 ohm, 0.1 V
+* ---- x bias: pfet source, 16x the replica, about 1.6 mA: the notch current in calibration is
+* 0.2 mA peak with the LNA at gm/16, and the larger M3 current raises gm2
+xm5 x pb s5 vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=32  $ L = 0.5, 4 um fingers, 16 x the replica: about 1.6 mA
+xr5 vdd s5 vss sky130_fd_pr__res_high_po w=32 l=4.92  $ replica resistor scaled in w: about 62 ohm, 0.1 V
 * ---- local references
 xmr pb vbt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2  $ 2 x the vbt diode: 100 uA
 xmpr pb pb spr vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2  $ replica: two 4 um fingers at 100 uA
