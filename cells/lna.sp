@@ -89,11 +89,12 @@ xtgp  vbn  calm  vbsw vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as
 xtpd  vbsw calm  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- calm shunt: calm high puts about 280 ohm (poly 224 + switch 55 at tt, scaled by 15/14
 * from the gm/8 design's 300 ohm) from out to vss. It sinks the 4.1 mA that the off groups
-* gave up, so out sits within 6 mV of
-* its calm-low DC at tt (within 0.23 V over the corners), and it brings Z_th back from
-* about 170 ohm (gm/8 alone) to within 10% of its calm-low value at every corner.
-* Poly 6.5 um wide (0.6 mA per um, calibration only): the 13 um first try put 13 fF of
-* its own capacitance on out. Switch 16 um: its drain is most of the shunt's 14 fF at out
+* gave up, so out keeps its calm-low DC, and it brings Z_th in calibration back near its
+* calm-low value. At gm/8 (lna bench, every corner): out within 6 mV of its calm-low DC at tt
+* (0.23 V over the corners), Z_th within 10%; at gm/16 the notch moves under 0.01 % between
+* the calm states at tt (tune bench); the other corners are in docs/results.md.
+* Poly about 7 um wide (0.6 mA per um, calibration only): a 13 um first try put 13 fF of
+* its own capacitance on out. Switch 17 um: its drain is most of the shunt's 14 fF at out
 * with calm low; 8 um (Ron about 120 ohm) left Z_th 26% apart between the states at tt.
 xrsh  out t vss sky130_fd_pr__res_high_po w=6.96 l=3.25
 xmsh  t  calm vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 nf=8 ad=2.47 as=3.08 pd=19.32 ps=24.1

@@ -59,7 +59,7 @@ only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that fai
 
     cells/      lna.sp trap.sp det.sp cmp.sp bias.sp (leaf cells, one block a file), pintrap.sp (top)
     rtl/        pintrap_cal.sv, the start-up search;  tb/ its bench
-    benches/    cal.tcl tune.tcl (Tcl command benches), det step ring blocker power lna trap (decks),
+    benches/    cal.tcl tune.tcl (Tcl command benches), det step ring blocker power lna (decks),
                 fixtures/ (locked)
     tcl/        raw.tcl (ngspice raw reader), notch.tcl (notch finder), sim.tcl (deck runner),
                 results.tcl (writes the tables above from a run)
