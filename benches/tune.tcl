@@ -7,9 +7,9 @@
 #            (the relative step between adjacent codes), calm_shift_pct (the largest
 #            |f(calm high) / f(calm low) - 1| over the 32 codes) and calm_shift_best_pct (at the
 #            best code, the least gain at 2.44 GHz with calm low).
-# 2. tone    The whole circuit in calibration mode under the -15 dBm tone, codes best-3..best+3
-#            around the small-signal best code with calm high: tone_shift_pct, the notch's move
-#            under the tone (second review, case 1), and tone_best_code.
+# 2. tone    The whole circuit in calibration mode under the -15 dBm tone, at the small-signal
+#            best code with calm high, the tone stepped over the notch: tone_shift_pct, the
+#            notch's move under the tone (second review, case 1).
 # 3. rnet    The bias block and the trap alone, driven at out by an AC current: Z = v(out).
 #            At each code the series resonance is where Im Z crosses zero (interpolated); R_net
 #            is Re Z there. Prints rnet_best_ohm (at the best code) and rnet_min_ohm (over the
@@ -72,73 +72,61 @@ sim::figure step_mean_pct [expr {[::tcl::mathop::+ {*}$steps] / 31.0}]
 sim::figure calm_shift_pct $shift_max
 sim::figure calm_shift_best_pct [expr {100.0 * abs($centre(1,$best) / $centre(0,$best) - 1)}]
 
-# ---- 2. the notch under the calibration tone: calm high, the -15 dBm tone on, codes around the
-# small-signal best code with calm high; the 2.44 GHz amplitude at out over the last 24 periods
-# of a 30 ns transient. The fractional code of least amplitude (a parabola in amplitude^2
-# through the least code and its neighbours), against the same for the small-signal gain,
-# times the mean step, is the notch's shift under the tone.
-proc frac_min {vals} {
-    # vals: list of {code value}; parabola through the least and its neighbours
-    set vals [lsort -integer -index 0 $vals]
-    set i 0
-    for {set j 1} {$j < [llength $vals]} {incr j} {
-        if {[lindex $vals $j 1] < [lindex $vals $i 1]} {
-            set i $j
-        }
-    }
-    if {$i == 0 || $i == [llength $vals] - 1} {
-        return [lindex $vals $i 0]
-    }
-    set y0 [lindex $vals [expr {$i - 1}] 1]
-    set y1 [lindex $vals $i 1]
-    set y2 [lindex $vals [expr {$i + 1}] 1]
-    set den [expr {$y0 - 2.0 * $y1 + $y2}]
-    if {$den <= 0} {
-        return [lindex $vals $i 0]
-    }
-    return [expr {[lindex $vals $i 0] + 0.5 * ($y0 - $y2) / $den}]
-}
-set lo [expr {max(0, $best_calm - 3)}]
-set hi [expr {min(31, $best_calm + 3)}]
-set t0 [expr {30e-9 - 24 / 2.44e9}]
+# ---- 2. the notch under the calibration tone: calm high, the -15 dBm tone on, at the
+# small-signal best code with calm high. The tone is stepped over the small-signal notch,
+# f_c (1 + d) with d from -3 % to +3 % in 1 % steps, and the amplitude of v(out) at the tone is
+# its Fourier component over the last whole periods in 20-30 ns of a 30 ns transient. The
+# notch finder's centre of that amplitude against f_c is the notch's move under the tone. A
+# least amplitude at either end of the steps makes 3 % a lower bound (tone_min_at_edge = 1).
+set fc $centre(1,$best_calm)
+set dlist {-0.03 -0.02 -0.01 0 0.01 0.02 0.03}
 set body "[sim::frame {vemf emf 0 dc 0 sin(0 0.1125 2.44e9 0 0 0)} {calm 0 0}]
-[sim::code_sources 0 1]
+[sim::code_sources $best_calm 1]
 * trapezoidal, reltol 1e-4, 5 ps steps, as in the transient decks (docs/failures.md, B3)
 .option method=trap reltol=1e-4
 .control
 set num_threads=1
-[sim::code_loop $lo $hi "  save out
-  tran 5p 30n 0 5p
-  linearize out
-  let c1 = v(out) * cos(2 * pi * 2.44e9 * time)
-  let s1 = v(out) * sin(2 * pi * 2.44e9 * time)
-  meas tran tc integ c1 from=$t0 to=30n
-  meas tran ts integ s1 from=$t0 to=30n
-  let amp = 2 / (30n - $t0) * sqrt(tc^2 + ts^2)
-  echo \"tone_amp \$k = \$&amp\""].endc
 "
+set i 0
+foreach d $dlist {
+    set f [expr {$fc * (1 + $d)}]
+    set n [expr {int(10e-9 * $f)}]
+    set t0 [expr {30e-9 - $n / $f}]
+    append body "alter @vemf\[sin\] = \[ 0 0.1125 $f 0 0 0 \]
+save out
+tran 5p 30n 0 5p
+linearize out
+let c1 = v(out) * cos(2 * pi * $f * time)
+let s1 = v(out) * sin(2 * pi * $f * time)
+meas tran tc integ c1 from=$t0 to=30n
+meas tran ts integ s1 from=$t0 to=30n
+let amp = 2 / (30n - $t0) * sqrt(tc^2 + ts^2)
+echo \"tone_amp $i = \$&amp\"
+destroy all
+"
+    incr i
+}
+append body ".endc\n"
 set log [sim::run tone $body]
-set ls {}
+set fs {}
+set amps {}
 foreach line [split $log \n] {
-    if {[regexp {^tone_amp (\d+) = (\S+)} $line -> k a]} {
-        lappend ls [list $k [expr {$a * $a}]]
+    if {[regexp {^tone_amp (\d+) = (\S+)} $line -> i a]} {
+        lappend fs [expr {$fc * (1 + [lindex $dlist $i])}]
+        lappend amps $a
     }
 }
-if {[llength $ls] != $hi - $lo + 1} {
-    error "tune: the tone runs gave [llength $ls] amplitudes, not [expr {$hi - $lo + 1}]"
+if {[llength $amps] != [llength $dlist]} {
+    error "tune: the tone runs gave [llength $amps] amplitudes, not [llength $dlist]"
 }
-set ss {}
-for {set k $lo} {$k <= $hi} {incr k} {
-    lappend ss [list $k [expr {pow(10, $g244(1,$k) / 10.0)}]]
-}
-set k_tone [frac_min $ls]
-set k_small [frac_min $ss]
-set mean_step [expr {[::tcl::mathop::+ {*}$steps] / 31.0}]
 sim::figure best_calm_code $best_calm
-sim::figure tone_best_code [expr {round($k_tone)}]
-# a least amplitude at the window's edge makes the shift below a lower bound
-sim::figure tone_min_at_edge [expr {($k_tone <= $lo || $k_tone >= $hi) ? 1 : 0}]
-sim::figure tone_shift_pct [expr {abs($k_tone - $k_small) * $mean_step}]
+if {[catch {notch::find $fs $amps} n]} {
+    sim::figure tone_min_at_edge 1
+    sim::figure tone_shift_pct 3.0
+} else {
+    sim::figure tone_min_at_edge 0
+    sim::figure tone_shift_pct [expr {100.0 * abs([dict get $n centre] / $fc - 1)}]
+}
 
 # ---- 3. the trap alone: its impedance at each code
 set plots [sim::scan ztrap "vdd vdd 0 $vdd
