@@ -18,10 +18,16 @@ peak-to-peak at out rose monotonically with the code (77, 136, 172, 192 mV at co
 while the small-signal best code was 12, and the transistor-level search ended at code 1. The
 notch under the tone was not shifted by a few per cent: it was gone.
 
-What the project does: the trap's transconductors are degenerated and biased for the tone's
-swing, and the LNA's calibration mode cuts its input transconductance further (the suggested
-gm/8). The row that judges the outcome is code_error (searched against best code, at every
-corner), with the rejection rows at the searched code.
+What the project does: the LNA's calibration mode leaves one sixteenth of its input fingers on
+(at the suggested gm/8 the search still ended three codes low, on code 9 against 12), with a
+switched shunt that keeps out's DC and Z_th; the trap's gm1 pair is degenerated (34 ohm a side)
+and its x source carries 1.6 mA. The tune bench now measures the notch under the tone by
+stepping the tone across it in calibration mode (row tone_shift, 0.1 %): 0.63 % at tt, half a
+code, and the transistor-level search lands on the best code there (row code_error, 0; 23.3 dB
+of rejection). The detector's RF gain was not raised by 6 dB: its designer found that the load
+resistors' drop or a third stage costs the headroom and settling it has at 1.71 V; the
+comparator still decides the smaller steps at tt over 20 mismatch samples. The other corners
+are open in signoff/pending.
 
 2. The allowed calm shift breaks the 1 dB search loss
 ------------------------------------------------------
@@ -45,9 +51,11 @@ explicit series resistors, computed from the layout, in the series-capacitor and
 ---------------------------------------------------------------------------------
 
 Held. The trap's notch transconductor needs a DC feed at x, since the series MIM blocks DC; that
-source's noise at x is amplified in band like the gyrator's own. With the LNA alone at about
-5.2 dB NF at tt (lna bench), the front end's NF with the trap is over the 6 dB row; the figure is
-in signoff/pending (row nf). The trap's feed is degenerated; the remaining noise is an open item.
+source's noise at x is amplified in band like the gyrator's own. In this trap the notch
+device M3 and its pfet source at x make that noise; the trap's designer estimates 15-20 mS of
+noise conductance at x against the 5 mS the case asks for. With the LNA alone at about 5.2 dB
+NF at tt, the front end's NF is 7.7 dB at tt (row nf, 6 dB); the figures are in
+signoff/pending. The remaining noise is an open item.
 
 5. 25 ns settling covers a 6 dB step, but the search stores after much larger jumps
 -----------------------------------------------------------------------------------
@@ -55,9 +63,11 @@ in signoff/pending (row nf). The trap's feed is degenerated; the remaining noise
 Held. At tt the detector, loaded by the comparator with store high, was 3.2 mV from its final
 value 25 ns after the tone at out fell from 90 to 6 mV peak, and 1.4 mV after 40 ns, against a
 decision budget of 0.3 mV. The calibration logic's store phase is now 8 cycles (40 ns) and its
-compare phase 5 (25 ns): 72 cycles, 360 ns, inside the 400 ns search_time row. The det bench
-prints the residue 40 ns after such a step. The model's detector settling belongs to the model,
-which is not built yet (pending).
+compare phase 5 (25 ns): 72 cycles, 360 ns, inside the 400 ns search_time row. The detector's
+follower bias was made low-impedance; the det bench prints the residue 40 ns after such a step
+(row det_bigstep, 0.3 mV): 0.15 mV at tt, 0.31 mV at ss_hot and 0.85 mV at ss_cold, open in
+signoff/pending. The model's detector settling belongs to the model, which is not built yet
+(pending).
 
 6. Both cases of the step bench expect cmp = 1
 -----------------------------------------------
