@@ -45,8 +45,18 @@ C_ff (about 49 fF, x to y) as the main trim, R_f as the fine one.
 lvt pair as gm1) and the LNA in calibration mode under the -15 dBm tone, x swung about 0.4 V
 peak-to-peak, the pair saturated, and the peak-to-peak at out rose monotonically with the code
 (77, 136, 172, 192 mV at codes 4, 8, 12, 16; small-signal best code 12): the transistor-level
-search ended at code 1 (cal bench, tt). Cause: the pair's linear range is about +-0.1 V. Fix: see
-the trap cell's header (degenerated transconductors) and the LNA's calibration mode.
+search ended at code 1 (cal bench, tt). Cause: the pair's linear range is about +-0.1 V. Fix:
+the LNA's calibration mode cut further and the pair degenerated (T11). A fuller redesign for
+linearity and corners (a replica-referenced tail, resistor-defined gm, scratch decks of the
+trap) notched under the tone but 6 codes low, lost tuning span (15.7 %) and took 7.1 mW: not
+adopted.
+
+**T10. Centre far off at the corners (f16 1.44 GHz at ss_hot, 1.73 at ss_cold, 3.54 at ff_cold).**
+gm1 and gm2 came from device gm, the pair's tail was a resistor under a supply-ratio reference,
+and the cascode gates followed vdd. Open: resistor-defined gm alone cannot hold +-12 %, since
+res_high_po and the MIM move together by about +15 % and +14 % at ss and -15 % and -13 % at
+ff_cold (scratch decks of the trap), shifting a resistor-defined gm-C centre by about -24 % and
++35 %; it needs a wider bank or a coarse trim. Figures at every corner in signoff/pending.
 
 **T11. The search landed one to three codes below the best code (cal bench, tt).** With the LNA's
 calibration mode at gm/8 the search ended on code 9 against a best code of 12 (8.4 dB of
@@ -67,10 +77,6 @@ reactance there is well above Z_th), so the first comparison, codes 15 and 16, r
 rather than the trap. Kept as a design rule: the reset-code centre must sit within about 4
 codes of the notch at every corner, or the first step needs a wider comparison. Open at the
 corners (the centre spread of T10).
-
-**T10. Centre far off at the corners (f16 1.44 GHz at ss_hot, 1.73 at ss_cold, 3.54 at ff_cold).**
-gm1 and gm2 came from device gm, the pair's tail was a resistor under a supply-ratio reference,
-and the cascode gates followed vdd. Fix: see the trap cell's header.
 
 ## LNA and bias
 
@@ -103,6 +109,17 @@ current followed the reference's V_DS. Fix: the reference cascoded at vbc (0.88-
 **L7. The LNA's gate never biased in a supply-ramp transient.** The 10 kohm gate bias charges the
 fixture's 100 nF DC block, a 1 ms time constant. Benches start the LNA from its DC operating
 point; a ramped-supply start-up was checked on the bias block alone (settles in 38-69 ns).
+
+**L8. The calibration-mode shunt's poly put 13 fF on out.** A 13 um-wide resistor raised C_out
+from 72 to 94 fF (lna bench, tt). Fix: half the width (0.6 mA per um in calibration only).
+
+**L9. S11 at ss_hot fell from -8.56 to -8.09 dB with the shunt** (its switch drain at out). Three
+attempts: the narrow poly (kept); an 8 um switch (-8.27 dB, but Z_th 26 % apart between the
+calm states at tt); the bleed at l = 0.35 um (C_out back to 71 fF, but 0.36 dB of gain lost at
+4.8 GHz). Open (row s11).
+
+**L10. A 6 um switch of three 2 um fingers stopped the run at tt and ff_cold** on a BSIM4
+parameter check (u0 not positive): another broken model bin (L1). The size was dropped.
 
 ## Detector
 
