@@ -186,7 +186,7 @@ set appendwrite
     return $plots
 }
 
-# Magnitudes and dB of a complex vector.
+# Magnitudes of a complex vector ({re im} pairs).
 proc sim::mags {vec} {
     set out {}
     foreach z $vec {
