@@ -1,7 +1,7 @@
 * det: envelope detector of the pintrap calibration loop.
 * out (LNA output, 2.44 GHz tone) -> two AC-coupled cascoded CS gain stages
 * -> NMOS source follower near threshold (square-law detection on C_s1)
-* -> two res_high_po + MIM poles -> PMOS output follower driving det (2 pF).
+* -> two res_high_po + MIM poles -> PMOS flipped voltage follower driving det (2 pF).
 * The follower's gate bias vbf comes from a PMOS follower (low impedance, fast recovery).
 * det rises with the tone amplitude at out.
 * Currents are mirrored from vbd (gate of a 5/1 diode at 50 uA): I = 50 uA x W/5.
@@ -77,12 +77,19 @@ xrf2  f1   f2   vss sky130_fd_pr__res_high_po w=1.5 l=7.1
 xcf2  f2   vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ---- output follower --------------------------------------------------------
-* PMOS follower, body tied to its source (no body effect); 300 uA from a 6x PMOS mirror;
-* w=90: gm 3.3 mS at tt (simulated), about 300 ohm at det: det's pole with about 4 pF is
-* 1.2 ns, and the error while the comparator's storage common mode recovers through its
-* 2.8 kohm loads (det sees 2 pF in series with that) falls with this impedance.
-xm4   vss  f2   det  det sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=18
-xm4b  det  pd   vdd  vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12
+* Flipped voltage follower: xm4 (PMOS, body tied to its source) follows f2 up by its V_SG and
+* carries a fixed 300 uA into xm4s; xm4b, driven from xm4's drain fa, supplies det whatever
+* the load draws. The local loop divides the follower's 1/gm (about 300 ohm) by its gain, so
+* det holds while the comparator's storage common mode recovers through its 2.8 kohm loads
+* and draws on det through the 2 pF (that draw held det_settle at 24.7 ns at ss_cold and
+* det_bigstep at 0.85 mV with a plain follower fed by a current source; docs/failures.md D8).
+* w=90: gm 3.3 mS at tt (simulated); its gate capacitance is all that f2 sees, as before.
+xm4   fa   f2   det  det sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=18
+* 300 uA sink, 6 x the 5/1 diode on vbd; fa sits 0.2 V (ss_cold) to 0.43 V (ff_cold) above vss
+xm4s  fa   vbd  vss  vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6
+* supply device: V_SG about 1.4 V at 300 uA (tt, simulated), which puts fa low enough
+* to keep xm4 saturated (V_SD 0.8 V at tt, 0.76 V at ss_hot); w=32 lifted fa by 60 mV at tt
+xm4b  det  fa   vdd  vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=3
 * det's own 2 pF (kT/C 45 uV alone, less with the comparator's storage).
 xcdet det  vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 .ends det
