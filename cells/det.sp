@@ -85,11 +85,12 @@ xcf2  f2   vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * det_bigstep at 0.85 mV with a plain follower fed by a current source; docs/failures.md D8).
 * w=90: gm 3.3 mS at tt (simulated); its gate capacitance is all that f2 sees, as before.
 xm4   fa   f2   det  det sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=18
-* 300 uA sink, 6 x the 5/1 diode on vbd; fa sits 0.2 V (ss_cold) to 0.43 V (ff_cold) above vss
+* 300 uA sink, 6 x the 5/1 diode on vbd; fa sits 0.26 V (ss_cold) to 0.49 V (ff_cold) above vss
 xm4s  fa   vbd  vss  vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6
-* supply device: V_SG about 1.4 V at 300 uA (tt, simulated), which puts fa low enough
-* to keep xm4 saturated (V_SD 0.8 V at tt, 0.76 V at ss_hot); w=32 lifted fa by 60 mV at tt
-xm4b  det  fa   vdd  vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=3
+* supply device: V_SG about 1.35 V at 300 uA (tt, simulated), which puts fa low enough to keep
+* xm4 saturated (V_SD 0.78 V at tt, 0.70 V at ss_hot); w=32 against w=24 gave the sink 55 mV
+* more headroom at ss_cold and det_bigstep 0.22 against 0.28 mV there
+xm4b  det  fa   vdd  vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4
 * det's own 2 pF (kT/C 45 uV alone, less with the comparator's storage).
 xcdet det  vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 .ends det

@@ -64,10 +64,11 @@ Held. At tt the detector, loaded by the comparator with store high, was 3.2 mV f
 value 25 ns after the tone at out fell from 90 to 6 mV peak, and 1.4 mV after 40 ns, against a
 decision budget of 0.3 mV. The calibration logic's store phase is now 8 cycles (40 ns) and its
 compare phase 5 (25 ns): 72 cycles, 360 ns, inside the 400 ns search_time row. The detector's
-follower bias was made low-impedance; the det bench prints the residue 40 ns after such a step
-(row det_bigstep, 0.3 mV): 0.15 mV at tt, 0.31 mV at ss_hot and 0.85 mV at ss_cold, open in
-signoff/pending. The model's detector settling belongs to the model, which is not built yet
-(pending).
+follower bias was made low-impedance, and its output stage became a flipped voltage follower so
+that the comparator's storage, recovering, no longer drags det; the det bench prints the
+residue 40 ns after such a step (row det_bigstep, 0.3 mV), met at every corner, 0.22 mV at
+ss_cold the largest (figures in the README's results). The model's detector settling belongs
+to the model, which is not built yet (pending).
 
 6. Both cases of the step bench expect cmp = 1
 -----------------------------------------------

@@ -158,19 +158,6 @@ follower).
 
 **D8. det_settle met by 0.35 ns at ss_cold (24.65 ns) and 1.2 ns at ss_hot (23.8 ns).** A
 submission's CI run ended SIGNOFF FAIL on the spec check while the same tree ended OPEN here;
-the row with the least margin was det_settle, so the margin is taken as the cause (the CI log
-that was shown does not print the row). Split at ss_cold (det bench, variant decks): the
-detector alone, comparator replaced by a fixed node, settles in 18.9 ns; the comparator's
-storage common mode (time constant about 12 ns) adds the rest. A follower at twice the width and
-current lowered det's impedance but loaded f2 and settled no faster (25.4 ns); the square-law
-follower at 200 uA gave 16.0 ns alone but cut k_eff by 15 % (below 50 /V at ss_hot, where it is
-already 43 /V). Fix: C_s1 2 pF -> 1 pF (17.3 ns alone, k_eff unchanged, ripple 7 uV) and the
-stage-1 store switches' PMOS w=10 -> 30, which carry the loop where the NMOS half is off:
-22.5 ns at ss_cold, 21.7 ns at ss_hot, 17.2 ns at tt (det bench, signoff sim, 2026-12-24).
-det_bigstep fell from 0.85 to 0.52 mV at ss_cold and from 0.31 to 0.22 mV at ss_hot.
-
-**D8. det_settle met by 0.35 ns at ss_cold (24.65 ns) and 1.2 ns at ss_hot (23.8 ns).** A
-submission's CI run ended SIGNOFF FAIL on the spec check while the same tree ended OPEN here;
 the CI output shown does not name the row, and det_settle was the met row with the least
 margin, within what the transient's tolerances move a 1 % crossing. Split at ss_cold (det
 bench, variant decks): the detector with the comparator replaced by a fixed node settles in
@@ -183,9 +170,11 @@ the stage-1 store switches' PMOS at w=30 (22.5 ns), which the cal bench then sho
 second stage stored part of its recovery (-0.84 mV at the input, comparator deck with det
 behind 300 ohm and 2 pF). Fix: the output follower became a flipped voltage follower (same
 input device and current; its supply device is driven from the follower's drain), so det's
-impedance falls by the local loop's gain: 19.6 ns at ss_cold and det_bigstep 0.28 mV there
-(from 0.85 mV), with k_eff, ripple and current unchanged (det bench, signoff sim, ss_cold,
-2026-12-24). The comparator's switches stay as they were.
+impedance falls by the local loop's gain. With its supply device at w=32: det_settle 18.5 ns at
+ss_cold, 19.6 at ss_hot, 15.6 at tt, 11.9 at ff_cold; det_bigstep 0.22 mV at ss_cold (from
+0.85 mV), 0.08 at ss_hot; k_eff, ripple and current unchanged (det bench decks at the four
+corners, 2026-12-24; the CI run in the README's results repeats them). The comparator's
+switches stay as they were.
 
 ## Comparator
 

@@ -21,5 +21,5 @@ Open items are in `signoff/pending` with their figures.
 | case 2 | the allowed calm shift breaks the 1 dB search loss | rows calm_shift, tone_shift; search_loss (not built) | held; open (pending) |
 | case 3 | C-only extraction leaves out wiring resistance | the drawn trap | held; not built yet: the rule is in the pending row of the drawn trap |
 | case 4 | the noise budget omits the notch transconductor's feed | row nf | held; open (pending) |
-| case 5 | 25 ns covers a 6 dB step, not the search's larger jumps | row det_bigstep; the logic's 8-cycle store phase | held; met at tt, open at ss_hot and ss_cold |
+| case 5 | 25 ns covers a 6 dB step, not the search's larger jumps | row det_bigstep; the logic's 8-cycle store phase | held; fixed: met at every corner (the detector's output is a flipped voltage follower); the model's detector settling is not built yet |
 | case 6 | both step cases expect cmp = 1 | row decision_up (step.up requires cmp = 0, in the logic's order) | held; fixed: met in all 20 samples |
