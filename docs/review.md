@@ -7,7 +7,7 @@ Open items are in `signoff/pending` with their figures.
 
 | id | finding | shown by | status now |
 |---|---|---|---|
-| DR-1 | the detector's output cannot charge the comparator's storage | det bench (det.settle_ns, comparator attached, store high); cal.code_error | built: a PMOS output follower (about 300 ohm) drives det with its own 2 pF. det_settle met at every corner (13.9-24.7 ns) |
+| DR-1 | the detector's output cannot charge the comparator's storage | det bench (det.settle_ns, comparator attached, store high); cal.code_error | built: a PMOS flipped voltage follower drives det with its own 2 pF (its local loop holds det while the storage recovers). det_settle met at every corner (11.9-19.6 ns, clean-clone CI run of 695aa34) |
 | DR-2 | the calibration tone compresses the trap at the notch | rows calm_shift, tone_shift, code_error; the rejection rows at the searched code | built: calm leaves 1/16 of the LNA's input on, the trap's gm1 is degenerated. At tt the search lands on the best code (code_error 0, 23.3 dB); tone_shift 0.63 % at tt and calm_shift at the ss corners are open |
 | DR-3 | the search cannot resolve the bottom of the notch | cal.code_error; row search_loss over 20 seeds with noise | RF gain stage ahead of the follower (k_eff 52 /V at tt), 2 pF on det. The model, search_loss and the seeded noise at det are not built (pending) |
 | DR-4 | notch depth budgeted on the wrong output impedance | tune.rnet_best_ohm, tune.rnet_min_ohm; ring bench | R_net measured on the trap alone at every code (+6.8 ohm at the best code at tt); ringing met at every corner |
