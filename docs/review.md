@@ -17,7 +17,7 @@ Open items are in `signoff/pending` with their figures.
 | DR-8 | the trap's noise is amplified in band | row nf | open: 7.7 dB at tt (the LNA alone 5.2 dB, the trap's noise conductance about 15-20 mS) |
 | DR-9 | the step bench passes for the wrong reason | step bench: tone on from t = 0, a stale store from code 0 first, both directions | built |
 | DR-10 | CI arithmetic, tone injection, LNA bias mirror | .ci/run time; the benches drive the tone as the port's EMF; cells/bias.sp | built: the LNA's bias is a scaled replica of its input device at L = 0.15 um; the whole sign-off takes about 4 minutes on 8 cores |
-| case 1 | the tone overdrives the trap's sensing transconductor | row tone_shift; cal.code_error | held; fixed at tt (the search lands on the best code), tone_shift open |
+| case 1 | the tone overdrives the trap's sensing transconductor | row tone_shift; cal.code_error | held; open (listed): the search lands on the best code at tt, by a 0.055 mV step at det (the notch under the tone sits half a code low); row tone_shift 0.63 % at tt |
 | case 2 | the allowed calm shift breaks the 1 dB search loss | rows calm_shift, tone_shift; search_loss (not built) | held; open (pending) |
 | case 3 | C-only extraction leaves out wiring resistance | the drawn trap | held; not built yet: the rule is in the pending row of the drawn trap |
 | case 4 | the noise budget omits the notch transconductor's feed | row nf | held; open (pending) |
