@@ -23,7 +23,7 @@ What the project does: the LNA's calibration mode leaves one sixteenth of its in
 switched shunt that keeps out's DC and Z_th; the trap's gm1 pair is degenerated (34 ohm a side)
 and its x source carries 1.6 mA. The tune bench now measures the notch under the tone by
 stepping the tone across it in calibration mode (row tone_shift, 0.1 %): 0.63 % at tt, half a
-code, downwards. The transistor-level search lands on the best code there (row code_error, 0;
+code. The transistor-level search lands on the best code there (row code_error, 0;
 23.3 dB of rejection), but its step from code 9 to 10 moved det by only 0.055 mV in the CI run
 of commit 695aa34, because the notch under the tone sits between those codes; code 9 would give
 15.4 dB. The detector's RF gain was not raised by 6 dB: its designer found that the load
