@@ -158,8 +158,8 @@ follower).
 
 **D8. det_settle met by 0.35 ns at ss_cold (24.65 ns) and 1.2 ns at ss_hot (23.8 ns).** A
 submission's CI run ended SIGNOFF FAIL on the spec check while the same tree ended OPEN here;
-the CI output shown does not name the row, and det_settle was the met row with the least
-margin, within what the transient's tolerances move a 1 % crossing. Split at ss_cold (det
+the CI output shown does not name the row. det_settle was the met row with the least margin;
+that a different machine moves a 1 % crossing by that much is a guess, not shown here. Split at ss_cold (det
 bench, variant decks): the detector with the comparator replaced by a fixed node settles in
 18.9 ns; the comparator's storage common mode (time constant about 12 ns through its loads and
 the store switches) draws on det through the 2 pF for the rest. Tried: the follower at twice
