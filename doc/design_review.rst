@@ -69,7 +69,7 @@ compare phase 5 (25 ns): 72 cycles, 360 ns, inside the 400 ns search_time row. T
 follower bias was made low-impedance, and its output stage became a flipped voltage follower so
 that the comparator's storage, recovering, no longer drags det; the det bench prints the
 residue 40 ns after such a step (row det_bigstep, 0.3 mV), met at every corner, 0.22 mV at
-ss_cold the largest (figures in the README's results). The model's detector settling belongs
+ss_cold the largest (every corner in Results, from the CI run of 695aa34). The model's detector settling belongs
 to the model, which is not built yet (pending).
 
 6. Both cases of the step bench expect cmp = 1
