@@ -38,7 +38,7 @@ acal \[dclk drst dstart dcmp\] \[dc4 dc3 dc2 dc1 dc0 dcalm dtone dstore dstrobe 
 adac \[dc4 dc3 dc2 dc1 dc0 dcalm dtone dstore dstrobe dbusy ddone\] \[code4 code3 code2 code1 code0 calm tone_en store strobe busy done\] dac_out
 .model dac_out dac_bridge out_low=0 out_high=$vdd t_rise=50p t_fall=50p
 rbusy busy 0 1meg
-* trapezoidal, reltol 1e-4, 5 ps steps, as in the transient decks (docs/failures.md, B3)
+* trapezoidal, reltol 1e-4, 5 ps steps, as in the transient decks (Design failures, B3)
 .option method=trap reltol=1e-4
 .control
 set num_threads=1

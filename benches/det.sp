@@ -29,7 +29,7 @@ xcmp2 det2 store strobe cmp2 vdd vss vbp2 cmp
 .ic v(xcmp.q)=0 v(xcmp.qb)=1.7 v(xcmp2.q)=0 v(xcmp2.qb)=1.7
 * Integration: trapezoidal, reltol 1e-4, steps of at most 5 ps (82 a period at 2.44 GHz).
 * Gear at 10 ps steps moved the notch that a transient sees by 0.6 codes against AC, and
-* 20 ps steps moved det by millivolts (docs/failures.md, B3).
+* 20 ps steps moved det by millivolts (Design failures, B3).
 .option method=trap reltol=1e-4
 .control
 set num_threads=1

@@ -82,7 +82,7 @@ set fc $centre(1,$best_calm)
 set dlist {-0.03 -0.02 -0.01 0 0.01 0.02 0.03}
 set body "[sim::frame {vemf emf 0 dc 0 sin(0 0.1125 2.44e9 0 0 0)} {calm 0 0}]
 [sim::code_sources $best_calm 1]
-* trapezoidal, reltol 1e-4, 5 ps steps, as in the transient decks (docs/failures.md, B3)
+* trapezoidal, reltol 1e-4, 5 ps steps, as in the transient decks (Design failures, B3)
 .option method=trap reltol=1e-4
 .control
 set num_threads=1

@@ -5,7 +5,7 @@
 # VALUES.CSV is the spec/values.csv that `signoff run` leaves (row, where, value, unit,
 # netlist); RUN names the run that made it (command, date). It rewrites, in place:
 #   README.md          between the markers 'results:begin' and 'results:end': the typical corner
-#   docs/results.md    the whole file: every row at every corner and sample
+#   doc/results.md    the whole file: every row at every corner and sample
 # Both say that they are generated, by this script, from which run. The limits are read from
 # the configuration's rows through `signoff`'s table (spec/table.md beside VALUES.CSV).
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -88,7 +88,7 @@ set fh [open [file join $root README.md] w]
 puts -nonewline $fh $readme
 close $fh
 
-# docs/results.md: every corner and sample
+# doc/results.md: every corner and sample
 set d "# Results\n\n_${stamp}_\n\nEach row of the specification and of the project, at every corner (and\nmismatch sample at tt) where it was run. 'schematic' means the schematic netlist was\nsimulated: no block is drawn yet.\n\n| row | limit | where | value | unit |\n|---|---|---|---|---|\n"
 foreach row $rows {
     foreach v $vals($row) {
@@ -96,7 +96,7 @@ foreach row $rows {
         append d "| $row | [expr {[dict exists $limit $row] ? [dict get $limit $row] : {}}] | $where | [fmt $value] | $unit |\n"
     }
 }
-set fh [open [file join $root docs results.md] w]
+set fh [open [file join $root doc results.md] w]
 puts -nonewline $fh $d
 close $fh
-puts "results: README.md and docs/results.md written from $csv"
+puts "results: README.md and doc/results.md written from $csv"
