@@ -1,5 +1,6 @@
 blocker: fall of the 4 GHz gain under a -20 dBm blocker at 2.44 GHz, best code
-* The best code: an AC scan of the 32 codes at 2.44 GHz, normal operation. Then two 50 ns
+* benches/blocker.tcl finds g by the AC rule and the best code by an AC scan of the 32 codes at
+* 2.44 GHz in normal operation, and sets them below. Then two 50 ns
 * transients at that code: a 4 GHz tone of -50 dBm available (EMF 2 mV peak) alone, and with a
 * 2.44 GHz blocker of -20 dBm available (EMF 63.2 mV peak). The 4 GHz amplitude of v(out) is its
 * Fourier component over the last 25 ns (100 periods of 4 GHz, 61 of 2.44 GHz, whole periods of
@@ -11,10 +12,17 @@ blocker: fall of the 4 GHz gain under a -20 dBm blocker at 2.44 GHz, best code
 vdd   vdd 0 {vdd}
 iiref vdd iref 50u
 vlo   lo 0 {vdd}
-vsig  emf s1 dc 0 ac 1 sin(0 2m 4e9 0 0 0)
+vsig  emf s1 dc 0 sin(0 2m 4e9 0 0 0)
 vblk  s1 0 dc 0 sin(0 0 2.44e9 0 0 0)
 xport emf in 0 rf_port
-xdut  in out vdd 0 iref code0 code1 code2 code3 code4 0 0 0 cmp pintrap
+xdut  in out vdd 0 iref clk g0 g1 g2 g3 trim_int trim_cmp code0 code1 code2 code3 code4 0 0 0 cmp pintrap
+* trim at rest; g set by benches/blocker.tcl
+vclk  clk 0 dc 0
+vti   trim_int 0 dc {vdd}
+vg0   g0 0 dc 0
+vg1   g1 0 dc {vdd}
+vg2   g2 0 dc {vdd}
+vg3   g3 0 dc 0
 xload out lo 0 mixer_load
 vc0 code0 0 pwl(0 0 1 0)
 vc1 code1 0 pwl(0 0 1 0)
@@ -28,34 +36,10 @@ vc4 code4 0 pwl(0 0 1 0)
 .option method=trap reltol=1e-4
 .control
 set num_threads=1
-* --- AC scan of the 32 codes at 2.44 GHz, normal operation: the best code has the least gain
 op
 let vv = v(vdd)
 set vddv = "$&vv"
-set best = -1
-set gbest = 1e9
-set k = 0
-while $k < 32
-  let b0 = ($k % 2) * $vddv
-  let b1 = (floor($k / 2) % 2) * $vddv
-  let b2 = (floor($k / 4) % 2) * $vddv
-  let b3 = (floor($k / 8) % 2) * $vddv
-  let b4 = (floor($k / 16) % 2) * $vddv
-  alter @vc0[pwl] = [ 0 $&b0 1 $&b0 ]
-  alter @vc1[pwl] = [ 0 $&b1 1 $&b1 ]
-  alter @vc2[pwl] = [ 0 $&b2 1 $&b2 ]
-  alter @vc3[pwl] = [ 0 $&b3 1 $&b3 ]
-  alter @vc4[pwl] = [ 0 $&b4 1 $&b4 ]
-  ac lin 1 2.44e9 2.44e9
-  let g = mag(v(out))
-  if g < $gbest
-    set gbest = "$&g"
-    set best = $k
-  end
-  destroy
-  let kk = $k + 1
-  set k = "$&kk"
-end
+set best = 16
 echo "best_code = $best"
 let b0 = ($best % 2) * $vddv
 let b1 = (floor($best / 2) % 2) * $vddv

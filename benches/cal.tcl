@@ -1,15 +1,19 @@
-# cal: the start-up search with the transistors in the loop, then the rows at the searched code.
+# cal: the gm trim and the start-up search with the transistors in the loop, then the rows at the
+# searched code.
 #
 # 1. search   The whole circuit and rtl/pintrap_cal.sv, compiled by Icarus and co-simulated
-#             through ngspice's d_cosim. The 2.44 GHz tone (-15 dBm available, EMF 112.5 mV
-#             peak) is the EMF of the 50 ohm port, gated by the logic's tone_en, so it is on from
-#             start to done. Prints code and search_ns (start rising to done rising).
-# 2. scan     AC at 2.44 GHz at each of the 32 codes, normal operation: best_code (least gain)
-#             and code_error = |code - best_code|.
-# 3. trimmed  AC 1.1-5.0 GHz (10 MHz steps) and .noise 3.1-4.8 GHz at the searched code, calm
-#             low: gain_min_db (3.1-4.8 GHz), rej_db (gain at 4 GHz less gain at 2.44 GHz),
-#             rej_band_db (less the largest gain over 2.40-2.48 GHz), s11_max_db, nf_max_db.
-# 4. reset    AC at the reset code 16: rej_untrimmed_db, rej_band_untrimmed_db.
+#             through ngspice's d_cosim. Reset falls away at 4 ns and the logic trims g first;
+#             ready rises after 53 cycles, and start rises at 280 ns, after it. The 2.44 GHz tone
+#             (-15 dBm available, EMF 112.5 mV peak) is the EMF of the 50 ohm port, gated by the
+#             logic's tone_en, so it is on from start to done. Prints g (the trim's), code and
+#             search_ns (start rising to done rising).
+# 2. scan     AC at 2.44 GHz at each of the 32 codes, normal operation, at the trimmed g:
+#             best_code (least gain) and code_error = |code - best_code|.
+# 3. trimmed  AC 1.1-5.0 GHz (10 MHz steps) and .noise 3.1-4.8 GHz at the searched code and the
+#             trimmed g, calm low: gain_min_db (3.1-4.8 GHz), rej_db (gain at 4 GHz less gain at
+#             2.44 GHz), rej_band_db (less the largest gain over 2.40-2.48 GHz), s11_max_db,
+#             nf_max_db.
+# 4. reset    AC at the reset code 16, trimmed g: rej_untrimmed_db, rej_band_untrimmed_db.
 # Gain is |v(out) / (emf / 2)|; S11 = 2 v(src) / emf - 1 at the port's 50 ohm node; NF is the
 # input-referred noise over the source resistor's own, 4 k T 50, at the run's temperature.
 set root [pwd]
@@ -19,83 +23,54 @@ source [file join $root tcl sim.tcl]
 
 sim::setup
 set vdd [sim::get vdd]
-set dir [sim::get dir]
-set tstart 10e-9      ;# start rises after reset (released at 4 ns)
-set tlimit 410e-9     ;# start + 400 ns, the row's limit: a later done fails the row anyway
 
-# ---- 1. the search, logic in the loop
-exec iverilog -g2012 -o [file join $dir pintrap_cal] [file join $root rtl pintrap_cal.sv]
+# ---- 1. the trim and the search, logic in the loop
+set tstart 280e-9     ;# start rises after ready (267.5 ns)
+set tlimit 690e-9     ;# start + 400 ns, the row's limit, and 10 ns: a later done fails the row
 set half [expr {$vdd / 2.0}]
 set body [sim::frame "bemf emf 0 v = v(tone_en) / $vdd * 0.1125 * sin(2 * pi * 2.44e9 * time)"]
 append body "
 vclk clk 0 pulse(0 $vdd 2.5n 50p 50p 2.45n 5n)
 vrst rst_n 0 pwl(0 0 4n 0 4.05n $vdd)
 vstart start 0 pwl(0 0 $tstart 0 [expr {$tstart + 50e-12}] $vdd)
-aadc \[clk rst_n start cmp\] \[dclk drst dstart dcmp\] adc_in
-.model adc_in adc_bridge in_low=$half in_high=$half rise_delay=1p fall_delay=1p
-acal \[dclk drst dstart dcmp\] \[dc4 dc3 dc2 dc1 dc0 dcalm dtone dstore dstrobe dbusy ddone\] logic
-.model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $dir pintrap_cal]\"\]
-adac \[dc4 dc3 dc2 dc1 dc0 dcalm dtone dstore dstrobe dbusy ddone\] \[code4 code3 code2 code1 code0 calm tone_en store strobe busy done\] dac_out
-.model dac_out dac_bridge out_low=0 out_high=$vdd t_rise=50p t_fall=50p
-rbusy busy 0 1meg
+[sim::logic_lines]
 * trapezoidal, reltol 1e-4, 5 ps steps, as in the transient decks (Design failures, B3)
 .option method=trap reltol=1e-4
 .control
 set num_threads=1
-save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.det) v(cmp) v(store) v(strobe)
+save v(done) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(g0) v(g1) v(g2) v(g3) v(xdut.det) v(cmp) v(store) v(strobe) v(trim_int) v(trim_cmp)
 tran 5p $tlimit 0 5p
 set filetype=binary
-write [sim::raw search.raw] v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.det) v(cmp) v(store) v(strobe)
+write [sim::raw search.raw] v(done) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(g0) v(g1) v(g2) v(g3) v(xdut.det) v(cmp) v(store) v(strobe) v(trim_int) v(trim_cmp)
 .endc
 "
 sim::run search $body {search.raw}
 set p [raw::plot [sim::raw search.raw] "Transient*"]
-set t [raw::vector $p time]
-set done [raw::vector $p v(done)]
-set tdone ""
-for {set i 1} {$i < [llength $t]} {incr i} {
-    set a [lindex $done [expr {$i - 1}]]
-    set b [lindex $done $i]
-    if {$a < $half && $b >= $half} {
-        set ta [lindex $t [expr {$i - 1}]]
-        set tdone [expr {$ta + ([lindex $t $i] - $ta) * ($half - $a) / ($b - $a)}]
-        break
-    }
+set tready [sim::rise_time $p v(ready)]
+if {$tready eq "" || $tready > $tstart} {
+    error "cal: ready did not rise before start ([expr {$tstart * 1e9}] ns)"
 }
+set tdone [sim::rise_time $p v(done) $tstart]
 if {$tdone eq ""} {
     error "cal: done never rose within [expr {$tlimit * 1e9}] ns"
 }
-set code 0
-for {set i 0} {$i < 5} {incr i} {
-    if {[lindex [raw::vector $p v(code$i)] end] > $half} {
-        incr code [expr {1 << $i}]
-    }
-}
+set g [sim::bus_value $p g 4]
+set code [sim::bus_value $p code 5]
+sim::figure g $g
+sim::figure ready_ns [expr {$tready * 1e9}]
 sim::figure code $code
 sim::figure search_ns [expr {($tdone - $tstart) * 1e9}]
 
-# ---- 2. the AC scan of the 32 codes at 2.44 GHz
-set plots [sim::scan scan "[sim::frame {vemf emf 0 dc 0 ac 1}][sim::code_sources 0 0]
-vstore store 0 dc 0
-vstrobe strobe 0 dc 0" "ac lin 1 2.44e9 2.44e9"]
-set best -1
-set gbest 1e99
-set k 0
-foreach pl $plots {
-    set g [lindex [sim::mags [raw::vector $pl v(out)]] 0]
-    if {$g < $gbest} {
-        set gbest $g
-        set best $k
-    }
-    incr k
-}
+# ---- 2. the AC scan of the 32 codes at 2.44 GHz, at the trimmed g
+set best [sim::best_code $g]
 sim::figure best_code $best
 sim::figure code_error [expr {abs($code - $best)}]
 
 # ---- 3 and 4. AC (and noise) at the searched code and at the reset code
-proc ac_deck {name code noise} {
+proc ac_deck {name code g noise} {
     set body [sim::frame "vemf emf 0 dc 0 ac 1"]
     append body [sim::code_sources $code 0]
+    append body [sim::g_sources $g]
     append body "vstore store 0 dc 0\nvstrobe strobe 0 dc 0\n"
     append body "
 .control
@@ -120,13 +95,13 @@ write [sim::raw ${name}_noise.raw] inoise_spectrum
     sim::run $name $body $raws
     set pl [raw::plot [sim::raw $name.raw] "AC*"]
     set f [sim::reals [raw::vector $pl frequency]]
-    set g [sim::mags [raw::vector $pl gain]]
+    set h [sim::mags [raw::vector $pl gain]]
     set s [sim::mags [raw::vector $pl s11]]
-    set r [dict create f $f g $g]
+    set r [dict create f $f h $h]
     # least gain and largest S11 over the band, at the sweep's points and the band's edges
     set gmin 1e99
     set smax -1e99
-    foreach fx $f gx $g sx $s {
+    foreach fx $f gx $h sx $s {
         if {$fx >= 3.1e9 - 1 && $fx <= 4.8e9 + 1} {
             set gmin [expr {min($gmin, 20 * log10($gx))}]
             set smax [expr {max($smax, 20 * log10($sx))}]
@@ -134,13 +109,13 @@ write [sim::raw ${name}_noise.raw] inoise_spectrum
     }
     dict set r gain_min_db $gmin
     dict set r s11_max_db $smax
-    dict set r rej_db [expr {[notch::gain_db $f $g 4.0e9] - [notch::gain_db $f $g 2.44e9]}]
-    dict set r rej_band_db [notch::rejection $f $g 4.0e9 2.40e9 2.48e9]
+    dict set r rej_db [expr {[notch::gain_db $f $h 4.0e9] - [notch::gain_db $f $h 2.44e9]}]
+    dict set r rej_band_db [notch::rejection $f $h 4.0e9 2.40e9 2.48e9]
     # the notch's centre is printed when it lies inside the sweep (it judges no row)
-    if {![catch {notch::find $f $g} n]} {
+    if {![catch {notch::find $f $h} n]} {
         dict set r notch_ghz [expr {[dict get $n centre] / 1e9}]
     }
-    dict set r gain_4g_db [notch::gain_db $f $g 4.0e9]
+    dict set r gain_4g_db [notch::gain_db $f $h 4.0e9]
     if {$noise} {
         set np [raw::plot [sim::raw ${name}_noise.raw]]
         set kT4R [expr {4 * 1.380649e-23 * ([sim::get temp] + 273.15) * 50.0}]
@@ -154,13 +129,13 @@ write [sim::raw ${name}_noise.raw] inoise_spectrum
     return $r
 }
 
-set tr [ac_deck trimmed $code 1]
+set tr [ac_deck trimmed $code $g 1]
 foreach key {gain_min_db rej_db rej_band_db nf_max_db s11_max_db gain_4g_db notch_ghz} {
     if {[dict exists $tr $key]} {
         sim::figure $key [dict get $tr $key]
     }
 }
-set un [ac_deck reset 16 0]
+set un [ac_deck reset 16 $g 0]
 sim::figure rej_untrimmed_db [dict get $un rej_db]
 sim::figure rej_band_untrimmed_db [dict get $un rej_band_db]
 if {[dict exists $un notch_ghz]} {

@@ -8,7 +8,8 @@ vss vss 0 0
 * the detector alone on its own supply source: idd_ma is its current
 vsd vddd 0 {vdd}
 ir vdd iref 50u
-xbias iref vdd vss vbn vbc vbt vbd vbp bias
+* trim at rest: clock stopped, trim_int high
+xbias iref vss vss vss vss vss vdd tcmp vdd vss vbn vbc vbt vbd vbp bias
 * tone amplitude: a1 from 0, a2 at 100 ns, a1 at 200 ns (steps on zero crossings of the tone)
 vam am 0 pwl(0 {a1} 100n {a1} 100.01n {a2} 200n {a2} 200.01n {a1})
 bout out 0 v = 0.95 + v(am)*sin(2*3.14159265358979*f0*time)
@@ -20,7 +21,7 @@ xcmp det store strobe cmp vdd vss vbp cmp
 * (out 90 mV peak from the start, 6 mV from 60 ns); det2's residue 40 ns after the step
 * against its final value (170-180 ns, 110 ns or more after the step)
 ir2 vdd iref2 50u
-xbias2 iref2 vdd vss vbn2 vbc2 vbt2 vbd2 vbp2 bias
+xbias2 iref2 vss vss vss vss vss vdd tcmp2 vdd vss vbn2 vbc2 vbt2 vbd2 vbp2 bias
 vam2 am2 0 pwl(0 90m 60n 90m 60.01n 6m)
 bout2 out2 0 v = 0.95 + v(am2)*sin(2*3.14159265358979*f0*time)
 xdet2 out2 det2 vdd vss vbd2 det

@@ -1,5 +1,7 @@
 power: supply power of the whole front end, every block on, the calibration clock running
-* Normal operation at the reset code 16, no tone. The comparator is clocked once every 20 ns
+* Normal operation at the reset code 16, no tone, g by the AC rule (benches/power.tcl sets it
+* below: the slices on are those the trim leaves on), the 200 MHz clock into the bias block with
+* the trim at rest. The comparator is clocked once every 20 ns
 * (store 10 ns, compare 5 ns, strobe 5 ns), more often than the search's 70 ns step, so its
 * dynamic current is not undercounted; the
 * 50 uA reference is drawn from vdd, so its power is in the total. Power = vdd times the mean
@@ -14,7 +16,13 @@ iiref vdd iref 50u
 vlo   lo 0 {vdd}
 vemf  emf 0 dc 0
 xport emf in 0 rf_port
-xdut  in out vdd 0 iref 0 0 0 0 code4 0 store strobe cmp pintrap
+xdut  in out vdd 0 iref clk g0 g1 g2 g3 trim_int trim_cmp 0 0 0 0 code4 0 store strobe cmp pintrap
+vclk  clk 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
+vti   trim_int 0 dc {vdd}
+vg0   g0 0 dc 0
+vg1   g1 0 dc {vdd}
+vg2   g2 0 dc {vdd}
+vg3   g3 0 dc 0
 xload out lo 0 mixer_load
 vc4    code4 0 {vdd}
 vstore  store 0 pulse(0 {vdd} 0 50p 50p 10n 20n)

@@ -1,6 +1,6 @@
 ring: ringing after an input step at the highest-Q code
-* The highest-Q code is the one whose notch is deepest: an AC scan of the 32 codes over
-* 1.5-3.5 GHz, normal operation, takes the least gain of each. Then a 50 mV step of the source
+* benches/ring.tcl finds g by the AC rule and the highest-Q code, the one whose notch is deepest
+* in an AC scan of the 32 codes over 1.5-3.5 GHz at that g, and sets them below. Then a 50 mV step of the source
 * EMF (50 ps rise) at 2 ns; the ringing envelope is the peak-to-peak of v(out) over 2 ns windows:
 * decay_ratio = pp(22..24 ns) / pp(2..4 ns), 20 ns apart.
 .include benches/fixtures/rf_port.sp
@@ -12,7 +12,14 @@ iiref vdd iref 50u
 vlo   lo 0 {vdd}
 vemf  emf 0 dc 0 ac 1 pwl(0 0 2n 0 2.05n 0.05)
 xport emf in 0 rf_port
-xdut  in out vdd 0 iref code0 code1 code2 code3 code4 0 0 0 cmp pintrap
+xdut  in out vdd 0 iref clk g0 g1 g2 g3 trim_int trim_cmp code0 code1 code2 code3 code4 0 0 0 cmp pintrap
+* trim at rest; g set by benches/ring.tcl
+vclk  clk 0 dc 0
+vti   trim_int 0 dc {vdd}
+vg0   g0 0 dc 0
+vg1   g1 0 dc {vdd}
+vg2   g2 0 dc {vdd}
+vg3   g3 0 dc 0
 xload out lo 0 mixer_load
 vc0 code0 0 pwl(0 0 1 0)
 vc1 code1 0 pwl(0 0 1 0)
@@ -26,34 +33,10 @@ vc4 code4 0 pwl(0 0 1 0)
 .option method=trap reltol=1e-4
 .control
 set num_threads=1
-* --- AC scan of the 32 codes over 1.5-3.5 GHz, normal operation: the deepest notch
 op
 let vv = v(vdd)
 set vddv = "$&vv"
-set qcode = -1
-set gdeep = 1e9
-set k = 0
-while $k < 32
-  let b0 = ($k % 2) * $vddv
-  let b1 = (floor($k / 2) % 2) * $vddv
-  let b2 = (floor($k / 4) % 2) * $vddv
-  let b3 = (floor($k / 8) % 2) * $vddv
-  let b4 = (floor($k / 16) % 2) * $vddv
-  alter @vc0[pwl] = [ 0 $&b0 1 $&b0 ]
-  alter @vc1[pwl] = [ 0 $&b1 1 $&b1 ]
-  alter @vc2[pwl] = [ 0 $&b2 1 $&b2 ]
-  alter @vc3[pwl] = [ 0 $&b3 1 $&b3 ]
-  alter @vc4[pwl] = [ 0 $&b4 1 $&b4 ]
-  ac lin 401 1.5e9 3.5e9
-  let g = vecmin(mag(v(out)))
-  if g < $gdeep
-    set gdeep = "$&g"
-    set qcode = $k
-  end
-  destroy
-  let kk = $k + 1
-  set k = "$&kk"
-end
+set qcode = 16
 echo "q_code = $qcode"
 let b0 = ($qcode % 2) * $vddv
 let b1 = (floor($qcode / 2) % 2) * $vddv

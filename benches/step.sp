@@ -1,7 +1,8 @@
 step: one comparison step of the whole circuit, two codes above and below the best code
-* The best code comes from an AC scan of the 32 codes at 2.44 GHz in normal operation. Then one
-* transient, the calibration tone on from t = 0 and calm high, drives store, strobe and the code
-* as the calibration logic does (5 ns cycles, store 8 cycles, compare 5, strobe 1):
+* benches/step.tcl finds g by the AC rule and the best code by an AC scan of the 32 codes at
+* 2.44 GHz in normal operation, and sets them below. Then one transient, the calibration tone on
+* from t = 0 and calm high, drives store, strobe and the code as the calibration logic does
+* (5 ns cycles, store 8 cycles, compare 5, strobe 1):
 *   down case: a stale store at code 0 held first; store at best+2; compare best+3; strobe.
 *              det rises from best+2 to best+3, so cmp must be 1 (decide downward): step.down.
 *   up case:   a stale store at code 0 held first; store at best-3; compare best-2; strobe.
@@ -15,21 +16,26 @@ step: one comparison step of the whole circuit, two codes above and below the be
 vdd   vdd 0 {vdd}
 iiref vdd iref 50u
 vlo   lo 0 {vdd}
-* tone: 2.44 GHz, -15 dBm available, EMF 112.5 mV peak; ac 1 for the scan
-vemf  emf 0 dc 0 ac 1 sin(0 0.1125 2.44e9 0 0 0)
+* tone: 2.44 GHz, -15 dBm available, EMF 112.5 mV peak
+vemf  emf 0 dc 0 sin(0 0.1125 2.44e9 0 0 0)
 xport emf in 0 rf_port
-xdut  in out vdd 0 iref code0 code1 code2 code3 code4 calm store strobe cmp pintrap
+xdut  in out vdd 0 iref clk g0 g1 g2 g3 trim_int trim_cmp code0 code1 code2 code3 code4 calm store strobe cmp pintrap
+* trim at rest; g set by benches/step.tcl
+vclk  clk 0 dc 0
+vti   trim_int 0 dc {vdd}
+vg0   g0 0 dc 0
+vg1   g1 0 dc {vdd}
+vg2   g2 0 dc {vdd}
+vg3   g3 0 dc 0
 xload out lo 0 mixer_load
-* The code bits: ps (the scan's code; code 0 in the transient), then the four phase codes a..d,
-* set from the scan by alterparam before the transient.
-.param ps0=0 ps1=0 ps2=0 ps3=0 ps4=0
+* The code bits of the four phase codes a..d, set from the best code by alterparam
 .param pa0=0 pa1=0 pa2=0 pa3=0 pa4=0 pb0=0 pb1=0 pb2=0 pb3=0 pb4=0
 .param pc0=0 pc1=0 pc2=0 pc3=0 pc4=0 pd0=0 pd1=0 pd2=0 pd3=0 pd4=0 calmv=0
-vc0 code0 0 pwl(0 {ps0} 25n {ps0} 25.05n {pa0} 65n {pa0} 65.05n {pb0} 95n {pb0} 95.05n 0 120n 0 120.05n {pc0} 160n {pc0} 160.05n {pd0} 1 {pd0})
-vc1 code1 0 pwl(0 {ps1} 25n {ps1} 25.05n {pa1} 65n {pa1} 65.05n {pb1} 95n {pb1} 95.05n 0 120n 0 120.05n {pc1} 160n {pc1} 160.05n {pd1} 1 {pd1})
-vc2 code2 0 pwl(0 {ps2} 25n {ps2} 25.05n {pa2} 65n {pa2} 65.05n {pb2} 95n {pb2} 95.05n 0 120n 0 120.05n {pc2} 160n {pc2} 160.05n {pd2} 1 {pd2})
-vc3 code3 0 pwl(0 {ps3} 25n {ps3} 25.05n {pa3} 65n {pa3} 65.05n {pb3} 95n {pb3} 95.05n 0 120n 0 120.05n {pc3} 160n {pc3} 160.05n {pd3} 1 {pd3})
-vc4 code4 0 pwl(0 {ps4} 25n {ps4} 25.05n {pa4} 65n {pa4} 65.05n {pb4} 95n {pb4} 95.05n 0 120n 0 120.05n {pc4} 160n {pc4} 160.05n {pd4} 1 {pd4})
+vc0 code0 0 pwl(0 0 25n 0 25.05n {pa0} 65n {pa0} 65.05n {pb0} 95n {pb0} 95.05n 0 120n 0 120.05n {pc0} 160n {pc0} 160.05n {pd0} 1 {pd0})
+vc1 code1 0 pwl(0 0 25n 0 25.05n {pa1} 65n {pa1} 65.05n {pb1} 95n {pb1} 95.05n 0 120n 0 120.05n {pc1} 160n {pc1} 160.05n {pd1} 1 {pd1})
+vc2 code2 0 pwl(0 0 25n 0 25.05n {pa2} 65n {pa2} 65.05n {pb2} 95n {pb2} 95.05n 0 120n 0 120.05n {pc2} 160n {pc2} 160.05n {pd2} 1 {pd2})
+vc3 code3 0 pwl(0 0 25n 0 25.05n {pa3} 65n {pa3} 65.05n {pb3} 95n {pb3} 95.05n 0 120n 0 120.05n {pc3} 160n {pc3} 160.05n {pd3} 1 {pd3})
+vc4 code4 0 pwl(0 0 25n 0 25.05n {pa4} 65n {pa4} 65.05n {pb4} 95n {pb4} 95.05n 0 120n 0 120.05n {pc4} 160n {pc4} 160.05n {pd4} 1 {pd4})
 vcalm calm 0 dc {calmv}
 * store: high 0..20, 25..65, 95..115, 120..160 ns; strobe: high 90..95 and 185..190 ns
 vstore  store 0 pwl(0 {calmv} 20n {calmv} 20.05n 0 25n 0 25.05n {calmv} 65n {calmv} 65.05n 0 95n 0 95.05n {calmv} 115n {calmv} 115.05n 0 120n 0 120.05n {calmv} 160n {calmv} 160.05n 0 1 0)
@@ -41,35 +47,10 @@ vstrobe strobe 0 pwl(0 0 90n 0 90.05n {calmv} 95n {calmv} 95.05n 0 185n 0 185.05
 .option method=trap reltol=1e-4
 .control
 set num_threads=1
-* --- AC scan of the 32 codes at 2.44 GHz, normal operation (calm, store, strobe low): the best
-* code has the least gain
 op
 let vv = v(vdd)
 set vddv = "$&vv"
-set best = -1
-set gbest = 1e9
-set k = 0
-while $k < 32
-  let b0 = ($k % 2) * $vddv
-  let b1 = (floor($k / 2) % 2) * $vddv
-  let b2 = (floor($k / 4) % 2) * $vddv
-  let b3 = (floor($k / 8) % 2) * $vddv
-  let b4 = (floor($k / 16) % 2) * $vddv
-  alter @vc0[pwl] = [ 0 $&b0 1 $&b0 ]
-  alter @vc1[pwl] = [ 0 $&b1 1 $&b1 ]
-  alter @vc2[pwl] = [ 0 $&b2 1 $&b2 ]
-  alter @vc3[pwl] = [ 0 $&b3 1 $&b3 ]
-  alter @vc4[pwl] = [ 0 $&b4 1 $&b4 ]
-  ac lin 1 2.44e9 2.44e9
-  let g = mag(v(out))
-  if g < $gbest
-    set gbest = "$&g"
-    set best = $k
-  end
-  destroy
-  let kk = $k + 1
-  set k = "$&kk"
-end
+set best = 16
 echo "best_code = $best"
 if $best < 3
   echo "step: best code $best has no code best-3"

@@ -1,4 +1,5 @@
-# tune: the trap's tuning over its 32 codes, in both calm states, and its net resistance.
+# tune: the trap's tuning over its 32 codes, in both calm states, and its net resistance, at the
+# trim code g by the AC rule (sim::g_by_ac: the g whose notch at code 16 lies nearest 2.44 GHz).
 #
 # 1. notch   The whole circuit, AC 0.8-6.0 GHz in 5 MHz steps, at every code with calm low and
 #            high. The centre of each notch is found by the notch finder (a parabola in |H|^2
@@ -13,7 +14,9 @@
 # 3. rnet    The bias block and the trap alone, driven at out by an AC current: Z = v(out).
 #            At each code the series resonance is where Im Z crosses zero (interpolated); R_net
 #            is Re Z there. Prints rnet_best_ohm (at the best code) and rnet_min_ohm (over the
-#            codes), and z0_ohm at the best code, from the slope of Im Z: Z0 = (w / 2) dX/dw.
+#            codes), and z0_ohm at the best code, from the slope of Im Z: Z0 = (w / 2) dX/dw;
+#            then R_net at the best code of g - 1 and of g + 1 (rnet_gm1_ohm, rnet_gp1_ohm),
+#            where those codes exist (DR-22).
 set root [pwd]
 source [file join $root tcl raw.tcl]
 source [file join $root tcl notch.tcl]
@@ -21,12 +24,14 @@ source [file join $root tcl sim.tcl]
 
 sim::setup
 set vdd [sim::get vdd]
+set g [lindex [sim::g_by_ac] 0]
+sim::figure g $g
 
 # ---- 1. the notch of the whole circuit at each code and calm state
 set plots {}
 foreach calm {0 1} {
     lappend plots {*}[sim::scan notch$calm "[sim::frame {vemf emf 0 dc 0 ac 1} {calm 0 0}]
-[sim::code_sources 0 $calm]" "ac lin 1041 0.8e9 6.0e9"]
+[sim::code_sources 0 $calm][sim::g_sources $g]" "ac lin 1041 0.8e9 6.0e9"]
 }
 set i 0
 foreach calm {0 1} {
@@ -81,7 +86,7 @@ sim::figure calm_shift_best_pct [expr {100.0 * abs($centre(1,$best) / $centre(0,
 set fc $centre(1,$best_calm)
 set dlist {-0.03 -0.02 -0.01 0 0.01 0.02 0.03}
 set body "[sim::frame {vemf emf 0 dc 0 sin(0 0.1125 2.44e9 0 0 0)} {calm 0 0}]
-[sim::code_sources $best_calm 1]
+[sim::code_sources $best_calm 1][sim::g_sources $g]
 * trapezoidal, reltol 1e-4, 5 ps steps, as in the transient decks (Design failures, B3)
 .option method=trap reltol=1e-4
 .control
@@ -129,21 +134,23 @@ if {[catch {notch::find $fs $amps} n]} {
 }
 
 # ---- 3. the trap alone: its impedance at each code
-set plots [sim::scan ztrap "vdd vdd 0 $vdd
+proc trap_alone {g code} {
+    set vdd [sim::get vdd]
+    return "vdd vdd 0 $vdd
 iiref vdd iref 50u
-xbias iref vdd 0 vbn vbc vbt vbd vbp bias
-xtrap out code0 code1 code2 code3 code4 vdd 0 vbt trap
+xbias iref 0 g0 g1 g2 g3 trim_int trim_cmp vdd 0 vbn vbc vbt vbd vbp bias
+xtrap out code0 code1 code2 code3 code4 g0 g1 g2 g3 vdd 0 vbt trap
 * out held near the LNA's DC level through 1 Gohm; the AC current drives it
 vodc odc 0 0.95
 rodc odc out 1e9
 iac 0 out dc 0 ac 1
-[sim::code_sources 0 0]" "ac lin 1041 0.8e9 6.0e9"]
-set rmin 1e99
-for {set k 0} {$k < 32} {incr k} {
-    set pl [lindex $plots $k]
+[sim::code_sources $code 0][sim::g_sources $g]"
+}
+
+# Series resonance of a Z sweep: {f_res R_net Z0}, or an error naming the code.
+proc resonance {pl code} {
     set f [sim::reals [raw::vector $pl frequency]]
     set z [raw::vector $pl v(out)]
-    set found 0
     for {set i 1} {$i < [llength $f]} {incr i} {
         set xa [lindex $z [expr {$i - 1}] 1]
         set xb [lindex $z $i 1]
@@ -153,20 +160,38 @@ for {set k 0} {$k < 32} {incr k} {
             set rb [lindex $z $i 0]
             set fa [lindex $f [expr {$i - 1}]]
             set fb [lindex $f $i]
-            set rnet($k) [expr {$ra + $u * ($rb - $ra)}]
-            set fres($k) [expr {$fa + $u * ($fb - $fa)}]
             # Z0 = sqrt(L / C) = (w / 2) dX/dw at resonance
-            set z0($k) [expr {0.5 * ($fa + $fb) / 2.0 * ($xb - $xa) / ($fb - $fa)}]
-            set found 1
-            break
+            return [list [expr {$fa + $u * ($fb - $fa)}] [expr {$ra + $u * ($rb - $ra)}] \
+                        [expr {0.5 * ($fa + $fb) / 2.0 * ($xb - $xa) / ($fb - $fa)}]]
         }
     }
-    if {!$found} {
-        error "tune: code $k: the trap has no series resonance in 0.8-6.0 GHz"
-    }
+    error "tune: code $code: the trap has no series resonance in 0.8-6.0 GHz"
+}
+
+set plots [sim::scan ztrap [trap_alone $g 0] "ac lin 1041 0.8e9 6.0e9"]
+set rmin 1e99
+for {set k 0} {$k < 32} {incr k} {
+    lassign [resonance [lindex $plots $k] $k] fres($k) rnet($k) z0($k)
     set rmin [expr {min($rmin, $rnet($k))}]
 }
 sim::figure rnet_best_ohm $rnet($best)
 sim::figure rnet_min_ohm $rmin
 sim::figure z0_ohm $z0($best)
 sim::figure fres_best_ghz [expr {$fres($best) / 1e9}]
+foreach {dg name} {-1 gm1 1 gp1} {
+    set gx [expr {$g + $dg}]
+    if {$gx < 0 || $gx > 15} {
+        continue
+    }
+    set bx [sim::best_code $gx]
+    sim::run zg$name "[trap_alone $gx $bx]
+.control
+set num_threads=1
+set filetype=binary
+ac lin 1041 0.8e9 6.0e9
+write [sim::raw zg$name.raw] v(out)
+.endc
+" [list zg$name.raw]
+    sim::figure best_code_$name $bx
+    sim::figure rnet_${name}_ohm [lindex [resonance [raw::plot [sim::raw zg$name.raw]] $bx] 1]
+}

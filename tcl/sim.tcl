@@ -6,11 +6,17 @@
 #                                 fixtures and the top level, then BODY) and runs ngspice -b on it;
 #                                 fails on a non-zero exit, an error line, or a missing raw file
 #                                 that BODY writes; returns the log
+#   sim::deck NAME SUBS        -> runs the plain deck benches/NAME.sp through sim::run, each line
+#                                 that begins with a key of SUBS replaced by its value; returns the log
 #   sim::figure NAME VALUE     -> prints "NAME = VALUE", the line that signoff reads
-#   sim::code_bits CODE VDD    -> the five bit levels, code0 first
-#   sim::code_loop FROM TO LINES -> control lines running LINES at each code, FROM..TO
-#   sim::frame EMF ?CTL?       -> the circuit around the front end (supply, port, load)
+#   sim::log_figures LOG       -> prints again every "name = number" line of a deck's log
+#   sim::frame EMF ?CTL?       -> the circuit around the front end (supply, port, load, trim pins)
+#   sim::code_sources CODE CALM, sim::g_sources G -> sources holding the bank and trim codes
 #   sim::scan NAME CIRCUIT ANALYSIS -> ANALYSIS at the 32 codes; returns their plots
+#   sim::g_by_ac               -> the trim code by the AC rule: the g whose notch at code 16 lies
+#                                 nearest 2.44 GHz (the ideal trim); returns {g centres}
+#   sim::best_code G           -> the code of least gain at 2.44 GHz, normal operation
+#   sim::deep_code G           -> the code of the deepest notch over 1.5-3.5 GHz (highest Q)
 #
 # Every failure is an error that names the deck and its log, so the bench exits non-zero.
 
@@ -132,7 +138,8 @@ proc sim::code_sources {code calm} {
 
 # The circuit around the front end that the whole-circuit decks share: supply, reference,
 # the rf_port with EMF source line EMF, the front end, the mixer load with its lo at vdd.
-# CTL names the nodes on the front end's calm, store and strobe pins.
+# CTL names the nodes on the front end's calm, store and strobe pins. The trim's pins are
+# clk, g0..g3, trim_int and trim_cmp; a bench holds them with its own sources.
 proc sim::frame {emf {ctl "calm store strobe"}} {
     set vdd [get vdd]
     return "vdd vdd 0 $vdd
@@ -140,9 +147,19 @@ iiref vdd iref 50u
 vlo lo 0 $vdd
 $emf
 xport emf in 0 rf_port
-xdut in out vdd 0 iref code0 code1 code2 code3 code4 $ctl cmp pintrap
+xdut in out vdd 0 iref clk g0 g1 g2 g3 trim_int trim_cmp code0 code1 code2 code3 code4 $ctl cmp pintrap
 xload out lo 0 mixer_load
 "
+}
+
+# Sources that hold the trim at rest: clock stopped low, trim_int high, g at G.
+proc sim::g_sources {g} {
+    set vdd [get vdd]
+    set s "vclk clk 0 dc 0\nvti trim_int 0 dc $vdd\n"
+    for {set i 0} {$i < 4} {incr i} {
+        append s "vg$i g$i 0 dc [expr {(($g >> $i) & 1) ? $vdd : 0}]\n"
+    }
+    return $s
 }
 
 # ngspice control lines that set the code sources to the value of the control variable VAR.
@@ -201,4 +218,203 @@ proc sim::reals {vec} {
         lappend out [lindex $z 0]
     }
     return $out
+}
+
+# The trim code by the AC rule, the trim's ideal: the whole circuit in normal operation at code
+# 16, AC 0.8-6.0 GHz at each g; the g whose notch centre lies nearest 2.44 GHz. Returns the g and
+# the 16 centres in Hz (a notch outside the sweep is left out, and none inside is an error).
+proc sim::g_by_ac {} {
+    set vdd [get vdd]
+    set circuit "[frame {vemf emf 0 dc 0 ac 1}][code_sources 16 0][g_sources 0]vstore store 0 dc 0
+vstrobe strobe 0 dc 0
+"
+    set loop "set k = 0
+while \$k <= 15
+"
+    for {set i 0} {$i < 4} {incr i} {
+        set d [expr {1 << $i}]
+        append loop "  let b$i = (floor(\$k / $d) % 2) * $vdd\n  alter vg$i dc = \$&b$i\n"
+    }
+    append loop "  ac lin 261 0.8e9 6.0e9
+  write [raw gscan.raw] v(out)
+  destroy all
+  let kk = \$k + 1
+  set k = \"\$&kk\"
+end
+"
+    run gscan "$circuit
+.control
+set num_threads=1
+set filetype=binary
+set appendwrite
+$loop.endc
+" [list gscan.raw]
+    set plots [::raw::read [raw gscan.raw]]
+    if {[llength $plots] != 16} {
+        error "sim: gscan wrote [llength $plots] plots, not 16"
+    }
+    set best -1
+    set centres {}
+    set k 0
+    foreach pl $plots {
+        set f [reals [::raw::vector $pl frequency]]
+        set h [mags [::raw::vector $pl v(out)]]
+        if {[catch {::notch::find $f $h} n]} {
+            lappend centres {}
+        } else {
+            set c [dict get $n centre]
+            lappend centres $c
+            if {$best < 0 || abs($c - 2.44e9) < abs([lindex $centres $best] - 2.44e9)} {
+                set best $k
+            }
+        }
+        incr k
+    }
+    if {$best < 0} {
+        error "sim: no g puts the notch at code 16 inside 0.8-6.0 GHz"
+    }
+    return [list $best $centres]
+}
+
+# The code of least gain at 2.44 GHz at trim code G, normal operation.
+proc sim::best_code {g} {
+    set plots [scan cscan "[frame {vemf emf 0 dc 0 ac 1}][code_sources 0 0][g_sources $g]vstore store 0 dc 0
+vstrobe strobe 0 dc 0" "ac lin 1 2.44e9 2.44e9"]
+    set best -1
+    set gbest 1e99
+    set k 0
+    foreach pl $plots {
+        set m [lindex [mags [::raw::vector $pl v(out)]] 0]
+        if {$m < $gbest} {
+            set gbest $m
+            set best $k
+        }
+        incr k
+    }
+    return $best
+}
+
+# The code of the deepest notch over 1.5-3.5 GHz at trim code G, normal operation.
+proc sim::deep_code {g} {
+    set plots [scan qscan "[frame {vemf emf 0 dc 0 ac 1}][code_sources 0 0][g_sources $g]vstore store 0 dc 0
+vstrobe strobe 0 dc 0" "ac lin 401 1.5e9 3.5e9"]
+    set best -1
+    set gbest 1e99
+    set k 0
+    foreach pl $plots {
+        set m [tcl::mathfunc::min {*}[mags [::raw::vector $pl v(out)]]]
+        if {$m < $gbest} {
+            set gbest $m
+            set best $k
+        }
+        incr k
+    }
+    return $best
+}
+
+# Run benches/NAME.sp as a plain deck under signoff's models and cells: its title and its own
+# .include lines are left out (sim::run supplies them), and each line that begins with a key of
+# SUBS is replaced by that key's value. A key that begins no line is an error.
+proc sim::deck {name subs {raws {}}} {
+    variable cfg
+    set fh [open [file join [dict get $cfg root] benches $name.sp] r]
+    set lines [lrange [split [read $fh] \n] 1 end]
+    close $fh
+    set used [dict create]
+    set body {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.include\s} $line] || [regexp -nocase {^\s*\.end\s*$} $line]} {
+            continue
+        }
+        set hit 0
+        dict for {key value} $subs {
+            if {[string first $key $line] == 0} {
+                lappend body $value
+                dict set used $key 1
+                set hit 1
+                break
+            }
+        }
+        if {!$hit} {
+            lappend body $line
+        }
+    }
+    foreach key [dict keys $subs] {
+        if {![dict exists $used $key]} {
+            error "sim: benches/$name.sp has no line that begins with '$key'"
+        }
+    }
+    return [run $name [join $body \n] $raws]
+}
+
+# Print again each "name = number" line of a deck's log: the deck's own figures.
+proc sim::log_figures {log} {
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = (\S+)\s*$} $line -> n v] && [string is double -strict $v]} {
+            figure $n $v
+        }
+    }
+}
+
+# SUBS for sim::deck that set a deck's g sources (lines vg0..vg3) to trim code G.
+proc sim::g_subs {g} {
+    set vdd [get vdd]
+    set subs [dict create]
+    for {set i 0} {$i < 4} {incr i} {
+        dict set subs "vg$i " "vg$i g$i 0 dc [expr {(($g >> $i) & 1) ? $vdd : 0}]"
+    }
+    return $subs
+}
+
+# The calibration logic in the loop: rtl/pintrap_cal.sv compiled by Icarus, co-simulated through
+# d_cosim, with bridges at half of vdd and 50 ps edges. Inputs clk, rst_n, start, cmp and
+# trim_cmp; outputs onto the nodes code0..code4, g0..g3, trim_int, ready, calm, tone_en, store,
+# strobe, busy and done. Returns the deck lines.
+proc sim::logic_lines {} {
+    set dir [get dir]
+    set vvp [file join $dir pintrap_cal]
+    if {![file exists $vvp]} {
+        exec iverilog -g2012 -o $vvp [file join [get root] rtl pintrap_cal.sv]
+    }
+    set vdd [get vdd]
+    set half [expr {$vdd / 2.0}]
+    set outs {code4 code3 code2 code1 code0 g3 g2 g1 g0 trim_int ready calm tone_en store strobe busy done}
+    set d [lmap n $outs {string cat d_ $n}]
+    return "aadc \[clk rst_n start cmp trim_cmp\] \[d_clk d_rst d_start d_cmp d_tcmp\] adc_in
+.model adc_in adc_bridge in_low=$half in_high=$half rise_delay=1p fall_delay=1p
+acal \[d_clk d_rst d_start d_cmp d_tcmp\] \[$d\] logic
+.model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]
+adac \[$d\] \[$outs\] dac_out
+.model dac_out dac_bridge out_low=0 out_high=$vdd t_rise=50p t_fall=50p
+rbusy busy 0 1meg
+rready ready 0 1meg
+"
+}
+
+# The time of the first rise of vector V through half of vdd in plot P after T0, or "".
+proc sim::rise_time {p v {t0 0}} {
+    set half [expr {[get vdd] / 2.0}]
+    set t [::raw::vector $p time]
+    set x [::raw::vector $p $v]
+    for {set i 1} {$i < [llength $t]} {incr i} {
+        set a [lindex $x [expr {$i - 1}]]
+        set b [lindex $x $i]
+        set ta [lindex $t [expr {$i - 1}]]
+        if {$ta >= $t0 && $a < $half && $b >= $half} {
+            return [expr {$ta + ([lindex $t $i] - $ta) * ($half - $a) / ($b - $a)}]
+        }
+    }
+    return ""
+}
+
+# The value of a bus of logic nodes NAME0.. (N bits, bit 0 the LSB) at the end of plot P.
+proc sim::bus_value {p name n} {
+    set half [expr {[get vdd] / 2.0}]
+    set v 0
+    for {set i 0} {$i < $n} {incr i} {
+        if {[lindex [::raw::vector $p v($name$i)] end] > $half} {
+            incr v [expr {1 << $i}]
+        }
+    }
+    return $v
 }
