@@ -9,7 +9,9 @@ stab: phase margins of the front end's three feedback loops, by a loop probe in 
 * x is the side the loop's forward path drives, y the side that carries the signal back to its
 * input; T is positive where the feedback is negative. The phase margin is 180 - |phase of T| at
 * each unity crossing of |T| (T interpolated between sweep points), the worst crossing printed.
-* A loop whose |T| stays under 1 prints 180.
+* A loop whose |T| stays under 1 prints 180, with a comment line. Also printed: the frequency
+* of the worst crossing (lna_fc_ghz, det_fc_ghz; 0 where there is none), each comparator
+* loop's margin, and the LNA loop's largest |T|.
 *   lna  the LNA's shunt feedback, broken between out (x) and the feedback resistor (y): the
 *        whole front end as pintrap connects it, calm low, trap at its best code (an AC scan
 *        of the 32 codes at 2.44 GHz, as in the blocker bench)
@@ -123,15 +125,15 @@ ip2cib 0 c8 dc 0 ac 1
 
 * --- the copies with the probe's nets on their ports
 .subckt lna_stab in out calm vdd vss vbn vbc rfo
-xmi0  a   in  vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
-xmi1  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
+xmi0  a   in  vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xmi1  a   g   vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 xmi2  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
 xmi3  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
 xmi4  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
 xmi5  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
-xmi6  a   g   vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-xmi7  a   g   vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-xmi8  a   g   vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xmi6  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
+xmi7  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
+xmi8  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
 xcc   in  g   sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7
 cbp   g   vss 28.3f
 xrb0  vbn  in  vss sky130_fd_pr__res_high_po w=0.35 l=9.06
@@ -157,7 +159,7 @@ xinn  calmb calm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 xtgn  vbn  calmb vbsw vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtgp  vbn  calm  vbsw vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtpd  vbsw calm  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsb  out t   vss sky130_fd_pr__res_high_po w=5 l=2.38
+xrsb  out t   vss sky130_fd_pr__res_high_po w=5 l=3.69
 xmsb  t   calm  vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 xrsa  out u   vss sky130_fd_pr__res_high_po w=8 l=0.86
 xmsa  u   calmb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32

@@ -1,24 +1,26 @@
 * lna: resistive-shunt-feedback cascode common-source LNA with a current-reuse pfet, 3.1-4.8 GHz.
 *   in    gate node at the pad (the source, DC block and pad C are outside)
 *   out   drives the mixer, the trap and the detector input
-*   calm  1.8 V logic; high leaves a sixteenth of the input transconductance (nfet group 0
-*         alone, the pfet off) and switches a Thevenin shunt onto out that holds its DC
+*   calm  1.8 V logic; high leaves nfet group 0 alone on (the pfet off, the other groups off
+*         by their gate bias) and switches a Thevenin shunt onto out that holds its DC
 *   vbn   input-device gate bias (replica in the bias block), vbc cascode gate
 .subckt lna in out calm vdd vss vbn vbc
 
 * --- input nfet: 192 um, 2 um fingers, l=0.15, at the replica's current density.
-* Group 0 (22 um) has its gate on in and stays on in calm: with the pfet off it is a
-* sixteenth of the whole input transconductance. Groups 1-8 (170 um) share gate g, coupled
-* from in by a 3.5 pF MIM (bottom plate on g), so calm moves their gate bias alone.
-xmi0  a   in  vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
-xmi1  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
+* Group 0 (14 um) has its gate on in and stays on in calm. What it leaves in calm, about a
+* 23rd of the whole input transconductance, sets the trap's notch current under the
+* calibration tone; it is the transconductance the trap's linear range was sized for.
+* Groups 1-8 (178 um) share gate g, coupled from in by a 3.5 pF MIM (bottom plate on g), so
+* calm moves their gate bias alone.
+xmi0  a   in  vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xmi1  a   g   vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 xmi2  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
 xmi3  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
 xmi4  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
 xmi5  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
-xmi6  a   g   vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-xmi7  a   g   vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-xmi8  a   g   vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xmi6  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
+xmi7  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
+xmi8  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
 xcc   in  g   sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7
 * estimate: bottom plate of xcc (metal3 to substrate, 12.37 aF/um2 and 40.99 aF/um)
 cbp   g   vss 28.3f

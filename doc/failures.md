@@ -121,6 +121,60 @@ calm states at tt); the bleed at l = 0.35 um (C_out back to 71 fF, but 0.36 dB o
 **L10. A 6 um switch of three 2 um fingers stopped the run at tt and ff_cold** on a BSIM4
 parameter check (u0 not positive): another broken model bin (L1). The size was dropped.
 
+**L11. NF of the LNA, with its load and detector, 5.2 dB at tt and 5.6 dB at ss_hot** against
+the 4.5-4.8 dB that leaves the trap about 1 dB (scratch decks of the LNA with bias, detector,
+comparator and a linear trap stand-in that notches at 2.44 GHz with 5 mS of noise at x, every
+corner). Shares of F - 1 at 4.8 GHz, tt: input nfet 1.56, feedback resistor 0.31, bleed 0.24,
+cascode 0.08, load 0.07. Cause: at l=0.15 the input device's channel noise is about 1.6 x 4kT
+gm, and gm was 44 mS for 4.4 mA; the bleed added its noise and no gain. Fix: the bleed became a
+current-reuse pfet (l=0.15, 160 um), its gate coupled from in, so its 18 mS adds to the input's
+for the same current: 4.3 dB at tt, 4.5 at ss_hot, 3.8 at ss_cold, 4.0 at ff_cold (the same
+decks; the trap stand-in adds 0.1-0.3 dB). This closes L3.
+
+**L12. S11 -5.4 dB at ss_hot with a notching trap** (the stand-in decks; -4.6 dB in the clean-clone
+CI run at the searched code). Rin rose from 81 ohm at 3.1 GHz to 147 ohm at 4.8 GHz. Cause: the
+output pole turns the feedback into a series inductance at the input, about RF C_out / gm
+(1.6 nH at ss_hot, where gm is low and the resistors and capacitors high). Tried: a capacitor
+across the feedback resistor (20-110 fF: -7.3 to -8.1 dB, but Z_th 10 % lower and the calm
+states further apart); less capacitance at out (bleed at l=0.35, -13 fF, +0.3 dB; cascode 64 um
+lost 3 % of the current and gained nothing); a series 400 ohm, 0.3 pF shunt at the input (+1.2 dB
+for +0.55 dB of NF). Fix: the current reuse of L11 with the feedback resistor at 380 ohm:
+-7.4 dB at ss_hot, -9.2 to -10.6 dB elsewhere (stand-in decks), at the cost of L13.
+
+**L13. Z_th at 2.44 GHz fell to 78 ohm at tt (97 at ss_hot, 84 at ss_cold, 61 at ff_cold) from
+98 (119, 103, 79)** (stand-in decks). Cause: Z_th and the input's series inductance of L12 both
+follow RF / gm, and C_out sets their ratio, so S11 of -7 dB at ss_hot needs Z_th near 80 ohm at
+tt in either topology: with the bleed, a 300 ohm feedback resistor gave Z_th 83 ohm and -7.7 dB
+at ss_hot, but NF 6.2 dB there. Open for the lead, a trade between rows: with the budget's
+worst notch (R_net 10 ohm, half a step off, band edges 1.64 % further) Z_th 61 ohm at ff_cold
+gives about 15.3 dB at 2.44 GHz and 9.8 dB over the band, against 15 and 10 (79 ohm gave 11.7
+dB over the band). The feedback resistor moves along this curve: 420 ohm gives Z_th 64 ohm at
+ff_cold and -6.6 dB of S11 at ss_hot.
+
+**L14. Calm-high Z_th 14-25 % from its calm-low value, against 10 %** (stand-in decks: 17.6 %
+at tt, 13.9 % ss_hot, 25.3 % ss_cold, 25.5 % ff_cold). Cause: with the larger loop gain the
+calm-low Z_th is nearly real (77 - j6 ohm at tt), while in calm the loop is gone, out keeps its
+capacitance and the shunt is resistive: the nearest a resistive shunt comes is about 12.5 % at
+tt. Tried: three Thevenin pairs (130/330, 105/265 and 85/235 ohm of poly) and switches twice as
+wide (13-17 %, but 0.2 dB of S11 lost at ss_hot). The notch the search sees hardly moves: the
+stand-in trap's notch shifts 0.045-0.062 % between the calm states (0.041 % before). Open.
+
+**L15. out's DC 0.72-0.79 V at ss_cold with the current-reuse pfet on a plain diode mirror.**
+Cause: at l=0.15 the pfet's current follows V_SD, and the diode sat at V_SD = V_SG (1.2 V at
+ss_cold) against out's 0.8 V; the nfet replica's cascode, under the diode's gate, had 50 mV of
+V_DS there. Fix: the diode's gate 0.3 V below its drain (a divider), so its V_SD is near
+vdd - out; the replica's cascode drain on the diode's drain; the load at 800 ohm for 0.7 mA:
+out 0.91 V at ss_cold, 1.07 at ss_hot, 1.18 at tt, 1.26 at ff_cold.
+
+**L16. With calm leaving a sixteenth of the new input transconductance, the search ended one
+code low** (cal bench, tt: code 9 against a best code of 10, 13.6 dB of rejection, NF 6.14 dB
+there). Cause: with the pfet's gm added, a sixteenth of the input is 1.65 times the calibration
+transconductance the trap was sized for (notch current about 0.30 mA peak under the tone
+instead of 0.18 mA), so the trap compressed further and the notch under the tone moved below
+code 10 (T11). Fix: group 0 back to the old design's calibration transconductance (14 um,
+about a 23rd of the new input): the search lands on code 10 (cal bench, tt: 21.6 dB at 2.44
+GHz, 13.2 dB over the band, NF 5.91 dB, S11 -9.16 dB, gain 15.4 dB).
+
 ## Detector
 
 **D1. det settled in 41 ns.** Two equal-impedance RC sections: the second loaded the first, giving
