@@ -1,52 +1,379 @@
-* bias: mirror-based bias of the pintrap front end, fed by a 50 uA bench reference.
-* Every current is mirrored from the one NMOS diode xm0 on iref. There is no
-* self-biased loop, so the block has no zero-current state: it follows iref.
-*   vbt, vbd, vbp  gates of their own diode-connected nfet_01v8 w=5 l=1 nf=1 at 50 uA
-*                  (the trap, detector and comparator mirror them at l=1: I = 50 uA x W/5)
-*   vbn            gate bias of the LNA's input device, from a scaled replica at l=0.15
-*   vbc            the LNA's cascode gate, from a diode stack
-.subckt bias iref vdd vss vbn vbc vbt vbd vbp
+* bias: mirror-based bias of pintrap from the 50 uA iref, and the trap's gm trim against the clock.
+.subckt bias iref clk g0 g1 g2 g3 trim_int trim_cmp vdd vss vbn vbc vbt vbd vbp
 
-* --- reference: the only diode on iref; every NMOS mirror is this same unit ---
+* ---- reference: the only diode on iref; every NMOS mirror is this same unit
 xm0   iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* --- NMOS mirror into the PMOS reference diode (50 uA) ---
+* ---- NMOS mirror into the PMOS reference diode (50 uA)
 xm1   pg   iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* PMOS diode, lvt l=2: its gate (pg) sits near 1.0 V, close to the 0.87 V on xm0's drain,
-* so xm1's Vds matches xm0's and the mirrored currents hold within about 2.5% over the
-* corners (with regular pfet, pg fell to 0.43 V at ss_cold and the outputs read 4.8% low)
+* lvt l=2: pg sits near xm0's drain voltage, so xm1's Vds matches xm0's
 xp0   pg   pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* --- contract outputs: 50 uA each into its own w=5 l=1 diode ---
+* ---- contract outputs: 50 uA each into its own w=5 l=1 diode (I = 50 uA x W/5 at l=1)
 xpt   vbt  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmt   vbt  vbt  vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpd   vbd  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmd   vbd  vbd  vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpp   vbp  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmp   vbp  vbp  vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* decoupling: with the diode's 1/gm (about 1.5 kohm) a 1 pF MIM puts the pole near
-* 100 MHz, so the PMOS mirror's noise does not reach the blocks' mirrors at RF
+* decoupling: with the diode's 1/gm a 1 pF MIM puts the pole near 100 MHz, below the blocks' RF
 xct   vbt  vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcd   vbd  vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcp   vbp  vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* --- vbn: replica of the LNA input device, 1/24 of its 192 um, same l=0.15 and 2 um
-* fingers (w >= 7 um keeps it in the same model bin as the 192 um device).
-* 187.5 uA (3.75 x 50 uA) sets about 4.4 mA in the LNA. xrc, an lvt l=0.15 device like
-* the LNA's cascode (at half its current density), holds the replica's drain near the
-* input device's Vds, so the short channel's DIBL skews the ratio by only about 3%.
+* ---- vbn: replica of the LNA input device, 1/24 of its 192 um at l=0.15 and 2 um fingers
+* (w >= 7 um keeps it in the input device's model bin); 187.5 uA for about 4.4 mA in the LNA.
+* xrc, lvt l=0.15 like the LNA's cascode, holds the replica's drain near the input device's Vds
 xpn   vbn  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=2 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28
 xrc   vbn  vbc  rn1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xrn   rn1  vbn  vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xcn   vbn  vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* --- vbc: diode stack, 93.75 uA (1.875 x 50 uA). Top: lvt l=0.15 like the LNA cascode,
-* at about half its current density; bottom: wide lvt l=0.5 diode near weak inversion.
-* vbc = Vgs(top) + Vgs(bottom), about 1.3 V at tt, leaves the LNA input device about
-* 0.45 V of Vds at tt.
+* ---- vbc: diode stack at 93.75 uA; top lvt l=0.15 like the LNA cascode, bottom a wide lvt
+* l=0.5 diode near weak inversion
 xpc   vbc  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=2 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
 xsc   vbc  vbc  sc1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xsb   sc1  sc1  vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xcc   vbc  vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
+* ================= gm trim =================
+* gm of 16 + g replica slices against C_int over 6 clock periods:
+*   reset   (trim_int high, and until the first clk rise after it falls): A and B shorted and held at
+*           vr; on each side a PMOS memory stores the slices' current, the replica's offset with it;
+*           the replica's input is zero; the comparator stores its offset, plates on tn and tp
+*   integrate (edges 1 to 7 after trim_int's fall): input v = n17 - n15 across the replica; the
+*           memories hold, so only the change, gm v, charges C_int: B - A ramps at gm v / C_int
+*   decide  (edge 7): input zero (A and B freeze), plates on A and B; edge 8 fires the latch
+*   trim_cmp = 1 when B - A passed V_t = n20 - n0, that is gm 6 T_clk / (a C_int) > 1, a = V_t / v = 10
+* Start and end of the integration are both rising clk edges through matched flops, so the
+* window does not depend on when trim_int falls within its cycle, nor on the clock's duty cycle.
+
+* ---- trim references from pg (6.25 uA per 5 um finger) and vbt
+* string: v over two units (n15-n17, the replica's input), V_t over twenty (n0-n20)
+xps   n20  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* units of 960 ohm, 10 um wide: 280 um2 each for the ratio's match
+xu20  n20 n19 vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu19  n19 n18 vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu18  n18 n17 vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu17  n17 n16 vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu16  n16 n15 vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu15  n15 n14 vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu14  n14 n13 vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu13  n13 n12 vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu12  n12 n11 vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu11  n11 n10 vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu10  n10 n9  vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu9   n9  n8  vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu8   n8  n7  vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu7   n7  n6  vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu6   n6  n5  vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu5   n5  n4  vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu4   n4  n3  vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu3   n3  n2  vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu2   n2  n1  vss sky130_fd_pr__res_high_po w=10 l=28.24
+xu1   n1  n0  vss sky130_fd_pr__res_high_po w=10 l=28.24
+* levels follow the slices' drain voltage (one Vgs of xmr): n10 = vr sits 0.32 V above it,
+* n16 (the replica's input common mode) 0.39 V above it
+xrsb  n0  nx   vss sky130_fd_pr__res_high_po w=0.5 l=23.56
+xdsb  nx  nx   vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* small on tn and tp: the plates' return kick settles within the reset
+xctn  n0  vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xctp  n20 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* vr: reset level of A and B, equal to n10 = (tn + tp) / 2, from its own branch so that the
+* reset's charge stays off the string
+xpvr  vr   pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrvr  vr   vrx  vss sky130_fd_pr__res_high_po w=0.5 l=77.71
+xdvr  vrx  vrx  vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcvr  vr   vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* vcp: PMOS cascode gate, a cascode replica's Vsg and 0.3 V below vdd (the fixed sources' Vsd)
+xnvp  vcp  vbt  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpvp  vcp  vcp  svp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrvp  vdd  svp  vss sky130_fd_pr__res_high_po w=0.5 l=45.1
+* pfx: gate of the fixed sources, at a low current density for a small Vdsat
+xnfx  pfx  vbt  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpfx  pfx  pfx  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xcfx  pfx  vdd  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccp  vcp  vdd  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* ---- replica of the trap's gm1: 31 slices, 16 on whenever the trim runs, then 1, 2, 4, 8 on g0..g3
+xg00 ia ib da db ren  vbt vss bias_gm1
+xg01 ia ib da db ren  vbt vss bias_gm1
+xg02 ia ib da db ren  vbt vss bias_gm1
+xg03 ia ib da db ren  vbt vss bias_gm1
+xg04 ia ib da db ren  vbt vss bias_gm1
+xg05 ia ib da db ren  vbt vss bias_gm1
+xg06 ia ib da db ren  vbt vss bias_gm1
+xg07 ia ib da db ren  vbt vss bias_gm1
+xg08 ia ib da db ren  vbt vss bias_gm1
+xg09 ia ib da db ren  vbt vss bias_gm1
+xg10 ia ib da db ren  vbt vss bias_gm1
+xg11 ia ib da db ren  vbt vss bias_gm1
+xg12 ia ib da db ren  vbt vss bias_gm1
+xg13 ia ib da db ren  vbt vss bias_gm1
+xg14 ia ib da db ren  vbt vss bias_gm1
+xg15 ia ib da db ren  vbt vss bias_gm1
+xg16 ia ib da db ren0 vbt vss bias_gm1
+xg17 ia ib da db ren1 vbt vss bias_gm1
+xg18 ia ib da db ren1 vbt vss bias_gm1
+xg19 ia ib da db ren2 vbt vss bias_gm1
+xg20 ia ib da db ren2 vbt vss bias_gm1
+xg21 ia ib da db ren2 vbt vss bias_gm1
+xg22 ia ib da db ren2 vbt vss bias_gm1
+xg23 ia ib da db ren3 vbt vss bias_gm1
+xg24 ia ib da db ren3 vbt vss bias_gm1
+xg25 ia ib da db ren3 vbt vss bias_gm1
+xg26 ia ib da db ren3 vbt vss bias_gm1
+xg27 ia ib da db ren3 vbt vss bias_gm1
+xg28 ia ib da db ren3 vbt vss bias_gm1
+xg29 ia ib da db ren3 vbt vss bias_gm1
+xg30 ia ib da db ren3 vbt vss bias_gm1
+* switches on the analog nodes (0.7-1.3 V) are lvt: a regular gate leaves them near 17 kohm
+* at ss_cold and 1.71 V
+* input: zero (both on n16) except from edge 1 to edge 7 (ia on n17, ib on n15). The start
+* (gon rising) and the end (goff rising) each close one switch and open another, driven alike
+* from the rising outputs of two equal flops, so the window is 6 T_clk without a rise-fall skew;
+* the series pair is twice as wide, so both transitions see one switch's resistance
+xa1n  ia  gon  ma  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa1p  ia  q1n  ma  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa2n  ma  q7n  n17 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2p  ma  goff n17 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa3n  ia  q1n  n16 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa3p  ia  gon  n16 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa4n  ia  goff n16 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa4p  ia  q7n  n16 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb1n  ib  gon  mb  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb1p  ib  q1n  mb  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb2n  mb  q7n  n15 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb2p  mb  goff n15 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb3n  ib  q1n  n16 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb3p  ib  gon  n16 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb4n  ib  goff n16 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb4p  ib  q7n  n16 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* memory: each side's source from vdd takes, in reset, all of the slices' current but the
+* fixed 40 uA that the cascode passes; its gate holds it while integrating. Its drain is
+* the cascode's source (low impedance), so its gds and drain swing do not matter; degenerated
+* so its stored gate noise and charge injection give little current
+xfa   da  gfa  sfa vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xfb   db  gfb  sfb vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xrfa  vdd sfa  vss sky130_fd_pr__res_high_po w=4 l=11.3
+xrfb  vdd sfb  vss sky130_fd_pr__res_high_po w=4 l=11.3
+xcfa  gfa vdd  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcfb  gfb vdd  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xsman gfa st   ap vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsmap gfa stb  ap vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsmbn gfb st   bp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsmbp gfb stb  bp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* regulated cascodes: the slices' drains held at one Vgs of xmr, so their gds takes none of the
+* signal (the replica measures the pair's gm1 into a fixed drain voltage), nor does the memory's
+xcaa  ap  rga  da  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xcab  bp  rgb  db  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmra  rga  da   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrb  rgb  db   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpra  rga  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xprb  rgb  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* fixed sources, cascoded: the integrating nodes' output resistance
+xpxa  kxa pfx  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xpxb  kxb pfx  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xpya  ap  vcp  kxa vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xpyb  bp  vcp  kxb vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* ap and bp reach the integrating nodes only while the block runs
+xsian ap  si   na vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsiap ap  sib  na vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsibn bp  si   nb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsibp bp  sib  nb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* C_int: sets the trim's target (threshold gm = a C_int / (6 T_clk)); bottom plates on vss
+xcia  na  vss  sky130_fd_pr__cap_mim_m3_1 w=48.8 l=48.8
+xcib  nb  vss  sky130_fd_pr__cap_mim_m3_1 w=48.8 l=48.8
+* device capacitance on A and B (switches, cascode drains, about 48 fF a side) would add to
+* C_int's charge; xkia/xkib cancel it: each steps by V_t against its node's sense when the
+* integration starts, taking C_k V_t back (the threshold charge is (C_int + C_dev - C_k) V_t)
+xkia  na  ka   sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
+xkib  nb  kb   sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
+xka0n ka  st   n20 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xka0p ka  stb  n20 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xka1n ka  stb  n0  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xka1p ka  st   n0  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkb0n kb  st   n0  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkb0p kb  stb  n0  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkb1n kb  stb  n20 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkb1p kb  st   n20 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* reset: A to B wide (A = B to well under 0.1 mV within the reset's 25 ns), both to vr
+xsrn  na  st   nb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrp  na  stb  nb vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsvan na  st   vr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsvap na  stb  vr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsvbn nb  st   vr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsvbp nb  stb  vr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- comparator: plates on tn/tp, then on A/B after the freeze; offset stored while trim_int is high
+xpa0n pa  cpb  n0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa0p pa  cp   n0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpa1n pa  cp   na vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa1p pa  cpb  na vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb0n pb  cpb  n20 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb0p pb  cp   n20 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb1n pb  cp   nb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb1p pb  cpb  nb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcsa  ga  pa  sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcsb  gb  pb  sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+cbpa  pa  vss 25f  $ estimate: bottom plate of xcsa
+cbpb  pb  vss 25f  $ estimate: bottom plate of xcsb
+* stage 1; tails 10 uA from vbp
+xq1a  o1n ga  c1t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xq1b  o1p gb  c1t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xq1t  c1t vbp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr1a  vdd o1n vss sky130_fd_pr__res_high_po w=0.5 l=106.6
+xr1b  vdd o1p vss sky130_fd_pr__res_high_po w=0.5 l=106.6
+xs1an ga  s1  o1n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1ap ga  s1b o1n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1bn gb  s1  o1p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1bp gb  s1b o1p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stage 2 stores stage 1's release error
+xc2a  ha  o1n sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xc2b  hb  o1p sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xq2a  o2n ha  c2t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xq2b  o2p hb  c2t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xq2t  c2t vbp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr2a  vdd o2n vss sky130_fd_pr__res_high_po w=0.5 l=106.6
+xr2b  vdd o2p vss sky130_fd_pr__res_high_po w=0.5 l=106.6
+xs2an ha  s2  o2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2ap ha  s2b o2n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xs2bn hb  s2  o2p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2bp hb  s2b o2p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* StrongARM latch, fired by the eighth edge; low strobe precharges it
+xlt   lt  stro vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xlia  xp  o2p lt  vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xlib  xn  o2n lt  vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xlna  lp  ln  xp  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlnb  ln  lp  xn  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlpa  lp  ln  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlpb  ln  lp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr0a  lp  stro vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr0b  ln  stro vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr0c  xp  stro vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr0d  xn  stro vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* equal inverters on lp and ln, so the latch's state does not load them; NOR latch; buffer
+xsp   sp  lp  vdd vss bias_inv
+xrp   rp  ln  vdd vss bias_inv
+xq1   q   rp  qb  vdd vss bias_nor
+xq2   qb  sp  q   vdd vss bias_nor
+xob   trim_cmp qb vdd vss bias_inv
+
+* ---- timing: flops on the gated clock count edges after trim_int falls; trim_int clears them
+xck1  ckb clk  vdd vss bias_inv
+xck2  cki ckb  vdd vss bias_inv
+xtr1  rb  trim_int vdd vss bias_inv
+xtr2  r   rb   vdd vss bias_inv
+* clock gate: enable latched while clk is low, so no edge is cut
+xen   en  q10  r   vdd vss bias_nor
+xel1n el  ckb  en  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xel1p el  cki  en  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xel2  elb el   vdd vss bias_inv
+xel3  elf elb  vdd vss bias_inv
+xel4n el  cki  elf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xel4p el  ckb  elf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgc   gck ckb  elb vdd vss bias_nor
+xgcb  gckb gck vdd vss bias_inv
+xf1   q1  vdd  gck gckb r rb vdd vss bias_ff
+xf2   q2  q1   gck gckb r rb vdd vss bias_ff
+xf3   q3  q2   gck gckb r rb vdd vss bias_ff
+xf4   q4  q3   gck gckb r rb vdd vss bias_ff
+xf5   q5  q4   gck gckb r rb vdd vss bias_ff
+xf6   q6  q5   gck gckb r rb vdd vss bias_ff
+xf7   q7  q6   gck gckb r rb vdd vss bias_ff
+xf8   q8  q7   gck gckb r rb vdd vss bias_ff
+xf9   q9  q8   gck gckb r rb vdd vss bias_ff
+xf10  q10 q9   gck gckb r rb vdd vss bias_ff
+* reset phase st = not q1
+xst1  st  q1   vdd vss bias_inv
+xst2  stb st   vdd vss bias_inv
+* input window: equal buffers on q1 and q7 (each also drives one inverter and a flop input)
+xg1a  q1n q1   vdd vss bias_inv
+xg1b  gon q1n  vdd vss bias_inv
+xg7a  q7n q7   vdd vss bias_inv
+xg7b  goff q7n vdd vss bias_inv
+* plates on A and B from q7, four gate delays after the freeze
+xcp1  q7d q7   vdd vss bias_inv
+xcp2  q7e q7d  vdd vss bias_inv
+xcp3  q7f q7e  vdd vss bias_inv
+xcp4  cp  q7f  vdd vss bias_inv
+xcp5  cpb cp   vdd vss bias_inv
+* latch strobe
+xso1  q8b q8   vdd vss bias_inv
+xso2  stro q8b vdd vss bias_inv
+* run: the replica is on from trim_int's rise until ten edges after its fall (after the last bit)
+xrn1  run q10  vdd vss bias_inv
+xsi1  si  st   q10 vdd vss bias_nor
+xsi2  sib si   vdd vss bias_inv
+xe0   ren  run vdd vss bias_buf
+xe1a  e1b g0  run vdd vss bias_nand
+xe1b  ren0 e1b vdd vss bias_inv
+xe2a  e2b g1  run vdd vss bias_nand
+xe2b  ren1 e2b vdd vss bias_inv
+xe3a  e3b g2  run vdd vss bias_nand
+xe3b  ren2 e3b vdd vss bias_inv
+xe4a  e4b g3  run vdd vss bias_nand
+xe4b  ren3 e4b vdd vss bias_inv
+* comparator store: stage 1 follows trim_int, stage 2 releases two slow inverters later
+xs1i  s1b r    vdd vss bias_inv
+xs1j  s1  s1b  vdd vss bias_inv
+xs2dn s2d s1   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs2dp s2d s1   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2en s2  s2d  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs2ep s2  s2d  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2f  s2b s2   vdd vss bias_inv
 .ends bias
+
+* one replica slice: a copy of one trap slice's gm1 pair at the same current density and
+* degeneration ratio, its tail from vbt switched in series
+.subckt bias_gm1 ia ib da db en vbt vss
+xa   da ia sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb   db ib sb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xra  sa ts vss sky130_fd_pr__res_high_po w=1 l=12.96
+xrb  sb ts vss sky130_fd_pr__res_high_po w=1 l=12.96
+xs   ts en tt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt   tt vbt vss vss sky130_fd_pr__nfet_01v8 w=1.09 l=1 nf=1 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+.ends bias_gm1
+
+.subckt bias_inv o i vdd vss
+xn o i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp o i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends bias_inv
+
+.subckt bias_buf o i vdd vss
+xn1 m i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1 m i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn2 o m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 o m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends bias_buf
+
+.subckt bias_nand o a b vdd vss
+xn1 o a m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn2 m b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp1 o a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp2 o b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends bias_nand
+
+.subckt bias_nor o a b vdd vss
+xn1 o a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn2 o b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xp2 o b m   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends bias_nor
+
+* rising-edge flop with asynchronous clear r (rb its complement): transmission-gate master and
+* slave; the clear holds both, so a release while ck is high passes no 1
+.subckt bias_ff q d ck ckb r rb vdd vss
+xt1n m1 ckb d  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt1p m1 ck  d  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm2  m2 m1 rb vdd vss bias_nand
+xm3  m3 m2 vdd vss bias_inv
+xt2n m1 ck  m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt2p m1 ckb m3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt3n s1 ck  m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt3p s1 ckb m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xq   q  s1 r  vdd vss bias_nor
+xs3  s3 q  vdd vss bias_inv
+xt4n s1 ckb s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt4p s1 ck  s3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends bias_ff
