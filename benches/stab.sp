@@ -13,16 +13,16 @@ stab: phase margins of the front end's three feedback loops, by a loop probe in 
 * of the worst crossing (lna_fc_ghz, det_fc_ghz; 0 where there is none), each comparator
 * loop's margin, and the LNA loop's largest |T|.
 *   lna  the LNA's shunt feedback, broken between out (x) and the feedback resistor (y): the
-*        whole front end as pintrap connects it, calm low, trap at its best code (an AC scan
-*        of the 32 codes at 2.44 GHz, as in the blocker bench)
+*        whole front end as pintrap connects it, calm low, trap at the best code
 *   det  the detector's flipped voltage follower, broken between fa (x) and the gate of xm4b
 *        (y), with the comparator attached and store high
 *   cmp  each comparator stage's pair in unity feedback through its store switches, store high,
 *        broken between the pair's outputs (x) and the switches (y) on both sides at once:
 *        differential and common mode for each stage, the worst of the four printed
-* A break inside a cell needs the probe inside it: lna_stab, det_stab and cmp_stab below are
-* copies of cells/lna.sp, cells/det.sp and cells/cmp.sp (comments dropped) that differ only by
-* the probe's nets on their ports. Keep them in step with the cells.
+* benches/stab.tcl runs this deck: it sets g (the AC rule) and the best code (an AC scan of the
+* 32 codes at 2.44 GHz) on the sources below, and writes lna_stab, det_stab and cmp_stab from
+* the cells that signoff gives, each its cell with the break's net renamed on the devices at the
+* break and that net added to its ports, where the line "* probe copies" stands.
 .include benches/fixtures/rf_port.sp
 .include benches/fixtures/mixer_load.sp
 
@@ -34,33 +34,27 @@ vc1 code1 0 dc 0
 vc2 code2 0 dc 0
 vc3 code3 0 dc 0
 vc4 code4 0 dc 0
+vg0 g0 0 dc 0
+vg1 g1 0 dc 0
+vg2 g2 0 dc 0
+vg3 g3 0 dc 0
 
-* --- the front end, as pintrap connects it, for the code scan (calm low, store high)
-iirs  vdd irs 50u
-xbs   irs vdd 0 vbns vbcs vbts vbds vbps bias
-vems  ems 0 dc 0 ac 1
-xps   ems ins 0 rf_port
-xls   ins outs 0 vdd 0 vbns vbcs lna
-xts   outs code0 code1 code2 code3 code4 vdd 0 vbts trap
-xds   outs dets vdd 0 vbds det
-xcs   dets store 0 cmps vdd 0 vbps cmp
-xms   outs lo 0 mixer_load
-
-* --- lna loop: the same front end around lna_stab; x = out, y = rf (the feedback resistor's end)
-.subckt fe_stab out rf code0 code1 code2 code3 code4 lo store vdd
+* --- lna loop: the front end as pintrap connects it, around lna_stab; x = out, y = rf (the
+* feedback resistor's end); the trim at rest (clock low, trim_int high)
+.subckt fe_stab out rf code0 code1 code2 code3 code4 g0 g1 g2 g3 lo store vdd
 iiref vdd iref 50u
-xbias iref vdd 0 vbn vbc vbt vbd vbp bias
+xbias iref 0 g0 g1 g2 g3 vdd tcmp vdd 0 vbn vbc vbt vbd vbp bias
 vemf  emf 0 dc 0
 xport emf in 0 rf_port
 xlna  in out 0 vdd 0 vbn vbc rf lna_stab
-xtrap out code0 code1 code2 code3 code4 vdd 0 vbt trap
+xtrap out code0 code1 code2 code3 code4 g0 g1 g2 g3 vdd 0 vbt trap
 xdet  out det vdd 0 vbd det
 xcmp  det store 0 cmp vdd 0 vbp cmp
 xload out lo 0 mixer_load
 .ends fe_stab
-xflv  olv rlv code0 code1 code2 code3 code4 lo store vdd fe_stab
+xflv  olv rlv code0 code1 code2 code3 code4 g0 g1 g2 g3 lo store vdd fe_stab
 vplv  rlv olv dc 0 ac 1
-xfli  oli rli code0 code1 code2 code3 code4 lo store vdd fe_stab
+xfli  oli rli code0 code1 code2 code3 code4 g0 g1 g2 g3 lo store vdd fe_stab
 vpli  rli oli dc 0
 ipli  0 oli dc 0 ac 1
 
@@ -68,7 +62,7 @@ ipli  0 oli dc 0 ac 1
 * The detector's input is AC-coupled, so it is held at vss.
 .subckt det_loop fa fab store vdd
 iiref vdd iref 50u
-xbias iref vdd 0 vbn vbc vbt vbd vbp bias
+xbias iref 0 0 0 0 0 vdd tcmp vdd 0 vbn vbc vbt vbd vbp bias
 xdet  0 det vdd 0 vbd fa fab det_stab
 xcmp  det store 0 cmp vdd 0 vbp cmp
 .ends det_loop
@@ -82,7 +76,7 @@ ipdi  0 xdi dc 0 ac 1
 * y = the store switches' side (q1n, q1p, q2n, q2p). The other stage's breaks are shorted.
 .subckt cmp_loop o1n q1n o1p q1p o2n q2n o2p q2p store vdd
 iiref vdd iref 50u
-xbias iref vdd 0 vbn vbc vbt vbd vbp bias
+xbias iref 0 0 0 0 0 vdd tcmp vdd 0 vbn vbc vbt vbd vbp bias
 xdet  0 det vdd 0 vbd det
 xcmp  det store 0 cmp vdd 0 vbp o1n q1n o1p q1p o2n q2n o2p q2p cmp_stab
 .ends cmp_loop
@@ -123,185 +117,10 @@ vp2cib d8 c8 dc 0
 ip2cia 0 a8 dc 0 ac 1
 ip2cib 0 c8 dc 0 ac 1
 
-* --- the copies with the probe's nets on their ports
-.subckt lna_stab in out calm vdd vss vbn vbc rfo
-xmi0  a   in  vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xmi1  a   g   vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-xmi2  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
-xmi3  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
-xmi4  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
-xmi5  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
-xmi6  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
-xmi7  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
-xmi8  a   g   vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
-xcc   in  g   sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7
-cbp   g   vss 28.3f
-xrb0  vbn  in  vss sky130_fd_pr__res_high_po w=0.35 l=9.06
-xrb1  vbsw g   vss sky130_fd_pr__res_high_po w=0.35 l=2.35
-xmc   out vbc a   vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5
-xcvc  vbc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xmp   out gp  vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
-xcp   in  gp  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-cbpp  gp  vss 17.6f
-xrgp  vgpd gp  vss sky130_fd_pr__res_high_po w=0.35 l=3.83
-xmnr  nr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xmnrc rr  vbc nr1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xmpd  rr  vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xrls  rr  vgpd vss sky130_fd_pr__res_high_po w=0.35 l=9.54
-xrss  vgpd vss vss sky130_fd_pr__res_high_po w=0.35 l=31.08
-xmpo  vgpd calmb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xrl   vdd out vss sky130_fd_pr__res_high_po w=2 l=3.69
-xrf   rfo fb  vss sky130_fd_pr__res_high_po w=2.85 l=2.1
-xcf   in  fb  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-cbpf  fb  vss 17.6f
-xinp  calmb calm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinn  calmb calm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtgn  vbn  calmb vbsw vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtgp  vbn  calm  vbsw vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtpd  vbsw calm  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsb  out t   vss sky130_fd_pr__res_high_po w=5 l=3.69
-xmsb  t   calm  vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xrsa  out u   vss sky130_fd_pr__res_high_po w=8 l=0.86
-xmsa  u   calmb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-.ends lna_stab
-.subckt det_stab out det vdd vss vbd fa fab
-xmb1  pd   vbd  vss  vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmpd  pd   pd   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmpr  vrep pd   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmrep vrep vrep vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xmfp  vbf  pd   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmfs  vss  vss  vbf  vbf sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xcbf  vbf  vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcc1  out  g1  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-cpb1  g1   vss 3f
-xrg1  vrep g1   vss sky130_fd_pr__res_high_po w=0.69 l=30
-xm1   c1   g1   vss  vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.5 as=1.8 pd=8 ps=10
-xm1c  d1   vdd  c1   vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.5 as=1.5 pd=8 ps=8
-xrl1  vdd  d1   vss sky130_fd_pr__res_high_po w=2 l=9
-xcc2  d1   g2  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-cpb2  g2   vss 3f
-xrg2  vrep g2   vss sky130_fd_pr__res_high_po w=0.69 l=30
-xm2   c2   g2   vss  vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.5 as=1.8 pd=8 ps=10
-xm2c  d2   vdd  c2   vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.5 as=1.5 pd=8 ps=8
-xrl2  vdd  d2   vss sky130_fd_pr__res_high_po w=2 l=9
-xcc3  d2   g3  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-cpb3  g3   vss 3f
-xrg3  vbf  g3   vss sky130_fd_pr__res_high_po w=0.69 l=22
-xm3   vdd  g3   s1   vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xm3b  s1   vbd  vss  vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xcs1  s1   vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xrf1  s1   f1   vss sky130_fd_pr__res_high_po w=2 l=2.1
-xcf1  f1   vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrf2  f1   f2   vss sky130_fd_pr__res_high_po w=1.5 l=7.1
-xcf2  f2   vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xm4   fa   f2   det  det sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
-xm4s  fa   vbd  vss  vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xm4b  det  fab  vdd  vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xcdet det  vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-.ends det_stab
-.subckt cmp_stab det store strobe cmp vdd vss vbp o1n q1n o1p q1p o2n q2n o2p q2p
-xi0n s1b store vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xi0p s1b store vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi1n s1  s1b   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi1p s1  s1b   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi2n dl  s1    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xi2p dl  s1    vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi3n s2  dl    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xi3p s2  dl    vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi4n s2b s2    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xi4p s2b s2    vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc1p det a1p sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xc1n vss a1n sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-cpb1 det vss 40f
-xm1a o1n a1p t1 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xm1b o1p a1n t1 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xm1t t1  vbp vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xr1a vdd o1n vss sky130_fd_pr__res_high_po w=2 l=16
-xr1b vdd o1p vss sky130_fd_pr__res_high_po w=2 l=16
-xs1an a1p s1  q1n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs1ap a1p s1b q1n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xs1bn a1n s1  q1p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs1bp a1n s1b q1p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xc2p o1p a2p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xc2n o1n a2n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xm2a o2n a2p t2 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xm2b o2p a2n t2 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xm2t t2  vbp vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xr2a vdd o2n vss sky130_fd_pr__res_high_po w=2 l=16
-xr2b vdd o2p vss sky130_fd_pr__res_high_po w=2 l=16
-xs2an a2p s2  q2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs2ap a2p s2b q2n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs2bn a2n s2  q2p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs2bp a2n s2b q2p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlt  lt  strobe vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xlia xp  o2p lt vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xlib xn  o2n lt vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xlna lp  ln  xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlnb ln  lp  xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlpa lp  ln  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlpb ln  lp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr0a lp  strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr0b ln  strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr0c xp  strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr0d xn  strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsn  sp  lp  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsp  sp  lp  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrn  rp  ln  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrp  rp  ln  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq1n q   rp  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xq2n q   qb  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xq1p nq1 rp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xq2p q   qb  nq1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb1n qb  sp  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xb2n qb  q   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xb1p nb1 sp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb2p qb  q   nb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xo1n cmp qb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo1p cmp qb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends cmp_stab
+* probe copies
 
 .control
 set num_threads=1
-* --- the best code: AC at 2.44 GHz at each of the 32 codes, least gain
-op
-let vv = v(vdd)
-set vddv = "$&vv"
-set best = -1
-set gbest = 1e9
-set k = 0
-while $k < 32
-  let b0 = ($k % 2) * $vddv
-  let b1 = (floor($k / 2) % 2) * $vddv
-  let b2 = (floor($k / 4) % 2) * $vddv
-  let b3 = (floor($k / 8) % 2) * $vddv
-  let b4 = (floor($k / 16) % 2) * $vddv
-  alter vc0 $&b0
-  alter vc1 $&b1
-  alter vc2 $&b2
-  alter vc3 $&b3
-  alter vc4 $&b4
-  ac lin 1 2.44e9 2.44e9
-  let g = mag(v(outs))
-  if g < $gbest
-    set gbest = "$&g"
-    set best = $k
-  end
-  destroy
-  let kk = $k + 1
-  set k = "$&kk"
-end
-echo "best_code = $best"
-let b0 = ($best % 2) * $vddv
-let b1 = (floor($best / 2) % 2) * $vddv
-let b2 = (floor($best / 4) % 2) * $vddv
-let b3 = (floor($best / 8) % 2) * $vddv
-let b4 = (floor($best / 16) % 2) * $vddv
-alter vc0 $&b0
-alter vc1 $&b1
-alter vc2 $&b2
-alter vc3 $&b3
-alter vc4 $&b4
 * --- every loop in one sweep, 100 kHz to 100 GHz
 ac dec 40 1e5 1e11
 * T_v, T_i and T for each loop; the differential and common-mode sums of the two sides
