@@ -15,8 +15,8 @@
 #            At each code the series resonance is where Im Z crosses zero (interpolated); R_net
 #            is Re Z there. Prints rnet_best_ohm (at the best code) and rnet_min_ohm (over the
 #            codes), and z0_ohm at the best code, from the slope of Im Z: Z0 = (w / 2) dX/dw;
-#            then R_net at the best code of g - 1 and of g + 1 (rnet_gm1_ohm, rnet_gp1_ohm),
-#            where those codes exist (DR-22).
+#            then R_net at the best code of g - 1 and of g + 1 (rnet_best_lo_ohm,
+#            rnet_best_hi_ohm), where those trim codes exist (DR-22).
 set root [pwd]
 source [file join $root tcl raw.tcl]
 source [file join $root tcl notch.tcl]
@@ -178,7 +178,7 @@ sim::figure rnet_best_ohm $rnet($best)
 sim::figure rnet_min_ohm $rmin
 sim::figure z0_ohm $z0($best)
 sim::figure fres_best_ghz [expr {$fres($best) / 1e9}]
-foreach {dg name} {-1 gm1 1 gp1} {
+foreach {dg name} {-1 lo 1 hi} {
     set gx [expr {$g + $dg}]
     if {$gx < 0 || $gx > 15} {
         continue
@@ -193,5 +193,5 @@ write [sim::raw zg$name.raw] v(out)
 .endc
 " [list zg$name.raw]
     sim::figure best_code_$name $bx
-    sim::figure rnet_${name}_ohm [lindex [resonance [raw::plot [sim::raw zg$name.raw]] $bx] 1]
+    sim::figure rnet_best_${name}_ohm [lindex [resonance [raw::plot [sim::raw zg$name.raw]] $bx] 1]
 }
