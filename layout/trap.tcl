@@ -1,0 +1,433 @@
+# Draws the trap cell (cells/trap.sp) from the sky130 kit's device generators and writes build/layout/trap.gds.
+
+# ---- sizes from cells/trap.sp (um)
+array set sz {
+    unit_w      2.0
+    cs_w        10.2
+    sw_wf       1.25
+    sw_l        0.15
+    pu_w        0.42
+    pu_l        1.0
+    invn_w      0.42
+    invp_w      0.84
+    inv_l       0.15
+}
+set nbits 5
+
+# ---- floorplan (um)
+set py      3.6    ;# bank row pitch: capm.11 keeps unrelated metal3 1.34 um from a MIM
+set line_p  1.0    ;# bottom-plate line pitch in a channel
+set line_w  0.5
+set bus_p   1.4    ;# k bus pitch under the array
+set bus_w   0.8
+
+# Common-centroid map of the 4 x 8 bank: digits are bits, D the spare unit (a dummy).
+# Rows 2 and 3 are rows 1 and 0 turned about the centre, so every bit but bit 0 is centred.
+set ccmap {
+    {4 3 4 2 4 3 4 1}
+    {4 2 4 0 3 4 3 4}
+    {4 3 4 3 D 4 2 4}
+    {1 4 3 4 2 4 3 4}
+}
+
+# ---- kit resistances, read from the Magic tech file's ngspice extraction style
+proc kit_resistances {} {
+    global rsheet rcut
+    set f [open $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech]
+    set in 0
+    while {[gets $f line] >= 0} {
+        if {[regexp {^\s*style\s+ngspice} $line]} { set in 1; continue }
+        if {!$in} continue
+        if {[regexp {^\s*style\s} $line]} break
+        if {[regexp {^\s*resist\s+\(allm(\d)\)/metal\d\s+(\d+)} $line -> m v]} {
+            if {![info exists rsheet(m$m)]} { set rsheet(m$m) [expr {$v / 1000.0}] }
+        }
+        if {[regexp {^\s*contact\s+(mcon|m2c|m3c|via3|via4)\s+(\d+)} $line -> c v]} {
+            if {![info exists rcut($c)]} { set rcut($c) [expr {$v / 1000.0}] }
+        }
+    }
+    close $f
+}
+kit_resistances
+
+# ---- drawing helpers: coordinates in um, snapped to the 5 nm grid
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc rect {layer x1 y1 x2 y2} {
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+# via area types and the metal grown round them (enclosures beyond Magic's contact border)
+array set vtype {1 via1 2 via2 3 via3 4 via4 0 mcon}
+array set vlo   {1 metal1 2 metal2 3 metal3 4 metal4 0 locali}
+array set vhi   {1 metal2 2 metal3 3 metal4 4 metal5 0 metal1}
+array set venc  {1 {0.0 0.0} 2 {0.05 0.03} 3 {0.03 0.03} 4 {0.0 0.12} 0 {0.0 0.06}}
+array set vmin  {1 0.26 2 0.28 3 0.32 4 1.18 0 0.17}
+# cut border, size and spacing inside a via area (the tech file's cifoutput squares-grid)
+array set vcut  {1 {0.055 0.15 0.17} 2 {0.04 0.2 0.2} 3 {0.06 0.2 0.2} 4 {0.19 0.8 0.8} 0 {0.0 0.17 0.19}}
+array set vres  {1 m2c 2 m3c 3 via3 4 via4 0 mcon}
+proc via {n x y {wx 0} {wy 0}} {
+    global vtype vlo vhi venc vmin
+    if {$wx < $vmin($n)} { set wx $vmin($n) }
+    if {$wy < $vmin($n)} { set wy $vmin($n) }
+    set hx [expr {$wx / 2.0}]; set hy [expr {$wy / 2.0}]
+    lassign $venc($n) elo ehi
+    # via1: the contact's border gives 0.055 round the cut; 0.03 more along y (via.5a, met2.5)
+    set ey [expr {$n == 1 ? 0.03 : 0.0}]
+    rect $vlo($n) [expr {$x-$hx-$elo}] [expr {$y-$hy-$elo-$ey}] [expr {$x+$hx+$elo}] [expr {$y+$hy+$elo+$ey}]
+    rect $vhi($n) [expr {$x-$hx-$ehi}] [expr {$y-$hy-$ehi-$ey}] [expr {$x+$hx+$ehi}] [expr {$y+$hy+$ehi+$ey}]
+    rect $vtype($n) [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]
+}
+proc cuts {n wx wy} {
+    global vcut vmin
+    if {$wx < $vmin($n)} { set wx $vmin($n) }
+    if {$wy < $vmin($n)} { set wy $vmin($n) }
+    lassign $vcut($n) b s p
+    set nx [expr {int(($wx - 2*$b + $p) / ($s + $p) + 1e-6)}]
+    set ny [expr {int(($wy - 2*$b + $p) / ($s + $p) + 1e-6)}]
+    return [expr {$nx * $ny}]
+}
+proc hwire {layer y x1 x2 w} { rect $layer $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
+proc vwire {layer x y1 y2 w} { rect $layer [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
+proc pin {name layer x y} {
+    box [g [expr {$x-0.1}]]um [g [expr {$y-0.1}]]um [g [expr {$x+0.1}]]um [g [expr {$y+0.1}]]um
+    label $name c $layer
+    port make
+}
+
+# a k riser: metal2 from a device up to below the buses, metal4 across them to its own
+proc riser {x y1 ybus} {
+    global bus_bottom
+    set yl [expr {$bus_bottom - 0.8}]
+    vwire metal2 $x [expr {$y1 - 0.13}] [expr {$yl + 0.2}] 0.4
+    via 2 $x $yl 0.5 0.5
+    via 3 $x $yl 0.5 0.5
+    vwire metal4 $x [expr {$yl - 0.2}] [expr {$ybus + 0.3}] 0.6
+    via 3 $x $ybus 0.4 0.4
+}
+# an unused gate contact's metal1 grown to the minimum area (met1.6)
+proc padfill {x y} { rect metal1 [expr {$x-0.2}] [expr {$y-0.115}] [expr {$x+0.2}] [expr {$y+0.115}] }
+
+# ---- the notch path's wiring resistance, summed from the straps and vias drawn in it
+set rseries 0.0
+proc rs_strap {what layer len w {n 1}} {
+    global rsheet rseries
+    set r [expr {$rsheet($layer) * $len / $w / $n}]
+    set rseries [expr {$rseries + $r}]
+    puts [format "rseries %-28s %-3s %7.2f um / %5.2f um x %d  %7.4f ohm" $what $layer $len $w $n $r]
+}
+proc rs_via {what n ncuts} {
+    global rcut vres rseries
+    set r [expr {$rcut($vres($n)) / double($ncuts)}]
+    set rseries [expr {$rseries + $r}]
+    puts [format "rseries %-28s via%d %5d cuts              %7.4f ohm" $what $n $ncuts $r]
+}
+
+# ---- devices: the kit's generators, placed by the centre of their guard ring
+set devn 0
+proc mim {name w cx cy} {
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $w
+    dict set p l $w
+    box [g [expr {$cx - $w/2.0 - 0.93}]]um [g [expr {$cy - $w/2.0 - 0.2}]]um \
+        [g [expr {$cx - $w/2.0 - 0.93}]]um [g [expr {$cy - $w/2.0 - 0.2}]]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+}
+# Unit geometry relative to its origin: top plate (met4 over the contact) centre and half size,
+# bottom plate (metal3) half sizes.
+proc mim_top {w}  { return [list -0.73 [expr {($w - 0.39) / 2.0}]] }
+proc mim_bot {w}  { return [list [expr {$w/2.0 + 0.93}] [expr {$w/2.0 + 0.2}]] }
+
+# MOS: returns the pin geometry. nf > 1 at l = 0.15 alternates gate contacts top and bottom.
+proc mos {name type w l nf cx cy args} {
+    set p [sky130::sky130_fd_pr__${type}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    foreach {k v} $args { dict set p $k $v }
+    set pch [expr {$nf > 1 ? $l + 0.33 : $l + 0.29}]
+    set ispm [string match p* $type]
+    set rx [expr {$nf * $pch / 2.0 + 0.57}]
+    set ry [expr {$w / 2.0 + ($ispm ? 0.83 : 0.785)}]
+    set goff [expr {$w / 2.0 + ($ispm ? 0.32 : 0.275)}]
+    box [g [expr {$cx-$rx}]]um [g [expr {$cy-$ry}]]um [g [expr {$cx-$rx}]]um [g [expr {$cy-$ry}]]um
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$p
+    set cols {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$cx + ($k - $nf/2.0) * $pch}] }
+    set g0 [expr {$cx + (0.5 - $nf/2.0) * $pch}]
+    set g1 [expr {$cx + ($nf - 0.5 - $nf/2.0) * $pch}]
+    return [dict create cols $cols cx $cx cy $cy rx $rx ry $ry \
+        gt [expr {$cy + $goff}] gb [expr {$cy - $goff}] g0 $g0 g1 $g1 hw [expr {$w/2.0}]]
+}
+
+# ---- cell
+load trap -force
+box 0 0 0 0
+
+# ==== bank: 4 x 8 units in a ring of dummies (6 x 10 slots)
+set W $sz(unit_w)
+lassign [mim_bot $W] bhx bhy
+lassign [mim_top $W] tox toh
+set ncol 10
+set nrow 6
+proc slot {r c} {
+    global ccmap nrow ncol
+    if {$r == 0 || $c == 0 || $r == $nrow-1 || $c == $ncol-1} { return D }
+    return [lindex $ccmap [expr {$r - 1}] [expr {$c - 1}]]
+}
+proc netof {s} { return [expr {$s eq "D" ? "vss" : "k$s"}] }
+# channel lines: the nets of the units in the column on its left, low bit nearest the column
+for {set c 0} {$c < $ncol} {incr c} {
+    set nets {}
+    for {set r 0} {$r < $nrow} {incr r} { lappend nets [netof [slot $r $c]] }
+    set chan($c) [lsort -unique $nets]
+}
+set x 0.0
+for {set c 0} {$c < $ncol} {incr c} {
+    set colx($c) $x
+    set n [llength $chan($c)]
+    set j 0
+    foreach net $chan($c) {
+        set lx($c,$net) [expr {$x + $bhx + 0.4 + $j * $line_p + $line_w / 2.0}]
+        incr j
+    }
+    set x [expr {$x + 2*$bhx + 0.4 + $n * $line_p + 1.34 + 0.2}]
+}
+set bank_x1 [expr {-$bhx}]
+set bank_x2 [expr {$colx([expr {$ncol-1}]) + $bhx + 0.4 + [llength $chan([expr {$ncol-1}])] * $line_p}]
+set nunits 0
+for {set r 0} {$r < $nrow} {incr r} {
+    set cy [expr {$r * $py}]
+    for {set c 0} {$c < $ncol} {incr c} {
+        set cx $colx($c)
+        set s [slot $r $c]
+        set net [netof $s]
+        if {$s eq "D"} {
+            mim dummy_${r}_$c $W $cx $cy
+            # short the dummy's plates: its top contact to its bottom plate's via3 stub
+            hwire metal4 $cy [expr {$cx + $tox}] [expr {$cx + $bhx - 0.1}] 0.6
+        } else {
+            if {![info exists nu($s)]} { set nu($s) 0 }
+            mim xu${s}_$nu($s) $W $cx $cy
+            incr nu($s)
+            incr nunits
+            # via4 may not sit on the MIM's contact: it goes in the row gap above
+            vwire metal4 [expr {$cx + $tox}] $cy [expr {$cy + $py/2.0 + 0.6}] 1.0
+            via 4 [expr {$cx + $tox}] [expr {$cy + $py/2.0}]
+        }
+        # bottom plate: a metal3 tab into the channel on the right, via2 onto its line
+        set x2 [expr {$lx($c,$net) + 0.3}]
+        hwire metal3 $cy [expr {$cx + $bhx - 0.2}] $x2 0.6
+        via 2 $lx($c,$net) $cy 0.4 0.4
+        if {![info exists ltop($c,$net)] || $ltop($c,$net) < $cy} { set ltop($c,$net) $cy }
+    }
+}
+set toprow [expr {($nrow - 2) * $py}]
+# y: one metal5 plate over the 32 active slots, a via4 on every unit's top plate
+set y_x1 [expr {$colx(1) + $tox - $toh - 0.3}]
+set y_x2 [expr {$colx([expr {$ncol-2}]) + $tox + $toh + 0.3}]
+set y_y1 [expr {$py * 1.5 - 0.8}]
+set y_y2 [expr {$toprow + $py / 2.0 + 0.8}]
+rect metal5 $y_x1 $y_y1 $y_x2 $y_y2
+
+# ==== k buses (metal3) under the array: vss (dummies) first, then k4 .. k0
+set bus_y0 [expr {-$W/2.0 - 1.34 - 0.2 - $bus_w/2.0}]
+set busnets {vss k4 k3 k2 k1 k0}
+set i 0
+foreach net $busnets {
+    set by($net) [expr {$bus_y0 - $i * $bus_p}]
+    incr i
+}
+set bus_x1 [expr {$bank_x1 + 1.0}]
+foreach net $busnets {
+    set xs {}
+    foreach c [array names colx] {
+        if {[info exists lx($c,$net)]} { lappend xs $lx($c,$net) }
+    }
+    set xmin [tcl::mathfunc::min {*}$xs]
+    set xmax [tcl::mathfunc::max {*}$xs]
+    set bx1($net) [expr {$net eq "vss" ? $bank_x1 - 3.0 : $bank_x1 - 1.0}]
+    set bx2($net) $bank_x2
+    hwire metal3 $by($net) $bx1($net) $bx2($net) $bus_w
+}
+# channel lines down to their bus
+foreach key [array names lx] {
+    lassign [split $key ,] c net
+    vwire metal2 $lx($c,$net) [expr {$by($net) - 0.3}] [expr {$ltop($c,$net) + 0.3}] $line_w
+    via 2 $lx($c,$net) $by($net) 0.4 0.4
+}
+set bus_bottom [expr {$by(k0) - $bus_w/2.0}]
+
+# ==== pull-up row, then switch row, then drivers; one slot per bit, left to right
+set slot_x [expr {$bank_x1 + 2.0}]
+set y_pu  [expr {$bus_bottom - 3.2}]
+set y_sw  [expr {$y_pu - 5.0}]
+set y_dn  [expr {$y_sw - 5.2}]
+set y_dp  [expr {$y_dn - 4.0}]
+set vdd1_y1 [expr {$y_pu - 0.5}]
+set vdd1_y2 [expr {$y_pu + 1.5}]
+set vss1_y1 [expr {$y_sw - 2.4}]
+set vss1_y2 [expr {$y_sw - 0.05}]
+set sw_nsrc 0
+for {set b 0} {$b < $nbits} {incr b} {
+    set nf [expr {2 << $b}]
+    set swrx [expr {$nf * ($sz(sw_l) + 0.33) / 2.0 + 0.57}]
+    set slot_w [expr {max(2*$swrx + 3.2, 9.0)}]
+    # switch: source at vss, drain on k_b
+    set cxs [expr {$slot_x + $swrx}]
+    set s [mos xsw$b nfet_01v8 $sz(sw_wf) $sz(sw_l) $nf $cxs $y_sw viagb 100]
+    set cols [dict get $s cols]
+    set hw [dict get $s hw]
+    set ys1 [expr {$y_sw - 0.6}];  set ys2 [expr {$y_sw - 0.08}]
+    set yd1 [expr {$y_sw + 0.08}]; set yd2 [expr {$y_sw + 0.6}]
+    hwire metal2 [expr {($ys1+$ys2)/2}] [expr {[lindex $cols 0] - 0.16}] [expr {[lindex $cols end] + 0.16}] [expr {$ys2-$ys1}]
+    hwire metal2 [expr {($yd1+$yd2)/2}] [expr {[lindex $cols 1] - 0.16}] [expr {$slot_x + $slot_w - 1.4}] [expr {$yd2-$yd1}]
+    set k 0
+    foreach xc $cols {
+        if {$k % 2 == 0} {
+            via 1 $xc [expr {($ys1+$ys2)/2}] 0.26 0.4
+            via 2 $xc [expr {($ys1+$ys2)/2}] 0.28 0.28
+            incr sw_nsrc
+        } else {
+            via 1 $xc [expr {($yd1+$yd2)/2}] 0.26 0.4
+        }
+        incr k
+    }
+    # drain riser to bus k_b
+    set xr [expr {$slot_x + $slot_w - 1.65}]
+    riser $xr $y_sw $by(k$b)
+    # guard ring to vss: via stacks along its bottom side
+    set ryb [expr {$y_sw - [dict get $s ry]}]
+    for {set xv [expr {$cxs - $swrx + 0.6}]} {$xv < $cxs + $swrx - 0.4} {set xv [expr {$xv + 1.2}]} {
+        via 1 $xv $ryb 0.26 0.26
+        via 2 $xv $ryb 0.28 0.28
+    }
+    # gates: straps over the top and bottom contacts, joined right of the ring
+    set xg [expr {$cxs + $swrx + 0.6}]
+    hwire metal1 [dict get $s gt] [expr {[dict get $s g0] - 0.145}] [expr {$xg + 0.13}] 0.23
+    hwire metal1 [dict get $s gb] [expr {[dict get $s g0] - 0.145}] [expr {$xg + 0.13}] 0.23
+    vwire metal1 $xg [expr {[dict get $s gb] - 0.115}] [expr {$y_pu - 0.53 + 0.115}] 0.26
+
+    # pull-up on the left of the slot, over the switch: drain on k_b, source and well at vdd
+    set cxp [expr {$slot_x + 1.3}]
+    set p [mos xpu$b pfet_01v8 $sz(pu_w) $sz(pu_l) 1 $cxp $y_pu viagt 100]
+    lassign [dict get $p cols] ps pd
+    via 1 $ps $y_pu 0.26 0.26
+    via 2 $ps $y_pu 0.28 0.28
+    via 1 $pd $y_pu 0.26 0.26
+    riser $pd $y_pu $by(k$b)
+    set ryt [expr {$y_pu + [dict get $p ry]}]
+    foreach xv [list [expr {$cxp - 0.6}] [expr {$cxp + 0.6}]] {
+        via 1 $xv $ryt 0.26 0.26
+        via 2 $xv $ryt 0.28 0.28
+    }
+    hwire metal1 [dict get $p gb] [expr {$cxp - 0.2}] [expr {$xg + 0.13}] 0.23
+
+    # bit drivers: I inverts code_b to n_b, J inverts n_b to b_b; b_b rises to the gate join
+    set xJ [expr {$xg - 0.8}]
+    set xI [expr {$xJ - 3.4}]
+    foreach {inv xc} [list I $xI J $xJ] {
+        set n [mos x${inv}n$b nfet_01v8 $sz(invn_w) $sz(inv_l) 1 $xc $y_dn]
+        set q [mos x${inv}p$b pfet_01v8 $sz(invp_w) $sz(inv_l) 1 $xc $y_dp]
+        lassign [dict get $n cols] ns nd
+        lassign [dict get $q cols] qs qd
+        via 1 $ns $y_dn 0.26 0.26
+        via 2 [expr {$ns - 0.15}] $y_dn 0.28 0.28
+        via 1 $qs $y_dp 0.26 0.26
+        via 2 [expr {$qs - 0.15}] $y_dp 0.28 0.28
+        via 1 $nd $y_dn 0.26 0.26
+        via 1 $qd $y_dp 0.26 0.26
+        hwire metal2 $y_dn [expr {$nd - 0.13}] [expr {$xc + 0.93}] 0.26
+        hwire metal2 $y_dp [expr {$qd - 0.13}] [expr {$xc + 0.93}] 0.26
+        vwire metal2 [expr {$xc + 0.8}] [expr {$y_dp - 0.13}] [expr {$y_dn + 0.13}] 0.26
+        vwire metal1 $xc [expr {[dict get $q gt] - 0.115}] [expr {[dict get $n gb] + 0.115}] 0.26
+        padfill $xc [dict get $n gt]
+        padfill $xc [dict get $q gb]
+    }
+    set ymid [expr {($y_dn + $y_dp) / 2.0 + 0.2}]
+    # n_b: I's output to J's gate
+    via 1 [expr {$xI + 0.8}] $ymid 0.26 0.26
+    hwire metal1 $ymid [expr {$xI + 0.8}] [expr {$xJ + 0.13}] 0.26
+    # b_b: J's output up to the switch's gate join
+    vwire metal2 $xg [expr {$y_dn - 0.13}] [expr {[dict get $s gb] + 0.13}] 0.26
+    via 1 $xg [dict get $s gb] 0.26 0.26
+    # code_b: I's gate down to the cell's lower edge
+    set ymid2 [expr {$ymid - 0.6}]
+    via 1 $xI $ymid2 0.26 0.26
+    hwire metal2 $ymid2 [expr {$xI - 1.13}] [expr {$xI + 0.13}] 0.26
+    set xc_in [expr {$xI - 1.0}]
+    set y_edge [expr {$y_dp - 3.0}]
+    vwire metal2 $xc_in $y_edge [expr {$ymid2 + 0.13}] 0.26
+    set codepin($b) [list $xc_in [expr {$y_edge + 0.2}]]
+
+    set slot_end($b) [expr {$slot_x + $slot_w}]
+    set slot_x [expr {$slot_x + $slot_w}]
+}
+set row_x2 $slot_x
+# supply bands (metal3): vdd over the pull-ups, vss over the switches' sources, and the drivers'
+set vss2_y1 [expr {$y_dn - 0.4}];  set vss2_y2 [expr {$y_dn + 1.3}]
+set vdd2_y1 [expr {$y_dp - 1.6}];  set vdd2_y2 [expr {$y_dp + 0.4}]
+set band_x1 [expr {$bank_x1 - 3.0}]
+rect metal3 $band_x1 $vdd1_y1 $row_x2 $vdd1_y2
+rect metal3 $band_x1 $vss1_y1 $row_x2 $vss1_y2
+rect metal3 $band_x1 $vss2_y1 $row_x2 $vss2_y2
+rect metal3 $band_x1 $vdd2_y1 $row_x2 $vdd2_y2
+# trunks on metal4 at the left: vss joins the dummies' bus and both vss bands
+set xt_vss [expr {$band_x1 + 0.8}]
+set xt_vdd [expr {$band_x1 + 2.4}]
+vwire metal4 $xt_vss $vss2_y1 [expr {$by(vss) + 0.4}] 1.2
+vwire metal4 $xt_vdd $vdd2_y1 $vdd1_y2 1.2
+foreach yy [list $by(vss) [expr {($vss1_y1+$vss1_y2)/2}] [expr {($vss2_y1+$vss2_y2)/2}]] {
+    via 3 $xt_vss $yy 1.0 0.6
+}
+foreach yy [list [expr {($vdd1_y1+$vdd1_y2)/2}] [expr {($vdd2_y1+$vdd2_y2)/2}]] {
+    via 3 $xt_vdd $yy 1.0 0.6
+}
+
+# ==== C_s: right of the bank; top plate (out) up to metal5, bottom plate (x) on metal3/metal4
+set cs_w $sz(cs_w)
+set cs_cx [expr {$bank_x2 + 4.0 + $cs_w/2.0 + 0.93}]
+set cs_cy [expr {$toprow / 2.0 + $py / 2.0}]
+mim xcs $cs_w $cs_cx $cs_cy
+lassign [mim_top $cs_w] cstox cstoh
+set ncs [expr {max(1, int(($cstoh*2 - 0.1) / 1.6))}]
+# via4 may not sit on the MIM's contact: the top plate's metal4 runs up past the MIM to a via4 row
+set out_x1 [expr {$cs_cx + $cstox - $cstoh}]
+set out_x2 [expr {$cs_cx + $cstox + $cstoh}]
+set cs_top [expr {$cs_cy + $cs_w / 2.0 + 0.2}]
+set v4y [expr {$cs_top + 0.6 + 0.8}]
+rect metal4 $out_x1 [expr {$cs_cy}] $out_x2 [expr {$v4y + 0.8}]
+via 4 [expr {$cs_cx + $cstox}] $v4y [expr {$out_x2 - $out_x1 - 0.4}] 1.6
+set out_y2 [expr {$v4y + 3.0}]
+rect metal5 $out_x1 [expr {$v4y - 1.0}] $out_x2 $out_y2
+
+# ==== ports
+pin out metal5 [expr {$cs_cx + $cstox}] [expr {$out_y2 - 1.0}]
+for {set b 0} {$b < $nbits} {incr b} {
+    pin code$b metal2 {*}$codepin($b)
+}
+pin vdd metal4 $xt_vdd [expr {$vdd2_y1 + 0.5}]
+pin vss metal4 $xt_vss [expr {$vss2_y1 + 0.5}]
+
+# ==== the notch path's wiring resistance
+puts "rseries = [format %.3f $rseries] ohm"
+
+# ==== check and write
+select top cell
+drc catchup
+drc check
+set nerr 0
+foreach {why boxes} [drc listall why] {
+    incr nerr [llength $boxes]
+    if {[info exists ::env(TRAP_DRC_WHY)]} {
+        foreach bx [lrange $boxes 0 5] {
+            set um {}
+            foreach v $bx { lappend um [format %.3f [expr {$v * 0.005}]] }
+            puts "drc: $why at $um"
+        }
+    }
+}
+puts "layout trap: $nunits bank units, Magic DRC errors $nerr"
+file mkdir build/layout
+gds write build/layout/trap.gds
+puts "layout written build/layout/trap.gds"
+quit -noprompt
