@@ -316,10 +316,8 @@ for {set b 0} {$b < $nbits} {incr b} {
     via 1 $pd $y_pu 0.26 0.26
     riser $pd $y_pu $by(k$b)
     set ryt [expr {$y_pu + [dict get $p ry]}]
-    foreach xv [list [expr {$cxp - 0.6}] [expr {$cxp + 0.6}]] {
-        via 1 $xv $ryt 0.26 0.26
-        via 2 $xv $ryt 0.28 0.28
-    }
+    via 1 [expr {$cxp - 0.6}] $ryt 0.26 0.26
+    via 2 [expr {$cxp - 0.6}] $ryt 0.28 0.28
     hwire metal1 [dict get $p gb] [expr {$cxp - 0.2}] [expr {$xg + 0.13}] 0.23
 
     # bit drivers: I inverts code_b to n_b, J inverts n_b to b_b; b_b rises to the gate join
@@ -327,7 +325,9 @@ for {set b 0} {$b < $nbits} {incr b} {
     set xI [expr {$xJ - 3.4}]
     foreach {inv xc} [list I $xI J $xJ] {
         set n [mos x${inv}n$b nfet_01v8 $sz(invn_w) $sz(inv_l) 1 $xc $y_dn]
-        set q [mos x${inv}p$b pfet_01v8 $sz(invp_w) $sz(inv_l) 1 $xc $y_dp]
+        set q [mos x${inv}p$b pfet_01v8 $sz(invp_w) $sz(inv_l) 1 $xc $y_dp viagb 100]
+        via 1 $xc [expr {$y_dp - [dict get $q ry]}] 0.26 0.26
+        via 2 $xc [expr {$y_dp - [dict get $q ry]}] 0.28 0.28
         lassign [dict get $n cols] ns nd
         lassign [dict get $q cols] qs qd
         via 1 $ns $y_dn 0.26 0.26
