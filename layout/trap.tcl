@@ -42,7 +42,7 @@ proc kit_resistances {} {
         if {[regexp {^\s*resist\s+\(allm(\d)\)/metal\d\s+(\d+)} $line -> m v]} {
             if {![info exists rsheet(m$m)]} { set rsheet(m$m) [expr {$v / 1000.0}] }
         }
-        if {[regexp {^\s*contact\s+(mcon|m2c|m3c|via3|via4)\s+(\d+)} $line -> c v]} {
+        if {[regexp {^\s*contact\s+(mcon|m2c|m3c|via3|via4|mimcc)\s+(\d+)} $line -> c v]} {
             if {![info exists rcut($c)]} { set rcut($c) [expr {$v / 1000.0}] }
         }
     }
@@ -115,11 +115,11 @@ proc rs_strap {what layer len w {n 1}} {
     set rseries [expr {$rseries + $r}]
     puts [format "rseries %-28s %-3s %7.2f um / %5.2f um x %d  %7.4f ohm" $what $layer $len $w $n $r]
 }
-proc rs_via {what n ncuts} {
-    global rcut vres rseries
-    set r [expr {$rcut($vres($n)) / double($ncuts)}]
+proc rs_via {what key ncuts} {
+    global rcut rseries
+    set r [expr {$rcut($key) / double($ncuts)}]
     set rseries [expr {$rseries + $r}]
-    puts [format "rseries %-28s via%d %5d cuts              %7.4f ohm" $what $n $ncuts $r]
+    puts [format "rseries %-28s %-5s %5d cuts            %7.4f ohm" $what $key $ncuts $r]
 }
 
 # ---- devices: the kit's generators, placed by the centre of their guard ring
@@ -268,6 +268,7 @@ set vdd1_y2 [expr {$y_pu + 1.5}]
 set vss1_y1 [expr {$y_sw - 2.4}]
 set vss1_y2 [expr {$y_sw - 0.05}]
 set sw_nsrc 0
+set sw_nsrc2 0
 for {set b 0} {$b < $nbits} {incr b} {
     set nf [expr {2 << $b}]
     set swrx [expr {$nf * ($sz(sw_l) + 0.33) / 2.0 + 0.57}]
@@ -277,18 +278,22 @@ for {set b 0} {$b < $nbits} {incr b} {
     set s [mos xsw$b nfet_01v8 $sz(sw_wf) $sz(sw_l) $nf $cxs $y_sw viagb 100]
     set cols [dict get $s cols]
     set hw [dict get $s hw]
-    set ys1 [expr {$y_sw - 0.6}];  set ys2 [expr {$y_sw - 0.08}]
-    set yd1 [expr {$y_sw + 0.08}]; set yd2 [expr {$y_sw + 0.6}]
-    hwire metal2 [expr {($ys1+$ys2)/2}] [expr {[lindex $cols 0] - 0.16}] [expr {[lindex $cols end] + 0.16}] [expr {$ys2-$ys1}]
-    hwire metal2 [expr {($yd1+$yd2)/2}] [expr {[lindex $cols 1] - 0.16}] [expr {$slot_x + $slot_w - 1.4}] [expr {$yd2-$yd1}]
+    # source strap (metal2) on the lower 0.64 um of the fingers, two via1 cuts a column and a
+    # via2 row along it; drain strap above
+    set ys [expr {$y_sw - 0.27}]
+    set yd [expr {$y_sw + 0.44}]
+    hwire metal2 $ys [expr {[lindex $cols 0] - 0.16}] [expr {[lindex $cols end] + 0.16}] 0.74
+    hwire metal2 $yd [expr {[lindex $cols 1] - 0.16}] [expr {$slot_x + $slot_w - 1.4}] 0.38
+    set vl [expr {[lindex $cols end] - [lindex $cols 0] + 0.28}]
+    via 2 [expr {([lindex $cols 0] + [lindex $cols end]) / 2.0}] $ys $vl 0.28
+    incr sw_nsrc2 [cuts 2 $vl 0.28]
     set k 0
     foreach xc $cols {
         if {$k % 2 == 0} {
-            via 1 $xc [expr {($ys1+$ys2)/2}] 0.26 0.4
-            via 2 $xc [expr {($ys1+$ys2)/2}] 0.28 0.28
-            incr sw_nsrc
+            via 1 $xc $ys 0.26 0.64
+            incr sw_nsrc [cuts 1 0.26 0.64]
         } else {
-            via 1 $xc [expr {($yd1+$yd2)/2}] 0.26 0.4
+            via 1 $xc $yd 0.26 0.32
         }
         incr k
     }
@@ -373,6 +378,14 @@ rect metal3 $band_x1 $vss2_y1 $row_x2 $vss2_y2
 rect metal3 $band_x1 $vdd2_y1 $row_x2 $vdd2_y2
 # trunks on metal4 at the left: vss joins the dummies' bus and both vss bands
 set xt_vss [expr {$band_x1 + 0.8}]
+set vss1_yc [expr {($vss1_y1 + $vss1_y2) / 2.0}]
+rect metal4 [expr {$band_x1 + 3.4}] $vss1_y1 $row_x2 $vss1_y2
+set nv3 0
+for {set xv [expr {$band_x1 + 4.6}]} {$xv < $row_x2 - 1.0} {set xv [expr {$xv + 2.0}]} {
+    via 3 $xv $vss1_yc 1.2 [expr {$vss1_y2 - $vss1_y1 - 0.2}]
+    incr nv3 [cuts 3 1.2 [expr {$vss1_y2 - $vss1_y1 - 0.2}]]
+}
+set vss_pin_x [expr {($band_x1 + $row_x2) / 2.0}]
 set xt_vdd [expr {$band_x1 + 2.4}]
 vwire metal4 $xt_vss $vss2_y1 [expr {$by(vss) + 0.4}] 1.2
 vwire metal4 $xt_vdd $vdd2_y1 $vdd1_y2 1.2
@@ -386,9 +399,12 @@ foreach yy [list [expr {($vdd1_y1+$vdd1_y2)/2}] [expr {($vdd2_y1+$vdd2_y2)/2}]] 
 # ==== C_s: right of the bank; top plate (out) up to metal5, bottom plate (x) on metal3/metal4
 set cs_w $sz(cs_w)
 set cs_cx [expr {$bank_x2 + 4.0 + $cs_w/2.0 + 0.93}]
-set cs_cy [expr {$toprow / 2.0 + $py / 2.0}]
+set cs_cy [expr {$y_y1 + 9.0 + $cs_w / 2.0 + 0.2}]
 mim xcs $cs_w $cs_cx $cs_cy
 lassign [mim_top $cs_w] cstox cstoh
+set csb_x [expr {$cs_cx + $cs_w / 2.0 + 0.93}]
+rect metal3 [expr {$csb_x - 0.1}] [expr {$cs_cy - $cs_w / 2.0 - 0.2}] [expr {$csb_x + 2.2}] [expr {$cs_cy + $cs_w / 2.0 + 0.2}]
+via 3 [expr {$csb_x + 1.1}] $cs_cy 1.6 $cs_w
 set ncs [expr {max(1, int(($cstoh*2 - 0.1) / 1.6))}]
 # via4 may not sit on the MIM's contact: the top plate's metal4 runs up past the MIM to a via4 row
 set out_x1 [expr {$cs_cx + $cstox - $cstoh}]
@@ -400,15 +416,42 @@ via 4 [expr {$cs_cx + $cstox}] $v4y [expr {$out_x2 - $out_x1 - 0.4}] 1.6
 set out_y2 [expr {$v4y + 3.0}]
 rect metal5 $out_x1 [expr {$v4y - 1.0}] $out_x2 $out_y2
 
+# ==== straps towards the gyrator: x from C_s's bottom-plate stub (metal4), y from the plate (metal5)
+set gyr_x [expr {$cs_cx + $cs_w / 2.0 + 0.93 + 4.0}]
+set xs_x1 [expr {$cs_cx + $cs_w / 2.0 + 0.43}]
+set xs_w  [expr {$cs_w + 0.2}]
+rect metal4 $xs_x1 [expr {$cs_cy - $xs_w / 2.0}] $gyr_x [expr {$cs_cy + $xs_w / 2.0}]
+set ys_w 8.0
+rect metal5 $y_x2 $y_y1 $gyr_x [expr {$y_y1 + $ys_w}]
+
 # ==== ports
 pin out metal5 [expr {$cs_cx + $cstox}] [expr {$out_y2 - 1.0}]
 for {set b 0} {$b < $nbits} {incr b} {
     pin code$b metal2 {*}$codepin($b)
 }
 pin vdd metal4 $xt_vdd [expr {$vdd2_y1 + 0.5}]
-pin vss metal4 $xt_vss [expr {$vss2_y1 + 0.5}]
+pin vss metal4 $vss_pin_x $vss1_yc
 
-# ==== the notch path's wiring resistance
+# ==== the notch path's wiring resistance: a plain series sum of what the notch current crosses
+# out to C_s's top plate
+rs_strap "out: metal5 to the via4 row" m5 [expr {$out_y2 - 1.0 - $v4y}] [expr {$out_x2 - $out_x1}]
+rs_via   "out: via4 row" via4 [cuts 4 [expr {$out_x2 - $out_x1 - 0.4}] 1.6]
+rs_strap "out: metal4 down to C_s" m4 [expr {$v4y - $cs_cy - $cstoh}] [expr {$out_x2 - $out_x1}]
+rs_via   "C_s top contact" mimcc [cuts 3 [expr {$cs_w - 0.4}] [expr {$cs_w - 0.4}]]
+# C_s's bottom plate to x
+rs_via   "C_s bottom plate via3" via3 [expr {[cuts 3 0.32 [expr {$cs_w + 0.12}]] + [cuts 3 1.6 $cs_w]}]
+rs_strap "x: metal4 to the gyrator" m4 [expr {$gyr_x - $xs_x1}] $xs_w
+# y: the gyrator to the bank's top plates
+rs_strap "y: metal5 strap" m5 [expr {$gyr_x - $y_x2}] $ys_w
+rs_strap "y: metal5 plate, half its length" m5 [expr {($y_x2 - $y_x1) / 2.0}] [expr {$y_y2 - $y_y1}]
+rs_via   "y: via4, one a unit" via4 [expr {$nunits * [cuts 4 1.18 1.18]}]
+rs_strap "y: metal4 drops" m4 [expr {$py / 2.0}] 1.0 $nunits
+rs_via   "y: unit top contacts" mimcc [expr {$nunits * [cuts 3 [expr {$W - 0.4}] [expr {$W - 0.4}]]}]
+# the switches' sources to vss
+rs_via   "sources: via1" m2c $sw_nsrc
+rs_via   "sources: via2" m3c $sw_nsrc2
+rs_via   "sources: via3 band to strap" via3 $nv3
+rs_strap "sources: band and strap to the pin" m3 [expr {($row_x2 - $band_x1) / 4.0}] [expr {$vss1_y2 - $vss1_y1}] 2
 puts "rseries = [format %.3f $rseries] ohm"
 
 # ==== check and write
