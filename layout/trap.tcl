@@ -429,6 +429,13 @@ pin out metal5 [expr {$cs_cx + $cstox}] [expr {$out_y2 - 1.0}]
 for {set b 0} {$b < $nbits} {incr b} {
     pin code$b metal2 {*}$codepin($b)
 }
+# the gyrator's ports, on pads at the lower edge until its slices and drivers are drawn
+set gp_x [expr {$row_x2 + 4.0}]
+foreach p {g0 g1 g2 g3 vbt} {
+    rect metal2 [expr {$gp_x - 0.3}] [expr {$y_edge}] [expr {$gp_x + 0.3}] [expr {$y_edge + 1.0}]
+    pin $p metal2 $gp_x [expr {$y_edge + 0.5}]
+    set gp_x [expr {$gp_x + 2.0}]
+}
 pin vdd metal4 $xt_vdd [expr {$vdd2_y1 + 0.5}]
 pin vss metal4 $vss_pin_x $vss1_yc
 

@@ -237,6 +237,37 @@ directly on the StrongARM's outputs and loaded them by its state. Fix: equal inv
 outputs ahead of a NOR latch; after this, +-0.1 mV at det decides correctly at all four corners
 and three mismatch seeds (scratch comparator decks).
 
+## Layout
+
+Runs are `make layout` (Magic's interactive DRC count and the rseries lines) and `signoff run`
+on signoff/trap.toml or on a scratch configuration that holds the bank part of the schematic.
+
+**Y1. via4 refused on the MIM units' top contacts** (Magic: 32 "can't abut or partially overlap
+between subcells" and 39 "can't overlap those layers", first `make layout`). A via4 drawn in the
+top cell over the generated unit's contact overlaps the subcell's MIM contact type. Fix: each
+unit's top plate runs up on metal4 into the row gap, and its via4 to the y plate sits there.
+
+**Y2. Unrelated metal3 near a MIM (capm.11, 1.34 um).** The bottom-plate tabs and channel lines
+had to keep 1.34 um from the next column's MIM, which sets the channel widths and the 3.6 um row
+pitch; the bank is 6 x 10 slots of about 9 x 3.6 um.
+
+**Y3. One-cut vias at minimum pitch.** Single-finger drivers at l = 0.15 um have their contacts
+0.44 um apart: via1 areas grown on both axes, and a via2 stacked on the source's via1, left 0.11-
+0.12 um of metal1 and metal2 between source and drain (met1.2, met2.2). Fix: via1 areas grow only
+along y (the 0.085 um end enclosure), and the source's via2 sits 0.15 um outward. Unused gate
+contacts of nf = 1 devices failed met1.6 until their metal1 was widened.
+
+**Y4. Shorts found by LVS.** A pull-up's well-tie via stack sat on its own drain riser (k to vdd),
+and the vss strap on metal4 crossed the vdd trunk (vdd and vss one net). Fix: one well tie on the
+source side; the vss strap starts 0.4 um right of the vdd trunk.
+
+**Y5. Notch-path wiring estimate 3.35 ohm against 1 ohm** (first rseries): two via3 cuts from the
+switches' vss band to the trunk (1.7 ohm), 31 um of band to the trunk (0.62 ohm), a 3 um y strap
+(0.31 ohm), one via1 and one via2 cut a source column. Fix: a metal4 vss strap over the band with
+via3 every 2 um and the vss pin at the switch row, an 8 um y strap, two via1 cuts a source column
+and a via2 row along each source strap, a via3 array beside C_s's own stub: 0.63 ohm for the
+drawn part (gyrator straps not yet included).
+
 ## Benches and tools
 
 **B1. ngspice control: `let x = a > b` wrote a file named b.** In ngspice's control language `>`
