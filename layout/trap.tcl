@@ -14,6 +14,55 @@ array set sz {
 }
 set nbits 5
 
+# ---- the gyrator: trap_slice, drawn 31 times, and the trap's other gyrator devices
+# Rows {name type w l nf pins}: MOS pins d g s b, res_high_po r0 r1 sub (w picks the kit's
+# width), cap_mim_m3_1 c0 c1 (w = l). trap_slice is not in cells/trap.sp yet: until it is,
+# these rows stand in for it, shaped as architecture.md section 3 describes a slice (a finger
+# of gm1's pair with its tail share, a finger of the notch device gm2, their x and y sources,
+# the slice switched at its tail by en), and the references stand in likewise.
+set slice_ports {x y vdd vss en vref vcas vcn pb}
+set slice_devs {
+    {ma  nfet_01v8_lvt 2.0  0.15 2 {vdd x sa vss}}
+    {mb  nfet_01v8_lvt 2.0  0.15 2 {db vref sb vss}}
+    {rda res_high_po   1.41 2.0  1 {sa t vss}}
+    {rdb res_high_po   1.41 2.0  1 {sb t vss}}
+    {men nfet_01v8     2.0  0.15 2 {t en vss vss}}
+    {mc  nfet_01v8_lvt 1.0  0.15 1 {y vcas db vss}}
+    {my  pfet_01v8_lvt 1.0  0.5  1 {y pb vdd vdd}}
+    {m3c nfet_01v8_lvt 2.0  0.15 2 {x vcn d3 vss}}
+    {m3  nfet_01v8_lvt 2.0  0.15 2 {d3 y s3 vss}}
+    {rs3 res_high_po   2.85 1.0  1 {s3 vss vss}}
+    {m5  pfet_01v8_lvt 4.0  0.5  2 {x pb vdd vdd}}
+}
+set gyr_refs {
+    {xmr  nfet_01v8     5.0  1.0  2 {pb vbt vss vss}}
+    {xmpr pfet_01v8_lvt 4.0  0.5  2 {pb pb vdd vdd}}
+    {xra  res_high_po   0.35 20.0 1 {vdd vcas vss}}
+    {xrb  res_high_po   0.35 10.0 1 {vcas vcn vss}}
+    {xrc  res_high_po   0.35 10.0 1 {vcn vref vss}}
+    {xrd  res_high_po   0.35 20.0 1 {vref vss vss}}
+    {xcvn cap_mim_m3_1  8.0  8.0  1 {vcn vss}}
+    {xcvr cap_mim_m3_1  8.0  8.0  1 {vref vss}}
+    {xcvc cap_mim_m3_1  8.0  8.0  1 {vcas vss}}
+    {xcpb cap_mim_m3_1  8.0  8.0  1 {pb vdd}}
+}
+# slices 0-15 always on; g0 turns on slice 16, g1 17-18, g2 19-22, g3 23-30
+proc slice_en {i} {
+    if {$i < 16} { return vdd }
+    foreach {k lo hi} {0 16 16 1 17 18 2 19 22 3 23 30} {
+        if {$i >= $lo && $i <= $hi} { return en$k }
+    }
+}
+# the g drivers: en_k = g_k through two inverters (the bank drivers' sizes)
+set gdrv_devs {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend gdrv_devs [list xgin$k nfet_01v8 $sz(invn_w) $sz(inv_l) 1 [list gn$k g$k vss vss]]
+    lappend gdrv_devs [list xgip$k pfet_01v8 $sz(invp_w) $sz(inv_l) 1 [list gn$k g$k vdd vdd]]
+    lappend gdrv_devs [list xgjn$k nfet_01v8 $sz(invn_w) $sz(inv_l) 1 [list en$k gn$k vss vss]]
+    lappend gdrv_devs [list xgjp$k pfet_01v8 $sz(invp_w) $sz(inv_l) 1 [list en$k gn$k vdd vdd]]
+}
+set slices_per_row 8
+
 # ---- floorplan (um)
 set py      3.6    ;# bank row pitch: capm.11 keeps unrelated metal3 1.34 um from a MIM
 set line_p  1.0    ;# bottom-plate line pitch in a channel
@@ -53,6 +102,7 @@ kit_resistances
 # ---- drawing helpers: coordinates in um, snapped to the 5 nm grid
 proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc rect {layer x1 y1 x2 y2} {
+    if {$::dry} return
     box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
     paint $layer
 }
@@ -130,7 +180,7 @@ proc mim {name w cx cy} {
     dict set p l $w
     box [g [expr {$cx - $w/2.0 - 0.93}]]um [g [expr {$cy - $w/2.0 - 0.2}]]um \
         [g [expr {$cx - $w/2.0 - 0.93}]]um [g [expr {$cy - $w/2.0 - 0.2}]]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+    if {!$::dry} { magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p }
 }
 # Unit geometry relative to its origin: top plate (met4 over the contact) centre and half size,
 # bottom plate (metal3) half sizes.
@@ -150,13 +200,204 @@ proc mos {name type w l nf cx cy args} {
     set ry [expr {$w / 2.0 + ($ispm ? 0.83 : 0.785)}]
     set goff [expr {$w / 2.0 + ($ispm ? 0.32 : 0.275)}]
     box [g [expr {$cx-$rx}]]um [g [expr {$cy-$ry}]]um [g [expr {$cx-$rx}]]um [g [expr {$cy-$ry}]]um
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$p
+    if {!$::dry} { magic::gencell sky130::sky130_fd_pr__$type $name {*}$p }
     set cols {}
     for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$cx + ($k - $nf/2.0) * $pch}] }
     set g0 [expr {$cx + (0.5 - $nf/2.0) * $pch}]
     set g1 [expr {$cx + ($nf - 0.5 - $nf/2.0) * $pch}]
     return [dict create cols $cols cx $cx cy $cy rx $rx ry $ry \
         gt [expr {$cy + $goff}] gb [expr {$cy - $goff}] g0 $g0 g1 $g1 hw [expr {$w/2.0}]]
+}
+
+# ---- device rows (the gyrator's slices, its references and the trim drivers)
+# Devices stand left to right on a row. Each pin is strapped and risen on metal2 (metal4 for a
+# MIM) to a metal3 track of its net: above the row for drains, gates, a resistor's first end, a
+# MIM's top plate and an nfet's... pfet's well; below for sources, a resistor's second end, a
+# MIM's bottom plate and substrate ties. A net met on both sides gets a link column at the end
+# of its slice. Tracks are shared by nets whose spans do not overlap.
+set risers {}
+set dry 0
+proc want {side net x y {layer metal2}} { lappend ::risers [list $side $net $x $y $layer] }
+set row_ytop -1e9
+set row_ybot 1e9
+proc extent {yt yb} {
+    set ::row_ytop [expr {max($::row_ytop, $yt)}]
+    set ::row_ybot [expr {min($::row_ybot, $yb)}]
+}
+
+# MOS pins {d g s b}; returns the x just right of its gate riser
+proc row_mos {name type w l nf pins x0 yc} {
+    lassign $pins nd ng ns nb
+    set intc [expr {$nf > 1 && $l < 0.26}]
+    set pch [expr {$intc ? $l + 0.33 : $l + 0.29}]
+    set rx [expr {$nf * $pch / 2.0 + 0.57}]
+    set cx [expr {$x0 + $rx}]
+    set ispm [string match p* $type]
+    set s [mos $name $type $w $l $nf $cx $yc [expr {$ispm ? "viagt" : "viagb"}] 100]
+    set cols [dict get $s cols]
+    set hw [dict get $s hw]
+    # source strap on the lower part of the fingers, drain strap on the upper part
+    set hs [expr {min(0.64, $hw - 0.08)}]
+    set ys [expr {$yc - $hw + 0.03 + $hs / 2.0}]
+    set yd [expr {$yc + $hw - 0.03 - 0.16}]
+    if {$ys + $hs / 2.0 + 0.03 + 0.14 > $yd - 0.19} {
+        set hs [expr {max(0.26, $yd - 0.19 - 0.17 - ($yc - $hw + 0.03))}]
+        set ys [expr {$yc - $hw + 0.03 + $hs / 2.0}]
+    }
+    set srcs {}; set drns {}
+    set k 0
+    foreach xc $cols {
+        if {$k % 2 == 0} {
+            via 1 $xc $ys 0.26 $hs
+            lappend srcs $xc
+        } else {
+            via 1 $xc $yd 0.26 0.32
+            lappend drns $xc
+        }
+        incr k
+    }
+    if {[llength $srcs] > 1} { hwire metal2 $ys [lindex $srcs 0] [lindex $srcs end] [expr {$hs + 0.06}] }
+    if {[llength $drns] > 1} { hwire metal2 $yd [lindex $drns 0] [lindex $drns end] 0.38 }
+    want B $ns [lindex $srcs [expr {[llength $srcs] / 2}]] $ys
+    want T $nd [lindex $drns [expr {[llength $drns] / 2}]] $yd
+    # gates: straps over the top and bottom contacts, joined right of the ring
+    set xg [expr {$cx + $rx + 0.6}]
+    hwire metal1 [dict get $s gt] [expr {[dict get $s g0] - 0.2}] [expr {$xg + 0.13}] 0.23
+    hwire metal1 [dict get $s gb] [expr {[dict get $s g0] - 0.2}] [expr {$xg + 0.13}] 0.23
+    vwire metal1 $xg [expr {[dict get $s gb] - 0.115}] [expr {[dict get $s gt] + 0.115}] 0.26
+    via 1 $xg [dict get $s gt] 0.26 0.26
+    want T $ng $xg [dict get $s gt]
+    # well or substrate tie at the ring's corner
+    set ry [dict get $s ry]
+    set yt [expr {$ispm ? $yc + $ry : $yc - $ry}]
+    rect metal1 [expr {$cx - $rx - 0.3}] [expr {$yt - 0.115}] [expr {$cx - $rx + 0.2}] [expr {$yt + 0.115}]
+    via 1 [expr {$cx - $rx - 0.2}] $yt 0.26 0.26
+    want [expr {$ispm ? "T" : "B"}] $nb [expr {$cx - $rx - 0.2}] $yt
+    extent [expr {$yc + $ry + 0.4}] [expr {$yc - $ry - 0.4}]
+    return [expr {$xg + 0.9}]
+}
+
+# res_high_po pins {r0 r1 sub}: r0 at the top end, r1 at the bottom
+proc row_res {name w l pins x0 yc} {
+    lassign $pins n0 n1 nsub
+    set wn [dict get {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} $w]
+    set p [sky130::sky130_fd_pr__res_high_po_${wn}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p viagb 100
+    set rx [expr {$w / 2.0 + 0.565}]
+    set ry [expr {$l / 2.0 + 2.645}]
+    set cx [expr {$x0 + $rx}]
+    box [g [expr {$cx-$rx}]]um [g [expr {$yc-$ry}]]um [g [expr {$cx-$rx}]]um [g [expr {$yc-$ry}]]um
+    if {!$::dry} { magic::gencell sky130::sky130_fd_pr__res_high_po_$wn $name {*}$p }
+    set ye [expr {$l / 2.0 + 0.9975}]
+    via 1 $cx [expr {$yc + $ye}] 0.26 0.6
+    via 1 $cx [expr {$yc - $ye}] 0.26 0.6
+    want T $n0 $cx [expr {$yc + $ye}]
+    want B $n1 $cx [expr {$yc - $ye}]
+    rect metal1 [expr {$cx - $rx - 0.3}] [expr {$yc - $ry - 0.115}] [expr {$cx - $rx + 0.2}] [expr {$yc - $ry + 0.115}]
+    via 1 [expr {$cx - $rx - 0.2}] [expr {$yc - $ry}] 0.26 0.26
+    want B $nsub [expr {$cx - $rx - 0.2}] [expr {$yc - $ry}]
+    extent [expr {$yc + $ry + 0.4}] [expr {$yc - $ry - 0.4}]
+    return [expr {$cx + $rx + 0.9}]
+}
+
+# cap_mim_m3_1 pins {c0 c1}: top plate up, bottom plate down, both on metal4
+proc row_mim {name w pins x0 yc} {
+    lassign $pins n0 n1
+    set cx [expr {$x0 + $w / 2.0 + 0.93}]
+    mim $name $w $cx $yc
+    lassign [mim_top $w] tox toh
+    want T $n0 [expr {$cx + $tox}] $yc metal4
+    want B $n1 [expr {$cx + $w / 2.0 + 0.67}] $yc metal4
+    extent [expr {$yc + $w / 2.0 + 0.2 + 1.34}] [expr {$yc - $w / 2.0 - 0.2 - 1.34}]
+    return [expr {$cx + $w / 2.0 + 0.93 + 1.5}]
+}
+
+# One row: devs is a list of {name type w l nf pins}; nets are renamed by the map (a dict, or
+# the prefix for nets it does not hold). Returns the x after the row's last link column.
+proc row_draw {devs map prefix x0 yc} {
+    set x $x0
+    set mark [llength $::risers]
+    foreach d $devs {
+        lassign $d name type w l nf pins
+        set pins2 {}
+        foreach n $pins {
+            if {[dict exists $map $n]} { lappend pins2 [dict get $map $n] } else { lappend pins2 $prefix$n }
+        }
+        switch -glob $type {
+            *fet*         { set x [row_mos $prefix$name $type $w $l $nf $pins2 $x $yc] }
+            res_high_po   { set x [row_res $prefix$name $w $l $pins2 $x $yc] }
+            cap_mim_m3_1  { set x [row_mim $prefix$name $w $pins2 $x $yc] }
+        }
+    }
+    # link columns: nets of this row met above and below
+    set t {}; set b {}
+    foreach r [lrange $::risers $mark end] {
+        lassign $r side net
+        if {$side eq "T"} { lappend t $net } else { lappend b $net }
+    }
+    foreach net [lsort -unique $t] {
+        if {$net in $b} {
+            want T $net $x $yc
+            want B $net $x $yc
+            vwire metal2 $x [expr {$yc - 0.2}] [expr {$yc + 0.2}] 0.3
+            set x [expr {$x + 0.7}]
+        }
+    }
+    return [expr {$x + 0.6}]
+}
+
+# Tracks for the risers since index mark: returns a dict net -> {side y x1 x2} for each side
+proc row_tracks {mark ytop ybot {xl {}} {xlnets {}}} {
+    set span [dict create]
+    foreach r [lrange $::risers $mark end] {
+        lassign $r side net x
+        set k [list $side $net]
+        if {[dict exists $span $k]} {
+            lassign [dict get $span $k] a b
+            dict set span $k [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } else {
+            dict set span $k [list $x $x]
+        }
+    }
+    # greedy interval colouring, widest first from the left
+    if {$xl ne ""} {
+        dict for {k v} $span {
+            if {[lindex $k 1] in $xlnets} { dict set span $k [list $xl [lindex $v 1]] }
+        }
+    }
+    set order {}
+    dict for {k v} $span { lappend order [list [lindex $v 0] $k] }
+    set keys {}
+    foreach o [lsort -real -index 0 $order] { lappend keys [lindex $o 1] }
+    set ends(T) {}; set ends(B) {}
+    set out [dict create]
+    foreach k $keys {
+        lassign $k side net
+        lassign [dict get $span $k] x1 x2
+        set x1 [expr {$x1 - 0.5}]; set x2 [expr {$x2 + 0.5}]
+        set i 0
+        while {$i < [llength $ends($side)] && [lindex $ends($side) $i] > $x1 - 0.5} { incr i }
+        if {$i == [llength $ends($side)]} { lappend ends($side) $x2 } else { lset ends($side) $i $x2 }
+        set y [expr {$side eq "T" ? $ytop + 0.8 + $i * 1.0 : $ybot - 0.8 - $i * 1.0}]
+        hwire metal3 $y $x1 $x2 0.5
+        dict set out $k [list $y $x1 $x2]
+    }
+    # risers
+    foreach r [lrange $::risers $mark end] {
+        lassign $r side net x yp layer
+        set y [lindex [dict get $out [list $side $net]] 0]
+        if {$layer eq "metal2"} {
+            if {$side eq "T"} { vwire metal2 $x [expr {$yp - 0.15}] [expr {$y + 0.25}] 0.3 } else { vwire metal2 $x [expr {$y - 0.25}] [expr {$yp + 0.15}] 0.3 }
+            via 2 $x $y 0.3 0.4
+        } else {
+            if {$side eq "T"} { vwire metal4 $x $yp [expr {$y + 0.3}] 0.6 } else { vwire metal4 $x [expr {$y - 0.3}] $yp 0.6 }
+            via 3 $x $y 0.4 0.4
+        }
+    }
+    dict set out count [list [llength $ends(T)] [llength $ends(B)]]
+    return $out
 }
 
 # ---- cell
@@ -424,17 +665,108 @@ rect metal4 $xs_x1 [expr {$cs_cy - $xs_w / 2.0}] $gyr_x [expr {$cs_cy + $xs_w / 
 set ys_w 8.0
 rect metal5 $y_x2 $y_y1 $gyr_x [expr {$y_y1 + $ys_w}]
 
+# ==== gyrator: the references and g drivers on one row, then the slices, eight a row; nets
+# shared by rows run on metal4 spines at the left, which x (from C_s), y (from the plate),
+# vdd and vss (from the bank's bands) reach
+set spine_nets {x y vdd vss vref vcas vcn pb en0 en1 en2 en3}
+set j 0
+foreach net $spine_nets {
+    set spx($net) [expr {$gyr_x + 0.6 + $j * 1.6}]
+    incr j
+}
+set arr_x [expr {$gyr_x + 0.6 + $j * 1.6 + 1.0}]
+set ports_map {}
+foreach p $slice_ports { dict set ports_map $p $p }
+set yc [expr {$cs_cy - 6.0}]
+set gyr_rows {}
+# row 0: g drivers and references
+set devsets [list [list $gdrv_devs {g0 g0 g1 g1 g2 g2 g3 g3 en0 en0 en1 en1 en2 en2 en3 en3 vdd vdd vss vss} gd_] \
+                  [list $gyr_refs {vdd vdd vss vss vbt vbt vref vref vcas vcas vcn vcn pb pb} ""]]
+set yprev_bot {}
+set nrows [expr {1 + (31 + $slices_per_row - 1) / $slices_per_row}]
+for {set r 0} {$r < $nrows} {incr r} {
+    if {$r > 0} {
+        set devsets {}
+        for {set i [expr {($r - 1) * $slices_per_row}]} {$i < min(31, $r * $slices_per_row)} {incr i} {
+            set m $ports_map
+            dict set m en [slice_en $i]
+            lappend devsets [list $slice_devs $m s${i}_]
+        }
+    }
+    # dry run at yc = 0 gives the row's reach above and below its centre
+    set ::dry 1
+    set mark [llength $::risers]
+    set ::row_ytop -1e9; set ::row_ybot 1e9
+    set x $arr_x
+    foreach ds $devsets { lassign $ds devs map prefix; set x [row_draw $devs $map $prefix $x 0.0] }
+    set tr [row_tracks $mark $::row_ytop $::row_ybot]
+    lassign [dict get $tr count] nt nb
+    set reach_up [expr {$::row_ytop + 0.8 + $nt * 1.0}]
+    set reach_dn [expr {-$::row_ybot + 0.8 + $nb * 1.0}]
+    set ::risers [lrange $::risers 0 [expr {$mark - 1}]]
+    set ::dry 0
+    if {$r == 0} { set yc [expr {$cs_cy - $reach_up}] } else { set yc [expr {$yprev_bot - 1.0 - $reach_up}] }
+    set mark [llength $::risers]
+    set ::row_ytop -1e9; set ::row_ybot 1e9
+    set x $arr_x
+    foreach ds $devsets { lassign $ds devs map prefix; set x [row_draw $devs $map $prefix $x $yc] }
+    set spl [expr {$spx(x) - 0.5}]
+    set tr [row_tracks $mark $::row_ytop $::row_ybot $spl $spine_nets]
+    lappend gyr_rows $tr
+    set yprev_bot [expr {$yc - $reach_dn}]
+    if {$r == 0} { set row0_tracks $tr }
+    set gyr_x2($r) $x
+}
+set gyr_bot $yprev_bot
+# spines: metal4 from the highest to the lowest track of each net, a via3 on each
+foreach net $spine_nets {
+    set ys {}
+    foreach tr $gyr_rows {
+        foreach side {T B} {
+            if {[dict exists $tr [list $side $net]]} { lappend ys [lindex [dict get $tr [list $side $net]] 0] }
+        }
+    }
+    if {![llength $ys]} continue
+    set spy($net) [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    foreach yv $ys { via 3 $spx($net) $yv 0.4 0.4 }
+    vwire metal4 $spx($net) [expr {[lindex $spy($net) 0] - 0.3}] [expr {[lindex $spy($net) 1] + 0.3}] 1.0
+}
+# x: the strap from C_s ends on its spine; y: the plate's metal5 strap drops to its spine
+rect metal4 [expr {$spx(x) - 0.5}] [lindex $spy(x) 1] [expr {$spx(x) + 0.5}] [expr {$cs_cy + 0.5}]
+rect metal4 [expr {$gyr_x - 0.1}] [expr {$cs_cy - $xs_w / 2.0}] [expr {$spx(x) + 0.5}] [expr {$cs_cy + $xs_w / 2.0}]
+vwire metal4 $spx(y) [lindex $spy(y) 1] [expr {$y_y1 + $ys_w / 2.0}] 1.0
+via 4 $spx(y) [expr {$y_y1 + $ys_w / 2.0}] 1.18 1.18
+rect metal5 $gyr_x $y_y1 [expr {$spx(y) + 0.8}] [expr {$y_y1 + $ys_w}]
+# vdd and vss: from the bank's bands, metal4 drops right of the driver row go below the
+# gyrator, where metal3 crosses to the spines under every track
+set j 0
+foreach {net y1 y2} [list vdd $vdd1_y1 $vdd1_y2 vss $vss1_y1 $vss1_y2] {
+    set xd [expr {$row_x2 + 1.0 + $j * 1.6}]
+    set yb [expr {$gyr_bot - 1.5 - $j * 2.0}]
+    rect metal3 [expr {$row_x2 - 0.1}] $y1 [expr {$xd + 0.5}] $y2
+    via 3 $xd [expr {($y1 + $y2) / 2.0}] 0.6 1.2
+    vwire metal4 $xd [expr {$yb - 0.6}] $y2 1.0
+    via 3 $xd $yb 0.6 0.8
+    hwire metal3 $yb [expr {$xd - 0.5}] [expr {$spx($net) + 0.5}] 1.2
+    via 3 $spx($net) $yb 0.6 0.8
+    vwire metal4 $spx($net) [expr {$yb - 0.6}] [lindex $spy($net) 1] 1.0
+    incr j
+}
+# the gyrator's ports on their tracks in row 0
+foreach p {g0 g1 g2 g3 vbt} {
+    foreach side {T B} {
+        if {[dict exists $row0_tracks [list $side $p]]} {
+            lassign [dict get $row0_tracks [list $side $p]] yp xp1 xp2
+            pin $p metal3 [expr {$xp1 + 0.3}] $yp
+            break
+        }
+    }
+}
+
 # ==== ports
 pin out metal5 [expr {$cs_cx + $cstox}] [expr {$out_y2 - 1.0}]
 for {set b 0} {$b < $nbits} {incr b} {
     pin code$b metal2 {*}$codepin($b)
-}
-# the gyrator's ports, on pads at the lower edge until its slices and drivers are drawn
-set gp_x [expr {$row_x2 + 4.0}]
-foreach p {g0 g1 g2 g3 vbt} {
-    rect metal2 [expr {$gp_x - 0.3}] [expr {$y_edge}] [expr {$gp_x + 0.3}] [expr {$y_edge + 1.0}]
-    pin $p metal2 $gp_x [expr {$y_edge + 0.5}]
-    set gp_x [expr {$gp_x + 2.0}]
 }
 pin vdd metal4 $xt_vdd [expr {$vdd2_y1 + 0.5}]
 pin vss metal4 $vss_pin_x $vss1_yc
