@@ -62,6 +62,9 @@ for {set k 0} {$k < 4} {incr k} {
     lappend gdrv_devs [list xgjp$k pfet_01v8 $sz(invp_w) $sz(inv_l) 1 [list en$k gn$k vdd vdd]]
 }
 set slices_per_row 8
+# wide tracks: the notch path (x, y) and the supplies
+array set track_w {x 8.0 y 8.0 vdd 1.5 vss 1.5}
+array set spine_w {x 16.0 y 16.0 vdd 2.0 vss 2.0}
 
 # ---- floorplan (um)
 set py      3.6    ;# bank row pitch: capm.11 keeps unrelated metal3 1.34 um from a MIM
@@ -367,22 +370,50 @@ proc row_tracks {mark ytop ybot {xl {}} {xlnets {}}} {
             if {[lindex $k 1] in $xlnets} { dict set span $k [list $xl [lindex $v 1]] }
         }
     }
+    # greedy interval colouring from the left, the wide nets first on tracks of their own
     set order {}
-    dict for {k v} $span { lappend order [list [lindex $v 0] $k] }
-    set keys {}
-    foreach o [lsort -real -index 0 $order] { lappend keys [lindex $o 1] }
+    dict for {k v} $span {
+        set wide [expr {[lindex $k 1] in [array names ::track_w] ? 0 : 1}]
+        lappend order [list $wide [lindex $v 0] $k]
+    }
+    set keys2 {}
+    foreach o [lsort -integer -index 0 [lsort -real -index 1 $order]] { lappend keys2 [lindex $o 2] }
     set ends(T) {}; set ends(B) {}
-    set out [dict create]
-    foreach k $keys {
+    set tw(T) {}; set tw(B) {}
+    set idx [dict create]
+    foreach k $keys2 {
         lassign $k side net
         lassign [dict get $span $k] x1 x2
         set x1 [expr {$x1 - 0.5}]; set x2 [expr {$x2 + 0.5}]
+        set w [expr {[info exists ::track_w($net)] ? $::track_w($net) : 0.5}]
         set i 0
-        while {$i < [llength $ends($side)] && [lindex $ends($side) $i] > $x1 - 0.5} { incr i }
-        if {$i == [llength $ends($side)]} { lappend ends($side) $x2 } else { lset ends($side) $i $x2 }
-        set y [expr {$side eq "T" ? $ytop + 0.8 + $i * 1.0 : $ybot - 0.8 - $i * 1.0}]
-        hwire metal3 $y $x1 $x2 0.5
-        dict set out $k [list $y $x1 $x2]
+        while {$i < [llength $ends($side)] && ([lindex $ends($side) $i] > $x1 - 0.5 || [lindex $tw($side) $i] != $w)} { incr i }
+        if {$i == [llength $ends($side)]} {
+            lappend ends($side) $x2
+            lappend tw($side) $w
+        } else {
+            lset ends($side) $i $x2
+        }
+        dict set idx $k [list $i $x1 $x2 $w]
+    }
+    # track centres: tracks 0.5 um apart, outward from the row
+    foreach side {T B} {
+        set acc 0.8
+        set yt($side) {}
+        foreach w $tw($side) {
+            lappend yt($side) [expr {$acc + $w / 2.0}]
+            set acc [expr {$acc + $w + 0.5}]
+        }
+        set reach($side) $acc
+    }
+    set out [dict create]
+    dict for {k v} $idx {
+        lassign $k side net
+        lassign $v i x1 x2 w
+        set off [lindex $yt($side) $i]
+        set y [expr {$side eq "T" ? $ytop + $off : $ybot - $off}]
+        hwire metal3 $y $x1 $x2 $w
+        dict set out $k [list $y $x1 $x2 $w]
     }
     # risers
     foreach r [lrange $::risers $mark end] {
@@ -396,7 +427,7 @@ proc row_tracks {mark ytop ybot {xl {}} {xlnets {}}} {
             via 3 $x $y 0.4 0.4
         }
     }
-    dict set out count [list [llength $ends(T)] [llength $ends(B)]]
+    dict set out reach [list $reach(T) $reach(B)]
     return $out
 }
 
@@ -506,7 +537,7 @@ set y_dn  [expr {$y_sw - 5.2}]
 set y_dp  [expr {$y_dn - 4.0}]
 set vdd1_y1 [expr {$y_pu - 0.5}]
 set vdd1_y2 [expr {$y_pu + 1.5}]
-set vss1_y1 [expr {$y_sw - 2.4}]
+set vss1_y1 [expr {$y_sw - 5.6}]
 set vss1_y2 [expr {$y_sw - 0.05}]
 set sw_nsrc 0
 set sw_nsrc2 0
@@ -640,7 +671,7 @@ foreach yy [list [expr {($vdd1_y1+$vdd1_y2)/2}] [expr {($vdd2_y1+$vdd2_y2)/2}]] 
 # ==== C_s: right of the bank; top plate (out) up to metal5, bottom plate (x) on metal3/metal4
 set cs_w $sz(cs_w)
 set cs_cx [expr {$bank_x2 + 4.0 + $cs_w/2.0 + 0.93}]
-set cs_cy [expr {$y_y1 + 9.0 + $cs_w / 2.0 + 0.2}]
+set cs_cy [expr {$y_y1 + 13.0 + $cs_w / 2.0 + 0.2}]
 mim xcs $cs_w $cs_cx $cs_cy
 lassign [mim_top $cs_w] cstox cstoh
 set csb_x [expr {$cs_cx + $cs_w / 2.0 + 0.93}]
@@ -651,47 +682,52 @@ set ncs [expr {max(1, int(($cstoh*2 - 0.1) / 1.6))}]
 set out_x1 [expr {$cs_cx + $cstox - $cstoh}]
 set out_x2 [expr {$cs_cx + $cstox + $cstoh}]
 set cs_top [expr {$cs_cy + $cs_w / 2.0 + 0.2}]
-set v4y [expr {$cs_top + 0.6 + 0.8}]
-rect metal4 $out_x1 [expr {$cs_cy}] $out_x2 [expr {$v4y + 0.8}]
-via 4 [expr {$cs_cx + $cstox}] $v4y [expr {$out_x2 - $out_x1 - 0.4}] 1.6
-set out_y2 [expr {$v4y + 3.0}]
-rect metal5 $out_x1 [expr {$v4y - 1.0}] $out_x2 $out_y2
+set v4y [expr {$cs_top + 0.6 + 1.6}]
+rect metal4 $out_x1 [expr {$cs_cy}] $out_x2 [expr {$v4y + 1.6}]
+via 4 [expr {$cs_cx + $cstox}] $v4y [expr {$out_x2 - $out_x1 - 0.4}] 3.2
+set out_y2 [expr {$v4y + 3.8}]
+rect metal5 $out_x1 [expr {$v4y - 1.8}] $out_x2 $out_y2
 
 # ==== straps towards the gyrator: x from C_s's bottom-plate stub (metal4), y from the plate (metal5)
 set gyr_x [expr {$cs_cx + $cs_w / 2.0 + 0.93 + 4.0}]
 set xs_x1 [expr {$cs_cx + $cs_w / 2.0 + 0.43}]
 set xs_w  [expr {$cs_w + 0.2}]
 rect metal4 $xs_x1 [expr {$cs_cy - $xs_w / 2.0}] $gyr_x [expr {$cs_cy + $xs_w / 2.0}]
-set ys_w 8.0
+set ys_w 12.0
 rect metal5 $y_x2 $y_y1 $gyr_x [expr {$y_y1 + $ys_w}]
 
 # ==== gyrator: the references and g drivers on one row, then the slices, eight a row; nets
 # shared by rows run on metal4 spines at the left, which x (from C_s), y (from the plate),
 # vdd and vss (from the bank's bands) reach
 set spine_nets {x y vdd vss vref vcas vcn pb en0 en1 en2 en3}
-set j 0
+set xl [expr {$gyr_x + 0.1}]
 foreach net $spine_nets {
-    set spx($net) [expr {$gyr_x + 0.6 + $j * 1.6}]
-    incr j
+    set w [expr {[info exists spine_w($net)] ? $spine_w($net) : 1.0}]
+    set spx($net) [expr {$xl + $w / 2.0}]
+    set spw($net) $w
+    # metal5 rides on the x and y spines: 1.6 um between them (met5.2)
+    set xl [expr {$xl + $w + ($net eq "x" ? 1.8 : 0.6)}]
 }
-set arr_x [expr {$gyr_x + 0.6 + $j * 1.6 + 1.0}]
+set arr_x [expr {$xl + 0.6}]
 set ports_map {}
 foreach p $slice_ports { dict set ports_map $p $p }
 set yc [expr {$cs_cy - 6.0}]
 set gyr_rows {}
-# row 0: g drivers and references
-set devsets [list [list $gdrv_devs {g0 g0 g1 g1 g2 g2 g3 g3 en0 en0 en1 en1 en2 en2 en3 en3 vdd vdd vss vss} gd_] \
-                  [list $gyr_refs {vdd vdd vss vss vbt vbt vref vref vcas vcas vcn vcn pb pb} ""]]
 set yprev_bot {}
-set nrows [expr {1 + (31 + $slices_per_row - 1) / $slices_per_row}]
+set nsr [expr {(31 + $slices_per_row - 1) / $slices_per_row}]
+set nrows [expr {$nsr + 1}]
 for {set r 0} {$r < $nrows} {incr r} {
-    if {$r > 0} {
+    if {$r < $nsr} {
         set devsets {}
-        for {set i [expr {($r - 1) * $slices_per_row}]} {$i < min(31, $r * $slices_per_row)} {incr i} {
+        for {set i [expr {$r * $slices_per_row}]} {$i < min(31, ($r + 1) * $slices_per_row)} {incr i} {
             set m $ports_map
             dict set m en [slice_en $i]
             lappend devsets [list $slice_devs $m s${i}_]
         }
+    } else {
+        # last row: the g drivers and the references
+        set devsets [list [list $gdrv_devs {g0 g0 g1 g1 g2 g2 g3 g3 en0 en0 en1 en1 en2 en2 en3 en3 vdd vdd vss vss} gd_] \
+                          [list $gyr_refs {vdd vdd vss vss vbt vbt vref vref vcas vcas vcn vcn pb pb} ""]]
     }
     # dry run at yc = 0 gives the row's reach above and below its centre
     set ::dry 1
@@ -699,22 +735,39 @@ for {set r 0} {$r < $nrows} {incr r} {
     set ::row_ytop -1e9; set ::row_ybot 1e9
     set x $arr_x
     foreach ds $devsets { lassign $ds devs map prefix; set x [row_draw $devs $map $prefix $x 0.0] }
-    set tr [row_tracks $mark $::row_ytop $::row_ybot]
-    lassign [dict get $tr count] nt nb
-    set reach_up [expr {$::row_ytop + 0.8 + $nt * 1.0}]
-    set reach_dn [expr {-$::row_ybot + 0.8 + $nb * 1.0}]
+    set tr [row_tracks $mark $::row_ytop $::row_ybot [expr {$spx(x) - 0.5}] $spine_nets]
+    lassign [dict get $tr reach] rt rb
+    set reach_up [expr {$::row_ytop + $rt}]
+    set reach_dn [expr {-$::row_ybot + $rb}]
     set ::risers [lrange $::risers 0 [expr {$mark - 1}]]
     set ::dry 0
-    if {$r == 0} { set yc [expr {$cs_cy - $reach_up}] } else { set yc [expr {$yprev_bot - 1.0 - $reach_up}] }
+    if {$r == 0} { set yc [expr {$cs_cy + $xs_w / 2.0 - $reach_up}] } else { set yc [expr {$yprev_bot - 1.0 - $reach_up}] }
     set mark [llength $::risers]
     set ::row_ytop -1e9; set ::row_ybot 1e9
     set x $arr_x
     foreach ds $devsets { lassign $ds devs map prefix; set x [row_draw $devs $map $prefix $x $yc] }
     set spl [expr {$spx(x) - 0.5}]
     set tr [row_tracks $mark $::row_ytop $::row_ybot $spl $spine_nets]
+    # x and y tracks doubled on metal4 (y also on metal5) over the row, where no MIM rises
+    set mim_here 0
+    foreach rr [lrange $::risers $mark end] { if {[lindex $rr 4] eq "metal4"} { set mim_here 1 } }
+    if {!$mim_here} {
+        foreach {net tops} {x {metal4} y {metal4 metal5}} {
+            foreach side {T B} {
+                if {![dict exists $tr [list $side $net]]} continue
+                lassign [dict get $tr [list $side $net]] yt x1 x2 w
+                foreach m $tops { hwire $m $yt $arr_x $x2 $w }
+                for {set xv [expr {$arr_x + 1.0}]} {$xv < $x2 - 1.0} {set xv [expr {$xv + 10.0}]} {
+                    via 3 $xv $yt 1.0 [expr {$w - 0.2}]
+                    if {"metal5" in $tops} { via 4 $xv $yt 1.18 [expr {$w - 0.4}] }
+                }
+                dict set tr overlay_$net [llength $tops]
+            }
+        }
+    }
     lappend gyr_rows $tr
     set yprev_bot [expr {$yc - $reach_dn}]
-    if {$r == 0} { set row0_tracks $tr }
+    set refs_tracks $tr
     set gyr_x2($r) $x
 }
 set gyr_bot $yprev_bot
@@ -728,15 +781,33 @@ foreach net $spine_nets {
     }
     if {![llength $ys]} continue
     set spy($net) [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
-    foreach yv $ys { via 3 $spx($net) $yv 0.4 0.4 }
-    vwire metal4 $spx($net) [expr {[lindex $spy($net) 0] - 0.3}] [expr {[lindex $spy($net) 1] + 0.3}] 1.0
+    set vw [expr {$spw($net) - 0.2}]
+    set vh [expr {[info exists track_w($net)] ? $track_w($net) - 0.2 : 0.4}]
+    foreach yv $ys { via 3 $spx($net) $yv $vw $vh }
+    vwire metal4 $spx($net) [expr {[lindex $spy($net) 0] - 0.3}] [expr {[lindex $spy($net) 1] + 0.3}] $spw($net)
 }
 # x: the strap from C_s ends on its spine; y: the plate's metal5 strap drops to its spine
-rect metal4 [expr {$spx(x) - 0.5}] [lindex $spy(x) 1] [expr {$spx(x) + 0.5}] [expr {$cs_cy + 0.5}]
-rect metal4 [expr {$gyr_x - 0.1}] [expr {$cs_cy - $xs_w / 2.0}] [expr {$spx(x) + 0.5}] [expr {$cs_cy + $xs_w / 2.0}]
-vwire metal4 $spx(y) [lindex $spy(y) 1] [expr {$y_y1 + $ys_w / 2.0}] 1.0
-via 4 $spx(y) [expr {$y_y1 + $ys_w / 2.0}] 1.18 1.18
-rect metal5 $gyr_x $y_y1 [expr {$spx(y) + 0.8}] [expr {$y_y1 + $ys_w}]
+set hx [expr {$spw(x) / 2.0}]
+rect metal4 [expr {$spx(x) - $hx}] [lindex $spy(x) 1] [expr {$spx(x) + $hx}] [expr {$cs_cy + $xs_w / 2.0}]
+rect metal4 [expr {$gyr_x - 0.1}] [expr {$cs_cy - $xs_w / 2.0}] [expr {$spx(x) + $hx}] [expr {$cs_cy + $xs_w / 2.0}]
+# x: metal5 over its spine below the y strap, a via4 row every 5 um
+set x5_top [expr {$y_y1 - 2.0}]
+rect metal5 [expr {$spx(x) - $hx}] [expr {[lindex $spy(x) 0] - 0.5}] [expr {$spx(x) + $hx}] $x5_top
+for {set yv [expr {[lindex $spy(x) 0] + 0.2}]} {$yv < $x5_top - 0.8} {set yv [expr {$yv + 5.0}]} {
+    via 4 $spx(x) $yv [expr {$spw(x) - 0.6}] 1.18
+}
+set spine5(x) $x5_top
+set spine5(y) 1e9
+# y: metal5 over its metal4 spine, a via4 row every 5 um, up to the plate's strap
+set hy [expr {$spw(y) / 2.0}]
+set ytop_y [expr {$y_y1 + $ys_w}]
+rect metal4 [expr {$spx(y) - $hy}] [lindex $spy(y) 0] [expr {$spx(y) + $hy}] $ytop_y
+rect metal5 [expr {$spx(y) - $hy}] [expr {[lindex $spy(y) 0] - 0.5}] [expr {$spx(y) + $hy}] $ytop_y
+set nv4y 0
+for {set yv [expr {[lindex $spy(y) 0] + 0.2}]} {$yv < $ytop_y - 0.8} {set yv [expr {$yv + 5.0}]} {
+    via 4 $spx(y) $yv [expr {$spw(y) - 0.6}] 1.18
+}
+rect metal5 $gyr_x $y_y1 [expr {$spx(y) + $hy}] $ytop_y
 # vdd and vss: from the bank's bands, metal4 drops right of the driver row go below the
 # gyrator, where metal3 crosses to the spines under every track
 set j 0
@@ -755,8 +826,8 @@ foreach {net y1 y2} [list vdd $vdd1_y1 $vdd1_y2 vss $vss1_y1 $vss1_y2] {
 # the gyrator's ports on their tracks in row 0
 foreach p {g0 g1 g2 g3 vbt} {
     foreach side {T B} {
-        if {[dict exists $row0_tracks [list $side $p]]} {
-            lassign [dict get $row0_tracks [list $side $p]] yp xp1 xp2
+        if {[dict exists $refs_tracks [list $side $p]]} {
+            lassign [dict get $refs_tracks [list $side $p]] yp xp1 xp2
             pin $p metal3 [expr {$xp1 + 0.3}] $yp
             break
         }
@@ -774,7 +845,7 @@ pin vss metal4 $vss_pin_x $vss1_yc
 # ==== the notch path's wiring resistance: a plain series sum of what the notch current crosses
 # out to C_s's top plate
 rs_strap "out: metal5 to the via4 row" m5 [expr {$out_y2 - 1.0 - $v4y}] [expr {$out_x2 - $out_x1}]
-rs_via   "out: via4 row" via4 [cuts 4 [expr {$out_x2 - $out_x1 - 0.4}] 1.6]
+rs_via   "out: via4 rows" via4 [cuts 4 [expr {$out_x2 - $out_x1 - 0.4}] 3.2]
 rs_strap "out: metal4 down to C_s" m4 [expr {$v4y - $cs_cy - $cstoh}] [expr {$out_x2 - $out_x1}]
 rs_via   "C_s top contact" mimcc [cuts 3 [expr {$cs_w - 0.4}] [expr {$cs_w - 0.4}]]
 # C_s's bottom plate to x
@@ -786,6 +857,63 @@ rs_strap "y: metal5 plate, half its length" m5 [expr {($y_x2 - $y_x1) / 2.0}] [e
 rs_via   "y: via4, one a unit" via4 [expr {$nunits * [cuts 4 1.18 1.18]}]
 rs_strap "y: metal4 drops" m4 [expr {$py / 2.0}] 1.0 $nunits
 rs_via   "y: unit top contacts" mimcc [expr {$nunits * [cuts 3 [expr {$W - 0.4}] [expr {$W - 0.4}]]}]
+# x and y inside the gyrator: a spine down the rows, each row's track fed from its left end and
+# loaded evenly by its slices (R/3), the rows' shares of the current through the spine's
+# segments (R f^2), and the risers from the tracks to the devices
+proc rs_ladder {net ytap} {
+    global gyr_rows spx spw rsheet rcut risers
+    set taps {}
+    foreach tr $gyr_rows {
+        foreach side {T B} {
+            if {[dict exists $tr [list $side $net]]} {
+                lassign [dict get $tr [list $side $net]] y x1 x2 w
+                set ov [expr {[dict exists $tr overlay_$net] ? [dict get $tr overlay_$net] : 0}]
+                lappend taps [list $y [expr {$x2 - $spx($net)}] $w $ov]
+            }
+        }
+    }
+    set taps [lsort -real -decreasing -index 0 $taps]
+    set n [llength $taps]
+    set r 0.0
+    set yprev $ytap
+    set k 0
+    foreach tp $taps {
+        lassign $tp y len w
+        set f [expr {double($n - $k) / $n}]
+        # the spine's segment: metal4, doubled by metal5 below spine5
+        set y5 $::spine5($net)
+        set hi [expr {max($yprev, $y)}]; set lo [expr {min($yprev, $y)}]
+        set l5 [expr {max(0.0, min($hi, $y5) - $lo)}]
+        set l4 [expr {$hi - $lo - $l5}]
+        set s45 [expr {1.0 / (1.0 / $rsheet(m4) + 1.0 / $rsheet(m5))}]
+        set r [expr {$r + ($rsheet(m4) * $l4 + $s45 * $l5) / $spw($net) * $f * $f}]
+        # the track: metal3 from the spine to the row, then doubled (or tripled) over the row
+        set ov [lindex $tp 3]
+        set sh [expr {$ov == 2 ? 1.0 / (1.0 / $rsheet(m3) + 1.0 / $rsheet(m4) + 1.0 / $rsheet(m5)) : ($ov == 1 ? 1.0 / (1.0 / $rsheet(m3) + 1.0 / $rsheet(m4)) : $rsheet(m3))}]
+        set lead [expr {$::arr_x - $spx($net)}]
+        set r [expr {$r + ($rsheet(m3) * $lead + $sh * ($len - $lead) / 3.0) / $w / ($n * $n)}]
+        if {[info exists ::env(TRAP_RS_DEBUG)]} { puts "  $net tap $k: spine [expr {abs($yprev - $y)}] um f $f, track $len um / $w um" }
+        set r [expr {$r + $rcut(via3) / [cuts 3 [expr {$spw($net) - 0.2}] [expr {$w - 0.2}]] / ($n * $n)}]
+        set yprev $y
+        incr k
+    }
+    puts [format "rseries %-28s spine and %d rows           %7.4f ohm" "$net: in the gyrator" $n $r]
+    set ::rseries [expr {$::rseries + $r}]
+    set nr 0; set sq 0.0
+    foreach rr $risers {
+        lassign $rr side nn x yp layer
+        if {$nn ne $net || $layer ne "metal2"} continue
+        foreach tr $gyr_rows {
+            if {[dict exists $tr [list $side $net]]} { set yt [lindex [dict get $tr [list $side $net]] 0] }
+        }
+        incr nr
+    }
+    return $nr
+}
+set nxr [rs_ladder x $cs_cy]
+rs_via   "x: risers' via2" m3c $nxr
+set nyr [rs_ladder y [expr {$y_y1 + $ys_w / 2.0}]]
+rs_via   "y: risers' via2" m3c $nyr
 # the switches' sources to vss
 rs_via   "sources: via1" m2c $sw_nsrc
 rs_via   "sources: via2" m3c $sw_nsrc2
