@@ -352,22 +352,26 @@ proc row_draw {devs map prefix x0 yc} {
 }
 
 # Tracks for the risers since index mark: returns a dict net -> {side y x1 x2} for each side
-proc row_tracks {mark ytop ybot {xl {}} {xlnets {}}} {
+# force: net -> {x1 x2}, a track's exact ends ("" keeps the risers' own end)
+proc row_tracks {mark ytop ybot {force {}}} {
     set span [dict create]
     foreach r [lrange $::risers $mark end] {
         lassign $r side net x
         set k [list $side $net]
         if {[dict exists $span $k]} {
             lassign [dict get $span $k] a b
-            dict set span $k [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+            dict set span $k [list [expr {min($a, $x - 0.5)}] [expr {max($b, $x + 0.5)}]]
         } else {
-            dict set span $k [list $x $x]
+            dict set span $k [list [expr {$x - 0.5}] [expr {$x + 0.5}]]
         }
     }
-    # greedy interval colouring, widest first from the left
-    if {$xl ne ""} {
-        dict for {k v} $span {
-            if {[lindex $k 1] in $xlnets} { dict set span $k [list $xl [lindex $v 1]] }
+    dict for {k v} $span {
+        set net [lindex $k 1]
+        if {[dict exists $force $net]} {
+            lassign [dict get $force $net] f1 f2
+            if {$f1 ne ""} { lset v 0 $f1 }
+            if {$f2 ne ""} { lset v 1 $f2 }
+            dict set span $k $v
         }
     }
     # greedy interval colouring from the left, the wide nets first on tracks of their own
@@ -384,7 +388,6 @@ proc row_tracks {mark ytop ybot {xl {}} {xlnets {}}} {
     foreach k $keys2 {
         lassign $k side net
         lassign [dict get $span $k] x1 x2
-        set x1 [expr {$x1 - 0.5}]; set x2 [expr {$x2 + 0.5}]
         set w [expr {[info exists ::track_w($net)] ? $::track_w($net) : 0.5}]
         set i 0
         while {$i < [llength $ends($side)] && ([lindex $ends($side) $i] > $x1 - 0.5 || [lindex $tw($side) $i] != $w)} { incr i }
@@ -711,72 +714,154 @@ foreach net $spine_nets {
 set arr_x [expr {$xl + 0.6}]
 set ports_map {}
 foreach p $slice_ports { dict set ports_map $p $p }
-set yc [expr {$cs_cy - 6.0}]
+
+# ---- trap_slice, drawn once: its devices, its own nets' tracks, and its ports' tracks across
+# its whole width so that abutting slices join them; en's track stops 0.6 um short of each
+# side, and the rows join en's runs
+set slice_glob [lsearch -all -inline -not -exact $slice_ports en]
+load trap_slice -force
+box 0 0 0 0
+set mark [llength $::risers]
+set ::row_ytop -1e9; set ::row_ybot 1e9
+set sl_w [expr {[row_draw $slice_devs $ports_map "" 0.8 0.0] + 0.2}]
+set force {}
+foreach p $slice_glob { dict set force $p [list 0.0 $sl_w] }
+dict set force en [list 0.6 [expr {$sl_w - 0.6}]]
+set sl_tr [row_tracks $mark $::row_ytop $::row_ybot $force]
+set sl_top $::row_ytop
+set sl_bot $::row_ybot
+set slice_risers [lrange $::risers $mark end]
+set ::risers [lrange $::risers 0 [expr {$mark - 1}]]
+lassign [dict get $sl_tr reach] rt rb
+set sl_up [expr {$sl_top + $rt}]
+set sl_dn [expr {-$sl_bot + $rb}]
+foreach side {T B} {
+    if {[dict exists $sl_tr [list $side en]]} { set en_y [lindex [dict get $sl_tr [list $side en]] 0] }
+}
+load trap
+
 set gyr_rows {}
 set yprev_bot {}
 set nsr [expr {(31 + $slices_per_row - 1) / $slices_per_row}]
-set nrows [expr {$nsr + 1}]
-for {set r 0} {$r < $nrows} {incr r} {
-    if {$r < $nsr} {
-        set devsets {}
-        for {set i [expr {$r * $slices_per_row}]} {$i < min(31, ($r + 1) * $slices_per_row)} {incr i} {
-            set m $ports_map
-            dict set m en [slice_en $i]
-            lappend devsets [list $slice_devs $m s${i}_]
+for {set r 0} {$r < $nsr} {incr r} {
+    set i0 [expr {$r * $slices_per_row}]
+    set i1 [expr {min(31, ($r + 1) * $slices_per_row) - 1}]
+    # en's runs in this row; each run after the first reaches its spine on a track of its own
+    set runs {}
+    for {set i $i0} {$i <= $i1} {incr i} {
+        set net [slice_en $i]
+        if {[llength $runs] && [lindex $runs end 0] eq $net} {
+            lset runs end 2 $i
+        } else {
+            lappend runs [list $net $i $i]
         }
-    } else {
-        # last row: the g drivers and the references
-        set devsets [list [list $gdrv_devs {g0 g0 g1 g1 g2 g2 g3 g3 en0 en0 en1 en1 en2 en2 en3 en3 vdd vdd vss vss} gd_] \
-                          [list $gyr_refs {vdd vdd vss vss vbt vbt vref vref vcas vcas vcn vcn pb pb} ""]]
     }
-    # dry run at yc = 0 gives the row's reach above and below its centre
-    set ::dry 1
-    set mark [llength $::risers]
-    set ::row_ytop -1e9; set ::row_ybot 1e9
-    set x $arr_x
-    foreach ds $devsets { lassign $ds devs map prefix; set x [row_draw $devs $map $prefix $x 0.0] }
-    set tr [row_tracks $mark $::row_ytop $::row_ybot [expr {$spx(x) - 0.5}] $spine_nets]
-    lassign [dict get $tr reach] rt rb
-    set reach_up [expr {$::row_ytop + $rt}]
-    set reach_dn [expr {-$::row_ybot + $rb}]
-    set ::risers [lrange $::risers 0 [expr {$mark - 1}]]
-    set ::dry 0
+    set nextra [expr {[llength $runs] - 1}]
+    set reach_up [expr {$sl_up + $nextra * 1.0}]
     if {$r == 0} { set yc [expr {$cs_cy + $xs_w / 2.0 - $reach_up}] } else { set yc [expr {$yprev_bot - 1.0 - $reach_up}] }
-    set mark [llength $::risers]
-    set ::row_ytop -1e9; set ::row_ybot 1e9
-    set x $arr_x
-    foreach ds $devsets { lassign $ds devs map prefix; set x [row_draw $devs $map $prefix $x $yc] }
-    set spl [expr {$spx(x) - 0.5}]
-    set tr [row_tracks $mark $::row_ytop $::row_ybot $spl $spine_nets]
-    # x and y tracks doubled on metal4 (y also on metal5) over the row, where no MIM rises
-    set mim_here 0
-    foreach rr [lrange $::risers $mark end] { if {[lindex $rr 4] eq "metal4"} { set mim_here 1 } }
-    if {!$mim_here} {
-        foreach {net tops} {x {metal4} y {metal4 metal5}} {
-            foreach side {T B} {
-                if {![dict exists $tr [list $side $net]]} continue
-                lassign [dict get $tr [list $side $net]] yt x1 x2 w
-                foreach m $tops { hwire $m $yt $arr_x $x2 $w }
-                for {set xv [expr {$arr_x + 1.0}]} {$xv < $x2 - 1.0} {set xv [expr {$xv + 10.0}]} {
-                    via 3 $xv $yt 1.0 [expr {$w - 0.2}]
-                    if {"metal5" in $tops} { via 4 $xv $yt 1.18 [expr {$w - 0.4}] }
-                }
-                dict set tr overlay_$net [llength $tops]
+    set x_end [expr {$arr_x + ($i1 - $i0 + 1) * $sl_w}]
+    for {set i $i0} {$i <= $i1} {incr i} {
+        set xi [expr {$arr_x + ($i - $i0) * $sl_w}]
+        box [g $xi]um [g $yc]um [g $xi]um [g $yc]um
+        getcell trap_slice child 0 0 parent [g $xi]um [g $yc]um
+        set slx($i) $xi
+        foreach rr $slice_risers {
+            lassign $rr side net x y layer
+            set nn [expr {$net eq "en" ? [slice_en $i] : ($net in $slice_ports ? $net : "s${i}_$net")}]
+            lappend ::risers [list $side $nn [expr {$xi + $x}] [expr {$yc + $y}] $layer]
+        }
+    }
+    # the row's tracks as the slices drew them: ports from the first slice to the last
+    set tr [dict create]
+    dict for {k v} $sl_tr {
+        if {$k eq "reach"} continue
+        lassign $k side net
+        if {$net in $slice_glob} {
+            lassign $v y x1 x2 w
+            dict set tr $k [list [expr {$yc + $y}] $arr_x $x_end $w]
+        }
+    }
+    # tracks from the spines to the row's first slice
+    foreach net $slice_glob {
+        foreach side {T B} {
+            if {![dict exists $tr [list $side $net]]} continue
+            lassign [dict get $tr [list $side $net]] yt x1 x2 w
+            hwire metal3 $yt [expr {$spx($net) - $spw($net) / 2.0}] [expr {$arr_x + 0.1}] $w
+            dict set tr [list $side $net] [list $yt [expr {$spx($net) - $spw($net) / 2.0}] $x2 $w]
+        }
+    }
+    # en: each run joined along the slices' en track; the first run runs left to its spine,
+    # the others rise at their first slice's edge to a track of their own above the row
+    set yen [expr {$yc + $en_y}]
+    set k 0
+    foreach run $runs {
+        lassign $run net a b
+        set xa [expr {$slx($a) + 0.3}]
+        set xb [expr {$slx($b) + $sl_w - 0.3}]
+        if {$k == 0} {
+            if {$net in $spine_nets} {
+                hwire metal3 $yen [expr {$spx($net) - 0.5}] $xb 0.5
+                dict set tr [list E $net] [list $yen [expr {$spx($net) - 0.5}] $xb 0.5]
+            } else {
+                hwire metal3 $yen $xa $xb 0.5
             }
+        } else {
+            set ye [expr {$yc + $sl_up + 0.3 + ($k - 1) * 1.0}]
+            hwire metal3 $yen $xa $xb 0.5
+            vwire metal2 $xa [expr {$yen - 0.25}] [expr {$ye + 0.25}] 0.3
+            via 2 $xa $yen 0.3 0.4
+            via 2 $xa $ye 0.3 0.4
+            hwire metal3 $ye [expr {$spx($net) - 0.5}] [expr {$xa + 0.25}] 0.5
+            dict set tr [list E$k $net] [list $ye [expr {$spx($net) - 0.5}] $xa 0.5]
+        }
+        incr k
+    }
+    # x and y tracks doubled on metal4 (y also on metal5) over the row
+    foreach {net tops} {x {metal4} y {metal4 metal5}} {
+        foreach side {T B} {
+            if {![dict exists $tr [list $side $net]]} continue
+            lassign [dict get $tr [list $side $net]] yt x1 x2 w
+            foreach m $tops { hwire $m $yt $arr_x $x2 $w }
+            for {set xv [expr {$arr_x + 1.0}]} {$xv < $x2 - 1.0} {set xv [expr {$xv + 10.0}]} {
+                via 3 $xv $yt 1.0 [expr {$w - 0.2}]
+                if {"metal5" in $tops} { via 4 $xv $yt 1.18 [expr {$w - 0.4}] }
+            }
+            dict set tr overlay_$net [llength $tops]
         }
     }
     lappend gyr_rows $tr
-    set yprev_bot [expr {$yc - $reach_dn}]
-    set refs_tracks $tr
-    set gyr_x2($r) $x
+    set yprev_bot [expr {$yc - $sl_dn}]
 }
+
+# ---- last row: the g drivers and the references, drawn in place
+set devsets [list [list $gdrv_devs {g0 g0 g1 g1 g2 g2 g3 g3 en0 en0 en1 en1 en2 en2 en3 en3 vdd vdd vss vss} gd_] \
+                  [list $gyr_refs {vdd vdd vss vss vbt vbt vref vref vcas vcas vcn vcn pb pb} ""]]
+set force {}
+foreach net $spine_nets { dict set force $net [list [expr {$spx(x) - 0.5}] ""] }
+foreach pass {dry real} {
+    set ::dry [expr {$pass eq "dry"}]
+    set ycr [expr {$pass eq "dry" ? 0.0 : $yprev_bot - 1.0 - $reach_up}]
+    set mark [llength $::risers]
+    set ::row_ytop -1e9; set ::row_ybot 1e9
+    set x $arr_x
+    foreach ds $devsets { lassign $ds devs map prefix; set x [row_draw $devs $map $prefix $x $ycr] }
+    set tr [row_tracks $mark $::row_ytop $::row_ybot $force]
+    lassign [dict get $tr reach] rt rb
+    set reach_up [expr {$::row_ytop - $ycr + $rt}]
+    set reach_dn [expr {$ycr - $::row_ybot + $rb}]
+    if {$pass eq "dry"} { set ::risers [lrange $::risers 0 [expr {$mark - 1}]] }
+}
+set ::dry 0
+lappend gyr_rows $tr
+set refs_tracks $tr
+set yprev_bot [expr {$ycr - $reach_dn}]
 set gyr_bot $yprev_bot
 # spines: metal4 from the highest to the lowest track of each net, a via3 on each
 foreach net $spine_nets {
     set ys {}
     foreach tr $gyr_rows {
-        foreach side {T B} {
-            if {[dict exists $tr [list $side $net]]} { lappend ys [lindex [dict get $tr [list $side $net]] 0] }
+        dict for {k v} $tr {
+            if {[llength $k] == 2 && [lindex $k 1] eq $net} { lappend ys [lindex $v 0] }
         }
     }
     if {![llength $ys]} continue
