@@ -64,6 +64,8 @@ for {set k 0} {$k < 4} {incr k} {
 set slices_per_row 8
 # wide tracks: the notch path (x, y) and the supplies
 array set track_w {x 8.0 y 8.0 vdd 1.5 vss 1.5}
+# the wide tracks nearest the row first: vdd between x and y keeps them apart
+set track_order {x vdd vss y}
 array set spine_w {x 16.0 y 16.0 vdd 2.0 vss 2.0}
 
 # ---- floorplan (um)
@@ -377,7 +379,8 @@ proc row_tracks {mark ytop ybot {force {}}} {
     # greedy interval colouring from the left, the wide nets first on tracks of their own
     set order {}
     dict for {k v} $span {
-        set wide [expr {[lindex $k 1] in [array names ::track_w] ? 0 : 1}]
+        set wide [lsearch $::track_order [lindex $k 1]]
+        if {$wide < 0} { set wide 99 }
         lappend order [list $wide [lindex $v 0] $k]
     }
     set keys2 {}
@@ -702,7 +705,7 @@ rect metal5 $y_x2 $y_y1 $gyr_x [expr {$y_y1 + $ys_w}]
 # ==== gyrator: the references and g drivers on one row, then the slices, eight a row; nets
 # shared by rows run on metal4 spines at the left, which x (from C_s), y (from the plate),
 # vdd and vss (from the bank's bands) reach
-set spine_nets {x y vdd vss vref vcas vcn pb en0 en1 en2 en3}
+set spine_nets {x vdd y vss vref vcas vcn pb en0 en1 en2 en3}
 set xl [expr {$gyr_x + 0.1}]
 foreach net $spine_nets {
     set w [expr {[info exists spine_w($net)] ? $spine_w($net) : 1.0}]
