@@ -261,12 +261,34 @@ contacts of nf = 1 devices failed met1.6 until their metal1 was widened.
 and the vss strap on metal4 crossed the vdd trunk (vdd and vss one net). Fix: one well tie on the
 source side; the vss strap starts 0.4 um right of the vdd trunk.
 
-**Y5. Notch-path wiring estimate 3.35 ohm against 1 ohm** (first rseries): two via3 cuts from the
-switches' vss band to the trunk (1.7 ohm), 31 um of band to the trunk (0.62 ohm), a 3 um y strap
-(0.31 ohm), one via1 and one via2 cut a source column. Fix: a metal4 vss strap over the band with
-via3 every 2 um and the vss pin at the switch row, an 8 um y strap, two via1 cuts a source column
-and a via2 row along each source strap, a via3 array beside C_s's own stub: 0.63 ohm for the
-drawn part (gyrator straps not yet included).
+**Y5. Notch-path wiring estimate 3.35 ohm against 1 ohm** (first rseries, bank side only): two
+via3 cuts from the switches' vss band to the trunk (1.7 ohm), 31 um of band to the trunk
+(0.62 ohm), a 3 um y strap (0.31 ohm), one via1 and one via2 cut a source column. Fix: a metal4
+vss strap over the band with via3 every 2 um and the vss pin at the switch row, a 12 um y strap,
+two via1 cuts a source column and a via2 row along each source strap, a via3 array beside C_s's
+own stub, two via4 rows on C_s's top plate: 0.63 ohm. With the gyrator drawn (the stand-in
+slice, below) x and y first added 5.1 and 4.5 ohm through 1 um spines and 0.5 um tracks fed from
+one end of 400 um rows; 16 um spines doubled on metal5, 8 um tracks doubled on metal4 (y also on
+metal5) brought the whole estimate to 0.95 ohm (`make layout`).
+
+**Y6. The wide x and y wiring costs capacitance** (C-only extraction of the stand-in gyrator,
+scratch configuration): 1.73 pF of wiring on x and 1.87 pF on y, 506 fF of it between x and y,
+against the schematic's 4 fF and 3 fF wire-load estimates. Cause: the stand-in slice drawn from
+generator devices with their own guard rings is about 46 x 45 um, so 31 of them make 400 um rows
+whose x and y tracks were widened for the resistance estimate (Y5) and ran side by side. Fix so
+far: a vdd track and spine between x and y (x-y 192 fF; x 1.41 pF, y 1.69 pF). Open: the real
+trap_slice must be drawn compact (devices sharing diffusion and wells, a few um a slice), which
+shortens x and y enough to meet 1 ohm with narrow tracks; rseries and trap.wiring_fF show both.
+
+**Y7. Rows overlapped after the x and y tracks were widened** (Magic: via2.2 at two slices). The
+dry run that sizes each row coloured its tracks without the spines' forced spans, so it counted
+fewer tracks than the real run drew. Fix: both runs colour with the same spans.
+
+**Y8. benches/bank.sp found no notch on the present cells/trap.sp** (signoff sim on a scratch
+copy with g0..g3 added, tt): Im Z stayed negative from 0.5 to 8 GHz, x sat at 1.80 V and y at
+0.11 V with vbt from the bench's diode (0.868 V). The same measure finds a series RLC's
+resonance (2.456 GHz for 30 nH, 140 fF). The trap's rebuild (slices, g0..g3) is what the row will
+judge; this cell is to be replaced.
 
 ## Benches and tools
 
