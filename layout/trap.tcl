@@ -1,6 +1,7 @@
 # Draws the trap cell (cells/trap.sp) from the sky130 kit's device generators and writes build/layout/trap.gds.
 
-# ---- sizes from cells/trap.sp (um)
+# ---- sizes from cells/trap.sp (um); the bank unit is the kit's least MIM (the generator
+# draws a smaller one at 2.00 um)
 array set sz {
     unit_w      2.0
     cs_w        10.2
@@ -62,6 +63,8 @@ for {set k 0} {$k < 4} {incr k} {
     lappend gdrv_devs [list xgjp$k pfet_01v8 $sz(invp_w) $sz(inv_l) 1 [list en$k gn$k vdd vdd]]
 }
 set slices_per_row 8
+# gm1's pair, interdigitated A B B A in each slice
+set pairs {{ma mb}}
 # wide tracks: the notch path (x, y) and the supplies
 array set track_w {x 8.0 y 8.0 vdd 1.5 vss 1.5}
 # the wide tracks nearest the row first: vdd between x and y keeps them apart
@@ -178,7 +181,6 @@ proc rs_via {what key ncuts} {
 }
 
 # ---- devices: the kit's generators, placed by the centre of their guard ring
-set devn 0
 proc mim {name w cx cy} {
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set p w $w
@@ -192,14 +194,16 @@ proc mim {name w cx cy} {
 proc mim_top {w}  { return [list -0.73 [expr {($w - 0.39) / 2.0}]] }
 proc mim_bot {w}  { return [list [expr {$w/2.0 + 0.93}] [expr {$w/2.0 + 0.2}]] }
 
-# MOS: returns the pin geometry. nf > 1 at l = 0.15 alternates gate contacts top and bottom.
+# MOS: returns the pin geometry. Below l = 0.26 the generator alternates multi-finger gate
+# contacts top and bottom, so both rows are strapped.
 proc mos {name type w l nf cx cy args} {
     set p [sky130::sky130_fd_pr__${type}_defaults]
     dict set p w $w
     dict set p l $l
     dict set p nf $nf
     foreach {k v} $args { dict set p $k $v }
-    set pch [expr {$nf > 1 ? $l + 0.33 : $l + 0.29}]
+    # contacted pitch: l + 0.33 where gate contacts alternate (nf > 1 below l = 0.26), else l + 0.29
+    set pch [expr {$nf > 1 && $l < 0.26 ? $l + 0.33 : $l + 0.29}]
     set ispm [string match p* $type]
     set rx [expr {$nf * $pch / 2.0 + 0.57}]
     set ry [expr {$w / 2.0 + ($ispm ? 0.83 : 0.785)}]
@@ -214,11 +218,11 @@ proc mos {name type w l nf cx cy args} {
         gt [expr {$cy + $goff}] gb [expr {$cy - $goff}] g0 $g0 g1 $g1 hw [expr {$w/2.0}]]
 }
 
-# ---- device rows (the gyrator's slices, its references and the trim drivers)
+# ---- device rows (the gyrator's slices, its references and the g drivers)
 # Devices stand left to right on a row. Each pin is strapped and risen on metal2 (metal4 for a
 # MIM) to a metal3 track of its net: above the row for drains, gates, a resistor's first end, a
-# MIM's top plate and an nfet's... pfet's well; below for sources, a resistor's second end, a
-# MIM's bottom plate and substrate ties. A net met on both sides gets a link column at the end
+# MIM's top plate and a pfet's well tie; below for sources, a resistor's second end, a MIM's
+# bottom plate and substrate ties. A net met on both sides gets a link column at the end
 # of its slice. Tracks are shared by nets whose spans do not overlap.
 set risers {}
 set dry 0
@@ -319,9 +323,32 @@ proc row_mim {name w pins x0 yc} {
     return [expr {$cx + $w / 2.0 + 0.93 + 1.5}]
 }
 
+# Matched pairs ({A B} in ::pairs): each device is split in two halves placed A B B A where A
+# stood, so the pair shares one centroid; LVS merges the halves again.
+proc interdigitate {devs} {
+    foreach pr $::pairs {
+        lassign $pr a b
+        set ia [lsearch -index 0 $devs $a]
+        set ib [lsearch -index 0 $devs $b]
+        if {$ia < 0 || $ib < 0} continue
+        set da [lindex $devs $ia]
+        set db [lindex $devs $ib]
+        set halves {}
+        foreach {d suffix} [list $da _0 $db _0 $db _1 $da _1] {
+            lassign $d name type w l nf pins
+            lappend halves [list $name$suffix $type $w $l [expr {$nf / 2}] $pins]
+        }
+        set devs [lreplace $devs $ib $ib]
+        set ia [lsearch -index 0 $devs $a]
+        set devs [lreplace $devs $ia $ia {*}$halves]
+    }
+    return $devs
+}
+
 # One row: devs is a list of {name type w l nf pins}; nets are renamed by the map (a dict, or
 # the prefix for nets it does not hold). Returns the x after the row's last link column.
 proc row_draw {devs map prefix x0 yc} {
+    set devs [interdigitate $devs]
     set x $x0
     set mark [llength $::risers]
     foreach d $devs {
