@@ -846,8 +846,11 @@ for {set r 0} {$r < $nsr} {incr r} {
         }
         incr k
     }
-    # x and y tracks doubled on metal4 (y also on metal5) over the row
-    foreach {net tops} {x {metal4} y {metal4 metal5}} {
+    # x and y tracks doubled on metal4 (y also on metal5) over the row, unless a MIM in the
+    # slice rises on metal4
+    set tops_of {x {metal4} y {metal4 metal5}}
+    if {[lsearch -index 4 $slice_risers metal4] >= 0} { set tops_of {} }
+    foreach {net tops} $tops_of {
         foreach side {T B} {
             if {![dict exists $tr [list $side $net]]} continue
             lassign [dict get $tr [list $side $net]] yt x1 x2 w
