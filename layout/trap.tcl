@@ -1,70 +1,86 @@
 # Draws the trap cell (cells/trap.sp) from the sky130 kit's device generators and writes build/layout/trap.gds.
 
-# ---- sizes from cells/trap.sp (um); the bank unit is the kit's least MIM (the generator
-# draws a smaller one at 2.00 um)
+# ---- sizes from cells/trap.sp (um)
 array set sz {
-    unit_w      2.0
-    cs_w        10.2
+    unit_w      2.15
+    cs_w        10.3
     sw_wf       1.25
     sw_l        0.15
     pu_w        0.42
     pu_l        1.0
-    invn_w      0.42
-    invp_w      0.84
+    invn_w      1.0
+    invp_w      2.0
     inv_l       0.15
 }
 set nbits 5
 
-# ---- the gyrator: trap_slice, drawn 31 times, and the trap's other gyrator devices
-# Rows {name type w l nf pins}: MOS pins d g s b, res_high_po r0 r1 sub (w picks the kit's
-# width), cap_mim_m3_1 c0 c1 (w = l). trap_slice is not in cells/trap.sp yet: until it is,
-# these rows stand in for it, shaped as architecture.md section 3 describes a slice (a finger
-# of gm1's pair with its tail share, a finger of the notch device gm2, their x and y sources,
-# the slice switched at its tail by en), and the references stand in likewise.
-set slice_ports {x y vdd vss en vref vcas vcn pb}
+# ---- the gyrator: trap_slice, drawn once and placed 31 times, and the trap's references
+# Rows {name type w l nf pins} as in cells/trap.sp, w a finger's width: MOS pins d g s b,
+# res_high_po r0 r1 sub (w picks the kit's width), cap_mim_m3_1 c0 c1 (w = l).
+set slice_ports {x y en enb vref vcas vcn pb vbt vdd vss}
 set slice_devs {
-    {ma  nfet_01v8_lvt 2.0  0.15 2 {vdd x sa vss}}
-    {mb  nfet_01v8_lvt 2.0  0.15 2 {db vref sb vss}}
-    {rda res_high_po   1.41 2.0  1 {sa t vss}}
-    {rdb res_high_po   1.41 2.0  1 {sb t vss}}
-    {men nfet_01v8     2.0  0.15 2 {t en vss vss}}
-    {mc  nfet_01v8_lvt 1.0  0.15 1 {y vcas db vss}}
-    {my  pfet_01v8_lvt 1.0  0.5  1 {y pb vdd vdd}}
-    {m3c nfet_01v8_lvt 2.0  0.15 2 {x vcn d3 vss}}
-    {m3  nfet_01v8_lvt 2.0  0.15 2 {d3 y s3 vss}}
-    {rs3 res_high_po   2.85 1.0  1 {s3 vss vss}}
-    {m5  pfet_01v8_lvt 4.0  0.5  2 {x pb vdd vdd}}
+    {xa   nfet_01v8_lvt 1.0  0.15 2 {vdd x ts vss}}
+    {xb   nfet_01v8_lvt 1.0  0.15 2 {db vref ts vss}}
+    {xtg  nfet_01v8     1.0  0.15 1 {tg en vbt vss}}
+    {xtd  nfet_01v8     1.0  0.15 1 {tg enb vss vss}}
+    {xt   nfet_01v8     4.0  1.0  2 {ts tg vss vss}}
+    {xc   nfet_01v8_lvt 1.0  0.15 2 {y vcas db vss}}
+    {xgn  nfet_01v8_lvt 1.0  0.15 1 {sg en pb vss}}
+    {xgp  pfet_01v8     1.0  0.15 1 {sg en vdd vdd}}
+    {xry  res_high_po   0.69 5.14 1 {vdd ry vss}}
+    {xpy  pfet_01v8_lvt 2.0  0.35 2 {y sg ry vdd}}
+    {xrx  res_high_po   0.69 6.73 1 {vdd rx vss}}
+    {xpx  pfet_01v8_lvt 1.6  0.35 2 {x sg rx vdd}}
+    {xrf  res_high_po   0.69 0.5  1 {y g3 vss}}
+    {xm3  nfet_01v8_lvt 1.0  0.15 2 {d3 g3 s3 vss}}
+    {xrs3 res_high_po   0.69 5.0  1 {s3 s3w vss}}
+    {xcb  cap_mim_m3_1  6.0  6.0  1 {s3 s3w}}
+    {xs3  nfet_01v8     2.0  0.15 1 {s3w en vss vss}}
+    {xm3c nfet_01v8_lvt 1.0  0.15 2 {x vcn d3 vss}}
 }
+# gm1's pair, interdigitated A B B A in each slice
+set pairs {{xa xb}}
 set gyr_refs {
-    {xmr  nfet_01v8     5.0  1.0  2 {pb vbt vss vss}}
-    {xmpr pfet_01v8_lvt 4.0  0.5  2 {pb pb vdd vdd}}
-    {xra  res_high_po   0.35 20.0 1 {vdd vcas vss}}
-    {xrb  res_high_po   0.35 10.0 1 {vcas vcn vss}}
-    {xrc  res_high_po   0.35 10.0 1 {vcn vref vss}}
-    {xrd  res_high_po   0.35 20.0 1 {vref vss vss}}
-    {xcvn cap_mim_m3_1  8.0  8.0  1 {vcn vss}}
-    {xcvr cap_mim_m3_1  8.0  8.0  1 {vref vss}}
-    {xcvc cap_mim_m3_1  8.0  8.0  1 {vcas vss}}
-    {xcpb cap_mim_m3_1  8.0  8.0  1 {pb vdd}}
+    {xmr  nfet_01v8     4.0  1.0  1 {pb vbt vss vss}}
+    {xrr  res_high_po   0.69 5.14 1 {vdd rr vss}}
+    {xpr  pfet_01v8_lvt 2.0  0.35 2 {pb pb rr vdd}}
+    {xcpb cap_mim_m3_1  10.0 10.0 1 {pb vdd}}
+    {xmr2 nfet_01v8     4.0  1.0  1 {pf vbt vss vss}}
+    {xpf  pfet_01v8_lvt 5.0  0.5  8 {pf pf vdd vdd}}
+    {xcpf cap_mim_m3_1  10.0 10.0 1 {pf vdd}}
+    {xpa  pfet_01v8_lvt 5.0  0.5  8 {vref pf vdd vdd}}
+    {xdr  nfet_01v8_lvt 1.0  0.15 2 {vref vref sbr vss}}
+    {xrtr res_high_po   0.69 15.2 1 {sbr vss vss}}
+    {xcvr cap_mim_m3_1  20.0 20.0 1 {vref vss}}
+    {xpc  pfet_01v8_lvt 5.0  0.5  8 {vcas pf vdd vdd}}
+    {xdc  nfet_01v8_lvt 1.0  0.15 2 {vcas vcas dbr vss}}
+    {xrcr res_high_po   0.69 31.7 1 {dbr vss vss}}
+    {xcvc cap_mim_m3_1  14.0 14.0 1 {vcas vss}}
+    {xpn  pfet_01v8_lvt 5.0  0.5  8 {vcn pf vdd vdd}}
+    {xdn  nfet_01v8_lvt 1.0  0.15 2 {vcn vcn d3r vss}}
+    {xrmr res_high_po   0.69 15.75 1 {d3r s3r vss}}
+    {xrsr res_high_po   0.69 5.0  1 {s3r s3w vss}}
+    {xswr nfet_01v8     2.0  0.15 1 {s3w vdd vss vss}}
+    {xcvn cap_mim_m3_1  14.0 14.0 1 {vcn vss}}
 }
-# slices 0-15 always on; g0 turns on slice 16, g1 17-18, g2 19-22, g3 23-30
-proc slice_en {i} {
-    if {$i < 16} { return vdd }
+# slices 0-15 always on (en at vdd, enb at vss); g0 turns on slice 16, g1 17-18, g2 19-22,
+# g3 23-30, each through its own en (e_k) and enb (g_kn)
+proc slice_net {i port} {
+    if {$i < 16} { return [dict get {en vdd enb vss} $port] }
     foreach {k lo hi} {0 16 16 1 17 18 2 19 22 3 23 30} {
-        if {$i >= $lo && $i <= $hi} { return en$k }
+        if {$i >= $lo && $i <= $hi} { return [dict get [list en e$k enb g${k}n] $port] }
     }
 }
-# the g drivers: en_k = g_k through two inverters (the bank drivers' sizes)
+set slice_var {en enb}
+# the g drivers: g_kn = not g_k, e_k = not g_kn (trap_inv)
 set gdrv_devs {}
 for {set k 0} {$k < 4} {incr k} {
-    lappend gdrv_devs [list xgin$k nfet_01v8 $sz(invn_w) $sz(inv_l) 1 [list gn$k g$k vss vss]]
-    lappend gdrv_devs [list xgip$k pfet_01v8 $sz(invp_w) $sz(inv_l) 1 [list gn$k g$k vdd vdd]]
-    lappend gdrv_devs [list xgjn$k nfet_01v8 $sz(invn_w) $sz(inv_l) 1 [list en$k gn$k vss vss]]
-    lappend gdrv_devs [list xgjp$k pfet_01v8 $sz(invp_w) $sz(inv_l) 1 [list en$k gn$k vdd vdd]]
+    lappend gdrv_devs [list xg${k}an nfet_01v8 $sz(invn_w) $sz(inv_l) 1 [list g${k}n g$k vss vss]]
+    lappend gdrv_devs [list xg${k}ap pfet_01v8 $sz(invp_w) $sz(inv_l) 1 [list g${k}n g$k vdd vdd]]
+    lappend gdrv_devs [list xg${k}bn nfet_01v8 $sz(invn_w) $sz(inv_l) 1 [list e$k g${k}n vss vss]]
+    lappend gdrv_devs [list xg${k}bp pfet_01v8 $sz(invp_w) $sz(inv_l) 1 [list e$k g${k}n vdd vdd]]
 }
 set slices_per_row 8
-# gm1's pair, interdigitated A B B A in each slice
-set pairs {{ma mb}}
 # wide tracks: the notch path (x, y) and the supplies
 array set track_w {x 8.0 y 8.0 vdd 1.5 vss 1.5}
 # the wide tracks nearest the row first: vdd between x and y keeps them apart
@@ -72,7 +88,7 @@ set track_order {x vdd vss y}
 array set spine_w {x 16.0 y 16.0 vdd 2.0 vss 2.0}
 
 # ---- floorplan (um)
-set py      3.6    ;# bank row pitch: capm.11 keeps unrelated metal3 1.34 um from a MIM
+set py [expr {$sz(unit_w) + 1.6}]   ;# bank row pitch: capm.11 keeps unrelated metal3 1.34 um from a MIM
 set line_p  1.0    ;# bottom-plate line pitch in a channel
 set line_w  0.5
 set bus_p   1.4    ;# k bus pitch under the array
@@ -567,7 +583,7 @@ set slot_x [expr {$bank_x1 + 2.0}]
 set y_pu  [expr {$bus_bottom - 3.2}]
 set y_sw  [expr {$y_pu - 5.0}]
 set y_dn  [expr {$y_sw - 5.2}]
-set y_dp  [expr {$y_dn - 4.0}]
+set y_dp  [expr {$y_dn - 5.0}]
 set vdd1_y1 [expr {$y_pu - 0.5}]
 set vdd1_y2 [expr {$y_pu + 1.5}]
 set vss1_y1 [expr {$y_sw - 5.6}]
@@ -665,7 +681,7 @@ for {set b 0} {$b < $nbits} {incr b} {
     via 1 $xI $ymid2 0.26 0.26
     hwire metal2 $ymid2 [expr {$xI - 1.13}] [expr {$xI + 0.13}] 0.26
     set xc_in [expr {$xI - 1.0}]
-    set y_edge [expr {$y_dp - 3.0}]
+    set y_edge [expr {$y_dp - 3.5}]
     vwire metal2 $xc_in $y_edge [expr {$ymid2 + 0.13}] 0.26
     set codepin($b) [list $xc_in [expr {$y_edge + 0.2}]]
 
@@ -675,7 +691,7 @@ for {set b 0} {$b < $nbits} {incr b} {
 set row_x2 $slot_x
 # supply bands (metal3): vdd over the pull-ups, vss over the switches' sources, and the drivers'
 set vss2_y1 [expr {$y_dn - 0.4}];  set vss2_y2 [expr {$y_dn + 1.3}]
-set vdd2_y1 [expr {$y_dp - 1.6}];  set vdd2_y2 [expr {$y_dp + 0.4}]
+set vdd2_y1 [expr {$y_dp - 2.3}];  set vdd2_y2 [expr {$y_dp + 0.4}]
 set band_x1 [expr {$bank_x1 - 3.0}]
 rect metal3 $band_x1 $vdd1_y1 $row_x2 $vdd1_y2
 rect metal3 $band_x1 $vss1_y1 $row_x2 $vss1_y2
@@ -732,7 +748,7 @@ rect metal5 $y_x2 $y_y1 $gyr_x [expr {$y_y1 + $ys_w}]
 # ==== gyrator: the references and g drivers on one row, then the slices, eight a row; nets
 # shared by rows run on metal4 spines at the left, which x (from C_s), y (from the plate),
 # vdd and vss (from the bank's bands) reach
-set spine_nets {x vdd y vss vref vcas vcn pb en0 en1 en2 en3}
+set spine_nets {x vdd y vss vref vcas vcn pb vbt e0 e1 e2 e3 g0n g1n g2n g3n}
 set xl [expr {$gyr_x + 0.1}]
 foreach net $spine_nets {
     set w [expr {[info exists spine_w($net)] ? $spine_w($net) : 1.0}]
@@ -746,9 +762,10 @@ set ports_map {}
 foreach p $slice_ports { dict set ports_map $p $p }
 
 # ---- trap_slice, drawn once: its devices, its own nets' tracks, and its ports' tracks across
-# its whole width so that abutting slices join them; en's track stops 0.6 um short of each
-# side, and the rows join en's runs
-set slice_glob [lsearch -all -inline -not -exact $slice_ports en]
+# its whole width so that abutting slices join them. The enables' tracks stop 0.6 um short of
+# each side, and the rows join their runs.
+set slice_glob {}
+foreach p $slice_ports { if {$p ni $slice_var} { lappend slice_glob $p } }
 load trap_slice -force
 box 0 0 0 0
 set mark [llength $::risers]
@@ -756,7 +773,7 @@ set ::row_ytop -1e9; set ::row_ybot 1e9
 set sl_w [expr {[row_draw $slice_devs $ports_map "" 0.8 0.0] + 0.2}]
 set force {}
 foreach p $slice_glob { dict set force $p [list 0.0 $sl_w] }
-dict set force en [list 0.6 [expr {$sl_w - 0.6}]]
+foreach p $slice_var { dict set force $p [list 0.6 [expr {$sl_w - 0.6}]] }
 set sl_tr [row_tracks $mark $::row_ytop $::row_ybot $force]
 set sl_top $::row_ytop
 set sl_bot $::row_ybot
@@ -765,9 +782,14 @@ set ::risers [lrange $::risers 0 [expr {$mark - 1}]]
 lassign [dict get $sl_tr reach] rt rb
 set sl_up [expr {$sl_top + $rt}]
 set sl_dn [expr {-$sl_bot + $rb}]
-foreach side {T B} {
-    if {[dict exists $sl_tr [list $side en]]} { set en_y [lindex [dict get $sl_tr [list $side en]] 0] }
+foreach p $slice_var {
+    foreach side {T B} {
+        if {[dict exists $sl_tr [list $side $p]]} { set var_y($p) [lindex [dict get $sl_tr [list $side $p]] 0] }
+    }
 }
+# x positions in a slice where a MIM's metal4 rises: no metal4 over x and y there
+set m4x {}
+foreach rr $slice_risers { if {[lindex $rr 4] eq "metal4"} { lappend m4x [lindex $rr 2] } }
 load trap
 
 set gyr_rows {}
@@ -776,17 +798,21 @@ set nsr [expr {(31 + $slices_per_row - 1) / $slices_per_row}]
 for {set r 0} {$r < $nsr} {incr r} {
     set i0 [expr {$r * $slices_per_row}]
     set i1 [expr {min(31, ($r + 1) * $slices_per_row) - 1}]
-    # en's runs in this row; each run after the first reaches its spine on a track of its own
-    set runs {}
-    for {set i $i0} {$i <= $i1} {incr i} {
-        set net [slice_en $i]
-        if {[llength $runs] && [lindex $runs end 0] eq $net} {
-            lset runs end 2 $i
-        } else {
-            lappend runs [list $net $i $i]
+    # each enable's runs in this row; a run after the first reaches its spine on a track of
+    # its own above the row, from a jumper at the run's first (en) or last (enb) slice edge
+    set nextra 0
+    foreach p $slice_var {
+        set runs($p) {}
+        for {set i $i0} {$i <= $i1} {incr i} {
+            set net [slice_net $i $p]
+            if {[llength $runs($p)] && [lindex $runs($p) end 0] eq $net} {
+                lset runs($p) end 2 $i
+            } else {
+                lappend runs($p) [list $net $i $i]
+            }
         }
+        incr nextra [expr {[llength $runs($p)] - 1}]
     }
-    set nextra [expr {[llength $runs] - 1}]
     set reach_up [expr {$sl_up + $nextra * 1.0}]
     if {$r == 0} { set yc [expr {$cs_cy + $xs_w / 2.0 - $reach_up}] } else { set yc [expr {$yprev_bot - 1.0 - $reach_up}] }
     set x_end [expr {$arr_x + ($i1 - $i0 + 1) * $sl_w}]
@@ -797,7 +823,13 @@ for {set r 0} {$r < $nsr} {incr r} {
         set slx($i) $xi
         foreach rr $slice_risers {
             lassign $rr side net x y layer
-            set nn [expr {$net eq "en" ? [slice_en $i] : ($net in $slice_ports ? $net : "s${i}_$net")}]
+            if {$net in $slice_var} {
+                set nn [slice_net $i $net]
+            } elseif {$net in $slice_ports} {
+                set nn $net
+            } else {
+                set nn s${i}_$net
+            }
             lappend ::risers [list $side $nn [expr {$xi + $x}] [expr {$yc + $y}] $layer]
         }
     }
@@ -820,44 +852,58 @@ for {set r 0} {$r < $nsr} {incr r} {
             dict set tr [list $side $net] [list $yt [expr {$spx($net) - $spw($net) / 2.0}] $x2 $w]
         }
     }
-    # en: each run joined along the slices' en track; the first run runs left to its spine,
-    # the others rise at their first slice's edge to a track of their own above the row
-    set yen [expr {$yc + $en_y}]
-    set k 0
-    foreach run $runs {
-        lassign $run net a b
-        set xa [expr {$slx($a) + 0.3}]
-        set xb [expr {$slx($b) + $sl_w - 0.3}]
-        if {$k == 0} {
-            if {$net in $spine_nets} {
-                hwire metal3 $yen [expr {$spx($net) - 0.5}] $xb 0.5
-                dict set tr [list E $net] [list $yen [expr {$spx($net) - 0.5}] $xb 0.5]
+    # the enables: each run joined along its slices' track; the first runs left to its spine
+    set ne 0
+    foreach p $slice_var {
+        set yv [expr {$yc + $var_y($p)}]
+        set k 0
+        foreach run $runs($p) {
+            lassign $run net a b
+            set xa [expr {$slx($a) + 0.3}]
+            set xb [expr {$slx($b) + $sl_w - 0.3}]
+            if {$k == 0} {
+                hwire metal3 $yv [expr {$spx($net) - 0.5}] $xb 0.5
+                dict set tr [list V$p $net] [list $yv [expr {$spx($net) - 0.5}] $xb 0.5]
             } else {
-                hwire metal3 $yen $xa $xb 0.5
+                set xj [expr {$p eq [lindex $slice_var 0] ? $xa : $xb}]
+                set ye [expr {$yc + $sl_up + 0.3 + $ne * 1.0}]
+                hwire metal3 $yv $xa $xb 0.5
+                vwire metal2 $xj [expr {$yv - 0.25}] [expr {$ye + 0.25}] 0.3
+                via 2 $xj $yv 0.3 0.4
+                via 2 $xj $ye 0.3 0.4
+                hwire metal3 $ye [expr {$spx($net) - 0.5}] [expr {$xj + 0.25}] 0.5
+                dict set tr [list E$ne $net] [list $ye [expr {$spx($net) - 0.5}] $xj 0.5]
+                incr ne
             }
-        } else {
-            set ye [expr {$yc + $sl_up + 0.3 + ($k - 1) * 1.0}]
-            hwire metal3 $yen $xa $xb 0.5
-            vwire metal2 $xa [expr {$yen - 0.25}] [expr {$ye + 0.25}] 0.3
-            via 2 $xa $yen 0.3 0.4
-            via 2 $xa $ye 0.3 0.4
-            hwire metal3 $ye [expr {$spx($net) - 0.5}] [expr {$xa + 0.25}] 0.5
-            dict set tr [list E$k $net] [list $ye [expr {$spx($net) - 0.5}] $xa 0.5]
+            incr k
         }
-        incr k
     }
-    # x and y tracks doubled on metal4 (y also on metal5) over the row, unless a MIM in the
-    # slice rises on metal4
-    set tops_of {x {metal4} y {metal4 metal5}}
-    if {[lsearch -index 4 $slice_risers metal4] >= 0} { set tops_of {} }
-    foreach {net tops} $tops_of {
+    # x and y tracks doubled on metal4 (y also on metal5) over the row, in pieces between the
+    # slices' MIM risers
+    foreach {net tops} {x {metal4} y {metal4 metal5}} {
         foreach side {T B} {
             if {![dict exists $tr [list $side $net]]} continue
             lassign [dict get $tr [list $side $net]] yt x1 x2 w
-            foreach m $tops { hwire $m $yt $arr_x $x2 $w }
-            for {set xv [expr {$arr_x + 1.0}]} {$xv < $x2 - 1.0} {set xv [expr {$xv + 10.0}]} {
-                via 3 $xv $yt 1.0 [expr {$w - 0.2}]
-                if {"metal5" in $tops} { via 4 $xv $yt 1.18 [expr {$w - 0.4}] }
+            set cuts_x {}
+            for {set i $i0} {$i <= $i1} {incr i} {
+                foreach xm $m4x { lappend cuts_x [expr {$slx($i) + $xm}] }
+            }
+            set pieces {}
+            set xs $arr_x
+            foreach xm [lsort -real $cuts_x] {
+                if {$xm - 0.9 > $xs + 1.6} { lappend pieces [list $xs [expr {$xm - 0.9}]] }
+                set xs [expr {$xm + 0.9}]
+            }
+            if {$x2 > $xs + 1.6} { lappend pieces [list $xs $x2] }
+            foreach pc $pieces {
+                lassign $pc pa pb
+                foreach m $tops { hwire $m $yt $pa $pb $w }
+                set nv [expr {max(1, int(($pb - $pa) / 10.0))}]
+                for {set j 0} {$j < $nv} {incr j} {
+                    set xv [expr {$pa + ($j + 0.5) * ($pb - $pa) / $nv}]
+                    via 3 $xv $yt 0.6 [expr {$w - 0.2}]
+                    if {"metal5" in $tops && $pb - $pa > 1.8} { via 4 $xv $yt 1.18 [expr {$w - 0.4}] }
+                }
             }
             dict set tr overlay_$net [llength $tops]
         }
@@ -867,8 +913,9 @@ for {set r 0} {$r < $nsr} {incr r} {
 }
 
 # ---- last row: the g drivers and the references, drawn in place
-set devsets [list [list $gdrv_devs {g0 g0 g1 g1 g2 g2 g3 g3 en0 en0 en1 en1 en2 en2 en3 en3 vdd vdd vss vss} gd_] \
-                  [list $gyr_refs {vdd vdd vss vss vbt vbt vref vref vcas vcas vcn vcn pb pb} ""]]
+set gmap {vdd vdd vss vss}
+for {set k 0} {$k < 4} {incr k} { lappend gmap g$k g$k g${k}n g${k}n e$k e$k }
+set devsets [list [list $gdrv_devs $gmap gd_] [list $gyr_refs {} ""]]
 set force {}
 foreach net $spine_nets { dict set force $net [list [expr {$spx(x) - 0.5}] ""] }
 foreach pass {dry real} {
@@ -892,16 +939,22 @@ set gyr_bot $yprev_bot
 # spines: metal4 from the highest to the lowest track of each net, a via3 on each
 foreach net $spine_nets {
     set ys {}
+    set yws {}
     foreach tr $gyr_rows {
         dict for {k v} $tr {
-            if {[llength $k] == 2 && [lindex $k 1] eq $net} { lappend ys [lindex $v 0] }
+            if {[llength $k] == 2 && [lindex $k 1] eq $net} {
+                lappend ys [lindex $v 0]
+                lappend yws [list [lindex $v 0] [lindex $v 3]]
+            }
         }
     }
     if {![llength $ys]} continue
     set spy($net) [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
     set vw [expr {$spw($net) - 0.2}]
-    set vh [expr {[info exists track_w($net)] ? $track_w($net) - 0.2 : 0.4}]
-    foreach yv $ys { via 3 $spx($net) $yv $vw $vh }
+    foreach yw $yws {
+        lassign $yw yv wt
+        via 3 $spx($net) $yv $vw [expr {max(0.32, $wt - 0.2)}]
+    }
     vwire metal4 $spx($net) [expr {[lindex $spy($net) 0] - 0.3}] [expr {[lindex $spy($net) 1] + 0.3}] $spw($net)
 }
 # x: the strap from C_s ends on its spine; y: the plate's metal5 strap drops to its spine
