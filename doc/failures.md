@@ -271,18 +271,33 @@ slice, below) x and y first added 5.1 and 4.5 ohm through 1 um spines and 0.5 um
 one end of 400 um rows; 16 um spines doubled on metal5, 8 um tracks doubled on metal4 (y also on
 metal5) brought the whole estimate to 0.95 ohm (`make layout`).
 
-**Y6. The wide x and y wiring costs capacitance** (C-only extraction of the stand-in gyrator,
-scratch configuration): 1.73 pF of wiring on x and 1.87 pF on y, 506 fF of it between x and y,
-against the schematic's 4 fF and 3 fF wire-load estimates. Cause: the stand-in slice drawn from
-generator devices with their own guard rings is about 46 x 45 um, so 31 of them make 400 um rows
-whose x and y tracks were widened for the resistance estimate (Y5) and ran side by side. Fix so
-far: a vdd track and spine between x and y (x-y 192 fF; x 1.41 pF, y 1.69 pF). Open: the real
-trap_slice must be drawn compact (devices sharing diffusion and wells, a few um a slice), which
-shortens x and y enough to meet 1 ohm with narrow tracks; rseries and trap.wiring_fF show both.
+**Y6. The gyrator's x and y wiring costs capacitance** (C-only extraction, scratch
+configuration). With a stand-in slice: 1.73 pF of wiring on x and 1.87 pF on y, 506 fF of it
+between x and y, against the schematic's 4 fF and 3 fF estimates; a vdd track and spine between
+x and y brought x-y to 192 fF. With the rebuilt cell's trap_slice (h-trap's working copy, 18
+devices and a 6 um MIM) the slice drawn as one row of generator devices, each in its own guard
+ring, is 78 x 56 um, so 31 of them make 626 um rows: x carries 2.19 pF and y 2.49 pF of wiring
+(trap.wiring_fF 14.2 pF in all), and benches/bank.sp finds no series resonance on the extracted
+cell (Im Z negative from 0.5 to 8 GHz at tt), while the same cell's schematic gives f(0)/f(31)
+1.68 at tt. Narrow x and y tracks (1 um, no overlays) halved that (x 0.74, y 0.88 pF, most of it
+to vdd, vss and vref alongside) and raised rseries to 6.8 ohm, still with no notch. Cause: the
+wire length of x and y is 31 slice widths. Open: trap_slice must be drawn compact (devices
+sharing diffusion and wells, two or more device rows, x and y devices grouped), to a few tens of
+um a slice; rseries and trap.wiring_fF show both sides of the trade.
 
 **Y7. Rows overlapped after the x and y tracks were widened** (Magic: via2.2 at two slices). The
 dry run that sizes each row coloured its tracks without the spines' forced spans, so it counted
 fewer tracks than the real run drew. Fix: both runs colour with the same spans.
+
+**Y9. Magic flags every 0.50 um res_high_po_0p69** (poly.1a, "xhrpoly resistor width", 31
+errors, one a slice, at trap_slice's xrf; KLayout's deck passes). The kit's generator leaves a
+0.01 um sliver at the body's end at that length; a lone generated 0.50 um resistor shows it, 0.52
+and 1.0 um do not. Drawn at 0.52 um, LVS fails on the size (it compares resistor lengths). Open:
+xrf at 0.52 um or more in cells/trap.sp.
+
+**Y10. Interdigitation lost by the fault patch's regeneration.** The patch was made by editing
+layout/trap.tcl, diffing and `git checkout`, which also threw away the uncommitted pair code.
+Fix: the patch is now made from copies in build/, after a commit.
 
 **Y8. benches/bank.sp found no notch on the present cells/trap.sp** (signoff sim on a scratch
 copy with g0..g3 added, tt): Im Z stayed negative from 0.5 to 8 GHz, x sat at 1.80 V and y at
