@@ -1,0 +1,1114 @@
+# Draws the trap cell (cells/trap.sp) from the sky130 kit's device generators and writes build/layout/trap.gds.
+
+# ---- sizes from cells/trap.sp (um)
+array set sz {
+    unit_w      2.15
+    cs_w        10.3
+    sw_wf       1.25
+    sw_l        0.15
+    pu_w        0.42
+    pu_l        1.0
+    invn_w      1.0
+    invp_w      2.0
+    inv_l       0.15
+}
+set nbits 5
+
+# ---- the gyrator: trap_slice, drawn once and placed 31 times, and the trap's references
+# Rows {name type w l nf pins} as in cells/trap.sp, w a finger's width: MOS pins d g s b,
+# res_high_po r0 r1 sub (w picks the kit's width), cap_mim_m3_1 c0 c1 (w = l).
+set slice_ports {x y en enb vref vcas vcn pb vbt vdd vss}
+set slice_devs {
+    {xa   nfet_01v8_lvt 1.0  0.15 2 {vdd x ts vss}}
+    {xb   nfet_01v8_lvt 1.0  0.15 2 {db vref ts vss}}
+    {xtg  nfet_01v8     1.0  0.15 1 {tg en vbt vss}}
+    {xtd  nfet_01v8     1.0  0.15 1 {tg enb vss vss}}
+    {xt   nfet_01v8     4.0  1.0  2 {ts tg vss vss}}
+    {xc   nfet_01v8_lvt 1.0  0.15 2 {y vcas db vss}}
+    {xgn  nfet_01v8_lvt 1.0  0.15 1 {sg en pb vss}}
+    {xgp  pfet_01v8     1.0  0.15 1 {sg en vdd vdd}}
+    {xry  res_high_po   0.69 5.14 1 {vdd ry vss}}
+    {xpy  pfet_01v8_lvt 2.0  0.35 2 {y sg ry vdd}}
+    {xrx  res_high_po   0.69 6.73 1 {vdd rx vss}}
+    {xpx  pfet_01v8_lvt 1.6  0.35 2 {x sg rx vdd}}
+    {xrf  res_high_po   0.69 0.5  1 {y g3 vss}}
+    {xm3  nfet_01v8_lvt 1.0  0.15 2 {d3 g3 s3 vss}}
+    {xrs3 res_high_po   0.69 5.0  1 {s3 s3w vss}}
+    {xcb  cap_mim_m3_1  6.0  6.0  1 {s3 s3w}}
+    {xs3  nfet_01v8     2.0  0.15 1 {s3w en vss vss}}
+    {xm3c nfet_01v8_lvt 1.0  0.15 2 {x vcn d3 vss}}
+}
+# gm1's pair, interdigitated A B B A in each slice
+set pairs {{xa xb}}
+set gyr_refs {
+    {xmr  nfet_01v8     4.0  1.0  1 {pb vbt vss vss}}
+    {xrr  res_high_po   0.69 5.14 1 {vdd rr vss}}
+    {xpr  pfet_01v8_lvt 2.0  0.35 2 {pb pb rr vdd}}
+    {xcpb cap_mim_m3_1  10.0 10.0 1 {pb vdd}}
+    {xmr2 nfet_01v8     4.0  1.0  1 {pf vbt vss vss}}
+    {xpf  pfet_01v8_lvt 5.0  0.5  8 {pf pf vdd vdd}}
+    {xcpf cap_mim_m3_1  10.0 10.0 1 {pf vdd}}
+    {xpa  pfet_01v8_lvt 5.0  0.5  8 {vref pf vdd vdd}}
+    {xdr  nfet_01v8_lvt 1.0  0.15 2 {vref vref sbr vss}}
+    {xrtr res_high_po   0.69 15.2 1 {sbr vss vss}}
+    {xcvr cap_mim_m3_1  20.0 20.0 1 {vref vss}}
+    {xpc  pfet_01v8_lvt 5.0  0.5  8 {vcas pf vdd vdd}}
+    {xdc  nfet_01v8_lvt 1.0  0.15 2 {vcas vcas dbr vss}}
+    {xrcr res_high_po   0.69 31.7 1 {dbr vss vss}}
+    {xcvc cap_mim_m3_1  14.0 14.0 1 {vcas vss}}
+    {xpn  pfet_01v8_lvt 5.0  0.5  8 {vcn pf vdd vdd}}
+    {xdn  nfet_01v8_lvt 1.0  0.15 2 {vcn vcn d3r vss}}
+    {xrmr res_high_po   0.69 15.75 1 {d3r s3r vss}}
+    {xrsr res_high_po   0.69 5.0  1 {s3r s3w vss}}
+    {xswr nfet_01v8     2.0  0.15 1 {s3w vdd vss vss}}
+    {xcvn cap_mim_m3_1  14.0 14.0 1 {vcn vss}}
+}
+# slices 0-15 always on (en at vdd, enb at vss); g0 turns on slice 16, g1 17-18, g2 19-22,
+# g3 23-30, each through its own en (e_k) and enb (g_kn)
+proc slice_net {i port} {
+    if {$i < 16} { return [dict get {en vdd enb vss} $port] }
+    foreach {k lo hi} {0 16 16 1 17 18 2 19 22 3 23 30} {
+        if {$i >= $lo && $i <= $hi} { return [dict get [list en e$k enb g${k}n] $port] }
+    }
+}
+set slice_var {en enb}
+# the g drivers: g_kn = not g_k, e_k = not g_kn (trap_inv)
+set gdrv_devs {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend gdrv_devs [list xg${k}an nfet_01v8 $sz(invn_w) $sz(inv_l) 1 [list g${k}n g$k vss vss]]
+    lappend gdrv_devs [list xg${k}ap pfet_01v8 $sz(invp_w) $sz(inv_l) 1 [list g${k}n g$k vdd vdd]]
+    lappend gdrv_devs [list xg${k}bn nfet_01v8 $sz(invn_w) $sz(inv_l) 1 [list e$k g${k}n vss vss]]
+    lappend gdrv_devs [list xg${k}bp pfet_01v8 $sz(invp_w) $sz(inv_l) 1 [list e$k g${k}n vdd vdd]]
+}
+set slices_per_row 8
+# wide tracks: the notch path (x, y) and the supplies
+array set track_w {x 8.0 y 8.0 vdd 1.5 vss 1.5}
+# the wide tracks nearest the row first: vdd between x and y keeps them apart
+set track_order {x vdd vss y}
+array set spine_w {x 16.0 y 16.0 vdd 2.0 vss 2.0}
+
+# ---- floorplan (um)
+set py [expr {$sz(unit_w) + 1.6}]   ;# bank row pitch: capm.11 keeps unrelated metal3 1.34 um from a MIM
+set line_p  1.0    ;# bottom-plate line pitch in a channel
+set line_w  0.5
+set bus_p   1.4    ;# k bus pitch under the array
+set bus_w   0.8
+
+# Common-centroid map of the 4 x 8 bank: digits are bits, D the spare unit (a dummy).
+# Rows 2 and 3 are rows 1 and 0 turned about the centre, so every bit but bit 0 is centred.
+set ccmap {
+    {4 3 4 2 4 3 4 1}
+    {4 2 4 0 3 4 3 4}
+    {4 3 4 3 D 4 2 4}
+    {1 4 3 4 2 4 3 4}
+}
+
+# ---- kit resistances, read from the Magic tech file's ngspice extraction style
+proc kit_resistances {} {
+    global rsheet rcut
+    set f [open $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech]
+    set in 0
+    while {[gets $f line] >= 0} {
+        if {[regexp {^\s*style\s+ngspice} $line]} { set in 1; continue }
+        if {!$in} continue
+        if {[regexp {^\s*style\s} $line]} break
+        if {[regexp {^\s*resist\s+\(allm(\d)\)/metal\d\s+(\d+)} $line -> m v]} {
+            if {![info exists rsheet(m$m)]} { set rsheet(m$m) [expr {$v / 1000.0}] }
+        }
+        if {[regexp {^\s*contact\s+(mcon|m2c|m3c|via3|via4|mimcc)\s+(\d+)} $line -> c v]} {
+            if {![info exists rcut($c)]} { set rcut($c) [expr {$v / 1000.0}] }
+        }
+    }
+    close $f
+}
+kit_resistances
+
+# ---- drawing helpers: coordinates in um, snapped to the 5 nm grid
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc rect {layer x1 y1 x2 y2} {
+    if {$::dry} return
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+# via area types and the metal grown round them (enclosures beyond Magic's contact border)
+array set vtype {1 via1 2 via2 3 via3 4 via4 0 mcon}
+array set vlo   {1 metal1 2 metal2 3 metal3 4 metal4 0 locali}
+array set vhi   {1 metal2 2 metal3 3 metal4 4 metal5 0 metal1}
+array set venc  {1 {0.0 0.0} 2 {0.05 0.03} 3 {0.03 0.03} 4 {0.0 0.12} 0 {0.0 0.06}}
+array set vmin  {1 0.26 2 0.28 3 0.32 4 1.18 0 0.17}
+# cut border, size and spacing inside a via area (the tech file's cifoutput squares-grid)
+array set vcut  {1 {0.055 0.15 0.17} 2 {0.04 0.2 0.2} 3 {0.06 0.2 0.2} 4 {0.19 0.8 0.8} 0 {0.0 0.17 0.19}}
+array set vres  {1 m2c 2 m3c 3 via3 4 via4 0 mcon}
+proc via {n x y {wx 0} {wy 0}} {
+    global vtype vlo vhi venc vmin
+    if {$wx < $vmin($n)} { set wx $vmin($n) }
+    if {$wy < $vmin($n)} { set wy $vmin($n) }
+    set hx [expr {$wx / 2.0}]; set hy [expr {$wy / 2.0}]
+    lassign $venc($n) elo ehi
+    # via1: the contact's border gives 0.055 round the cut; 0.03 more along y (via.5a, met2.5)
+    set ey [expr {$n == 1 ? 0.03 : 0.0}]
+    rect $vlo($n) [expr {$x-$hx-$elo}] [expr {$y-$hy-$elo-$ey}] [expr {$x+$hx+$elo}] [expr {$y+$hy+$elo+$ey}]
+    rect $vhi($n) [expr {$x-$hx-$ehi}] [expr {$y-$hy-$ehi-$ey}] [expr {$x+$hx+$ehi}] [expr {$y+$hy+$ehi+$ey}]
+    rect $vtype($n) [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]
+}
+proc cuts {n wx wy} {
+    global vcut vmin
+    if {$wx < $vmin($n)} { set wx $vmin($n) }
+    if {$wy < $vmin($n)} { set wy $vmin($n) }
+    lassign $vcut($n) b s p
+    set nx [expr {int(($wx - 2*$b + $p) / ($s + $p) + 1e-6)}]
+    set ny [expr {int(($wy - 2*$b + $p) / ($s + $p) + 1e-6)}]
+    return [expr {$nx * $ny}]
+}
+proc hwire {layer y x1 x2 w} { rect $layer $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
+proc vwire {layer x y1 y2 w} { rect $layer [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
+proc pin {name layer x y} {
+    box [g [expr {$x-0.1}]]um [g [expr {$y-0.1}]]um [g [expr {$x+0.1}]]um [g [expr {$y+0.1}]]um
+    label $name c $layer
+    port make
+}
+
+# a k riser: metal2 from a device up to below the buses, metal4 across them to its own
+proc riser {x y1 ybus} {
+    global bus_bottom
+    set yl [expr {$bus_bottom - 0.8}]
+    vwire metal2 $x [expr {$y1 - 0.13}] [expr {$yl + 0.2}] 0.4
+    via 2 $x $yl 0.5 0.5
+    via 3 $x $yl 0.5 0.5
+    vwire metal4 $x [expr {$yl - 0.2}] [expr {$ybus + 0.3}] 0.6
+    via 3 $x $ybus 0.4 0.4
+}
+# an unused gate contact's metal1 grown to the minimum area (met1.6)
+proc padfill {x y} { rect metal1 [expr {$x-0.2}] [expr {$y-0.115}] [expr {$x+0.2}] [expr {$y+0.115}] }
+
+# ---- the notch path's wiring resistance, summed from the straps and vias drawn in it
+set rseries 0.0
+proc rs_strap {what layer len w {n 1}} {
+    global rsheet rseries
+    set r [expr {$rsheet($layer) * $len / $w / $n}]
+    set rseries [expr {$rseries + $r}]
+    puts [format "rseries %-28s %-3s %7.2f um / %5.2f um x %d  %7.4f ohm" $what $layer $len $w $n $r]
+}
+proc rs_via {what key ncuts} {
+    global rcut rseries
+    set r [expr {$rcut($key) / double($ncuts)}]
+    set rseries [expr {$rseries + $r}]
+    puts [format "rseries %-28s %-5s %5d cuts            %7.4f ohm" $what $key $ncuts $r]
+}
+
+# ---- devices: the kit's generators, placed by the centre of their guard ring
+proc mim {name w cx cy} {
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $w
+    dict set p l $w
+    box [g [expr {$cx - $w/2.0 - 0.93}]]um [g [expr {$cy - $w/2.0 - 0.2}]]um \
+        [g [expr {$cx - $w/2.0 - 0.93}]]um [g [expr {$cy - $w/2.0 - 0.2}]]um
+    if {!$::dry} { magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p }
+}
+# Unit geometry relative to its origin: top plate (met4 over the contact) centre and half size,
+# bottom plate (metal3) half sizes.
+proc mim_top {w}  { return [list -0.73 [expr {($w - 0.39) / 2.0}]] }
+proc mim_bot {w}  { return [list [expr {$w/2.0 + 0.93}] [expr {$w/2.0 + 0.2}]] }
+
+# MOS: returns the pin geometry. Below l = 0.26 the generator alternates multi-finger gate
+# contacts top and bottom, so both rows are strapped.
+proc mos {name type w l nf cx cy args} {
+    set p [sky130::sky130_fd_pr__${type}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    foreach {k v} $args { dict set p $k $v }
+    # contacted pitch: l + 0.33 where gate contacts alternate (nf > 1 below l = 0.26), else l + 0.29
+    set pch [expr {$nf > 1 && $l < 0.26 ? $l + 0.33 : $l + 0.29}]
+    set ispm [string match p* $type]
+    set rx [expr {$nf * $pch / 2.0 + 0.57}]
+    set ry [expr {$w / 2.0 + ($ispm ? 0.83 : 0.785)}]
+    set goff [expr {$w / 2.0 + ($ispm ? 0.32 : 0.275)}]
+    box [g [expr {$cx-$rx}]]um [g [expr {$cy-$ry}]]um [g [expr {$cx-$rx}]]um [g [expr {$cy-$ry}]]um
+    if {!$::dry} { magic::gencell sky130::sky130_fd_pr__$type $name {*}$p }
+    set cols {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$cx + ($k - $nf/2.0) * $pch}] }
+    set g0 [expr {$cx + (0.5 - $nf/2.0) * $pch}]
+    set g1 [expr {$cx + ($nf - 0.5 - $nf/2.0) * $pch}]
+    return [dict create cols $cols cx $cx cy $cy rx $rx ry $ry \
+        gt [expr {$cy + $goff}] gb [expr {$cy - $goff}] g0 $g0 g1 $g1 hw [expr {$w/2.0}]]
+}
+
+# ---- device rows (the gyrator's slices, its references and the g drivers)
+# Devices stand left to right on a row. Each pin is strapped and risen on metal2 (metal4 for a
+# MIM) to a metal3 track of its net: above the row for drains, gates, a resistor's first end, a
+# MIM's top plate and a pfet's well tie; below for sources, a resistor's second end, a MIM's
+# bottom plate and substrate ties. A net met on both sides gets a link column at the end
+# of its slice. Tracks are shared by nets whose spans do not overlap.
+set risers {}
+set dry 0
+proc want {side net x y {layer metal2}} { lappend ::risers [list $side $net $x $y $layer] }
+set row_ytop -1e9
+set row_ybot 1e9
+proc extent {yt yb} {
+    set ::row_ytop [expr {max($::row_ytop, $yt)}]
+    set ::row_ybot [expr {min($::row_ybot, $yb)}]
+}
+
+# MOS pins {d g s b}; returns the x just right of its gate riser
+proc row_mos {name type w l nf pins x0 yc} {
+    lassign $pins nd ng ns nb
+    set intc [expr {$nf > 1 && $l < 0.26}]
+    set pch [expr {$intc ? $l + 0.33 : $l + 0.29}]
+    set rx [expr {$nf * $pch / 2.0 + 0.57}]
+    set cx [expr {$x0 + $rx}]
+    set ispm [string match p* $type]
+    set s [mos $name $type $w $l $nf $cx $yc [expr {$ispm ? "viagt" : "viagb"}] 100]
+    set cols [dict get $s cols]
+    set hw [dict get $s hw]
+    # source strap on the lower part of the fingers, drain strap on the upper part
+    set hs [expr {min(0.64, $hw - 0.08)}]
+    set ys [expr {$yc - $hw + 0.03 + $hs / 2.0}]
+    set yd [expr {$yc + $hw - 0.03 - 0.16}]
+    if {$ys + $hs / 2.0 + 0.03 + 0.14 > $yd - 0.19} {
+        set hs [expr {max(0.26, $yd - 0.19 - 0.17 - ($yc - $hw + 0.03))}]
+        set ys [expr {$yc - $hw + 0.03 + $hs / 2.0}]
+    }
+    set srcs {}; set drns {}
+    set k 0
+    foreach xc $cols {
+        if {$k % 2 == 0} {
+            via 1 $xc $ys 0.26 $hs
+            lappend srcs $xc
+        } else {
+            via 1 $xc $yd 0.26 0.32
+            lappend drns $xc
+        }
+        incr k
+    }
+    if {[llength $srcs] > 1} { hwire metal2 $ys [lindex $srcs 0] [lindex $srcs end] [expr {$hs + 0.06}] }
+    if {[llength $drns] > 1} { hwire metal2 $yd [lindex $drns 0] [lindex $drns end] 0.38 }
+    want B $ns [lindex $srcs [expr {[llength $srcs] / 2}]] $ys
+    want T $nd [lindex $drns [expr {[llength $drns] / 2}]] $yd
+    # gates: straps over the top and bottom contacts, joined right of the ring
+    set xg [expr {$cx + $rx + 0.6}]
+    hwire metal1 [dict get $s gt] [expr {[dict get $s g0] - 0.2}] [expr {$xg + 0.13}] 0.23
+    hwire metal1 [dict get $s gb] [expr {[dict get $s g0] - 0.2}] [expr {$xg + 0.13}] 0.23
+    vwire metal1 $xg [expr {[dict get $s gb] - 0.115}] [expr {[dict get $s gt] + 0.115}] 0.26
+    via 1 $xg [dict get $s gt] 0.26 0.26
+    want T $ng $xg [dict get $s gt]
+    # well or substrate tie at the ring's corner
+    set ry [dict get $s ry]
+    set yt [expr {$ispm ? $yc + $ry : $yc - $ry}]
+    rect metal1 [expr {$cx - $rx - 0.3}] [expr {$yt - 0.115}] [expr {$cx - $rx + 0.2}] [expr {$yt + 0.115}]
+    via 1 [expr {$cx - $rx - 0.2}] $yt 0.26 0.26
+    want [expr {$ispm ? "T" : "B"}] $nb [expr {$cx - $rx - 0.2}] $yt
+    extent [expr {$yc + $ry + 0.4}] [expr {$yc - $ry - 0.4}]
+    return [expr {$xg + 0.9}]
+}
+
+# res_high_po pins {r0 r1 sub}: r0 at the top end, r1 at the bottom
+proc row_res {name w l pins x0 yc} {
+    lassign $pins n0 n1 nsub
+    set wn [dict get {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} $w]
+    set p [sky130::sky130_fd_pr__res_high_po_${wn}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p viagb 100
+    set rx [expr {$w / 2.0 + 0.565}]
+    set ry [expr {$l / 2.0 + 2.645}]
+    set cx [expr {$x0 + $rx}]
+    box [g [expr {$cx-$rx}]]um [g [expr {$yc-$ry}]]um [g [expr {$cx-$rx}]]um [g [expr {$yc-$ry}]]um
+    if {!$::dry} { magic::gencell sky130::sky130_fd_pr__res_high_po_$wn $name {*}$p }
+    set ye [expr {$l / 2.0 + 0.9975}]
+    via 1 $cx [expr {$yc + $ye}] 0.26 0.6
+    via 1 $cx [expr {$yc - $ye}] 0.26 0.6
+    want T $n0 $cx [expr {$yc + $ye}]
+    want B $n1 $cx [expr {$yc - $ye}]
+    rect metal1 [expr {$cx - $rx - 0.3}] [expr {$yc - $ry - 0.115}] [expr {$cx - $rx + 0.2}] [expr {$yc - $ry + 0.115}]
+    via 1 [expr {$cx - $rx - 0.2}] [expr {$yc - $ry}] 0.26 0.26
+    want B $nsub [expr {$cx - $rx - 0.2}] [expr {$yc - $ry}]
+    extent [expr {$yc + $ry + 0.4}] [expr {$yc - $ry - 0.4}]
+    return [expr {$cx + $rx + 0.9}]
+}
+
+# cap_mim_m3_1 pins {c0 c1}: top plate up, bottom plate down, both on metal4
+proc row_mim {name w pins x0 yc} {
+    lassign $pins n0 n1
+    set cx [expr {$x0 + $w / 2.0 + 0.93}]
+    mim $name $w $cx $yc
+    lassign [mim_top $w] tox toh
+    want T $n0 [expr {$cx + $tox}] $yc metal4
+    want B $n1 [expr {$cx + $w / 2.0 + 0.67}] $yc metal4
+    extent [expr {$yc + $w / 2.0 + 0.2 + 1.34}] [expr {$yc - $w / 2.0 - 0.2 - 1.34}]
+    return [expr {$cx + $w / 2.0 + 0.93 + 1.5}]
+}
+
+# Matched pairs ({A B} in ::pairs): each device is split in two halves placed A B B A where A
+# stood, so the pair shares one centroid; LVS merges the halves again.
+proc interdigitate {devs} {
+    foreach pr $::pairs {
+        lassign $pr a b
+        set ia [lsearch -index 0 $devs $a]
+        set ib [lsearch -index 0 $devs $b]
+        if {$ia < 0 || $ib < 0} continue
+        set da [lindex $devs $ia]
+        set db [lindex $devs $ib]
+        set halves {}
+        foreach {d suffix} [list $da _0 $db _0 $db _1 $da _1] {
+            lassign $d name type w l nf pins
+            lappend halves [list $name$suffix $type $w $l [expr {$nf / 2}] $pins]
+        }
+        set devs [lreplace $devs $ib $ib]
+        set ia [lsearch -index 0 $devs $a]
+        set devs [lreplace $devs $ia $ia {*}$halves]
+    }
+    return $devs
+}
+
+# One row: devs is a list of {name type w l nf pins}; nets are renamed by the map (a dict, or
+# the prefix for nets it does not hold). Returns the x after the row's last link column.
+proc row_draw {devs map prefix x0 yc} {
+    set devs [interdigitate $devs]
+    set x $x0
+    set mark [llength $::risers]
+    foreach d $devs {
+        lassign $d name type w l nf pins
+        set pins2 {}
+        foreach n $pins {
+            if {[dict exists $map $n]} { lappend pins2 [dict get $map $n] } else { lappend pins2 $prefix$n }
+        }
+        switch -glob $type {
+            *fet*         { set x [row_mos $prefix$name $type $w $l $nf $pins2 $x $yc] }
+            res_high_po   { set x [row_res $prefix$name $w $l $pins2 $x $yc] }
+            cap_mim_m3_1  { set x [row_mim $prefix$name $w $pins2 $x $yc] }
+        }
+    }
+    # link columns: nets of this row met above and below
+    set t {}; set b {}
+    foreach r [lrange $::risers $mark end] {
+        lassign $r side net
+        if {$side eq "T"} { lappend t $net } else { lappend b $net }
+    }
+    foreach net [lsort -unique $t] {
+        if {$net in $b} {
+            want T $net $x $yc
+            want B $net $x $yc
+            vwire metal2 $x [expr {$yc - 0.2}] [expr {$yc + 0.2}] 0.3
+            set x [expr {$x + 0.7}]
+        }
+    }
+    return [expr {$x + 0.6}]
+}
+
+# Tracks for the risers since index mark: returns a dict net -> {side y x1 x2} for each side
+# force: net -> {x1 x2}, a track's exact ends ("" keeps the risers' own end)
+proc row_tracks {mark ytop ybot {force {}}} {
+    set span [dict create]
+    foreach r [lrange $::risers $mark end] {
+        lassign $r side net x
+        set k [list $side $net]
+        if {[dict exists $span $k]} {
+            lassign [dict get $span $k] a b
+            dict set span $k [list [expr {min($a, $x - 0.5)}] [expr {max($b, $x + 0.5)}]]
+        } else {
+            dict set span $k [list [expr {$x - 0.5}] [expr {$x + 0.5}]]
+        }
+    }
+    dict for {k v} $span {
+        set net [lindex $k 1]
+        if {[dict exists $force $net]} {
+            lassign [dict get $force $net] f1 f2
+            if {$f1 ne ""} { lset v 0 $f1 }
+            if {$f2 ne ""} { lset v 1 $f2 }
+            dict set span $k $v
+        }
+    }
+    # greedy interval colouring from the left, the wide nets first on tracks of their own
+    set order {}
+    dict for {k v} $span {
+        set wide [lsearch $::track_order [lindex $k 1]]
+        if {$wide < 0} { set wide 99 }
+        lappend order [list $wide [lindex $v 0] $k]
+    }
+    set keys2 {}
+    foreach o [lsort -integer -index 0 [lsort -real -index 1 $order]] { lappend keys2 [lindex $o 2] }
+    set ends(T) {}; set ends(B) {}
+    set tw(T) {}; set tw(B) {}
+    set idx [dict create]
+    foreach k $keys2 {
+        lassign $k side net
+        lassign [dict get $span $k] x1 x2
+        set w [expr {[info exists ::track_w($net)] ? $::track_w($net) : 0.5}]
+        set i 0
+        while {$i < [llength $ends($side)] && ([lindex $ends($side) $i] > $x1 - 0.5 || [lindex $tw($side) $i] != $w)} { incr i }
+        if {$i == [llength $ends($side)]} {
+            lappend ends($side) $x2
+            lappend tw($side) $w
+        } else {
+            lset ends($side) $i $x2
+        }
+        dict set idx $k [list $i $x1 $x2 $w]
+    }
+    # track centres: tracks 0.5 um apart, outward from the row
+    foreach side {T B} {
+        set acc 0.8
+        set yt($side) {}
+        foreach w $tw($side) {
+            lappend yt($side) [expr {$acc + $w / 2.0}]
+            set acc [expr {$acc + $w + 0.5}]
+        }
+        set reach($side) $acc
+    }
+    set out [dict create]
+    dict for {k v} $idx {
+        lassign $k side net
+        lassign $v i x1 x2 w
+        set off [lindex $yt($side) $i]
+        set y [expr {$side eq "T" ? $ytop + $off : $ybot - $off}]
+        hwire metal3 $y $x1 $x2 $w
+        dict set out $k [list $y $x1 $x2 $w]
+    }
+    # risers
+    foreach r [lrange $::risers $mark end] {
+        lassign $r side net x yp layer
+        set y [lindex [dict get $out [list $side $net]] 0]
+        if {$layer eq "metal2"} {
+            if {$side eq "T"} { vwire metal2 $x [expr {$yp - 0.15}] [expr {$y + 0.25}] 0.3 } else { vwire metal2 $x [expr {$y - 0.25}] [expr {$yp + 0.15}] 0.3 }
+            via 2 $x $y 0.3 0.4
+        } else {
+            if {$side eq "T"} { vwire metal4 $x $yp [expr {$y + 0.3}] 0.6 } else { vwire metal4 $x [expr {$y - 0.3}] $yp 0.6 }
+            via 3 $x $y 0.4 0.4
+        }
+    }
+    dict set out reach [list $reach(T) $reach(B)]
+    return $out
+}
+
+# ---- cell
+load trap -force
+box 0 0 0 0
+
+# ==== bank: 4 x 8 units in a ring of dummies (6 x 10 slots)
+set W $sz(unit_w)
+lassign [mim_bot $W] bhx bhy
+lassign [mim_top $W] tox toh
+set ncol 10
+set nrow 6
+proc slot {r c} {
+    global ccmap nrow ncol
+    if {$r == 0 || $c == 0 || $r == $nrow-1 || $c == $ncol-1} { return D }
+    return [lindex $ccmap [expr {$r - 1}] [expr {$c - 1}]]
+}
+proc netof {s} { return [expr {$s eq "D" ? "vss" : "k$s"}] }
+# channel lines: the nets of the units in the column on its left, low bit nearest the column
+for {set c 0} {$c < $ncol} {incr c} {
+    set nets {}
+    for {set r 0} {$r < $nrow} {incr r} { lappend nets [netof [slot $r $c]] }
+    set chan($c) [lsort -unique $nets]
+}
+set x 0.0
+for {set c 0} {$c < $ncol} {incr c} {
+    set colx($c) $x
+    set n [llength $chan($c)]
+    set j 0
+    foreach net $chan($c) {
+        set lx($c,$net) [expr {$x + $bhx + 0.4 + $j * $line_p + $line_w / 2.0}]
+        incr j
+    }
+    set x [expr {$x + 2*$bhx + 0.4 + $n * $line_p + 1.34 + 0.2}]
+}
+set bank_x1 [expr {-$bhx}]
+set bank_x2 [expr {$colx([expr {$ncol-1}]) + $bhx + 0.4 + [llength $chan([expr {$ncol-1}])] * $line_p}]
+set nunits 0
+for {set r 0} {$r < $nrow} {incr r} {
+    set cy [expr {$r * $py}]
+    for {set c 0} {$c < $ncol} {incr c} {
+        set cx $colx($c)
+        set s [slot $r $c]
+        set net [netof $s]
+        if {$s eq "D"} {
+            mim dummy_${r}_$c $W $cx $cy
+            # short the dummy's plates: its top contact to its bottom plate's via3 stub
+            hwire metal4 $cy [expr {$cx + $tox}] [expr {$cx + $bhx - 0.1}] 0.6
+        } else {
+            if {![info exists nu($s)]} { set nu($s) 0 }
+            mim xu${s}_$nu($s) $W $cx $cy
+            incr nu($s)
+            incr nunits
+            # via4 may not sit on the MIM's contact: it goes in the row gap above
+            vwire metal4 [expr {$cx + $tox}] $cy [expr {$cy + $py/2.0 + 0.6}] 1.0
+            via 4 [expr {$cx + $tox}] [expr {$cy + $py/2.0}]
+        }
+        # bottom plate: a metal3 tab into the channel on the right, via2 onto its line
+        set x2 [expr {$lx($c,$net) + 0.3}]
+        hwire metal3 $cy [expr {$cx + $bhx - 0.2}] $x2 0.6
+        via 2 $lx($c,$net) $cy 0.4 0.4
+        if {![info exists ltop($c,$net)] || $ltop($c,$net) < $cy} { set ltop($c,$net) $cy }
+    }
+}
+set toprow [expr {($nrow - 2) * $py}]
+# y: one metal5 plate over the 32 active slots, a via4 on every unit's top plate
+set y_x1 [expr {$colx(1) + $tox - $toh - 0.3}]
+set y_x2 [expr {$colx([expr {$ncol-2}]) + $tox + $toh + 0.3}]
+set y_y1 [expr {$py * 1.5 - 0.8}]
+set y_y2 [expr {$toprow + $py / 2.0 + 0.8}]
+rect metal5 $y_x1 $y_y1 $y_x2 $y_y2
+
+# ==== k buses (metal3) under the array: vss (dummies) first, then k4 .. k0
+set bus_y0 [expr {-$W/2.0 - 1.34 - 0.2 - $bus_w/2.0}]
+set busnets {vss k4 k3 k2 k1 k0}
+set i 0
+foreach net $busnets {
+    set by($net) [expr {$bus_y0 - $i * $bus_p}]
+    incr i
+}
+set bus_x1 [expr {$bank_x1 + 1.0}]
+foreach net $busnets {
+    set xs {}
+    foreach c [array names colx] {
+        if {[info exists lx($c,$net)]} { lappend xs $lx($c,$net) }
+    }
+    set xmin [tcl::mathfunc::min {*}$xs]
+    set xmax [tcl::mathfunc::max {*}$xs]
+    set bx1($net) [expr {$net eq "vss" ? $bank_x1 - 3.0 : $bank_x1 - 1.0}]
+    set bx2($net) $bank_x2
+    hwire metal3 $by($net) $bx1($net) $bx2($net) $bus_w
+}
+# channel lines down to their bus
+foreach key [array names lx] {
+    lassign [split $key ,] c net
+    vwire metal2 $lx($c,$net) [expr {$by($net) - 0.3}] [expr {$ltop($c,$net) + 0.3}] $line_w
+    via 2 $lx($c,$net) $by($net) 0.4 0.4
+}
+set bus_bottom [expr {$by(k0) - $bus_w/2.0}]
+
+# ==== pull-up row, then switch row, then drivers; one slot per bit, left to right
+set slot_x [expr {$bank_x1 + 2.0}]
+set y_pu  [expr {$bus_bottom - 3.2}]
+set y_sw  [expr {$y_pu - 5.0}]
+set y_dn  [expr {$y_sw - 5.2}]
+set y_dp  [expr {$y_dn - 5.0}]
+set vdd1_y1 [expr {$y_pu - 0.5}]
+set vdd1_y2 [expr {$y_pu + 1.5}]
+set vss1_y1 [expr {$y_sw - 5.6}]
+set vss1_y2 [expr {$y_sw - 0.05}]
+set sw_nsrc 0
+set sw_nsrc2 0
+for {set b 0} {$b < $nbits} {incr b} {
+    set nf [expr {2 << $b}]
+    set swrx [expr {$nf * ($sz(sw_l) + 0.33) / 2.0 + 0.57}]
+    set slot_w [expr {max(2*$swrx + 3.2, 9.0)}]
+    # switch: source at vss, drain on k_b
+    set cxs [expr {$slot_x + $swrx}]
+    set s [mos xsw$b nfet_01v8 $sz(sw_wf) $sz(sw_l) $nf $cxs $y_sw viagb 100]
+    set cols [dict get $s cols]
+    set hw [dict get $s hw]
+    # source strap (metal2) on the lower 0.64 um of the fingers, two via1 cuts a column and a
+    # via2 row along it; drain strap above
+    set ys [expr {$y_sw - 0.27}]
+    set yd [expr {$y_sw + 0.44}]
+    hwire metal2 $ys [expr {[lindex $cols 0] - 0.16}] [expr {[lindex $cols end] + 0.16}] 0.74
+    hwire metal2 $yd [expr {[lindex $cols 1] - 0.16}] [expr {$slot_x + $slot_w - 1.4}] 0.38
+    set vl [expr {[lindex $cols end] - [lindex $cols 0] + 0.28}]
+    via 2 [expr {([lindex $cols 0] + [lindex $cols end]) / 2.0}] $ys $vl 0.28
+    incr sw_nsrc2 [cuts 2 $vl 0.28]
+    set k 0
+    foreach xc $cols {
+        if {$k % 2 == 0} {
+            via 1 $xc $ys 0.26 0.64
+            incr sw_nsrc [cuts 1 0.26 0.64]
+        } else {
+            via 1 $xc $yd 0.26 0.32
+        }
+        incr k
+    }
+    # drain riser to bus k_b
+    set xr [expr {$slot_x + $slot_w - 1.65}]
+    riser $xr $y_sw $by(k$b)
+    # guard ring to vss: via stacks along its bottom side
+    set ryb [expr {$y_sw - [dict get $s ry]}]
+    for {set xv [expr {$cxs - $swrx + 0.6}]} {$xv < $cxs + $swrx - 0.4} {set xv [expr {$xv + 1.2}]} {
+        via 1 $xv $ryb 0.26 0.26
+        via 2 $xv $ryb 0.28 0.28
+    }
+    # gates: straps over the top and bottom contacts, joined right of the ring
+    set xg [expr {$cxs + $swrx + 0.6}]
+    hwire metal1 [dict get $s gt] [expr {[dict get $s g0] - 0.145}] [expr {$xg + 0.13}] 0.23
+    hwire metal1 [dict get $s gb] [expr {[dict get $s g0] - 0.145}] [expr {$xg + 0.13}] 0.23
+    vwire metal1 $xg [expr {[dict get $s gb] - 0.115}] [expr {$y_pu - 0.53 + 0.115}] 0.26
+
+    # pull-up on the left of the slot, over the switch: drain on k_b, source and well at vdd
+    set cxp [expr {$slot_x + 1.3}]
+    set p [mos xpu$b pfet_01v8 $sz(pu_w) $sz(pu_l) 1 $cxp $y_pu viagt 100]
+    lassign [dict get $p cols] ps pd
+    via 1 $ps $y_pu 0.26 0.26
+    via 2 $ps $y_pu 0.28 0.28
+    via 1 $pd $y_pu 0.26 0.26
+    riser $pd $y_pu $by(k$b)
+    set ryt [expr {$y_pu + [dict get $p ry]}]
+    via 1 [expr {$cxp - 0.6}] $ryt 0.26 0.26
+    via 2 [expr {$cxp - 0.6}] $ryt 0.28 0.28
+    hwire metal1 [dict get $p gb] [expr {$cxp - 0.2}] [expr {$xg + 0.13}] 0.23
+
+    # bit drivers: I inverts code_b to n_b, J inverts n_b to b_b; b_b rises to the gate join
+    set xJ [expr {$xg - 0.8}]
+    set xI [expr {$xJ - 3.4}]
+    foreach {inv xc} [list I $xI J $xJ] {
+        set n [mos x${inv}n$b nfet_01v8 $sz(invn_w) $sz(inv_l) 1 $xc $y_dn]
+        set q [mos x${inv}p$b pfet_01v8 $sz(invp_w) $sz(inv_l) 1 $xc $y_dp viagb 100]
+        via 1 $xc [expr {$y_dp - [dict get $q ry]}] 0.26 0.26
+        via 2 $xc [expr {$y_dp - [dict get $q ry]}] 0.28 0.28
+        lassign [dict get $n cols] ns nd
+        lassign [dict get $q cols] qs qd
+        via 1 $ns $y_dn 0.26 0.26
+        via 2 [expr {$ns - 0.15}] $y_dn 0.28 0.28
+        via 1 $qs $y_dp 0.26 0.26
+        via 2 [expr {$qs - 0.15}] $y_dp 0.28 0.28
+        via 1 $nd $y_dn 0.26 0.26
+        via 1 $qd $y_dp 0.26 0.26
+        hwire metal2 $y_dn [expr {$nd - 0.13}] [expr {$xc + 0.93}] 0.26
+        hwire metal2 $y_dp [expr {$qd - 0.13}] [expr {$xc + 0.93}] 0.26
+        vwire metal2 [expr {$xc + 0.8}] [expr {$y_dp - 0.13}] [expr {$y_dn + 0.13}] 0.26
+        vwire metal1 $xc [expr {[dict get $q gt] - 0.115}] [expr {[dict get $n gb] + 0.115}] 0.26
+        padfill $xc [dict get $n gt]
+        padfill $xc [dict get $q gb]
+    }
+    set ymid [expr {($y_dn + $y_dp) / 2.0 + 0.2}]
+    # n_b: I's output to J's gate
+    via 1 [expr {$xI + 0.8}] $ymid 0.26 0.26
+    hwire metal1 $ymid [expr {$xI + 0.8}] [expr {$xJ + 0.13}] 0.26
+    # b_b: J's output up to the switch's gate join
+    vwire metal2 $xg [expr {$y_dn - 0.13}] [expr {[dict get $s gb] + 0.13}] 0.26
+    via 1 $xg [dict get $s gb] 0.26 0.26
+    # code_b: I's gate down to the cell's lower edge
+    set ymid2 [expr {$ymid - 0.6}]
+    via 1 $xI $ymid2 0.26 0.26
+    hwire metal2 $ymid2 [expr {$xI - 1.13}] [expr {$xI + 0.13}] 0.26
+    set xc_in [expr {$xI - 1.0}]
+    set y_edge [expr {$y_dp - 3.5}]
+    vwire metal2 $xc_in $y_edge [expr {$ymid2 + 0.13}] 0.26
+    set codepin($b) [list $xc_in [expr {$y_edge + 0.2}]]
+
+    set slot_end($b) [expr {$slot_x + $slot_w}]
+    set slot_x [expr {$slot_x + $slot_w}]
+}
+set row_x2 $slot_x
+# supply bands (metal3): vdd over the pull-ups, vss over the switches' sources, and the drivers'
+set vss2_y1 [expr {$y_dn - 0.4}];  set vss2_y2 [expr {$y_dn + 1.3}]
+set vdd2_y1 [expr {$y_dp - 2.3}];  set vdd2_y2 [expr {$y_dp + 0.4}]
+set band_x1 [expr {$bank_x1 - 3.0}]
+rect metal3 $band_x1 $vdd1_y1 $row_x2 $vdd1_y2
+rect metal3 $band_x1 $vss1_y1 $row_x2 $vss1_y2
+rect metal3 $band_x1 $vss2_y1 $row_x2 $vss2_y2
+rect metal3 $band_x1 $vdd2_y1 $row_x2 $vdd2_y2
+# trunks on metal4 at the left: vss joins the dummies' bus and both vss bands
+set xt_vss [expr {$band_x1 + 0.8}]
+set vss1_yc [expr {($vss1_y1 + $vss1_y2) / 2.0}]
+rect metal4 [expr {$band_x1 + 3.4}] $vss1_y1 $row_x2 $vss1_y2
+set nv3 0
+for {set xv [expr {$band_x1 + 4.6}]} {$xv < $row_x2 - 1.0} {set xv [expr {$xv + 2.0}]} {
+    via 3 $xv $vss1_yc 1.2 [expr {$vss1_y2 - $vss1_y1 - 0.2}]
+    incr nv3 [cuts 3 1.2 [expr {$vss1_y2 - $vss1_y1 - 0.2}]]
+}
+set vss_pin_x [expr {($band_x1 + $row_x2) / 2.0}]
+set xt_vdd [expr {$band_x1 + 2.4}]
+vwire metal4 $xt_vss $vss2_y1 [expr {$by(vss) + 0.4}] 1.2
+vwire metal4 $xt_vdd $vdd2_y1 $vdd1_y2 1.2
+foreach yy [list $by(vss) [expr {($vss1_y1+$vss1_y2)/2}] [expr {($vss2_y1+$vss2_y2)/2}]] {
+    via 3 $xt_vss $yy 1.0 0.6
+}
+foreach yy [list [expr {($vdd1_y1+$vdd1_y2)/2}] [expr {($vdd2_y1+$vdd2_y2)/2}]] {
+    via 3 $xt_vdd $yy 1.0 0.6
+}
+
+# ==== C_s: right of the bank; top plate (out) up to metal5, bottom plate (x) on metal3/metal4
+set cs_w $sz(cs_w)
+set cs_cx [expr {$bank_x2 + 4.0 + $cs_w/2.0 + 0.93}]
+set cs_cy [expr {$y_y1 + 13.0 + $cs_w / 2.0 + 0.2}]
+mim xcs $cs_w $cs_cx $cs_cy
+lassign [mim_top $cs_w] cstox cstoh
+set csb_x [expr {$cs_cx + $cs_w / 2.0 + 0.93}]
+rect metal3 [expr {$csb_x - 0.1}] [expr {$cs_cy - $cs_w / 2.0 - 0.2}] [expr {$csb_x + 2.2}] [expr {$cs_cy + $cs_w / 2.0 + 0.2}]
+via 3 [expr {$csb_x + 1.1}] $cs_cy 1.6 $cs_w
+set ncs [expr {max(1, int(($cstoh*2 - 0.1) / 1.6))}]
+# via4 may not sit on the MIM's contact: the top plate's metal4 runs up past the MIM to a via4 row
+set out_x1 [expr {$cs_cx + $cstox - $cstoh}]
+set out_x2 [expr {$cs_cx + $cstox + $cstoh}]
+set cs_top [expr {$cs_cy + $cs_w / 2.0 + 0.2}]
+set v4y [expr {$cs_top + 0.6 + 1.6}]
+rect metal4 $out_x1 [expr {$cs_cy}] $out_x2 [expr {$v4y + 1.6}]
+via 4 [expr {$cs_cx + $cstox}] $v4y [expr {$out_x2 - $out_x1 - 0.4}] 3.2
+set out_y2 [expr {$v4y + 3.8}]
+rect metal5 $out_x1 [expr {$v4y - 1.8}] $out_x2 $out_y2
+
+# ==== straps towards the gyrator: x from C_s's bottom-plate stub (metal4), y from the plate (metal5)
+set gyr_x [expr {$cs_cx + $cs_w / 2.0 + 0.93 + 4.0}]
+set xs_x1 [expr {$cs_cx + $cs_w / 2.0 + 0.43}]
+set xs_w  [expr {$cs_w + 0.2}]
+rect metal4 $xs_x1 [expr {$cs_cy - $xs_w / 2.0}] $gyr_x [expr {$cs_cy + $xs_w / 2.0}]
+set ys_w 12.0
+rect metal5 $y_x2 $y_y1 $gyr_x [expr {$y_y1 + $ys_w}]
+
+# ==== gyrator: the references and g drivers on one row, then the slices, eight a row; nets
+# shared by rows run on metal4 spines at the left, which x (from C_s), y (from the plate),
+# vdd and vss (from the bank's bands) reach
+set spine_nets {x vdd y vss vref vcas vcn pb vbt e0 e1 e2 e3 g0n g1n g2n g3n}
+set xl [expr {$gyr_x + 0.1}]
+foreach net $spine_nets {
+    set w [expr {[info exists spine_w($net)] ? $spine_w($net) : 1.0}]
+    set spx($net) [expr {$xl + $w / 2.0}]
+    set spw($net) $w
+    # metal5 rides on the x and y spines: 1.6 um between them (met5.2)
+    set xl [expr {$xl + $w + ($net eq "x" ? 1.8 : 0.6)}]
+}
+set arr_x [expr {$xl + 0.6}]
+set ports_map {}
+foreach p $slice_ports { dict set ports_map $p $p }
+
+# ---- trap_slice, drawn once: its devices, its own nets' tracks, and its ports' tracks across
+# its whole width so that abutting slices join them. The enables' tracks stop 0.6 um short of
+# each side, and the rows join their runs.
+set slice_glob {}
+foreach p $slice_ports { if {$p ni $slice_var} { lappend slice_glob $p } }
+load trap_slice -force
+box 0 0 0 0
+set mark [llength $::risers]
+set ::row_ytop -1e9; set ::row_ybot 1e9
+set sl_w [expr {[row_draw $slice_devs $ports_map "" 0.8 0.0] + 0.2}]
+set force {}
+foreach p $slice_glob { dict set force $p [list 0.0 $sl_w] }
+foreach p $slice_var { dict set force $p [list 0.6 [expr {$sl_w - 0.6}]] }
+set sl_tr [row_tracks $mark $::row_ytop $::row_ybot $force]
+set sl_top $::row_ytop
+set sl_bot $::row_ybot
+set slice_risers [lrange $::risers $mark end]
+set ::risers [lrange $::risers 0 [expr {$mark - 1}]]
+lassign [dict get $sl_tr reach] rt rb
+set sl_up [expr {$sl_top + $rt}]
+set sl_dn [expr {-$sl_bot + $rb}]
+foreach p $slice_var {
+    foreach side {T B} {
+        if {[dict exists $sl_tr [list $side $p]]} { set var_y($p) [lindex [dict get $sl_tr [list $side $p]] 0] }
+    }
+}
+# x positions in a slice where a MIM's metal4 rises: no metal4 over x and y there
+set m4x {}
+foreach rr $slice_risers { if {[lindex $rr 4] eq "metal4"} { lappend m4x [lindex $rr 2] } }
+load trap
+
+set gyr_rows {}
+set yprev_bot {}
+set nsr [expr {(31 + $slices_per_row - 1) / $slices_per_row}]
+for {set r 0} {$r < $nsr} {incr r} {
+    set i0 [expr {$r * $slices_per_row}]
+    set i1 [expr {min(31, ($r + 1) * $slices_per_row) - 1}]
+    # each enable's runs in this row; a run after the first reaches its spine on a track of
+    # its own above the row, from a jumper at the run's first (en) or last (enb) slice edge
+    set nextra 0
+    foreach p $slice_var {
+        set runs($p) {}
+        for {set i $i0} {$i <= $i1} {incr i} {
+            set net [slice_net $i $p]
+            if {[llength $runs($p)] && [lindex $runs($p) end 0] eq $net} {
+                lset runs($p) end 2 $i
+            } else {
+                lappend runs($p) [list $net $i $i]
+            }
+        }
+        incr nextra [expr {[llength $runs($p)] - 1}]
+    }
+    set reach_up [expr {$sl_up + $nextra * 1.0}]
+    if {$r == 0} { set yc [expr {$cs_cy + $xs_w / 2.0 - $reach_up}] } else { set yc [expr {$yprev_bot - 1.0 - $reach_up}] }
+    set x_end [expr {$arr_x + ($i1 - $i0 + 1) * $sl_w}]
+    for {set i $i0} {$i <= $i1} {incr i} {
+        set xi [expr {$arr_x + ($i - $i0) * $sl_w}]
+        box [g $xi]um [g $yc]um [g $xi]um [g $yc]um
+        getcell trap_slice child 0 0 parent [g $xi]um [g $yc]um
+        set slx($i) $xi
+        foreach rr $slice_risers {
+            lassign $rr side net x y layer
+            if {$net in $slice_var} {
+                set nn [slice_net $i $net]
+            } elseif {$net in $slice_ports} {
+                set nn $net
+            } else {
+                set nn s${i}_$net
+            }
+            lappend ::risers [list $side $nn [expr {$xi + $x}] [expr {$yc + $y}] $layer]
+        }
+    }
+    # the row's tracks as the slices drew them: ports from the first slice to the last
+    set tr [dict create]
+    dict for {k v} $sl_tr {
+        if {$k eq "reach"} continue
+        lassign $k side net
+        if {$net in $slice_glob} {
+            lassign $v y x1 x2 w
+            dict set tr $k [list [expr {$yc + $y}] $arr_x $x_end $w]
+        }
+    }
+    # tracks from the spines to the row's first slice
+    foreach net $slice_glob {
+        foreach side {T B} {
+            if {![dict exists $tr [list $side $net]]} continue
+            lassign [dict get $tr [list $side $net]] yt x1 x2 w
+            hwire metal3 $yt [expr {$spx($net) - $spw($net) / 2.0}] [expr {$arr_x + 0.1}] $w
+            dict set tr [list $side $net] [list $yt [expr {$spx($net) - $spw($net) / 2.0}] $x2 $w]
+        }
+    }
+    # the enables: each run joined along its slices' track; the first runs left to its spine
+    set ne 0
+    foreach p $slice_var {
+        set yv [expr {$yc + $var_y($p)}]
+        set k 0
+        foreach run $runs($p) {
+            lassign $run net a b
+            set xa [expr {$slx($a) + 0.3}]
+            set xb [expr {$slx($b) + $sl_w - 0.3}]
+            if {$k == 0} {
+                hwire metal3 $yv [expr {$spx($net) - 0.5}] $xb 0.5
+                dict set tr [list V$p $net] [list $yv [expr {$spx($net) - 0.5}] $xb 0.5]
+            } else {
+                set xj [expr {$p eq [lindex $slice_var 0] ? $xa : $xb}]
+                set ye [expr {$yc + $sl_up + 0.3 + $ne * 1.0}]
+                hwire metal3 $yv $xa $xb 0.5
+                vwire metal2 $xj [expr {$yv - 0.25}] [expr {$ye + 0.25}] 0.3
+                via 2 $xj $yv 0.3 0.4
+                via 2 $xj $ye 0.3 0.4
+                hwire metal3 $ye [expr {$spx($net) - 0.5}] [expr {$xj + 0.25}] 0.5
+                dict set tr [list E$ne $net] [list $ye [expr {$spx($net) - 0.5}] $xj 0.5]
+                incr ne
+            }
+            incr k
+        }
+    }
+    # x and y tracks doubled on metal4 (y also on metal5) over the row, in pieces between the
+    # slices' MIM risers
+    foreach {net tops} {x {metal4} y {metal4 metal5}} {
+        foreach side {T B} {
+            if {![dict exists $tr [list $side $net]]} continue
+            lassign [dict get $tr [list $side $net]] yt x1 x2 w
+            set cuts_x {}
+            for {set i $i0} {$i <= $i1} {incr i} {
+                foreach xm $m4x { lappend cuts_x [expr {$slx($i) + $xm}] }
+            }
+            set pieces {}
+            set xs $arr_x
+            foreach xm [lsort -real $cuts_x] {
+                if {$xm - 0.9 > $xs + 1.6} { lappend pieces [list $xs [expr {$xm - 0.9}]] }
+                set xs [expr {$xm + 0.9}]
+            }
+            if {$x2 > $xs + 1.6} { lappend pieces [list $xs $x2] }
+            foreach pc $pieces {
+                lassign $pc pa pb
+                foreach m $tops { hwire $m $yt $pa $pb $w }
+                set nv [expr {max(1, int(($pb - $pa) / 10.0))}]
+                for {set j 0} {$j < $nv} {incr j} {
+                    set xv [expr {$pa + ($j + 0.5) * ($pb - $pa) / $nv}]
+                    via 3 $xv $yt 0.6 [expr {$w - 0.2}]
+                    if {"metal5" in $tops && $pb - $pa > 1.8} { via 4 $xv $yt 1.18 [expr {$w - 0.4}] }
+                }
+            }
+            dict set tr overlay_$net [llength $tops]
+        }
+    }
+    lappend gyr_rows $tr
+    set yprev_bot [expr {$yc - $sl_dn}]
+}
+
+# ---- last row: the g drivers and the references, drawn in place
+set gmap {vdd vdd vss vss}
+for {set k 0} {$k < 4} {incr k} { lappend gmap g$k g$k g${k}n g${k}n e$k e$k }
+set devsets [list [list $gdrv_devs $gmap gd_] [list $gyr_refs {} ""]]
+set force {}
+foreach net $spine_nets { dict set force $net [list [expr {$spx(x) - 0.5}] ""] }
+foreach pass {dry real} {
+    set ::dry [expr {$pass eq "dry"}]
+    set ycr [expr {$pass eq "dry" ? 0.0 : $yprev_bot - 1.0 - $reach_up}]
+    set mark [llength $::risers]
+    set ::row_ytop -1e9; set ::row_ybot 1e9
+    set x $arr_x
+    foreach ds $devsets { lassign $ds devs map prefix; set x [row_draw $devs $map $prefix $x $ycr] }
+    set tr [row_tracks $mark $::row_ytop $::row_ybot $force]
+    lassign [dict get $tr reach] rt rb
+    set reach_up [expr {$::row_ytop - $ycr + $rt}]
+    set reach_dn [expr {$ycr - $::row_ybot + $rb}]
+    if {$pass eq "dry"} { set ::risers [lrange $::risers 0 [expr {$mark - 1}]] }
+}
+set ::dry 0
+lappend gyr_rows $tr
+set refs_tracks $tr
+set yprev_bot [expr {$ycr - $reach_dn}]
+set gyr_bot $yprev_bot
+# spines: metal4 from the highest to the lowest track of each net, a via3 on each
+foreach net $spine_nets {
+    set ys {}
+    set yws {}
+    foreach tr $gyr_rows {
+        dict for {k v} $tr {
+            if {[llength $k] == 2 && [lindex $k 1] eq $net} {
+                lappend ys [lindex $v 0]
+                lappend yws [list [lindex $v 0] [lindex $v 3]]
+            }
+        }
+    }
+    if {![llength $ys]} continue
+    set spy($net) [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    set vw [expr {$spw($net) - 0.2}]
+    foreach yw $yws {
+        lassign $yw yv wt
+        via 3 $spx($net) $yv $vw [expr {max(0.32, $wt - 0.2)}]
+    }
+    vwire metal4 $spx($net) [expr {[lindex $spy($net) 0] - 0.3}] [expr {[lindex $spy($net) 1] + 0.3}] $spw($net)
+}
+# x: the strap from C_s ends on its spine; y: the plate's metal5 strap drops to its spine
+set hx [expr {$spw(x) / 2.0}]
+rect metal4 [expr {$spx(x) - $hx}] [lindex $spy(x) 1] [expr {$spx(x) + $hx}] [expr {$cs_cy + $xs_w / 2.0}]
+rect metal4 [expr {$gyr_x - 0.1}] [expr {$cs_cy - $xs_w / 2.0}] [expr {$spx(x) + $hx}] [expr {$cs_cy + $xs_w / 2.0}]
+# x: metal5 over its spine below the y strap, a via4 row every 5 um
+set x5_top [expr {$y_y1 - 2.0}]
+rect metal5 [expr {$spx(x) - $hx}] [expr {[lindex $spy(x) 0] - 0.5}] [expr {$spx(x) + $hx}] $x5_top
+for {set yv [expr {[lindex $spy(x) 0] + 0.2}]} {$yv < $x5_top - 0.8} {set yv [expr {$yv + 5.0}]} {
+    via 4 $spx(x) $yv [expr {$spw(x) - 0.6}] 1.18
+}
+set spine5(x) $x5_top
+set spine5(y) 1e9
+# y: metal5 over its metal4 spine, a via4 row every 5 um, up to the plate's strap
+set hy [expr {$spw(y) / 2.0}]
+set ytop_y [expr {$y_y1 + $ys_w}]
+rect metal4 [expr {$spx(y) - $hy}] [lindex $spy(y) 0] [expr {$spx(y) + $hy}] $ytop_y
+rect metal5 [expr {$spx(y) - $hy}] [expr {[lindex $spy(y) 0] - 0.5}] [expr {$spx(y) + $hy}] $ytop_y
+set nv4y 0
+for {set yv [expr {[lindex $spy(y) 0] + 0.2}]} {$yv < $ytop_y - 0.8} {set yv [expr {$yv + 5.0}]} {
+    via 4 $spx(y) $yv [expr {$spw(y) - 0.6}] 1.18
+}
+rect metal5 $gyr_x $y_y1 [expr {$spx(y) + $hy}] $ytop_y
+# vdd and vss: from the bank's bands, metal4 drops right of the driver row go below the
+# gyrator, where metal3 crosses to the spines under every track
+set j 0
+foreach {net y1 y2} [list vdd $vdd1_y1 $vdd1_y2 vss $vss1_y1 $vss1_y2] {
+    set xd [expr {$row_x2 + 1.0 + $j * 1.6}]
+    set yb [expr {$gyr_bot - 1.5 - $j * 2.0}]
+    rect metal3 [expr {$row_x2 - 0.1}] $y1 [expr {$xd + 0.5}] $y2
+    via 3 $xd [expr {($y1 + $y2) / 2.0}] 0.6 1.2
+    vwire metal4 $xd [expr {$yb - 0.6}] $y2 1.0
+    via 3 $xd $yb 0.6 0.8
+    hwire metal3 $yb [expr {$xd - 0.5}] [expr {$spx($net) + 0.5}] 1.2
+    via 3 $spx($net) $yb 0.6 0.8
+    vwire metal4 $spx($net) [expr {$yb - 0.6}] [lindex $spy($net) 1] 1.0
+    incr j
+}
+# the gyrator's ports on their tracks in row 0
+foreach p {g0 g1 g2 g3 vbt} {
+    foreach side {T B} {
+        if {[dict exists $refs_tracks [list $side $p]]} {
+            lassign [dict get $refs_tracks [list $side $p]] yp xp1 xp2
+            pin $p metal3 [expr {$xp1 + 0.3}] $yp
+            break
+        }
+    }
+}
+
+# ==== ports
+pin out metal5 [expr {$cs_cx + $cstox}] [expr {$out_y2 - 1.0}]
+for {set b 0} {$b < $nbits} {incr b} {
+    pin code$b metal2 {*}$codepin($b)
+}
+pin vdd metal4 $xt_vdd [expr {$vdd2_y1 + 0.5}]
+pin vss metal4 $vss_pin_x $vss1_yc
+
+# ==== the notch path's wiring resistance: a plain series sum of what the notch current crosses
+# out to C_s's top plate
+rs_strap "out: metal5 to the via4 row" m5 [expr {$out_y2 - 1.0 - $v4y}] [expr {$out_x2 - $out_x1}]
+rs_via   "out: via4 rows" via4 [cuts 4 [expr {$out_x2 - $out_x1 - 0.4}] 3.2]
+rs_strap "out: metal4 down to C_s" m4 [expr {$v4y - $cs_cy - $cstoh}] [expr {$out_x2 - $out_x1}]
+rs_via   "C_s top contact" mimcc [cuts 3 [expr {$cs_w - 0.4}] [expr {$cs_w - 0.4}]]
+# C_s's bottom plate to x
+rs_via   "C_s bottom plate via3" via3 [expr {[cuts 3 0.32 [expr {$cs_w + 0.12}]] + [cuts 3 1.6 $cs_w]}]
+rs_strap "x: metal4 to the gyrator" m4 [expr {$gyr_x - $xs_x1}] $xs_w
+# y: the gyrator to the bank's top plates
+rs_strap "y: metal5 strap" m5 [expr {$gyr_x - $y_x2}] $ys_w
+rs_strap "y: metal5 plate, half its length" m5 [expr {($y_x2 - $y_x1) / 2.0}] [expr {$y_y2 - $y_y1}]
+rs_via   "y: via4, one a unit" via4 [expr {$nunits * [cuts 4 1.18 1.18]}]
+rs_strap "y: metal4 drops" m4 [expr {$py / 2.0}] 1.0 $nunits
+rs_via   "y: unit top contacts" mimcc [expr {$nunits * [cuts 3 [expr {$W - 0.4}] [expr {$W - 0.4}]]}]
+# x and y inside the gyrator: a spine down the rows, each row's track fed from its left end and
+# loaded evenly by its slices (R/3), the rows' shares of the current through the spine's
+# segments (R f^2), and the risers from the tracks to the devices
+proc rs_ladder {net ytap} {
+    global gyr_rows spx spw rsheet rcut risers
+    set taps {}
+    foreach tr $gyr_rows {
+        foreach side {T B} {
+            if {[dict exists $tr [list $side $net]]} {
+                lassign [dict get $tr [list $side $net]] y x1 x2 w
+                set ov [expr {[dict exists $tr overlay_$net] ? [dict get $tr overlay_$net] : 0}]
+                lappend taps [list $y [expr {$x2 - $spx($net)}] $w $ov]
+            }
+        }
+    }
+    set taps [lsort -real -decreasing -index 0 $taps]
+    set n [llength $taps]
+    set r 0.0
+    set yprev $ytap
+    set k 0
+    foreach tp $taps {
+        lassign $tp y len w
+        set f [expr {double($n - $k) / $n}]
+        # the spine's segment: metal4, doubled by metal5 below spine5
+        set y5 $::spine5($net)
+        set hi [expr {max($yprev, $y)}]; set lo [expr {min($yprev, $y)}]
+        set l5 [expr {max(0.0, min($hi, $y5) - $lo)}]
+        set l4 [expr {$hi - $lo - $l5}]
+        set s45 [expr {1.0 / (1.0 / $rsheet(m4) + 1.0 / $rsheet(m5))}]
+        set r [expr {$r + ($rsheet(m4) * $l4 + $s45 * $l5) / $spw($net) * $f * $f}]
+        # the track: metal3 from the spine to the row, then doubled (or tripled) over the row
+        set ov [lindex $tp 3]
+        set sh [expr {$ov == 2 ? 1.0 / (1.0 / $rsheet(m3) + 1.0 / $rsheet(m4) + 1.0 / $rsheet(m5)) : ($ov == 1 ? 1.0 / (1.0 / $rsheet(m3) + 1.0 / $rsheet(m4)) : $rsheet(m3))}]
+        set lead [expr {$::arr_x - $spx($net)}]
+        set r [expr {$r + ($rsheet(m3) * $lead + $sh * ($len - $lead) / 3.0) / $w / ($n * $n)}]
+        if {[info exists ::env(TRAP_RS_DEBUG)]} { puts "  $net tap $k: spine [expr {abs($yprev - $y)}] um f $f, track $len um / $w um" }
+        set r [expr {$r + $rcut(via3) / [cuts 3 [expr {$spw($net) - 0.2}] [expr {$w - 0.2}]] / ($n * $n)}]
+        set yprev $y
+        incr k
+    }
+    puts [format "rseries %-28s spine and %d rows           %7.4f ohm" "$net: in the gyrator" $n $r]
+    set ::rseries [expr {$::rseries + $r}]
+    set nr 0; set sq 0.0
+    foreach rr $risers {
+        lassign $rr side nn x yp layer
+        if {$nn ne $net || $layer ne "metal2"} continue
+        foreach tr $gyr_rows {
+            if {[dict exists $tr [list $side $net]]} { set yt [lindex [dict get $tr [list $side $net]] 0] }
+        }
+        incr nr
+    }
+    return $nr
+}
+set nxr [rs_ladder x $cs_cy]
+rs_via   "x: risers' via2" m3c $nxr
+set nyr [rs_ladder y [expr {$y_y1 + $ys_w / 2.0}]]
+rs_via   "y: risers' via2" m3c $nyr
+# the switches' sources to vss
+rs_via   "sources: via1" m2c $sw_nsrc
+rs_via   "sources: via2" m3c $sw_nsrc2
+rs_via   "sources: via3 band to strap" via3 $nv3
+rs_strap "sources: band and strap to the pin" m3 [expr {($row_x2 - $band_x1) / 4.0}] [expr {$vss1_y2 - $vss1_y1}] 2
+puts "rseries = [format %.3f $rseries] ohm"
+
+# ==== check and write
+select top cell
+drc catchup
+drc check
+set nerr 0
+foreach {why boxes} [drc listall why] {
+    incr nerr [llength $boxes]
+    if {[info exists ::env(TRAP_DRC_WHY)]} {
+        foreach bx [lrange $boxes 0 5] {
+            set um {}
+            foreach v $bx { lappend um [format %.3f [expr {$v * 0.005}]] }
+            puts "drc: $why at $um"
+        }
+    }
+}
+puts "layout trap: $nunits bank units, Magic DRC errors $nerr"
+file mkdir build/layout
+gds write build/layout/trap.gds
+puts "layout written build/layout/trap.gds"
+quit -noprompt

@@ -237,6 +237,74 @@ directly on the StrongARM's outputs and loaded them by its state. Fix: equal inv
 outputs ahead of a NOR latch; after this, +-0.1 mV at det decides correctly at all four corners
 and three mismatch seeds (scratch comparator decks).
 
+## Layout
+
+Runs are `make layout` (Magic's interactive DRC count and the rseries lines) and `signoff run`
+on signoff/trap.toml or on a scratch configuration that holds the bank part of the schematic.
+
+**Y1. via4 refused on the MIM units' top contacts** (Magic: 32 "can't abut or partially overlap
+between subcells" and 39 "can't overlap those layers", first `make layout`). A via4 drawn in the
+top cell over the generated unit's contact overlaps the subcell's MIM contact type. Fix: each
+unit's top plate runs up on metal4 into the row gap, and its via4 to the y plate sits there.
+
+**Y2. Unrelated metal3 near a MIM (capm.11, 1.34 um).** The bottom-plate tabs and channel lines
+had to keep 1.34 um from the next column's MIM, which sets the channel widths and the 3.6 um row
+pitch; the bank is 6 x 10 slots of about 9 x 3.6 um.
+
+**Y3. One-cut vias at minimum pitch.** Single-finger drivers at l = 0.15 um have their contacts
+0.44 um apart: via1 areas grown on both axes, and a via2 stacked on the source's via1, left 0.11-
+0.12 um of metal1 and metal2 between source and drain (met1.2, met2.2). Fix: via1 areas grow only
+along y (the 0.085 um end enclosure), and the source's via2 sits 0.15 um outward. Unused gate
+contacts of nf = 1 devices failed met1.6 until their metal1 was widened.
+
+**Y4. Shorts found by LVS.** A pull-up's well-tie via stack sat on its own drain riser (k to vdd),
+and the vss strap on metal4 crossed the vdd trunk (vdd and vss one net). Fix: one well tie on the
+source side; the vss strap starts 0.4 um right of the vdd trunk.
+
+**Y5. Notch-path wiring estimate 3.35 ohm against 1 ohm** (first rseries, bank side only): two
+via3 cuts from the switches' vss band to the trunk (1.7 ohm), 31 um of band to the trunk
+(0.62 ohm), a 3 um y strap (0.31 ohm), one via1 and one via2 cut a source column. Fix: a metal4
+vss strap over the band with via3 every 2 um and the vss pin at the switch row, a 12 um y strap,
+two via1 cuts a source column and a via2 row along each source strap, a via3 array beside C_s's
+own stub, two via4 rows on C_s's top plate: 0.63 ohm. With the gyrator drawn (the stand-in
+slice, below) x and y first added 5.1 and 4.5 ohm through 1 um spines and 0.5 um tracks fed from
+one end of 400 um rows; 16 um spines doubled on metal5, 8 um tracks doubled on metal4 (y also on
+metal5) brought the whole estimate to 0.95 ohm (`make layout`).
+
+**Y6. The gyrator's x and y wiring costs capacitance** (C-only extraction, scratch
+configuration). With a stand-in slice: 1.73 pF of wiring on x and 1.87 pF on y, 506 fF of it
+between x and y, against the schematic's 4 fF and 3 fF estimates; a vdd track and spine between
+x and y brought x-y to 192 fF. With the rebuilt cell's trap_slice (h-trap's working copy, 18
+devices and a 6 um MIM) the slice drawn as one row of generator devices, each in its own guard
+ring, is 78 x 56 um, so 31 of them make 626 um rows: x carries 2.19 pF and y 2.49 pF of wiring
+(trap.wiring_fF 14.2 pF in all), and benches/bank.sp finds no series resonance on the extracted
+cell (Im Z negative from 0.5 to 8 GHz at tt), while the same cell's schematic gives f(0)/f(31)
+1.68 at tt. Narrow x and y tracks (1 um, no overlays) halved that (x 0.74, y 0.88 pF, most of it
+to vdd, vss and vref alongside) and raised rseries to 6.8 ohm, still with no notch. Cause: the
+wire length of x and y is 31 slice widths. Open: trap_slice must be drawn compact (devices
+sharing diffusion and wells, two or more device rows, x and y devices grouped), to a few tens of
+um a slice; rseries and trap.wiring_fF show both sides of the trade.
+
+**Y7. Rows overlapped after the x and y tracks were widened** (Magic: via2.2 at two slices). The
+dry run that sizes each row coloured its tracks without the spines' forced spans, so it counted
+fewer tracks than the real run drew. Fix: both runs colour with the same spans.
+
+**Y9. Magic flags every 0.50 um res_high_po_0p69** (poly.1a, "xhrpoly resistor width", 31
+errors, one a slice, at trap_slice's xrf; KLayout's deck passes). The kit's generator leaves a
+0.01 um sliver at the body's end at that length; a lone generated 0.50 um resistor shows it, 0.52
+and 1.0 um do not. Drawn at 0.52 um, LVS fails on the size (it compares resistor lengths). Open:
+xrf at 0.52 um or more in cells/trap.sp.
+
+**Y10. Interdigitation lost by the fault patch's regeneration.** The patch was made by editing
+layout/trap.tcl, diffing and `git checkout`, which also threw away the uncommitted pair code.
+Fix: the patch is now made from copies in build/, after a commit.
+
+**Y8. benches/bank.sp found no notch on the present cells/trap.sp** (signoff sim on a scratch
+copy with g0..g3 added, tt): Im Z stayed negative from 0.5 to 8 GHz, x sat at 1.80 V and y at
+0.11 V with vbt from the bench's diode (0.868 V). The same measure finds a series RLC's
+resonance (2.456 GHz for 30 nH, 140 fF). The trap's rebuild (slices, g0..g3) is what the row will
+judge; this cell is to be replaced.
+
 ## Benches and tools
 
 **B1. ngspice control: `let x = a > b` wrote a file named b.** In ngspice's control language `>`
