@@ -82,10 +82,10 @@ for {set k 0} {$k < 4} {incr k} {
 }
 set slices_per_row 8
 # wide tracks: the notch path (x, y) and the supplies
-array set track_w {x 8.0 y 8.0 vdd 1.5 vss 1.5}
+array set track_w {x 1.0 y 1.0 vdd 1.5 vss 1.5}
 # the wide tracks nearest the row first: vdd between x and y keeps them apart
 set track_order {x vdd vss y}
-array set spine_w {x 16.0 y 16.0 vdd 2.0 vss 2.0}
+array set spine_w {x 4.0 y 4.0 vdd 2.0 vss 2.0}
 
 # ---- floorplan (um)
 set py [expr {$sz(unit_w) + 1.6}]   ;# bank row pitch: capm.11 keeps unrelated metal3 1.34 um from a MIM
@@ -396,6 +396,17 @@ proc row_draw {devs map prefix x0 yc} {
     return [expr {$x + 0.6}]
 }
 
+# track widths: ::tw (the slice's) before ::track_w; nets in ::notrack get their risers only
+set tw {}
+set notrack {}
+set incl {}
+set tsp 0.5
+proc twidth {net} {
+    if {[dict exists $::tw $net]} { return [dict get $::tw $net] }
+    if {[info exists ::track_w($net)]} { return $::track_w($net) }
+    if {[dict exists $::tw default]} { return [dict get $::tw default] }
+    return 0.5
+}
 # Tracks for the risers since index mark: returns a dict net -> {side y x1 x2} for each side
 # force: net -> {x1 x2}, a track's exact ends ("" keeps the risers' own end)
 proc row_tracks {mark ytop ybot {force {}}} {
@@ -419,6 +430,14 @@ proc row_tracks {mark ytop ybot {force {}}} {
             dict set span $k $v
         }
     }
+    # spans stretched to a jumper's column (::incl: net -> x)
+    dict for {k v} $span {
+        set net [lindex $k 1]
+        if {[dict exists $::incl $net]} {
+            set xj [dict get $::incl $net]
+            dict set span $k [list [expr {min([lindex $v 0], $xj - 0.5)}] [expr {max([lindex $v 1], $xj + 0.5)}]]
+        }
+    }
     # greedy interval colouring from the left, the wide nets first on tracks of their own
     set order {}
     dict for {k v} $span {
@@ -434,7 +453,7 @@ proc row_tracks {mark ytop ybot {force {}}} {
     foreach k $keys2 {
         lassign $k side net
         lassign [dict get $span $k] x1 x2
-        set w [expr {[info exists ::track_w($net)] ? $::track_w($net) : 0.5}]
+        set w [twidth $net]
         set i 0
         while {$i < [llength $ends($side)] && ([lindex $ends($side) $i] > $x1 - 0.5 || [lindex $tw($side) $i] != $w)} { incr i }
         if {$i == [llength $ends($side)]} {
@@ -451,7 +470,7 @@ proc row_tracks {mark ytop ybot {force {}}} {
         set yt($side) {}
         foreach w $tw($side) {
             lappend yt($side) [expr {$acc + $w / 2.0}]
-            set acc [expr {$acc + $w + 0.5}]
+            set acc [expr {$acc + $w + $::tsp}]
         }
         set reach($side) $acc
     }
@@ -461,7 +480,7 @@ proc row_tracks {mark ytop ybot {force {}}} {
         lassign $v i x1 x2 w
         set off [lindex $yt($side) $i]
         set y [expr {$side eq "T" ? $ytop + $off : $ybot - $off}]
-        hwire metal3 $y $x1 $x2 $w
+        if {$net ni $::notrack} { hwire metal3 $y $x1 $x2 $w }
         dict set out $k [list $y $x1 $x2 $w]
     }
     # risers
@@ -470,7 +489,7 @@ proc row_tracks {mark ytop ybot {force {}}} {
         set y [lindex [dict get $out [list $side $net]] 0]
         if {$layer eq "metal2"} {
             if {$side eq "T"} { vwire metal2 $x [expr {$yp - 0.15}] [expr {$y + 0.25}] 0.3 } else { vwire metal2 $x [expr {$y - 0.25}] [expr {$yp + 0.15}] 0.3 }
-            via 2 $x $y 0.3 0.4
+            if {$net ni $::notrack} { via 2 $x $y 0.3 [expr {[twidth $net] < 0.5 ? 0.3 : 0.4}] }
         } else {
             if {$side eq "T"} { vwire metal4 $x $yp [expr {$y + 0.3}] 0.6 } else { vwire metal4 $x [expr {$y - 0.3}] $yp 0.6 }
             via 3 $x $y 0.4 0.4
@@ -478,6 +497,197 @@ proc row_tracks {mark ytop ybot {force {}}} {
     }
     dict set out reach [list $reach(T) $reach(B)]
     return $out
+}
+
+# ---- trap_slice's rows: kit devices without guard rings, one well and tap per group; each
+# pin rises on metal2 to the side pside gives it (T above the row, B below)
+
+# MOS without a guard ring (nf <= 2): pins {d g s b}, the bulk left to the row's well and taps.
+# The drain's via sits on the level nearer its side, the source's on the other, strapped there
+# when nf = 2 and risen from the first column; returns the x after the device.
+proc srow_mos {name type w l nf pins x0 yc} {
+    lassign $pins nd ng ns nb
+    set ispm [string match p* $type]
+    set intc [expr {$nf > 1 && $l < 0.26}]
+    set pch [expr {$intc ? $l + 0.33 : $l + 0.29}]
+    set rx [expr {$nf * $pch / 2.0 + ($ispm ? 0.325 : 0.27)}]
+    set ry [expr {$w / 2.0 + ($ispm ? 0.505 : 0.46)}]
+    set cx [expr {$x0 + $rx}]
+    # the generator's cell box: the diffusion (nfet) or the well (pfet)
+    set bx [expr {$nf * $pch / 2.0 + ($ispm ? 0.325 : 0.145)}]
+    set by [expr {$w / 2.0 + ($ispm ? 0.5 : 0.44)}]
+    box [g [expr {$cx-$bx}]]um [g [expr {$yc-$by}]]um [g [expr {$cx-$bx}]]um [g [expr {$yc-$by}]]um
+    if {!$::dry} {
+        set p [sky130::sky130_fd_pr__${type}_defaults]
+        foreach {k v} [list w $w l $l nf $nf guard 0] { dict set p $k $v }
+        magic::gencell sky130::sky130_fd_pr__$type $name {*}$p
+    }
+    set cols {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$cx + ($k - $nf/2.0) * $pch}] }
+    set hw [expr {$w / 2.0}]
+    set goff [expr {$hw + ($ispm ? 0.32 : 0.275)}]
+    set gt [expr {$yc + $goff}]; set gb [expr {$yc - $goff}]
+    set g0 [expr {$cx + (0.5 - $nf/2.0) * $pch}]
+    set g1 [expr {$cx + ($nf - 0.5 - $nf/2.0) * $pch}]
+    set hs [expr {min(0.64, $hw - 0.08)}]
+    set ylo [expr {$yc - $hw + 0.03 + $hs / 2.0}]
+    set yhi [expr {$yc + $hw - 0.03 - 0.16}]
+    set sd [pside $nd]; set ss [pside $ns]; set sg [pside $ng]
+    set direct [expr {$nf == 1 && $sg ne $sd && $sg ne $ss}]
+    if {$sd eq "T"} { set yd $yhi; set ys $ylo; set hd 0.32; set hsv $hs } else { set yd $ylo; set ys $yhi; set hd $hs; set hsv 0.32 }
+    if {$nf == 1} {
+        # one column each: both on the level away from a direct gate via, else on the drain's
+        set lvl [expr {$direct ? ($sg eq "T" ? "lo" : "hi") : ($sd eq "T" ? "hi" : "lo")}]
+        if {$lvl eq "hi"} { set yd $yhi; set ys $yhi; set hd 0.32; set hsv 0.32 } else { set yd $ylo; set ys $ylo; set hd $hs; set hsv $hs }
+    }
+    set srcs {}; set drns {}
+    set k 0
+    foreach xc $cols {
+        if {$k % 2 == 0} { via 1 $xc $ys 0.26 $hsv; lappend srcs $xc } else { via 1 $xc $yd 0.26 $hd; lappend drns $xc }
+        incr k
+    }
+    if {[llength $srcs] > 1} { hwire metal2 $ys [lindex $srcs 0] [lindex $srcs end] [expr {$hsv + 0.06}] }
+    # risers on one side spread apart: their via2 pads need 0.74 um
+    set sp [expr {$ss eq $sd ? 0.15 : 0.0}]
+    want $ss $ns [expr {[lindex $srcs 0] - $sp}] $ys
+    want $sd $nd [expr {[lindex $drns 0] + $sp}] $yd
+    set xn [expr {$cx + $rx + 0.3}]
+    if {$direct} {
+        # the gate's own contact, on the side its pin goes; the other one's metal1 grown
+        set yg [expr {$sg eq "T" ? $gt + 0.05 : $gb - 0.05}]
+        via 1 $g0 $yg 0.26 0.26
+        padfill $g0 [expr {$sg eq "T" ? $gb : $gt}]
+        want $sg $ng $g0 $yg
+    } else {
+        # gates strapped over both contact rows, joined right of the device
+        set xg [expr {$cx + $nf * $pch / 2.0 + 0.45 + 2 * $sp}]
+        hwire metal1 $gt [expr {$g0 - 0.2}] [expr {$xg + 0.13}] 0.23
+        hwire metal1 $gb [expr {$g0 - 0.2}] [expr {$xg + 0.13}] 0.23
+        vwire metal1 $xg [expr {$gb - 0.115}] [expr {$gt + 0.115}] 0.26
+        set yg [expr {$sg eq "T" ? $gt : $gb}]
+        via 1 $xg $yg 0.26 0.26
+        want $sg $ng $xg $yg
+        set xn [expr {max($xn, $xg + 0.45)}]
+    }
+    extent [expr {$yc + $ry + 0.2}] [expr {$yc - $ry - 0.2}]
+    return $xn
+}
+
+# res_high_po without a guard ring: pins {r0 r1 sub}, ends swapped so that r0 is the end
+# nearer its side; an end that must cross the body jogs to a riser right of it.
+proc srow_res {name w l pins x0 yc} {
+    lassign $pins n0 n1 nsub
+    set wn [dict get {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} $w]
+    set rx [expr {$w / 2.0 + 0.29}]
+    set ry [expr {$l / 2.0 + 2.285}]
+    set cx [expr {$x0 + 0.3 + $rx}]
+    # the generator's cell box: the body and its ends
+    set bx [expr {$w / 2.0}]
+    set by [expr {$l / 2.0 + 2.08}]
+    box [g [expr {$cx-$bx}]]um [g [expr {$yc-$by}]]um [g [expr {$cx-$bx}]]um [g [expr {$yc-$by}]]um
+    if {!$::dry} {
+        set p [sky130::sky130_fd_pr__res_high_po_${wn}_defaults]
+        foreach {k v} [list w $w l $l guard 0] { dict set p $k $v }
+        magic::gencell sky130::sky130_fd_pr__res_high_po_$wn $name {*}$p
+    }
+    set ye [expr {$l / 2.0 + 0.9975}]
+    set s0 [pside $n0]; set s1 [pside $n1]
+    # the top end takes a T pin if there is one
+    if {$s0 ne "T" && $s1 eq "T"} { lassign [list $n1 $n0 $s1 $s0] n0 n1 s0 s1 }
+    via 1 $cx [expr {$yc + $ye}] 0.26 0.6
+    via 1 $cx [expr {$yc - $ye}] 0.26 0.6
+    set xn [expr {$cx + $rx + 0.3}]
+    if {$s0 eq "T"} {
+        want T $n0 $cx [expr {$yc + $ye}]
+    } else {
+        set xj [expr {$cx + 0.6}]
+        hwire metal2 [expr {$yc + $ye}] [expr {$cx - 0.13}] [expr {$xj + 0.15}] 0.3
+        want B $n0 $xj [expr {$yc + $ye}]
+        set xn [expr {$xj + 0.45}]
+    }
+    if {$s1 eq "B"} {
+        want B $n1 $cx [expr {$yc - $ye}]
+    } else {
+        set xj [expr {$cx + 0.6}]
+        hwire metal2 [expr {$yc - $ye}] [expr {$cx - 0.13}] [expr {$xj + 0.15}] 0.3
+        want T $n1 $xj [expr {$yc - $ye}]
+        set xn [expr {$xj + 0.45}]
+    }
+    extent [expr {$yc + $ry + 0.2}] [expr {$yc - $ry - 0.2}]
+    return $xn
+}
+
+# substrate (p) or well (n) tap: one contact, risen to its net
+proc srow_tap {kind net x0 yc} {
+    set cx [expr {$x0 + 0.35}]
+    set d [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set c [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $d [expr {$cx - 0.2}] [expr {$yc - 0.35}] [expr {$cx + 0.2}] [expr {$yc + 0.35}]
+    rect $c [expr {$cx - 0.085}] [expr {$yc - 0.085}] [expr {$cx + 0.085}] [expr {$yc + 0.085}]
+    rect locali [expr {$cx - 0.085}] [expr {$yc - 0.165}] [expr {$cx + 0.085}] [expr {$yc + 0.165}]
+    via 0 $cx $yc
+    via 1 $cx $yc 0.26 0.26
+    want [pside $net] $net $cx $yc
+    extent [expr {$yc + 0.6}] [expr {$yc - 0.6}]
+    return [expr {$cx + 0.55}]
+}
+
+# MIM over devices drawn before it: placed at x0 (its bottom plate's left edge), both pins to
+# the channel on metal4; returns nothing (it does not take row length)
+proc srow_mim {name w pins x0 yc} {
+    lassign $pins n0 n1
+    set cx [expr {$x0 + $w / 2.0 + 0.93}]
+    mim $name $w $cx $yc
+    lassign [mim_top $w] tox toh
+    want [pside $n0] $n0 [expr {$cx + $tox}] $yc metal4
+    want [pside $n1] $n1 [expr {$cx + $w / 2.0 + 0.67}] $yc metal4
+    set ::mim_range [list [expr {$cx - $w / 2.0 - 0.93}] [expr {$cx + $w / 2.0 + 0.93}]]
+    extent [expr {$yc + $w / 2.0 + 0.2 + 1.34}] [expr {$yc - $w / 2.0 - 0.2 - 1.34}]
+}
+
+# One slice row: items are device names of the table, ntap and ptap, nwell_on and nwell_off
+# round the pfets' group, mim_here where the MIM's plate starts (it covers the devices after
+# it), gap; returns the x after the row.
+proc srow_draw {items devs x0 yc} {
+    set x $x0
+    foreach it $items {
+        switch -- $it {
+            gap   { set x [expr {$x + 0.4}] }
+            ptap  { set x [srow_tap p vss $x $yc] }
+            ntap  { set x [srow_tap n vdd $x $yc] }
+            nwell_on {
+                set nw_x1 $x
+                set saved [list $::row_ytop $::row_ybot]
+                set ::row_ytop -1e9; set ::row_ybot 1e9
+            }
+            nwell_off {
+                rect nwell [expr {$nw_x1 - 0.1}] $::row_ybot [expr {$x - 0.1}] $::row_ytop
+                lassign [list $::row_ytop $::row_ybot] gt gb
+                lassign $saved ::row_ytop ::row_ybot
+                extent $gt $gb
+                set x [expr {$x + 0.6}]
+            }
+            mim_here {
+                set d [lindex $devs [lsearch -index 0 $devs xcb]]
+                lassign $d name type w l nf pins
+                set mim_at [list $name $w $pins $x]
+            }
+            default {
+                set d [lindex $devs [lsearch -index 0 $devs $it]]
+                if {$d eq ""} { error "srow_draw: no device $it" }
+                lassign $d name type w l nf pins
+                switch -glob $type {
+                    *fet*       { set x [srow_mos $name $type $w $l $nf $pins $x $yc] }
+                    res_high_po { set x [expr {[srow_res $name $w $l $pins $x $yc] + 0.6}] }
+                }
+            }
+        }
+    }
+    if {[info exists mim_at]} {
+        lassign $mim_at name w pins xm
+        srow_mim $name $w $pins $xm $yc
+    }
+    return $x
 }
 
 # ---- cell
@@ -761,156 +971,298 @@ set arr_x [expr {$xl + 0.6}]
 set ports_map {}
 foreach p $slice_ports { dict set ports_map $p $p }
 
-# ---- trap_slice, drawn once: its devices, its own nets' tracks, and its ports' tracks across
-# its whole width so that abutting slices join them. The enables' tracks stop 0.6 um short of
-# each side, and the rows join their runs.
+# ---- trap_slice, drawn once: four rows of devices, x's devices on the top row and y's on the
+# bottom row, so that x and y are straps along the slice's top and bottom edges, shared with
+# the mirrored slice of the next array row. Between rows, a channel: the tracks of the row
+# above (its B side) and of the row below (its T side); a net met in more than one row is
+# joined by a metal4 jumper across the rows. The MIM lies over the resistors of the third row.
+set slice_rows {
+    {nwell_on ntap xpx nwell_off xm3c xa_0 xb_0 xb_1 xa_1 ptap}
+    {nwell_on ntap xgp nwell_off xgn xtg xtd xt ptap}
+    {xm3 xs3 ptap mim_here xry xrx xrs3}
+    {nwell_on ntap xpy nwell_off xc xrf ptap}
+}
+set nrows_s [llength $slice_rows]
+set sdevs [interdigitate $slice_devs]
 set slice_glob {}
 foreach p $slice_ports { if {$p ni $slice_var} { lappend slice_glob $p } }
-load trap_slice -force
-box 0 0 0 0
-set mark [llength $::risers]
-set ::row_ytop -1e9; set ::row_ybot 1e9
-set sl_w [expr {[row_draw $slice_devs $ports_map "" 0.8 0.0] + 0.2}]
-set force {}
-foreach p $slice_glob { dict set force $p [list 0.0 $sl_w] }
-foreach p $slice_var { dict set force $p [list 0.6 [expr {$sl_w - 0.6}]] }
-set sl_tr [row_tracks $mark $::row_ytop $::row_ybot $force]
-set sl_top $::row_ytop
-set sl_bot $::row_ybot
-set slice_risers [lrange $::risers $mark end]
-set ::risers [lrange $::risers 0 [expr {$mark - 1}]]
-lassign [dict get $sl_tr reach] rt rb
-set sl_up [expr {$sl_top + $rt}]
-set sl_dn [expr {-$sl_bot + $rb}]
-foreach p $slice_var {
-    foreach side {T B} {
-        if {[dict exists $sl_tr [list $side $p]]} { set var_y($p) [lindex [dict get $sl_tr [list $side $p]] 0] }
+# rows where each net has a pin
+set net_rows {}
+for {set r 0} {$r < $nrows_s} {incr r} {
+    foreach it [lindex $slice_rows $r] {
+        set nets {}
+        switch -- $it {
+            ntap { set nets vdd }
+            ptap { set nets vss }
+            mim_here { set nets [lindex [lindex $sdevs [lsearch -index 0 $sdevs xcb]] 5] }
+            nwell_on - nwell_off - gap {}
+            default {
+                set d [lindex $sdevs [lsearch -index 0 $sdevs $it]]
+                set nets [lindex $d 5]
+                if {[string match *fet* [lindex $d 1]]} { set nets [lrange $nets 0 2] }
+                if {[lindex $d 1] eq "res_high_po"} { set nets [lrange $nets 0 1] }
+            }
+        }
+        foreach n $nets { if {$r ni [expr {[dict exists $net_rows $n] ? [dict get $net_rows $n] : {}}]} { dict lappend net_rows $n $r } }
     }
 }
-# x positions in a slice where a MIM's metal4 rises: no metal4 over x and y there
-set m4x {}
-foreach rr $slice_risers { if {[lindex $rr 4] eq "metal4"} { lappend m4x [lindex $rr 2] } }
-load trap
-
-set gyr_rows {}
-set yprev_bot {}
-set nsr [expr {(31 + $slices_per_row - 1) / $slices_per_row}]
-for {set r 0} {$r < $nsr} {incr r} {
-    set i0 [expr {$r * $slices_per_row}]
-    set i1 [expr {min(31, ($r + 1) * $slices_per_row) - 1}]
-    # each enable's runs in this row; a run after the first reaches its spine on a track of
-    # its own above the row, from a jumper at the run's first (en) or last (enb) slice edge
-    set nextra 0
-    foreach p $slice_var {
-        set runs($p) {}
-        for {set i $i0} {$i <= $i1} {incr i} {
-            set net [slice_net $i $p]
-            if {[llength $runs($p)] && [lindex $runs($p) end 0] eq $net} {
-                lset runs($p) end 2 $i
-            } else {
-                lappend runs($p) [list $net $i $i]
-            }
+# a pin's side: the edge net to its edge, else towards the rows where its net is met (a
+# mid row's ports upward)
+proc pside {net} {
+    set r $::row_i
+    if {$r == 0} { return [expr {$net eq "x" ? "T" : "B"}] }
+    if {$r == $::nrows_s - 1} { return [expr {$net eq "y" ? "B" : "T"}] }
+    if {$net in $::slice_ports} { return T }
+    set rows [dict get $::net_rows $net]
+    foreach q $rows { if {$q < $r} { return T } }
+    foreach q $rows { if {$q > $r} { return B } }
+    return T
+}
+# the slice's tracks: supplies 0.8 um, the rest 0.5 um; x and y are drawn by the array
+set tw {vdd 0.8 vss 0.8 default 0.4}
+set notrack {x y}
+set tsp 0.35
+# spare tracks above row 1 for the enables' later runs (two for en, two for enb)
+set nslot 4
+load trap_slice -force
+box 0 0 0 0
+set rmark [llength $::risers]
+# three runs: sizes (the width, the jumpers' columns), extents and reaches at the final
+# spans, then the drawing
+set ::incl {}
+foreach pass {size dry real} {
+    set ::dry [expr {$pass ne "real"}]
+    set ::risers [lrange $::risers 0 [expr {$rmark - 1}]]
+    if {$pass eq "real"} {
+        # row centres from the dry run's extents and reaches
+        set yc_r(0) 0.0
+        for {set r 1} {$r < $nrows_s} {incr r} {
+            set q [expr {$r - 1}]
+            set top [expr {$yc_r($q) + $eb($q) - $reachB($q) - $reachT($r) - ($r == 1 ? $nslot * 1.0 : 0.0)}]
+            set yc_r($r) [expr {$top - $et($r)}]
         }
-        incr nextra [expr {[llength $runs($p)] - 1}]
-    }
-    set reach_up [expr {$sl_up + $nextra * 1.0}]
-    if {$r == 0} { set yc [expr {$cs_cy + $xs_w / 2.0 - $reach_up}] } else { set yc [expr {$yprev_bot - 1.0 - $reach_up}] }
-    set x_end [expr {$arr_x + ($i1 - $i0 + 1) * $sl_w}]
-    for {set i $i0} {$i <= $i1} {incr i} {
-        set xi [expr {$arr_x + ($i - $i0) * $sl_w}]
-        box [g $xi]um [g $yc]um [g $xi]um [g $yc]um
-        getcell trap_slice child 0 0 parent [g $xi]um [g $yc]um
-        set slx($i) $xi
-        foreach rr $slice_risers {
-            lassign $rr side net x y layer
-            if {$net in $slice_var} {
-                set nn [slice_net $i $net]
-            } elseif {$net in $slice_ports} {
-                set nn $net
-            } else {
-                set nn s${i}_$net
-            }
-            lappend ::risers [list $side $nn [expr {$xi + $x}] [expr {$yc + $y}] $layer]
+        set force {}
+        foreach p $slice_glob { dict set force $p [list 0.0 $sl_w] }
+        foreach p $slice_var { dict set force $p [list 0.6 [expr {$sl_w - 0.6}]] }
+    } else {
+        for {set r 0} {$r < $nrows_s} {incr r} { set yc_r($r) 0.0 }
+        set force {}
+        if {$pass eq "dry"} {
+            foreach p $slice_glob { dict set force $p [list 0.0 $sl_w] }
+            foreach p $slice_var { dict set force $p [list 0.6 [expr {$sl_w - 0.6}]] }
         }
     }
-    # the row's tracks as the slices drew them: ports from the first slice to the last
-    set tr [dict create]
-    dict for {k v} $sl_tr {
+    set xmax 0.0
+    for {set r 0} {$r < $nrows_s} {incr r} {
+        set ::row_i $r
+        set ::row_ytop -1e9; set ::row_ybot 1e9
+        set mark [llength $::risers]
+        set xe [srow_draw [lindex $slice_rows $r] $sdevs 0.6 $yc_r($r)]
+        set xmax [expr {max($xmax, $xe)}]
+        set trk($r) [row_tracks $mark $::row_ytop $::row_ybot $force]
+        lassign [dict get $trk($r) reach] reachT($r) reachB($r)
+        set et($r) [expr {$::row_ytop - $yc_r($r)}]
+        set eb($r) [expr {$::row_ybot - $yc_r($r)}]
+        set rtop($r) $::row_ytop
+    }
+    if {$pass eq "size"} {
+        set sl_w [expr {$xmax + 0.3}]
+        # jumper columns: 0.8 um apart, clear of the MIM's metal4 and of the enables' edges
+        lassign $::mim_range mx1 mx2
+        set slots {}
+        for {set xj 1.3} {$xj < $sl_w - 1.0} {set xj [expr {$xj + 0.8}]} {
+            if {$xj > $mx1 - 0.6 && $xj < $mx2 + 0.6} continue
+            lappend slots $xj
+        }
+        # each jumper spans the channels of its net's tracks (channel c below row c); nets
+        # whose spans do not meet share a column
+        set jn {}
+        dict for {n rows} $net_rows {
+            if {$n in $slice_ports || [llength $rows] < 2} continue
+            set chs {}
+            foreach r $rows {
+                set ::row_i $r
+                lappend chs [expr {[pside $n] eq "T" ? $r - 1 : $r}]
+            }
+            lappend jn [list $n [tcl::mathfunc::min {*}$chs] [tcl::mathfunc::max {*}$chs]]
+        }
+        set ::incl {}
+        set colend {}
+        foreach j [lsort -integer -index 1 $jn] {
+            lassign $j n c1 c2
+            set k 0
+            while {$k < [llength $colend] && [lindex $colend $k] >= $c1} { incr k }
+            if {$k == [llength $colend]} { lappend colend $c2 } else { lset colend $k $c2 }
+            if {$k >= [llength $slots]} { error "trap_slice: jumpers need [expr {$k + 1}] columns, [llength $slots] free" }
+            dict set ::incl $n [lindex $slots $k]
+        }
+    }
+}
+# jumpers: metal4 across the rows, a via3 on each of the net's tracks
+dict for {n xj} $::incl {
+    set ys {}
+    for {set r 0} {$r < $nrows_s} {incr r} {
+        foreach side {T B} { if {[dict exists $trk($r) [list $side $n]]} { lappend ys [lindex [dict get $trk($r) [list $side $n]] 0] } }
+    }
+    if {[llength $ys] < 2} continue
+    foreach yv $ys { via 3 $xj $yv 0.4 0.4 }
+    vwire metal4 $xj [expr {[tcl::mathfunc::min {*}$ys] - 0.23}] [expr {[tcl::mathfunc::max {*}$ys] + 0.23}] 0.46
+}
+set slice_risers [lrange $::risers $rmark end]
+set ::risers [lrange $::risers 0 [expr {$rmark - 1}]]
+set notrack {}
+set tw {}
+set tsp 0.5
+# the slice as the array sees it: the straps' centres, the ports' tracks, the spare tracks
+set Xs [lindex [dict get $trk(0) {T x}] 0]
+set Ys [lindex [dict get $trk([expr {$nrows_s - 1}]) {B y}] 0]
+set sl_gtr {}
+set var_y {}
+for {set r 0} {$r < $nrows_s} {incr r} {
+    dict for {k v} $trk($r) {
         if {$k eq "reach"} continue
         lassign $k side net
-        if {$net in $slice_glob} {
-            lassign $v y x1 x2 w
-            dict set tr $k [list [expr {$yc + $y}] $arr_x $x_end $w]
+        if {$net in $slice_glob && $net ni {x y}} { lappend sl_gtr [list $net [lindex $v 0] [lindex $v 3]] }
+        if {$net in $slice_var} { dict lappend var_y $net [lindex $v 0] }
+    }
+}
+set slot_y {}
+for {set k 0} {$k < $nslot} {incr k} { lappend slot_y [expr {$rtop(1) + $reachT(1) + 0.25 + $k * 1.0}] }
+set sl_h [expr {$Xs - $Ys}]
+puts "layout trap_slice: [format %.2f $sl_w] x [format %.2f $sl_h] um (strap to strap)"
+if {[info exists ::env(TRAP_SLICE_DRC)]} {
+    load trap_slice
+    select top cell
+    drc catchup
+    drc check
+    foreach {why boxes} [drc listall why] {
+        puts "slicedrc [llength $boxes] $why"
+        foreach bx [lrange $boxes 0 3] {
+            set um {}
+            foreach v $bx { lappend um [format %.3f [expr {$v * 0.005}]] }
+            puts "slicedrc   at $um"
         }
     }
-    # tracks from the spines to the row's first slice
-    foreach net $slice_glob {
-        foreach side {T B} {
-            if {![dict exists $tr [list $side $net]]} continue
-            lassign [dict get $tr [list $side $net]] yt x1 x2 w
-            hwire metal3 $yt [expr {$spx($net) - $spw($net) / 2.0}] [expr {$arr_x + 0.1}] $w
-            dict set tr [list $side $net] [list $yt [expr {$spx($net) - $spw($net) / 2.0}] $x2 $w]
+}
+set ::incl {}
+load trap
+
+# ---- the array: three rows of slices, the middle one mirrored, so that rows 0 and 1 share
+# y's strap and rows 1 and 2 share x's; each row's enables in at most three runs (the first
+# reaches its spine on the slices' own track, a later one on a spare track over jumpers)
+set arr_rows {
+    {0 1 2 3 4 5 6 7 8 9 10}
+    {11 12 13 14 15 19 20 21 22 16}
+    {23 24 25 26 27 28 29 30 17 18}
+}
+set nar [llength $arr_rows]
+set Y(0) [expr {$cs_cy - $Xs}]
+set orient(0) 1
+for {set r 1} {$r < $nar} {incr r} {
+    set q [expr {$r - 1}]
+    set orient($r) [expr {-$orient($q)}]
+    if {$orient($q) == 1} { set Y($r) [expr {$Y($q) + 2.0 * $Ys}] } else { set Y($r) [expr {$Y($q) - 2.0 * $Xs}] }
+}
+set gyr_rows {}
+set straps {}
+array set xr_n {x 0 y 0}
+for {set r 0} {$r < $nar} {incr r} {
+    set o $orient($r)
+    set Yr $Y($r)
+    set idx [lindex $arr_rows $r]
+    set n [llength $idx]
+    set x_end [expr {$arr_x + $n * $sl_w}]
+    set tr [dict create]
+    # slices
+    for {set j 0} {$j < $n} {incr j} {
+        set i [lindex $idx $j]
+        set xi [expr {$arr_x + $j * $sl_w}]
+        set slx($i) $xi
+        box [g $xi]um [g $Yr]um [g $xi]um [g $Yr]um
+        if {$o == 1} {
+            getcell trap_slice child 0 0 parent [g $xi]um [g $Yr]um
+        } else {
+            getcell trap_slice v child 0 0 parent [g $xi]um [g $Yr]um
+        }
+        foreach rr $slice_risers {
+            lassign $rr side net x y layer
+            if {$net in {x y}} { dict lappend strap_x [list $net [expr {$Yr + $o * ($net eq "x" ? $Xs : $Ys)}]] [expr {$xi + $x}] }
         }
     }
-    # the enables: each run joined along its slices' track; the first runs left to its spine
-    set ne 0
+    foreach net {x y} {
+        set ys [expr {$Yr + $o * ($net eq "x" ? $Xs : $Ys)}]
+        set k [list $net $ys]
+        if {![dict exists $straps $k] || [dict get $straps $k] < $x_end} { dict set straps $k $x_end }
+        dict incr nsl $k $n
+    }
+    # the ports' tracks from the spines to the row
+    set kk 0
+    foreach gt $sl_gtr {
+        lassign $gt net y w
+        set yw [expr {$Yr + $o * $y}]
+        hwire metal3 $yw [expr {$spx($net) - $spw($net) / 2.0}] [expr {$arr_x + 0.1}] $w
+        dict set tr [list G$kk $net] [list $yw [expr {$spx($net) - $spw($net) / 2.0}] $x_end $w]
+        incr kk
+    }
+    # the enables' runs
+    set nextra {en 0 enb 0}
     foreach p $slice_var {
-        set yv [expr {$yc + $var_y($p)}]
+        set runs {}
+        foreach i $idx {
+            set net [slice_net $i $p]
+            if {[llength $runs] && [lindex $runs end 0] eq $net} { lset runs end 2 $i } else { lappend runs [list $net $i $i] }
+        }
         set k 0
-        foreach run $runs($p) {
+        foreach run $runs {
             lassign $run net a b
             set xa [expr {$slx($a) + 0.3}]
             set xb [expr {$slx($b) + $sl_w - 0.3}]
-            if {$k == 0} {
-                hwire metal3 $yv [expr {$spx($net) - 0.5}] $xb 0.5
-                dict set tr [list V$p $net] [list $yv [expr {$spx($net) - 0.5}] $xb 0.5]
-            } else {
-                set xj [expr {$p eq [lindex $slice_var 0] ? $xa : $xb}]
-                set ye [expr {$yc + $sl_up + 0.3 + $ne * 1.0}]
-                hwire metal3 $yv $xa $xb 0.5
-                vwire metal2 $xj [expr {$yv - 0.25}] [expr {$ye + 0.25}] 0.3
-                via 2 $xj $yv 0.3 0.4
-                via 2 $xj $ye 0.3 0.4
-                hwire metal3 $ye [expr {$spx($net) - 0.5}] [expr {$xj + 0.25}] 0.5
-                dict set tr [list E$ne $net] [list $ye [expr {$spx($net) - 0.5}] $xj 0.5]
-                incr ne
+            set yws {}
+            set xja [expr {$slx($a) + 0.45}]
+            set xjb [expr {$slx($b) + $sl_w - 0.45}]
+            foreach y [dict get $var_y $p] { lappend yws [expr {$Yr + $o * $y}] }
+            foreach yv $yws {
+                if {$k == 0} {
+                    hwire metal3 $yv [expr {$spx($net) - 0.5}] $xb 0.4
+                    dict set tr [list V$p$yv $net] [list $yv [expr {$spx($net) - 0.5}] $xb 0.4]
+                } else {
+                    hwire metal3 $yv $xa $xb 0.4
+                }
+            }
+            if {$k > 0} {
+                set s [expr {($p eq "en" ? 0 : 2) + [dict get $nextra $p]}]
+                dict incr nextra $p
+                if {$s >= $nslot} { error "array row $r: too many runs of $p" }
+                set ysl [expr {$Yr + $o * [lindex $slot_y $s]}]
+                set xj [expr {$p eq "en" ? $xja : $xjb}]
+                set yl [concat $yws $ysl]
+                foreach yv $yl { via 3 $xj $yv 0.4 0.4 }
+                vwire metal4 $xj [expr {[tcl::mathfunc::min {*}$yl] - 0.23}] [expr {[tcl::mathfunc::max {*}$yl] + 0.23}] 0.46
+                hwire metal3 $ysl [expr {$spx($net) - 0.5}] [expr {$xj + 0.25}] 0.4
+                dict set tr [list E$s $net] [list $ysl [expr {$spx($net) - 0.5}] $xj 0.4]
             }
             incr k
         }
     }
-    # x and y tracks doubled on metal4 (y also on metal5) over the row, in pieces between the
-    # slices' MIM risers
-    foreach {net tops} {x {metal4} y {metal4 metal5}} {
-        foreach side {T B} {
-            if {![dict exists $tr [list $side $net]]} continue
-            lassign [dict get $tr [list $side $net]] yt x1 x2 w
-            set cuts_x {}
-            for {set i $i0} {$i <= $i1} {incr i} {
-                foreach xm $m4x { lappend cuts_x [expr {$slx($i) + $xm}] }
-            }
-            set pieces {}
-            set xs $arr_x
-            foreach xm [lsort -real $cuts_x] {
-                if {$xm - 0.9 > $xs + 1.6} { lappend pieces [list $xs [expr {$xm - 0.9}]] }
-                set xs [expr {$xm + 0.9}]
-            }
-            if {$x2 > $xs + 1.6} { lappend pieces [list $xs $x2] }
-            foreach pc $pieces {
-                lassign $pc pa pb
-                foreach m $tops { hwire $m $yt $pa $pb $w }
-                set nv [expr {max(1, int(($pb - $pa) / 10.0))}]
-                for {set j 0} {$j < $nv} {incr j} {
-                    set xv [expr {$pa + ($j + 0.5) * ($pb - $pa) / $nv}]
-                    via 3 $xv $yt 0.6 [expr {$w - 0.2}]
-                    if {"metal5" in $tops && $pb - $pa > 1.8} { via 4 $xv $yt 1.18 [expr {$w - 0.4}] }
-                }
-            }
-            dict set tr overlay_$net [llength $tops]
-        }
-    }
     lappend gyr_rows $tr
-    set yprev_bot [expr {$yc - $sl_dn}]
 }
+# x and y straps: metal3 from the spine to the row's end, a via2 on each riser, doubled on
+# metal4 over the array (not over the other spines) with a via3 every 4 um
+set strap_tr [dict create]
+dict for {k xe} $straps {
+    lassign $k net ys
+    set w $track_w($net)
+    set x1 [expr {$spx($net) - $spw($net) / 2.0}]
+    hwire metal3 $ys $x1 $xe $w
+    hwire metal4 $ys $arr_x $xe $w
+    for {set xv [expr {$arr_x + 1.0}]} {$xv < $xe - 0.5} {set xv [expr {$xv + 4.0}]} { via 3 $xv $ys 0.4 [expr {$w - 0.1}] }
+    foreach xv [lsort -unique -real [dict get $strap_x $k]] { via 2 $xv $ys 0.3 0.4; incr xr_n($net) }
+    dict set strap_tr [list S $net] [list $ys $x1 $xe $w]
+    lappend gyr_rows [dict create [list S $net] [list $ys $x1 $xe $w]]
+}
+set gyr_bot_s [expr {$Y([expr {$nar - 1}]) + $orient([expr {$nar - 1}]) * ($orient([expr {$nar - 1}]) == 1 ? $Ys : $Xs)}]
+set yprev_bot [expr {$gyr_bot_s - 1.5}]
+set reach_up 0.0
 
 # ---- last row: the g drivers and the references, drawn in place
 set gmap {vdd vdd vss vss}
@@ -1028,62 +1380,49 @@ rs_strap "y: metal5 plate, half its length" m5 [expr {($y_x2 - $y_x1) / 2.0}] [e
 rs_via   "y: via4, one a unit" via4 [expr {$nunits * [cuts 4 1.18 1.18]}]
 rs_strap "y: metal4 drops" m4 [expr {$py / 2.0}] 1.0 $nunits
 rs_via   "y: unit top contacts" mimcc [expr {$nunits * [cuts 3 [expr {$W - 0.4}] [expr {$W - 0.4}]]}]
-# x and y inside the gyrator: a spine down the rows, each row's track fed from its left end and
-# loaded evenly by its slices (R/3), the rows' shares of the current through the spine's
-# segments (R f^2), and the risers from the tracks to the devices
-proc rs_ladder {net ytap} {
-    global gyr_rows spx spw rsheet rcut risers
+# x and y inside the gyrator: the spine from the feed to each strap, carrying the share of the
+# slices beyond it (R f^2), and each strap fed from its left end and loaded evenly by its
+# slices' risers (R/3 over the slices, R over the lead from the spine), metal3 and metal4 in
+# parallel
+proc rs_straps {net ytap} {
+    global strap_tr straps nsl spx spw rsheet rcut arr_x xr_n
     set taps {}
-    foreach tr $gyr_rows {
-        foreach side {T B} {
-            if {[dict exists $tr [list $side $net]]} {
-                lassign [dict get $tr [list $side $net]] y x1 x2 w
-                set ov [expr {[dict exists $tr overlay_$net] ? [dict get $tr overlay_$net] : 0}]
-                lappend taps [list $y [expr {$x2 - $spx($net)}] $w $ov]
-            }
-        }
+    dict for {k xe} $straps {
+        lassign $k nn ys
+        if {$nn ne $net} continue
+        lappend taps [list $ys $xe [dict get $nsl $k]]
     }
-    set taps [lsort -real -decreasing -index 0 $taps]
-    set n [llength $taps]
+    set taps [lsort -real -index 0 -decreasing $taps]
+    set ntot 0
+    foreach t $taps { incr ntot [lindex $t 2] }
+    set s34 [expr {1.0 / (1.0 / $rsheet(m3) + 1.0 / $rsheet(m4))}]
+    set y5 $::spine5($net)
+    set s45 [expr {1.0 / (1.0 / $rsheet(m4) + 1.0 / $rsheet(m5))}]
     set r 0.0
     set yprev $ytap
-    set k 0
-    foreach tp $taps {
-        lassign $tp y len w
-        set f [expr {double($n - $k) / $n}]
-        # the spine's segment: metal4, doubled by metal5 below spine5
-        set y5 $::spine5($net)
-        set hi [expr {max($yprev, $y)}]; set lo [expr {min($yprev, $y)}]
+    set left $ntot
+    foreach t $taps {
+        lassign $t ys xe nk
+        set f [expr {double($left) / $ntot}]
+        set hi [expr {max($yprev, $ys)}]; set lo [expr {min($yprev, $ys)}]
         set l5 [expr {max(0.0, min($hi, $y5) - $lo)}]
         set l4 [expr {$hi - $lo - $l5}]
-        set s45 [expr {1.0 / (1.0 / $rsheet(m4) + 1.0 / $rsheet(m5))}]
         set r [expr {$r + ($rsheet(m4) * $l4 + $s45 * $l5) / $spw($net) * $f * $f}]
-        # the track: metal3 from the spine to the row, then doubled (or tripled) over the row
-        set ov [lindex $tp 3]
-        set sh [expr {$ov == 2 ? 1.0 / (1.0 / $rsheet(m3) + 1.0 / $rsheet(m4) + 1.0 / $rsheet(m5)) : ($ov == 1 ? 1.0 / (1.0 / $rsheet(m3) + 1.0 / $rsheet(m4)) : $rsheet(m3))}]
-        set lead [expr {$::arr_x - $spx($net)}]
-        set r [expr {$r + ($rsheet(m3) * $lead + $sh * ($len - $lead) / 3.0) / $w / ($n * $n)}]
-        if {[info exists ::env(TRAP_RS_DEBUG)]} { puts "  $net tap $k: spine [expr {abs($yprev - $y)}] um f $f, track $len um / $w um" }
-        set r [expr {$r + $rcut(via3) / [cuts 3 [expr {$spw($net) - 0.2}] [expr {$w - 0.2}]] / ($n * $n)}]
-        set yprev $y
-        incr k
+        set w $::track_w($net)
+        set fk [expr {double($nk) / $ntot}]
+        set lead [expr {$arr_x - $spx($net)}]
+        set r [expr {$r + $s34 * ($lead + ($xe - $arr_x) / 3.0) / $w * $fk * $fk}]
+        set r [expr {$r + $rcut(via3) / [cuts 3 [expr {$spw($net) - 0.2}] [expr {$w - 0.2}]] * $fk * $fk}]
+        set yprev $ys
+        set left [expr {$left - $nk}]
     }
-    puts [format "rseries %-28s spine and %d rows           %7.4f ohm" "$net: in the gyrator" $n $r]
+    puts [format "rseries %-28s spine and %d straps         %7.4f ohm" "$net: in the gyrator" [llength $taps] $r]
     set ::rseries [expr {$::rseries + $r}]
-    set nr 0; set sq 0.0
-    foreach rr $risers {
-        lassign $rr side nn x yp layer
-        if {$nn ne $net || $layer ne "metal2"} continue
-        foreach tr $gyr_rows {
-            if {[dict exists $tr [list $side $net]]} { set yt [lindex [dict get $tr [list $side $net]] 0] }
-        }
-        incr nr
-    }
-    return $nr
+    return $xr_n($net)
 }
-set nxr [rs_ladder x $cs_cy]
+set nxr [rs_straps x $cs_cy]
 rs_via   "x: risers' via2" m3c $nxr
-set nyr [rs_ladder y [expr {$y_y1 + $ys_w / 2.0}]]
+set nyr [rs_straps y [expr {$y_y1 + $ys_w / 2.0}]]
 rs_via   "y: risers' via2" m3c $nyr
 # the switches' sources to vss
 rs_via   "sources: via1" m2c $sw_nsrc
@@ -1099,6 +1438,7 @@ drc check
 set nerr 0
 foreach {why boxes} [drc listall why] {
     incr nerr [llength $boxes]
+    if {[info exists ::env(TRAP_DRC_SUM)]} { puts "drcsum [llength $boxes] $why" }
     if {[info exists ::env(TRAP_DRC_WHY)]} {
         foreach bx [lrange $boxes 0 5] {
             set um {}
