@@ -1064,6 +1064,7 @@ foreach pass {size dry real} {
         set et($r) [expr {$::row_ytop - $yc_r($r)}]
         set eb($r) [expr {$::row_ybot - $yc_r($r)}]
         set rtop($r) $::row_ytop
+        if {$pass eq "real"} { puts [format "layout slice row %d: %.2f um long, %.2f um high, channel reach above %.2f below %.2f" $r $xe [expr {$et($r) - $eb($r)}] $reachT($r) $reachB($r)] }
     }
     if {$pass eq "size"} {
         set sl_w [expr {$xmax + 0.3}]
