@@ -38,7 +38,7 @@ set slice_devs {
     {xs3  nfet_01v8     2.0  0.15 1 {s3w en vss vss}}
     {xm3c nfet_01v8_lvt 1.0  0.15 2 {x vcn d3 vss}}
 }
-# gm1's pair, interdigitated A B B A in each slice
+# gm1's pair, interdigitated A B B A in the references' rows (none there now)
 set pairs {{xa xb}}
 set gyr_refs {
     {xmr  nfet_01v8     4.0  1.0  1 {pb vbt vss vss}}
@@ -85,7 +85,7 @@ set slices_per_row 8
 array set track_w {x 1.0 y 1.0 vdd 1.5 vss 1.5}
 # the wide tracks nearest the row first: vdd between x and y keeps them apart
 set track_order {x vdd vss y}
-array set spine_w {x 4.0 y 4.0 vdd 2.0 vss 2.0}
+array set spine_w {x 1.5 y 1.5 vdd 2.0 vss 2.0}
 
 # ---- floorplan (um)
 set py [expr {$sz(unit_w) + 1.6}]   ;# bank row pitch: capm.11 keeps unrelated metal3 1.34 um from a MIM
@@ -401,6 +401,7 @@ set tw {}
 set notrack {}
 set incl {}
 set tsp 0.5
+set tacc0 0.8
 proc twidth {net} {
     if {[dict exists $::tw $net]} { return [dict get $::tw $net] }
     if {[info exists ::track_w($net)]} { return $::track_w($net) }
@@ -466,7 +467,7 @@ proc row_tracks {mark ytop ybot {force {}}} {
     }
     # track centres: tracks 0.5 um apart, outward from the row
     foreach side {T B} {
-        set acc 0.8
+        set acc $::tacc0
         set yt($side) {}
         foreach w $tw($side) {
             lappend yt($side) [expr {$acc + $w / 2.0}]
@@ -645,12 +646,26 @@ proc srow_mim {name w pins x0 yc} {
     extent [expr {$yc + $w / 2.0 + 0.2 + 1.34}] [expr {$yc - $w / 2.0 - 0.2 - 1.34}]
 }
 
+# an item's half height with its margin
+proc item_h {it devs} {
+    switch -- $it {
+        ntap - ptap { return 0.6 }
+        nwell_on - nwell_off - mim_here - gap { return 0.0 }
+    }
+    lassign [lindex $devs [lsearch -index 0 $devs $it]] name type w l nf pins
+    if {$type eq "res_high_po"} { return [expr {$l / 2.0 + 2.285 + 0.2}] }
+    return [expr {$w / 2.0 + ([string match p* $type] ? 0.505 : 0.46) + 0.2}]
+}
 # One slice row: items are device names of the table, ntap and ptap, nwell_on and nwell_off
 # round the pfets' group, mim_here where the MIM's plate starts (it covers the devices after
 # it), gap; returns the x after the row.
-proc srow_draw {items devs x0 yc} {
+proc srow_draw {items devs x0 yc {align C}} {
     set x $x0
+    set yrow $yc
     foreach it $items {
+        # an item of half height h stands on the row's edge line (1 um from the centre line)
+        set h [item_h $it $devs]
+        set yc [expr {$align eq "T" ? $yrow + 1.0 - $h : ($align eq "B" ? $yrow - 1.0 + $h : $yrow)}]
         switch -- $it {
             gap   { set x [expr {$x + 0.4}] }
             ptap  { set x [srow_tap p vss $x $yc] }
@@ -685,7 +700,7 @@ proc srow_draw {items devs x0 yc} {
     }
     if {[info exists mim_at]} {
         lassign $mim_at name w pins xm
-        srow_mim $name $w $pins $xm $yc
+        srow_mim $name $w $pins $xm $yrow
     }
     return $x
 }
@@ -958,14 +973,13 @@ rect metal5 $y_x2 $y_y1 $gyr_x [expr {$y_y1 + $ys_w}]
 # ==== gyrator: the references and g drivers on one row, then the slices, eight a row; nets
 # shared by rows run on metal4 spines at the left, which x (from C_s), y (from the plate),
 # vdd and vss (from the bank's bands) reach
-set spine_nets {x vdd y vss vref vcas vcn pb vbt e0 e1 e2 e3 g0n g1n g2n g3n}
+set spine_nets {x y vdd vss vref vcas vcn pb vbt e0 e1 e2 e3 g0n g1n g2n g3n}
 set xl [expr {$gyr_x + 0.1}]
 foreach net $spine_nets {
-    set w [expr {[info exists spine_w($net)] ? $spine_w($net) : 1.0}]
+    set w [expr {[info exists spine_w($net)] ? $spine_w($net) : 0.6}]
     set spx($net) [expr {$xl + $w / 2.0}]
     set spw($net) $w
-    # metal5 rides on the x and y spines: 1.6 um between them (met5.2)
-    set xl [expr {$xl + $w + ($net eq "x" ? 1.8 : 0.6)}]
+    set xl [expr {$xl + $w + 0.5}]
 }
 set arr_x [expr {$xl + 0.6}]
 set ports_map {}
@@ -977,13 +991,25 @@ foreach p $slice_ports { dict set ports_map $p $p }
 # above (its B side) and of the row below (its T side); a net met in more than one row is
 # joined by a metal4 jumper across the rows. The MIM lies over the resistors of the third row.
 set slice_rows {
-    {nwell_on ntap xpx nwell_off xm3c xa_0 xb_0 xb_1 xa_1 ptap}
-    {nwell_on ntap xgp nwell_off xgn xtg xtd xt ptap}
+    {nwell_on ntap xpx nwell_off xm3c xb_0 xa xb_1}
+    {nwell_on ntap xgp nwell_off xtg xtd xt ptap}
     {xm3 xs3 ptap mim_here xry xrx xrs3}
-    {nwell_on ntap xpy nwell_off xc xrf ptap}
+    {nwell_on ntap xpy nwell_off xc xrf xgn ptap}
 }
+# the edge rows' devices stand on the edge side, near their strap
+set row_align {T C C B}
 set nrows_s [llength $slice_rows]
-set sdevs [interdigitate $slice_devs]
+# gm1's pair common-centroid as B A B: xb split in halves round xa, whose gate (x) then takes
+# one riser
+set sdevs {}
+foreach d $slice_devs {
+    lassign $d name type w l nf pins
+    if {$name eq "xb"} {
+        lappend sdevs [list xb_0 $type $w $l [expr {$nf / 2}] $pins] [list xb_1 $type $w $l [expr {$nf / 2}] $pins]
+    } else {
+        lappend sdevs $d
+    }
+}
 set slice_glob {}
 foreach p $slice_ports { if {$p ni $slice_var} { lappend slice_glob $p } }
 # rows where each net has a pin
@@ -1019,11 +1045,10 @@ proc pside {net} {
     return T
 }
 # the slice's tracks: supplies 0.8 um, the rest 0.5 um; x and y are drawn by the array
-set tw {vdd 0.8 vss 0.8 default 0.4}
+set tw {vdd 0.5 vss 0.5 default 0.4}
 set notrack {x y}
 set tsp 0.35
-# spare tracks above row 1 for the enables' later runs (two for en, two for enb)
-set nslot 4
+set tacc0 0.4
 load trap_slice -force
 box 0 0 0 0
 set rmark [llength $::risers]
@@ -1038,7 +1063,7 @@ foreach pass {size dry real} {
         set yc_r(0) 0.0
         for {set r 1} {$r < $nrows_s} {incr r} {
             set q [expr {$r - 1}]
-            set top [expr {$yc_r($q) + $eb($q) - $reachB($q) - $reachT($r) - ($r == 1 ? $nslot * 1.0 : 0.0)}]
+            set top [expr {$yc_r($q) + $eb($q) - $reachB($q) - $reachT($r)}]
             set yc_r($r) [expr {$top - $et($r)}]
         }
         set force {}
@@ -1057,7 +1082,7 @@ foreach pass {size dry real} {
         set ::row_i $r
         set ::row_ytop -1e9; set ::row_ybot 1e9
         set mark [llength $::risers]
-        set xe [srow_draw [lindex $slice_rows $r] $sdevs 0.6 $yc_r($r)]
+        set xe [srow_draw [lindex $slice_rows $r] $sdevs 0.6 $yc_r($r) [lindex $row_align $r]]
         set xmax [expr {max($xmax, $xe)}]
         set trk($r) [row_tracks $mark $::row_ytop $::row_ybot $force]
         lassign [dict get $trk($r) reach] reachT($r) reachB($r)
@@ -1067,12 +1092,12 @@ foreach pass {size dry real} {
         if {$pass eq "real"} { puts [format "layout slice row %d: %.2f um long, %.2f um high, channel reach above %.2f below %.2f" $r $xe [expr {$et($r) - $eb($r)}] $reachT($r) $reachB($r)] }
     }
     if {$pass eq "size"} {
-        set sl_w [expr {$xmax + 0.3}]
+        set sl_w [expr {max($xmax, [lindex $::mim_range 1] + 0.3) + 0.3}]
         # jumper columns: 0.8 um apart, clear of the MIM's metal4 and of the enables' edges
         lassign $::mim_range mx1 mx2
         set slots {}
-        for {set xj 1.3} {$xj < $sl_w - 1.0} {set xj [expr {$xj + 0.8}]} {
-            if {$xj > $mx1 - 0.6 && $xj < $mx2 + 0.6} continue
+        for {set xj 1.5} {$xj < $sl_w - 1.0} {set xj [expr {$xj + 0.8}]} {
+            if {$xj > $mx1 - 0.8 && $xj < $mx2 + 0.8} continue
             lappend slots $xj
         }
         # each jumper spans the channels of its net's tracks (channel c below row c); nets
@@ -1097,6 +1122,7 @@ foreach pass {size dry real} {
             if {$k >= [llength $slots]} { error "trap_slice: jumpers need [expr {$k + 1}] columns, [llength $slots] free" }
             dict set ::incl $n [lindex $slots $k]
         }
+        if {[info exists ::env(TRAP_DEBUG)]} { puts "debug mim $::mim_range slots $slots incl $::incl" }
     }
 }
 # jumpers: metal4 across the rows, a via3 on each of the net's tracks
@@ -1114,6 +1140,7 @@ set ::risers [lrange $::risers 0 [expr {$rmark - 1}]]
 set notrack {}
 set tw {}
 set tsp 0.5
+set tacc0 0.8
 # the slice as the array sees it: the straps' centres, the ports' tracks, the spare tracks
 set Xs [lindex [dict get $trk(0) {T x}] 0]
 set Ys [lindex [dict get $trk([expr {$nrows_s - 1}]) {B y}] 0]
@@ -1127,8 +1154,6 @@ for {set r 0} {$r < $nrows_s} {incr r} {
         if {$net in $slice_var} { dict lappend var_y $net [lindex $v 0] }
     }
 }
-set slot_y {}
-for {set k 0} {$k < $nslot} {incr k} { lappend slot_y [expr {$rtop(1) + $reachT(1) + 0.25 + $k * 1.0}] }
 set sl_h [expr {$Xs - $Ys}]
 puts "layout trap_slice: [format %.2f $sl_w] x [format %.2f $sl_h] um (strap to strap)"
 if {[info exists ::env(TRAP_SLICE_DRC)]} {
@@ -1149,12 +1174,14 @@ set ::incl {}
 load trap
 
 # ---- the array: three rows of slices, the middle one mirrored, so that rows 0 and 1 share
-# y's strap and rows 1 and 2 share x's; each row's enables in at most three runs (the first
-# reaches its spine on the slices' own track, a later one on a spare track over jumpers)
+# y's strap and rows 1 and 2 share x's. The enables run along each row: a row's first run
+# reaches its spine on the slices' own track, an always-on run ties to the slices' vdd
+# (en) or vss (enb) track by a jumper, and the last row's other runs drop by jumpers below
+# the array to tracks of their own
 set arr_rows {
     {0 1 2 3 4 5 6 7 8 9 10}
-    {11 12 13 14 15 19 20 21 22 16}
-    {23 24 25 26 27 28 29 30 17 18}
+    {23 24 25 26 27 28 29 30 11 12}
+    {19 20 21 22 17 18 16 13 14 15}
 }
 set nar [llength $arr_rows]
 set Y(0) [expr {$cs_cy - $Xs}]
@@ -1165,6 +1192,7 @@ for {set r 1} {$r < $nar} {incr r} {
     if {$orient($q) == 1} { set Y($r) [expr {$Y($q) + 2.0 * $Ys}] } else { set Y($r) [expr {$Y($q) - 2.0 * $Xs}] }
 }
 set gyr_rows {}
+set drops {}
 set straps {}
 array set xr_n {x 0 y 0}
 for {set r 0} {$r < $nar} {incr r} {
@@ -1187,11 +1215,11 @@ for {set r 0} {$r < $nar} {incr r} {
         }
         foreach rr $slice_risers {
             lassign $rr side net x y layer
-            if {$net in {x y}} { dict lappend strap_x [list $net [expr {$Yr + $o * ($net eq "x" ? $Xs : $Ys)}]] [expr {$xi + $x}] }
+            if {$net in {x y}} { dict lappend strap_x [list $net [format %.3f [expr {$Yr + $o * ($net eq "x" ? $Xs : $Ys)}]]] [expr {$xi + $x}] }
         }
     }
     foreach net {x y} {
-        set ys [expr {$Yr + $o * ($net eq "x" ? $Xs : $Ys)}]
+        set ys [format %.3f [expr {$Yr + $o * ($net eq "x" ? $Xs : $Ys)}]]
         set k [list $net $ys]
         if {![dict exists $straps $k] || [dict get $straps $k] < $x_end} { dict set straps $k $x_end }
         dict incr nsl $k $n
@@ -1230,39 +1258,55 @@ for {set r 0} {$r < $nar} {incr r} {
                     hwire metal3 $yv $xa $xb 0.4
                 }
             }
-            if {$k > 0} {
-                set s [expr {($p eq "en" ? 0 : 2) + [dict get $nextra $p]}]
-                dict incr nextra $p
-                if {$s >= $nslot} { error "array row $r: too many runs of $p" }
-                set ysl [expr {$Yr + $o * [lindex $slot_y $s]}]
+            if {$k > 0 && $net in {vdd vss}} {
+                # always on: to the nearest supply track of the run's first (en) or last slice
                 set xj [expr {$p eq "en" ? $xja : $xjb}]
-                set yl [concat $yws $ysl]
+                set best {}
+                foreach gt $sl_gtr {
+                    lassign $gt gn gy
+                    if {$gn ne $net} continue
+                    set gyw [expr {$Yr + $o * $gy}]
+                    if {$best eq "" || abs($gyw - [lindex $yws 0]) < abs($best - [lindex $yws 0])} { set best $gyw }
+                }
+                set yl [concat $yws $best]
                 foreach yv $yl { via 3 $xj $yv 0.4 0.4 }
                 vwire metal4 $xj [expr {[tcl::mathfunc::min {*}$yl] - 0.23}] [expr {[tcl::mathfunc::max {*}$yl] + 0.23}] 0.46
-                hwire metal3 $ysl [expr {$spx($net) - 0.5}] [expr {$xj + 0.25}] 0.4
-                dict set tr [list E$s $net] [list $ysl [expr {$spx($net) - 0.5}] $xj 0.4]
+            } elseif {$k > 0} {
+                if {$r != $nar - 1} { error "array row $r: a second switched run of $p" }
+                set xj [expr {$p eq "en" ? $xja : $xjb}]
+                lappend drops [list $net $xj $yws]
             }
             incr k
         }
     }
     lappend gyr_rows $tr
 }
-# x and y straps: metal3 from the spine to the row's end, a via2 on each riser, doubled on
-# metal4 over the array (not over the other spines) with a via3 every 4 um
+# x and y straps: metal3 from the spine to the row's end, a via2 on each riser
 set strap_tr [dict create]
 dict for {k xe} $straps {
     lassign $k net ys
     set w $track_w($net)
     set x1 [expr {$spx($net) - $spw($net) / 2.0}]
     hwire metal3 $ys $x1 $xe $w
-    hwire metal4 $ys $arr_x $xe $w
-    for {set xv [expr {$arr_x + 1.0}]} {$xv < $xe - 0.5} {set xv [expr {$xv + 4.0}]} { via 3 $xv $ys 0.4 [expr {$w - 0.1}] }
     foreach xv [lsort -unique -real [dict get $strap_x $k]] { via 2 $xv $ys 0.3 0.4; incr xr_n($net) }
     dict set strap_tr [list S $net] [list $ys $x1 $xe $w]
     lappend gyr_rows [dict create [list S $net] [list $ys $x1 $xe $w]]
 }
 set gyr_bot_s [expr {$Y([expr {$nar - 1}]) + $orient([expr {$nar - 1}]) * ($orient([expr {$nar - 1}]) == 1 ? $Ys : $Xs)}]
 set yprev_bot [expr {$gyr_bot_s - 1.5}]
+# the last row's later runs: jumpers down past its edge strap, tracks to their spines
+set k 0
+foreach d $drops {
+    lassign $d net xj yws
+    set yd [expr {$gyr_bot_s - 2.0 - $k * 1.0}]
+    foreach yv $yws { via 3 $xj $yv 0.4 0.4 }
+    via 3 $xj $yd 0.4 0.4
+    vwire metal4 $xj [expr {$yd - 0.23}] [expr {[tcl::mathfunc::max {*}$yws] + 0.23}] 0.46
+    hwire metal3 $yd [expr {$spx($net) - 0.5}] [expr {$xj + 0.25}] 0.4
+    lappend gyr_rows [dict create [list D$k $net] [list $yd [expr {$spx($net) - 0.5}] $xj 0.4]]
+    set yprev_bot [expr {$yd - 1.0}]
+    incr k
+}
 set reach_up 0.0
 
 # ---- last row: the g drivers and the references, drawn in place
@@ -1314,22 +1358,14 @@ foreach net $spine_nets {
 set hx [expr {$spw(x) / 2.0}]
 rect metal4 [expr {$spx(x) - $hx}] [lindex $spy(x) 1] [expr {$spx(x) + $hx}] [expr {$cs_cy + $xs_w / 2.0}]
 rect metal4 [expr {$gyr_x - 0.1}] [expr {$cs_cy - $xs_w / 2.0}] [expr {$spx(x) + $hx}] [expr {$cs_cy + $xs_w / 2.0}]
-# x: metal5 over its spine below the y strap, a via4 row every 5 um
-set x5_top [expr {$y_y1 - 2.0}]
-rect metal5 [expr {$spx(x) - $hx}] [expr {[lindex $spy(x) 0] - 0.5}] [expr {$spx(x) + $hx}] $x5_top
-for {set yv [expr {[lindex $spy(x) 0] + 0.2}]} {$yv < $x5_top - 0.8} {set yv [expr {$yv + 5.0}]} {
-    via 4 $spx(x) $yv [expr {$spw(x) - 0.6}] 1.18
-}
-set spine5(x) $x5_top
-set spine5(y) 1e9
-# y: metal5 over its metal4 spine, a via4 row every 5 um, up to the plate's strap
+set spine5(x) -1e9
+set spine5(y) -1e9
+# y: its metal4 spine up to the plate's strap, via4s where the strap crosses it
 set hy [expr {$spw(y) / 2.0}]
 set ytop_y [expr {$y_y1 + $ys_w}]
 rect metal4 [expr {$spx(y) - $hy}] [lindex $spy(y) 0] [expr {$spx(y) + $hy}] $ytop_y
-rect metal5 [expr {$spx(y) - $hy}] [expr {[lindex $spy(y) 0] - 0.5}] [expr {$spx(y) + $hy}] $ytop_y
-set nv4y 0
-for {set yv [expr {[lindex $spy(y) 0] + 0.2}]} {$yv < $ytop_y - 0.8} {set yv [expr {$yv + 5.0}]} {
-    via 4 $spx(y) $yv [expr {$spw(y) - 0.6}] 1.18
+for {set yv [expr {$y_y1 + 1.0}]} {$yv < $ytop_y - 0.8} {set yv [expr {$yv + 2.0}]} {
+    via 4 $spx(y) $yv [expr {$spw(y) - 0.3}] 1.18
 }
 rect metal5 $gyr_x $y_y1 [expr {$spx(y) + $hy}] $ytop_y
 # vdd and vss: from the bank's bands, metal4 drops right of the driver row go below the
