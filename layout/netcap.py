@@ -16,7 +16,9 @@ with open(path) as f:
         t = line.split()
         if len(t) < 4 or not t[0].upper().startswith("C"):
             continue
-        a, b, v = t[1], t[2], float(t[3])
+        a, b, v = t[1], t[2], t[3]
+        mult = {"f": 1e-15, "a": 1e-18, "p": 1e-12}.get(v[-1].lower(), None)
+        v = float(v[:-1]) * mult if mult else float(v)
         for n in nets:
             if a == n and b != n:
                 to[n][b] += v

@@ -518,6 +518,8 @@ proc srow_mos {name type w l nf pins x0 yc} {
     set bx [expr {$nf * $pch / 2.0 + ($ispm ? 0.325 : 0.145)}]
     set by [expr {$w / 2.0 + ($ispm ? 0.5 : 0.44)}]
     box [g [expr {$cx-$bx}]]um [g [expr {$yc-$by}]]um [g [expr {$cx-$bx}]]um [g [expr {$yc-$by}]]um
+    set sd [pside $nd]; set ss [pside $ns]; set sg [pside $ng]
+    set direct [expr {$nf == 1 && $sg ne $sd && $sg ne $ss}]
     if {!$::dry} {
         set p [sky130::sky130_fd_pr__${type}_defaults]
         foreach {k v} [list w $w l $l nf $nf guard 0] { dict set p $k $v }
@@ -533,8 +535,6 @@ proc srow_mos {name type w l nf pins x0 yc} {
     set hs [expr {min(0.64, $hw - 0.08)}]
     set ylo [expr {$yc - $hw + 0.03 + $hs / 2.0}]
     set yhi [expr {$yc + $hw - 0.03 - 0.16}]
-    set sd [pside $nd]; set ss [pside $ns]; set sg [pside $ng]
-    set direct [expr {$nf == 1 && $sg ne $sd && $sg ne $ss}]
     if {$sd eq "T"} { set yd $yhi; set ys $ylo; set hd 0.32; set hsv $hs } else { set yd $ylo; set ys $yhi; set hd $hs; set hsv 0.32 }
     if {$nf == 1} {
         # one column each: both on the level away from a direct gate via, else on the drain's
@@ -556,9 +556,17 @@ proc srow_mos {name type w l nf pins x0 yc} {
     if {$direct} {
         # the gate's own contact, on the side its pin goes; the other one's metal1 grown
         set yg [expr {$sg eq "T" ? $gt + 0.05 : $gb - 0.05}]
-        via 1 $g0 $yg 0.26 0.26
         padfill $g0 [expr {$sg eq "T" ? $gb : $gt}]
-        want $sg $ng $g0 $yg
+        if {[info exists ::gate_at($ng)]} {
+            # the same gate on the device just before (xa's halves): joined on metal1, one riser
+            lassign $::gate_at($ng) xp yp
+            hwire metal1 $yg [expr {$xp - 0.13}] [expr {$g0 + 0.13}] 0.26
+            unset ::gate_at($ng)
+        } else {
+            via 1 $g0 $yg 0.26 0.26
+            want $sg $ng $g0 $yg
+            if {$ng in {x y}} { set ::gate_at($ng) [list $g0 $yg] }
+        }
     } else {
         # gates strapped over both contact rows, joined right of the device
         set xg [expr {$cx + $nf * $pch / 2.0 + 0.45 + 2 * $sp}]
@@ -660,6 +668,7 @@ proc item_h {it devs} {
 # round the pfets' group, mim_here where the MIM's plate starts (it covers the devices after
 # it), gap; returns the x after the row.
 proc srow_draw {items devs x0 yc {align C}} {
+    array unset ::gate_at
     set x $x0
     set yrow $yc
     foreach it $items {
@@ -973,7 +982,7 @@ rect metal5 $y_x2 $y_y1 $gyr_x [expr {$y_y1 + $ys_w}]
 # ==== gyrator: the references and g drivers on one row, then the slices, eight a row; nets
 # shared by rows run on metal4 spines at the left, which x (from C_s), y (from the plate),
 # vdd and vss (from the bank's bands) reach
-set spine_nets {x y vdd vss vref vcas vcn pb vbt e0 e1 e2 e3 g0n g1n g2n g3n}
+set spine_nets {x vdd y vss vref vcas vcn pb vbt e0 e1 e2 e3 g0n g1n g2n g3n}
 set xl [expr {$gyr_x + 0.1}]
 foreach net $spine_nets {
     set w [expr {[info exists spine_w($net)] ? $spine_w($net) : 0.6}]
@@ -991,7 +1000,7 @@ foreach p $slice_ports { dict set ports_map $p $p }
 # above (its B side) and of the row below (its T side); a net met in more than one row is
 # joined by a metal4 jumper across the rows. The MIM lies over the resistors of the third row.
 set slice_rows {
-    {nwell_on ntap xpx nwell_off xm3c xb_0 xa xb_1}
+    {nwell_on ntap xpx nwell_off xm3c xb_0 xa_0 xa_1 xb_1}
     {nwell_on ntap xgp nwell_off xtg xtd xt ptap}
     {xm3 xs3 ptap mim_here xry xrx xrs3}
     {nwell_on ntap xpy nwell_off xc xrf xgn ptap}
@@ -999,13 +1008,13 @@ set slice_rows {
 # the edge rows' devices stand on the edge side, near their strap
 set row_align {T C C B}
 set nrows_s [llength $slice_rows]
-# gm1's pair common-centroid as B A B: xb split in halves round xa, whose gate (x) then takes
-# one riser
+# gm1's pair common-centroid as B A A B: the halves of xa side by side, their gates (x) joined
+# on metal1 to one riser
 set sdevs {}
 foreach d $slice_devs {
     lassign $d name type w l nf pins
-    if {$name eq "xb"} {
-        lappend sdevs [list xb_0 $type $w $l [expr {$nf / 2}] $pins] [list xb_1 $type $w $l [expr {$nf / 2}] $pins]
+    if {$name in {xa xb}} {
+        lappend sdevs [list ${name}_0 $type $w $l [expr {$nf / 2}] $pins] [list ${name}_1 $type $w $l [expr {$nf / 2}] $pins]
     } else {
         lappend sdevs $d
     }
@@ -1092,7 +1101,8 @@ foreach pass {size dry real} {
         if {$pass eq "real"} { puts [format "layout slice row %d: %.2f um long, %.2f um high, channel reach above %.2f below %.2f" $r $xe [expr {$et($r) - $eb($r)}] $reachT($r) $reachB($r)] }
     }
     if {$pass eq "size"} {
-        set sl_w [expr {max($xmax, [lindex $::mim_range 1] + 0.3) + 0.3}]
+        # the right margin keeps the enables' edge jumpers (0.45 um in) off the MIM
+        set sl_w [expr {max($xmax + 0.3, [lindex $::mim_range 1] + 1.1)}]
         # jumper columns: 0.8 um apart, clear of the MIM's metal4 and of the enables' edges
         lassign $::mim_range mx1 mx2
         set slots {}
@@ -1208,7 +1218,8 @@ for {set r 0} {$r < $nar} {incr r} {
         set xi [expr {$arr_x + $j * $sl_w}]
         set slx($i) $xi
         box [g $xi]um [g $Yr]um [g $xi]um [g $Yr]um
-        if {$o == 1} {
+        if {[info exists ::env(TRAP_NO_SLICES)]} {
+        } elseif {$o == 1} {
             getcell trap_slice child 0 0 parent [g $xi]um [g $Yr]um
         } else {
             getcell trap_slice v child 0 0 parent [g $xi]um [g $Yr]um
@@ -1392,6 +1403,14 @@ foreach p {g0 g1 g2 g3 vbt} {
             break
         }
     }
+}
+
+# ==== internal nets probed from the level above (xtrap.x, xtrap.y): labels on their straps
+foreach net {x y} {
+    set k [lindex [lsort -real -index 1 -decreasing [dict keys $straps]] [lsearch -index 0 [lsort -real -index 1 -decreasing [dict keys $straps]] $net]]
+    set ys [lindex $k 1]
+    box [g [expr {$arr_x + 0.5}]]um [g [expr {$ys - 0.1}]]um [g [expr {$arr_x + 0.7}]]um [g [expr {$ys + 0.1}]]um
+    label $net c metal3
 }
 
 # ==== ports
