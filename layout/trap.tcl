@@ -83,9 +83,12 @@ for {set k 0} {$k < 4} {incr k} {
 set slices_per_row 8
 # wide tracks: the notch path (x, y) and the supplies
 array set track_w {x 1.0 y 1.0 vdd 1.5 vss 1.5}
+# x and y: strap and spine widths (um), the trade between their wiring capacitance and rseries
+foreach {k v} [list x [expr {[info exists env(TRAP_XY_STRAP)] ? $env(TRAP_XY_STRAP) : 1.0}]] { set track_w(x) $v; set track_w(y) $v }
 # the wide tracks nearest the row first: vdd between x and y keeps them apart
 set track_order {x vdd vss y}
 array set spine_w {x 1.5 y 1.5 vdd 2.0 vss 2.0}
+if {[info exists env(TRAP_XY_SPINE)]} { set spine_w(x) $env(TRAP_XY_SPINE); set spine_w(y) $env(TRAP_XY_SPINE) }
 
 # ---- floorplan (um)
 set py [expr {$sz(unit_w) + 1.6}]   ;# bank row pitch: capm.11 keeps unrelated metal3 1.34 um from a MIM
@@ -988,7 +991,8 @@ foreach net $spine_nets {
     set w [expr {[info exists spine_w($net)] ? $spine_w($net) : 0.6}]
     set spx($net) [expr {$xl + $w / 2.0}]
     set spw($net) $w
-    set xl [expr {$xl + $w + 0.5}]
+    # x and y keep 2 um from their neighbours
+    set xl [expr {$xl + $w + ($net in {x y vdd} ? 2.0 : 0.5)}]
 }
 set arr_x [expr {$xl + 0.6}]
 set ports_map {}
