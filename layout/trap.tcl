@@ -1004,7 +1004,7 @@ foreach p $slice_ports { dict set ports_map $p $p }
 # above (its B side) and of the row below (its T side); a net met in more than one row is
 # joined by a metal4 jumper across the rows. The MIM lies over the resistors of the third row.
 set slice_rows {
-    {nwell_on ntap xpx nwell_off xm3c xb_0 xa_0 xa_1 xb_1}
+    {nwell_on ntap xpx nwell_off xm3c xb_0 xa_0 xa_1 xb_1 ptap}
     {nwell_on ntap xgp nwell_off xtg xtd xt ptap}
     {xm3 xs3 ptap mim_here xry xrx xrs3}
     {nwell_on ntap xpy nwell_off xc xrf xgn ptap}
@@ -1172,6 +1172,7 @@ set sl_h [expr {$Xs - $Ys}]
 puts "layout trap_slice: [format %.2f $sl_w] x [format %.2f $sl_h] um (strap to strap)"
 if {[info exists ::env(TRAP_SLICE_DRC)]} {
     load trap_slice
+    if {$::env(TRAP_SLICE_DRC) eq "full"} { drc style drc(full) }
     select top cell
     drc catchup
     drc check
@@ -1491,8 +1492,9 @@ rs_via   "sources: via3 band to strap" via3 $nv3
 rs_strap "sources: band and strap to the pin" m3 [expr {($row_x2 - $band_x1) / 4.0}] [expr {$vss1_y2 - $vss1_y1}] 2
 puts "rseries = [format %.3f $rseries] ohm"
 
-# ==== check and write
+# ==== check and write (Magic's full rules, as signoff runs them)
 select top cell
+drc style drc(full)
 drc catchup
 drc check
 set nerr 0

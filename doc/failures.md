@@ -281,9 +281,7 @@ ring, is 78 x 56 um, so 31 of them make 626 um rows: x carries 2.19 pF and y 2.4
 cell (Im Z negative from 0.5 to 8 GHz at tt), while the same cell's schematic gives f(0)/f(31)
 1.68 at tt. Narrow x and y tracks (1 um, no overlays) halved that (x 0.74, y 0.88 pF, most of it
 to vdd, vss and vref alongside) and raised rseries to 6.8 ohm, still with no notch. Cause: the
-wire length of x and y is 31 slice widths. Open: trap_slice must be drawn compact (devices
-sharing diffusion and wells, two or more device rows, x and y devices grouped), to a few tens of
-um a slice; rseries and trap.wiring_fF show both sides of the trade.
+wire length of x and y is 31 slice widths. Fix (second pass): trap_slice redrawn compact, see Y15.
 
 **Y7. Rows overlapped after the x and y tracks were widened** (Magic: via2.2 at two slices). The
 dry run that sizes each row coloured its tracks without the spines' forced spans, so it counted
@@ -304,6 +302,68 @@ copy with g0..g3 added, tt): Im Z stayed negative from 0.5 to 8 GHz, x sat at 1.
 0.11 V with vbt from the bench's diode (0.868 V). The same measure finds a series RLC's
 resonance (2.456 GHz for 30 nH, 140 fF). The trap's rebuild (slices, g0..g3) is what the row will
 judge; this cell is to be replaced.
+
+**Y11. Unguarded generator cells land 0.125 um off** (Magic, trap_slice alone: 191 met1.2 and
+152 met2.2, first drawing of the compact slice). Without a guard ring the generator's cell box is
+the diffusion (nfet) or the well (pfet), not the implants, so a device placed by its implant
+extent sat 0.125 um left of the via columns drawn for it. Fix: each device is placed by the
+generator's own box (diffusion + 0.145 um, or the well); resistors by their body.
+
+**Y12. Vias in one device's columns.** On nf = 1 devices a gate via taken straight up met the
+source and drain vias 0.085 um away (met2.2), and its metal1 came 0.115 um from the drain's
+(met1.2); risers of one device going the same way, 0.44 um apart, left 0.04 um between their via2
+pads. Fix: a direct gate via 0.05 um out from its contact with the source and drain vias on the
+far level; risers going one way spread 0.15 um each side (their pads then 0.74 um apart) and the
+gate column moved out by the same. Resistors keep 0.48 um from diffusion (poly.9) by 0.3 um more
+before each.
+
+**Y13. Shorts and spacing at the array level.** A metal4 overlay of the x and y straps crossed
+the 15 other spines (LVS: vdd and vss shorted through the substrate's net, vdd and vbt too);
+always-on runs tied en and enb to their supplies at one x (met3.2, and en to enb); a MIM's
+bottom-plate riser 0.26 um from the next slice's en jumper (met4.2); the last row's enb drop,
+0.45 um in from the slice's right edge, ran through the MIM (LVS: g0n and g1n merged with a
+slice's s3w). Fix: no overlay over the spines; en ties at a run's first slice, enb at its last;
+jumper columns from 1.5 um; the slice's right edge 1.1 um past its MIM.
+
+**Y14. A shared strap counted twice** (`make layout`: "x: in the gyrator, spine and 3 straps").
+The y of the strap that rows 1 and 2 share came out of two sums that differ in the last digit,
+so the straps' table held it twice. Fix: strap keys rounded to 1 nm.
+
+**Y16. N-diffusion 15 um from a p-tap** (`signoff run signoff/trap.toml`, Magic's full rules: 344
+of LU.2; `make layout` checked with Magic's fast rules, which leave LU.2 out). The slice's top row
+had lost its substrate tap to save 0.9 um, and its nfets were up to 16 um from the next row's.
+Fix: the tap back at the top row's end (inside the width the MIM sets); `make layout` and the
+slice's own check now run Magic's full rules.
+
+**Y15. The compact gyrator still loads x and y far above the bank's budget** (C-only extraction
+by `signoff extract`, layout/netcap.py; bank bench by `signoff sim signoff/trap.toml bank
+--corner tt`). trap_slice is now 14.8 x 54.4 um: four rows of unguarded devices with one well
+and tap per group, x's devices (xpx, xm3c, xa) on the top row under x's strap and y's (xpy, xc,
+xrf) on the bottom row over y's, gm1's pair B A A B, channels between rows with metal4 jumpers for
+nets met in several rows, the MIM over the third row's resistors. The array is three rows of 11,
+10 and 10 slices, the middle one mirrored, so one x strap and one y strap are shared by two rows
+(165 x 165 um). Steps, x and y wiring and rseries:
+
+| step | x fF | y fF | rseries ohm |
+|---|---|---|---|
+| first pass, 78 x 56 um slices (Y6) | 2190 | 2492 | 1.07 |
+| compact slice, 1 um straps doubled on metal4, 4 um spines on metal4 and metal5 | 189 | 290 | 3.53 |
+| straps on metal3 alone, 1.5 um spines on metal4 alone | 151 | 222 | 6.39 |
+| gm1's pair B A A B (one gate riser), edge rows on their strap | 147 | 224 | 6.22 |
+| x, vdd and y spines 2 um apart (x-y 12 -> 3 fF) | 143 | 211 | 6.26 |
+| the same with 2.5 um straps and 4 um spines | 165 | 242 | 2.67 |
+
+Without the slices (their instances left out) x carries 69 fF and y 141 fF (41 fF of it to the
+bank's k nodes): the slices' own contacts and risers add about 2.5 fF each on x and on y, three
+connections a slice, and the straps about 0.1 fF/um, mostly fringe. At tt the extracted trap
+(143/211 fF) has its notch at 1.42 GHz (code 0) and 1.15 GHz (code 31), f(0)/f(31) 1.24, against
+3.44 and 2.05 GHz, 1.68, on the schematic. By the schematic's split (C_y at code 0 about 91 fF,
+the bank's swing 1.82 times that) 1.55 allows about 27 fF of fixed wiring on y. Cause: the
+wiring floor of 31 slices, 93 device connections on x and as many on y, is well above the
+budget that cells/trap.sp leaves; and the straps' resistance and capacitance trade against each
+other. Open: cells/trap.sp to carry about 150-200 fF on y and 150 fF on x (bank units near
+3.4 um for 1.55, or fewer, larger slices); rseries over 1 ohm until the straps are fed from the
+array's middle.
 
 ## Benches and tools
 
