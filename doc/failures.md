@@ -329,12 +329,6 @@ jumper columns from 1.5 um; the slice's right edge 1.1 um past its MIM.
 The y of the strap that rows 1 and 2 share came out of two sums that differ in the last digit,
 so the straps' table held it twice. Fix: strap keys rounded to 1 nm.
 
-**Y16. N-diffusion 15 um from a p-tap** (`signoff run signoff/trap.toml`, Magic's full rules: 344
-of LU.2; `make layout` checked with Magic's fast rules, which leave LU.2 out). The slice's top row
-had lost its substrate tap to save 0.9 um, and its nfets were up to 16 um from the next row's.
-Fix: the tap back at the top row's end (inside the width the MIM sets); `make layout` and the
-slice's own check now run Magic's full rules.
-
 **Y15. The compact gyrator still loads x and y far above the bank's budget** (C-only extraction
 by `signoff extract`, layout/netcap.py; bank bench by `signoff sim signoff/trap.toml bank
 --corner tt`). trap_slice is now 14.8 x 54.4 um: four rows of unguarded devices with one well
@@ -364,6 +358,12 @@ budget that cells/trap.sp leaves; and the straps' resistance and capacitance tra
 other. Open: cells/trap.sp to carry about 150-200 fF on y and 150 fF on x (bank units near
 3.4 um for 1.55, or fewer, larger slices); rseries over 1 ohm until the straps are fed from the
 array's middle.
+
+**Y16. N-diffusion 15 um from a p-tap** (`signoff run signoff/trap.toml`, Magic's full rules: 344
+of LU.2; `make layout` checked with Magic's fast rules, which leave LU.2 out). The slice's top row
+had lost its substrate tap to save 0.9 um, and its nfets were up to 16 um from the next row's.
+Fix: the tap back at the top row's end (inside the width the MIM sets); `make layout` and the
+slice's own check now run Magic's full rules.
 
 ## Benches and tools
 
