@@ -1184,6 +1184,7 @@ if {[info exists ::env(TRAP_SLICE_DRC)]} {
             puts "slicedrc   at $um"
         }
     }
+    drc style drc(fast)
 }
 set ::incl {}
 load trap
@@ -1492,7 +1493,11 @@ rs_via   "sources: via3 band to strap" via3 $nv3
 rs_strap "sources: band and strap to the pin" m3 [expr {($row_x2 - $band_x1) / 4.0}] [expr {$vss1_y2 - $vss1_y1}] 2
 puts "rseries = [format %.3f $rseries] ohm"
 
-# ==== check and write (Magic's full rules, as signoff runs them)
+# ==== write, then check with Magic's full rules as signoff runs them (the GDS is written first:
+# under drc(full) Magic writes the high-resistance poly as generic poly resistors)
+file mkdir build/layout
+gds write build/layout/trap.gds
+puts "layout written build/layout/trap.gds"
 select top cell
 drc style drc(full)
 drc catchup
@@ -1510,7 +1515,4 @@ foreach {why boxes} [drc listall why] {
     }
 }
 puts "layout trap: $nunits bank units, Magic DRC errors $nerr"
-file mkdir build/layout
-gds write build/layout/trap.gds
-puts "layout written build/layout/trap.gds"
 quit -noprompt
