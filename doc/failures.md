@@ -346,12 +346,16 @@ nets met in several rows, the MIM over the third row's resistors. The array is t
 | gm1's pair B A A B (one gate riser), edge rows on their strap | 147 | 224 | 6.22 |
 | x, vdd and y spines 2 um apart (x-y 12 -> 3 fF) | 143 | 211 | 6.26 |
 | the same with 2.5 um straps and 4 um spines | 165 | 242 | 2.67 |
+| the same with 1 um straps and 4 um spines | 149 | 222 | 3.97 |
+| a substrate tap on the top row (Y16), 1 um straps, 1.5 um spines | 143 | 212 | 6.32 |
+| the same in two array rows of 16 and 15 sharing y (237 x 110 um) | 162 | 185 | 7.14 |
 
 Without the slices (their instances left out) x carries 69 fF and y 141 fF (41 fF of it to the
 bank's k nodes): the slices' own contacts and risers add about 2.5 fF each on x and on y, three
 connections a slice, and the straps about 0.1 fF/um, mostly fringe. At tt the extracted trap
-(143/211 fF) has its notch at 1.42 GHz (code 0) and 1.15 GHz (code 31), f(0)/f(31) 1.24, against
-3.44 and 2.05 GHz, 1.68, on the schematic. By the schematic's split (C_y at code 0 about 91 fF,
+(143/212 fF) has its notch at 1.44 GHz (code 0) and 1.16 GHz (code 31), f(0)/f(31) 1.24, against
+3.44 and 2.05 GHz, 1.68, on the schematic; the two-row array (y 185 fF) gives 1.25 and stays
+unused for its 2:1 shape and the more on x. By the schematic's split (C_y at code 0 about 91 fF,
 the bank's swing 1.82 times that) 1.55 allows about 27 fF of fixed wiring on y. Cause: the
 wiring floor of 31 slices, 93 device connections on x and as many on y, is well above the
 budget that cells/trap.sp leaves; and the straps' resistance and capacitance trade against each
@@ -364,6 +368,11 @@ of LU.2; `make layout` checked with Magic's fast rules, which leave LU.2 out). T
 had lost its substrate tap to save 0.9 um, and its nfets were up to 16 um from the next row's.
 Fix: the tap back at the top row's end (inside the width the MIM sets); `make layout` and the
 slice's own check now run Magic's full rules.
+
+**Y17. LVS saw 128 generic poly resistors** (`signoff run signoff/trap.toml --only lvs`, after
+`make layout` was set to check with Magic's full rules). Switching Magic to its drc(full) style
+before `gds write` changed how it wrote the high-resistance poly, and every res_high_po came out
+as res_generic_po. Fix: the GDS is written first, then the style is switched for the count.
 
 ## Benches and tools
 
