@@ -78,6 +78,61 @@ rather than the trap. Kept as a design rule: the reset-code centre must sit with
 codes of the notch at every corner, or the first step needs a wider comparison. Open at the
 corners (the centre spread of T10).
 
+**T13. The first sliced trap: centre 0.93 GHz and R_net -183 ohm at code 16, g = 6, tt.** Scratch
+decks of the trap with the bias block, driven at out by an AC current (as the tune bench's
+trap-alone part), and probes that break the loop by AC shorts at x or y. Cause: 31 slices hang
+on x and y whether on or off; with 8 um pair devices and 8 um pfet sources a slice put about 8 fF
+on x and 6 fF on y (C_x 257 fF, C_y 436 fF), and x's parallel resonance (L with C_x) sat at
+1.2 GHz. Fix: pair devices of 2 um at 20 uA/um, sources of 3-4 um at l = 0.35, cascodes of
+2 um, the notch device as a 2 um lvt: C_x about 130 fF, C_y about 300 fF at code 16.
+
+**T14. R_net -150 ohm with no lead: the loop lags about 30 degrees at 2.44 GHz** (the same
+probes: the pair 12 degrees, of which its tail node about 9; Mb's cascode 7; the notch device,
+its cascode and R_f 8-11). A C_ff share from x to y would need about 130 fF in all, doubling
+C_x. Fix: the lead moved into gm2, a MIM across each slice's degeneration (off with its slice,
+so its ratio to gm holds at every g); the tail switched at its gate instead of in series (the
+switch's capacitance on the tail node was the pair's largest lag: R_net +65 ohm at the same
+lead); R_f's share from 1.5 to 0.8 kohm.
+
+**T15. Sources and reference stacks starved at ss_hot, 1.71 V.** The x source had 0.44 V against
+a saturation voltage of 0.43 V, Mb and the tail sat in triode, and the pfet feeds of the vcas
+and vcn stacks had 0.19 V: g_x 1.0 mS and g_y 1.2 mS at x and y, R_net +46 ohm (scratch probes,
+ss_hot, g = 15). Fix: the stacks fed from a wide, undegenerated pfet diode of their own (pf),
+the sources' degeneration 0.12 V and l = 0.35, Mb's drain 0.3 V above the tail node, the
+tail's node 0.07 V above its saturation voltage.
+
+**T16. R_net at the notch moves with the corner: -38 ohm at ss_hot, -13 at ss_cold, +3 at tt,
++66 at ff_cold** (scratch decks, each corner at its g by the AC rule: 13, 6, 6, 0; the tune
+bench at tt in the results). At each corner R_net hardly depends on g (tt: -11.5, -13.2 and
+-11.7 ohm at g = 3, 6 and 10, each at its notch code), so the slices keep the ratios; the
+spread is physics. Cause: near the notch dR_net/dphase = Z0 per radian, about 8 ohm per degree,
+so the 10 ohm window asks the lead to follow the loop's lags within about 1 degree over the
+corners; the degeneration bypass's lead follows R_s3 C_b and gm R_s3, the lags follow the
+devices' f_T, and ff_cold has about 8 degrees more net lead than tt. Attempts: (1) poly
+degeneration with a MIM bypass (above); (2) Mb at l = 0.3 with no cascode (less lag, but g_y
++0.3 mS and the same spread); (3) the headroom variants of T15, which moved ss_hot from +46 to
+-38 ohm. Left with these figures. A fix needs a lead of the form C/gm (C_ff-like) that costs
+less capacitance on x than a share of C_ff from x to y does.
+
+**T17. R_net falls with frequency: -65 ohm at code 0 (3.5 GHz), tt, g = 6, against -Z_th/2,
+about -39 ohm** (scratch decks). The bypass lead saturates above about 2 GHz while the lags
+grow with frequency. The trap alone with out behind 1 kohm oscillated at code 0, ss_cold,
+g = 15, after a supply ramp (x settled at 1.39 V against its .op 1.09 V); with out behind
+80 ohm (the LNA's Z_th) the ramp ends within 0.03 % of the .op. Open: the same fix as T16.
+
+**T18. Noise at x 28 mS at 3.1 GHz (tt, g = 6, the x source and the bias feed included) against
+about 5 mS** (scratch .noise: short-circuit current at x through a noiseless 1 ohm). Cause: the
+bypass leaves the notch device undegenerated at RF, and y's noise (pair, y source) reaches x
+multiplied by (gm2 / w C_y)^2, about 1 at 3.1 GHz. Tried: a smaller bypass (17-20 mS, but the
+centre 12-14 % lower and R_net +30 ohm); the pair at 140 uA (23-27 mS). Open; the nf row at
+the whole circuit decides how far it matters.
+
+**T19. The notch devices cannot carry twice the blocker's notch current.** Whole circuit, AC at
+2.44 GHz at the best code (tt, g = 6): 1.76 mA peak per volt of EMF in calibration mode, 39.7
+mA per volt in normal operation, so 0.20 mA peak under the calibration tone and 2.5 mA under
+the -20 dBm blocker. The notch devices carry 32 uA a slice, 0.54 mA at 17 slices: 2.7 times the
+calibration peak, a fifth of twice the blocker's (5 mA would cost about 9 mW). Open.
+
 ## LNA and bias
 
 **L1. Model bins broken at W = 6 um.** An nfet of 3 um x 2 fingers carried a tenth of the expected
