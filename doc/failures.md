@@ -116,9 +116,16 @@ less capacitance on x than a share of C_ff from x to y does.
 
 **T17. R_net falls with frequency: -65 ohm at code 0 (3.5 GHz), tt, g = 6, against -Z_th/2,
 about -39 ohm** (scratch decks). The bypass lead saturates above about 2 GHz while the lags
-grow with frequency. The trap alone with out behind 1 kohm oscillated at code 0, ss_cold,
-g = 15, after a supply ramp (x settled at 1.39 V against its .op 1.09 V); with out behind
-80 ohm (the LNA's Z_th) the ramp ends within 0.03 % of the .op. Open: the same fix as T16.
+grow with frequency. The trap alone with out behind 1 kohm oscillated at code 0 after a supply
+ramp from 0 in 1 us (x settled at 1.39 V against its .op 1.09 V at ss_cold, g = 15; 1.32 V
+against 1.11 V at ss_hot, g = 13); with out behind 80 ohm (the LNA's Z_th) the same ramps end
+within 0.03 % of the .op, and at code 16 within 0.4 % even behind 1 kohm (scratch ramp decks of
+the trap with the bias block, every corner). Open: the same fix as T16.
+
+**T20. Z0 at the notch 360-380 ohm at the ss corners and about 495 ohm at ff_cold, against
+400-500** (scratch decks; 424-436 ohm at tt). Z0 = (C_s + C_x) / (w C_s^2) follows the MIM's
++11.5 % and -11.1 % and the device capacitance on x, a spread of +-16 % against a window of
++-11 %. Open: the window cannot hold both ends; a smaller C_s would centre it.
 
 **T18. Noise at x 28 mS at 3.1 GHz (tt, g = 6, the x source and the bias feed included) against
 about 5 mS** (scratch .noise: short-circuit current at x through a noiseless 1 ohm). Cause: the
