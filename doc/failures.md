@@ -120,7 +120,13 @@ grow with frequency. The trap alone with out behind 1 kohm oscillated at code 0 
 ramp from 0 in 1 us (x settled at 1.39 V against its .op 1.09 V at ss_cold, g = 15; 1.32 V
 against 1.11 V at ss_hot, g = 13); with out behind 80 ohm (the LNA's Z_th) the same ramps end
 within 0.03 % of the .op, and at code 16 within 0.4 % even behind 1 kohm (scratch ramp decks of
-the trap with the bias block, every corner). Open: the same fix as T16.
+the trap with the bias block, every corner). In the whole circuit at code 0 (tt, g = 6, AC
+0.8-6 GHz) |v(out)| over half the EMF peaks at 47 near 3.5 GHz: R_net + Z_th is nearly zero
+there, so the circuit is close to oscillating at code 0 and the notch the tune bench finds
+there is a shallow dip at 3.0 GHz (T21). A shared C_ff from x to y (20-35 fF, with more bypass
+to hold R_net at the notch) did not flatten R_net over frequency (-51 to -61 ohm at code 0).
+Open, and the first thing to fix: a lead that grows with frequency (C_ff-like) against lags
+that do.
 
 **T20. Z0 at the notch 360-380 ohm at the ss corners and about 495 ohm at ff_cold, against
 400-500** (scratch decks; 424-436 ohm at tt). Z0 = (C_s + C_x) / (w C_s^2) follows the MIM's
@@ -139,6 +145,19 @@ the whole circuit decides how far it matters.
 mA per volt in normal operation, so 0.20 mA peak under the calibration tone and 2.5 mA under
 the -20 dBm blocker. The notch devices carry 32 uA a slice, 0.54 mA at 17 slices: 2.7 times the
 calibration peak, a fifth of twice the blocker's (5 mA would cost about 9 mW). Open.
+
+**T21. Tune rows at tt with the sliced trap: tune_span 18.4 %, calm_shift 0.41 %, tone_shift
+2.07 %** (tune bench, tt, g = 6; best code 17, R_net +2.2 ohm there, +1.7 and -0.3 ohm at the
+best codes of g + 1 and g - 1, Z0 430 ohm, f16 2.47 GHz). The trap alone spans 1.68:1
+(3.5 to 2.09 GHz), but in the whole circuit code 0's notch is lost to the negative R_net of
+T17, so f(0) reads 3.0 GHz. The tone shift: the slices' bias (40 uA a pair side, 32 uA a notch
+device) is about half the first cut's, so the pair and the notch devices compress more under
+the calibration tone (0.20 mA peak at the notch). Open with T16 and T17.
+
+**T22. The tune bench did not finish within its 10 minutes at tt with the 31-slice trap** (signoff
+sim, three helpers on the machine): the seven 30 ns tone transients of the whole circuit took
+about 15 minutes, the whole bench about 22. The figures of T21 are from a run with more
+patience. The bench's minutes are the project configuration's (for the lead).
 
 ## LNA and bias
 
