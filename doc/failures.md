@@ -125,8 +125,10 @@ the trap with the bias block, every corner). In the whole circuit at code 0 (tt,
 there, so the circuit is close to oscillating at code 0 and the notch the tune bench finds
 there is a shallow dip at 3.0 GHz (T21). A shared C_ff from x to y (20-35 fF, with more bypass
 to hold R_net at the notch) did not flatten R_net over frequency (-51 to -61 ohm at code 0).
-Open, and the first thing to fix: a lead that grows with frequency (C_ff-like) against lags
-that do.
+A bypass with its zero and pole higher (MIM 4.25 um, degeneration 1.8 kohm) gave -31 ohm at
+code 0 and +24 ohm at code 16 (trap alone, tt), but a centre 9 % lower; with about 20 % more
+gm it may hold both. Open, and the first thing to fix: a lead that grows with frequency
+against lags that do.
 
 **T20. Z0 at the notch 360-380 ohm at the ss corners and about 495 ohm at ff_cold, against
 400-500** (scratch decks; 424-436 ohm at tt). Z0 = (C_s + C_x) / (w C_s^2) follows the MIM's
