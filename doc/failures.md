@@ -159,7 +159,9 @@ the calibration tone (0.20 mA peak at the notch). Open with T16 and T17.
 **T22. The tune bench did not finish within its 10 minutes at tt with the 31-slice trap** (signoff
 sim, three helpers on the machine): the seven 30 ns tone transients of the whole circuit took
 about 15 minutes, the whole bench about 22. The figures of T21 are from a run with more
-patience. The bench's minutes are the project configuration's (for the lead).
+patience. The bench's minutes are the project configuration's (for the lead). The cal bench's search
+transient had reached 225 of its 690 ns after 11 minutes at tt and was stopped: no cal figures
+for this trap yet.
 
 ## LNA and bias
 
