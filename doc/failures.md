@@ -163,6 +163,30 @@ patience. The bench's minutes are the project configuration's (for the lead). Th
 transient had reached 225 of its 690 ns after 11 minutes at tt and was stopped: no cal figures
 for this trap yet.
 
+**T23. The gyrator's slices merged into five groups (the fix of T22's node count).** The 16
+always-on slices and the switched 8, 4, 2 and 1 are each one block (trap_g16 ... trap_g1): every
+device n times the slice's fingers and width, each resistor n slices' conductance at the drawable
+widths (1.41, 2.85, 5.73 um, two 5.73 um for 16, lengths set to the slices' resistance at tt),
+each lead MIM n slices' capacitance at tt. The kit's `mult` on res_high_po and cap_mim_m3_1 only
+enters the mismatch terms: ngspice gives the same resistance and capacitance at mult = 1 and 2,
+so a cell cannot write n in parallel as mult. Scratch decks of the trap and bias alone at tt,
+g = 6 (the tune bench's trap-alone part); codes 0 / 16 / 17 / 31:
+
+| cell | f16 GHz | R_net at 16, 17 ohm | Z0 at 16 ohm | R_net at 0 ohm | trap mW |
+|---|---|---|---|---|---|
+| 31 slices | 2.4713 | +0.4, +2.2 | 423.9 | -68.4 | 4.662 |
+| groups, each device's areas n times the slice's | 2.4642 | +1.0, +2.9 | 426.9 | | 4.662 |
+| groups, diffusions shared within a device | 2.4765 | +11.9, +13.8 | 428.5 | -53.6 | 4.662 |
+
+The groups are the slices within 0.3 % in f and 0.7 % in Z0 and 0.6 ohm in R_net when each
+device keeps n slices' junction areas; with the diffusion strips shared inside a merged device
+(as it is drawn: n + 1 strips for 2n fingers) ts, db, d3 and s3 lose about half their source
+junctions, the loop lags less and R_net rises by 11 ohm at every code (also at code 0, -68 to
+-54 ohm). The cell carries the shared areas. A first try at the groups, run without the kit's
+`ngbehavior=hsa` (the benches' .spiceinit sets it), failed BSIM4's parameter checks at w = 4,
+nf = 4, l = 0.15 (the 3-5 um bin chosen by total width, T3) and moved f16 by 8 %: scratch decks
+need the benches' .spiceinit.
+
 ## LNA and bias
 
 **L1. Model bins broken at W = 6 um.** An nfet of 3 um x 2 fingers carried a tenth of the expected
