@@ -37,63 +37,27 @@ xsb   sc1  sc1  vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.
 xcc   vbc  vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ================= gm trim =================
-* gm of 16 + g replica slices against C_int over 6 clock periods:
-*   reset   (trim_int high, and until the first clk rise after it falls): A and B shorted and held at
-*           vr; on each side a PMOS memory stores the slices' current, the replica's offset with it;
-*           the replica's input is zero; the comparator stores its offset, plates on tn and tp
-*   integrate (edges 1 to 7 after trim_int's fall): input v = n17 - n15 across the replica; the
-*           memories hold, so only the change, gm v, charges C_int: B - A ramps at gm v / C_int
-*   decide  (edge 7): input zero (A and B freeze), plates on A and B; edge 8 fires the latch
-*   trim_cmp = 1 when B - A passed V_t = n20 - n0, that is gm 6 T_clk / (a C_int) > 1, a = V_t / v = 10
-* Start and end of the integration are both rising clk edges through matched flops, so the
-* window does not depend on when trim_int falls within its cycle, nor on the clock's duty cycle.
+* 16 + g replica slices against C_int over 6 clock periods (edges 1 to 7 after trim_int falls):
+*   reset      A and B shorted and held at cm; each side's memory takes its share of the slices'
+*              current; the replica's inputs both on cm; the comparator stores its offset with
+*              its plates on tn and tp
+*   integrate  the replica's inputs on tn and tp: the memories hold, so only the change reaches
+*              C_int and B - A ramps at gm v / (m C_int)
+*   decide     inputs back on cm (A and B freeze), plates on A and B; edge 8 fires the latch
+* trim_cmp = 1 when B - A passed v = tp - tn itself, that is gm 6 T_clk / (m C_int) > 1.
+* Start and end of the window are rising clk edges through matched flops, so it does not depend
+* on when trim_int falls within its cycle, nor on the clock's duty cycle.
 
-* ---- trim references from pg (6.25 uA per 5 um finger) and vbt
-* string: v over two units (n15-n17, the replica's input), V_t over twenty (n0-n20)
-xps   n20  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* units of 960 ohm, 10 um wide: 280 um2 each for the ratio's match
-xu20  n20 n19 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu19  n19 n18 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu18  n18 n17 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu17  n17 n16 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu16  n16 n15 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu15  n15 n14 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu14  n14 n13 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu13  n13 n12 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu12  n12 n11 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu11  n11 n10 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu10  n10 n9  vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu9   n9  n8  vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu8   n8  n7  vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu7   n7  n6  vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu6   n6  n5  vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu5   n5  n4  vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu4   n4  n3  vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu3   n3  n2  vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu2   n2  n1  vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu1   n1  n0  vss sky130_fd_pr__res_high_po w=10 l=28.24
-* levels follow the slices' drain voltage (one Vgs of xmr): n10 = vr sits 0.32 V above it,
-* n16 (the replica's input common mode) 0.39 V above it
-xrsb  n0  nx   vss sky130_fd_pr__res_high_po w=0.5 l=23.56
-xdsb  nx  nx   vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* small on tn and tp: the plates' return kick settles within the reset
-xctn  n0  vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xctp  n20 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* vr: reset level of A and B, equal to n10 = (tn + tp) / 2, from its own branch so that the
-* reset's charge stays off the string
-xpvr  vr   pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrvr  vr   vrx  vss sky130_fd_pr__res_high_po w=0.5 l=77.71
-xdvr  vrx  vrx  vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcvr  vr   vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* vcp: PMOS cascode gate, a cascode replica's Vsg and 0.3 V below vdd (the fixed sources' Vsd)
-xnvp  vcp  vbt  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpvp  vcp  vcp  svp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrvp  vdd  svp  vss sky130_fd_pr__res_high_po w=0.5 l=45.1
-* pfx: gate of the fixed sources, at a low current density for a small Vdsat
-xnfx  pfx  vbt  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpfx  pfx  pfx  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xcfx  pfx  vdd  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xccp  vcp  vdd  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* ---- test voltage v = tp - tn, 250 mV: the replica's input and the comparator's threshold
+xps   tp   pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xrt1  tp   cm   vss sky130_fd_pr__res_high_po_1p41 l=20.5
+xrt2  cm   tn   vss sky130_fd_pr__res_high_po_1p41 l=20.5
+* cm follows an nfet's Vgs, as the replica's sources and tails do
+xrtb  tn   tx   vss sky130_fd_pr__res_high_po_0p69 l=30.7
+xdtb  tx   tx   vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctp  tp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xctn  tn   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccm  cm   vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ---- replica of the trap's gm1: 31 slices, 16 on whenever the trim runs, then 1, 2, 4, 8 on g0..g3
 xg00 ia ib da db ren  vbt vss bias_gm1
@@ -127,103 +91,78 @@ xg27 ia ib da db ren3 vbt vss bias_gm1
 xg28 ia ib da db ren3 vbt vss bias_gm1
 xg29 ia ib da db ren3 vbt vss bias_gm1
 xg30 ia ib da db ren3 vbt vss bias_gm1
-* switches on the analog nodes (0.7-1.3 V) are lvt: a regular gate leaves them near 17 kohm
-* at ss_cold and 1.71 V
-* input: zero (both on n16) except from edge 1 to edge 7 (ia on n17, ib on n15). The start
+* ---- replica input: both on cm except from edge 1 to edge 7 (ia on tn, ib on tp). The start
 * (gon rising) and the end (goff rising) each close one switch and open another, driven alike
-* from the rising outputs of two equal flops, so the window is 6 T_clk without a rise-fall skew;
-* the series pair is twice as wide, so both transitions see one switch's resistance
+* from the rising outputs of two equal flops; the series pair is twice as wide, so both
+* transitions see one switch's resistance. lvt: a regular gate leaves them near 17 kohm at
+* ss_cold and 1.71 V
 xa1n  ia  gon  ma  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa1p  ia  q1n  ma  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xa2n  ma  q7n  n17 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa2p  ma  goff n17 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xa3n  ia  q1n  n16 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa3p  ia  gon  n16 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa4n  ia  goff n16 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa4p  ia  q7n  n16 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2n  ma  q7n  tn  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2p  ma  goff tn  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa3n  ia  q1n  cm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa3p  ia  gon  cm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa4n  ia  goff cm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa4p  ia  q7n  cm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb1n  ib  gon  mb  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb1p  ib  q1n  mb  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xb2n  mb  q7n  n15 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xb2p  mb  goff n15 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xb3n  ib  q1n  n16 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb3p  ib  gon  n16 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xb4n  ib  goff n16 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb4p  ib  q7n  n16 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* memory: each side's source from vdd takes, in reset, all of the slices' current but the
-* fixed 40 uA that the cascode passes; its gate holds it while integrating. Its drain is
-* the cascode's source (low impedance), so its gds and drain swing do not matter; degenerated
-* so its stored gate noise and charge injection give little current
-xfa   da  gfa  sfa vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-xfb   db  gfb  sfb vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-xrfa  vdd sfa  vss sky130_fd_pr__res_high_po w=4 l=11.3
-xrfb  vdd sfb  vss sky130_fd_pr__res_high_po w=4 l=11.3
-xcfa  gfa vdd  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcfb  gfb vdd  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xsman gfa st   ap vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsmap gfa stb  ap vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsmbn gfb st   bp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsmbp gfb stb  bp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* regulated cascodes: the slices' drains held at one Vgs of xmr, so their gds takes none of the
-* signal (the replica measures the pair's gm1 into a fixed drain voltage), nor does the memory's
-xcaa  ap  rga  da  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xcab  bp  rgb  db  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmra  rga  da   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrb  rgb  db   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpra  rga  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xprb  rgb  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* fixed sources, cascoded: the integrating nodes' output resistance
-xpxa  kxa pfx  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xpxb  kxb pfx  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xpya  ap  vcp  kxa vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xpyb  bp  vcp  kxb vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* ap and bp reach the integrating nodes only while the block runs
+xb2n  mb  q7n  tp  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb2p  mb  goff tp  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb3n  ib  q1n  cm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb3p  ib  gon  cm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb4n  ib  goff cm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb4p  ib  q7n  cm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- replica drains: pfet diodes, mirrored by 1/m onto the integrating nodes (m = 4)
+xlda  da  da   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xldb  db  db   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xloa  ap  da   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xlob  bp  db   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* ---- memory: in reset each side's nfet takes the mirrored current as a diode; its gate holds
+* it while integrating, so only the change charges C_int. Degenerated, so its stored gate noise
+* and charge injection give little current
+xmma  ap  gma  sma vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmmb  bp  gmb  smb vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrma  sma vss  vss sky130_fd_pr__res_high_po_0p69 l=20.1
+xrmb  smb vss  vss sky130_fd_pr__res_high_po_0p69 l=20.1
+xcma  gma vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcmb  gmb vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xsman gma st   ap vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsmap gma stb  ap vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsmbn gmb st   bp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsmbp gmb stb  bp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- ap and bp reach the integrating nodes only while the block runs
 xsian ap  si   na vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsiap ap  sib  na vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsibn bp  si   nb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsibp bp  sib  nb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* C_int: sets the trim's target (threshold gm = a C_int / (6 T_clk)); bottom plates on vss
-xcia  na  vss  sky130_fd_pr__cap_mim_m3_1 w=48.8 l=48.8
-xcib  nb  vss  sky130_fd_pr__cap_mim_m3_1 w=48.8 l=48.8
-* device capacitance on A and B (switches, cascode drains, about 48 fF a side) would add to
-* C_int's charge; xkia/xkib cancel it: each steps by V_t against its node's sense when the
-* integration starts, taking C_k V_t back (the threshold charge is (C_int + C_dev - C_k) V_t)
-xkia  na  ka   sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
-xkib  nb  kb   sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
-xka0n ka  st   n20 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xka0p ka  stb  n20 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xka1n ka  stb  n0  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xka1p ka  st   n0  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xkb0n kb  st   n0  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkb0p kb  stb  n0  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xkb1n kb  stb  n20 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkb1p kb  st   n20 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* reset: A to B wide (A = B to well under 0.1 mV within the reset's 25 ns), both to vr
+* ---- C_int, bottom plates on vss
+xcia  na  vss  sky130_fd_pr__cap_mim_m3_1 w=49.6 l=49.6
+xcib  nb  vss  sky130_fd_pr__cap_mim_m3_1 w=49.6 l=49.6
+* ---- reset: A to B wide (A = B to well under 0.1 mV within the reset's 20 ns), both to cm
 xsrn  na  st   nb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsrp  na  stb  nb vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsvan na  st   vr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsvap na  stb  vr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsvbn nb  st   vr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsvbp nb  stb  vr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsvan na  st   cm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsvap na  stb  cm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsvbn nb  st   cm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsvbp nb  stb  cm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- comparator: plates on tn/tp, then on A/B after the freeze; offset stored while trim_int is high
-xpa0n pa  cpb  n0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpa0p pa  cp   n0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- comparator: plates on tn and tp, then on A and B after the freeze; offset stored while trim_int is high
+xpa0n pa  cpb  tn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa0p pa  cp   tn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpa1n pa  cp   na vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpa1p pa  cpb  na vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb0n pb  cpb  n20 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb0p pb  cp   n20 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb0n pb  cpb  tp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb0p pb  cp   tp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb1n pb  cp   nb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb1p pb  cpb  nb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcsa  ga  pa  sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcsb  gb  pb  sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-cbpa  pa  vss 25f  $ estimate: bottom plate of xcsa
-cbpb  pb  vss 25f  $ estimate: bottom plate of xcsb
 * stage 1; tails 10 uA from vbp
 xq1a  o1n ga  c1t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xq1b  o1p gb  c1t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xq1t  c1t vbp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr1a  vdd o1n vss sky130_fd_pr__res_high_po w=0.5 l=106.6
-xr1b  vdd o1p vss sky130_fd_pr__res_high_po w=0.5 l=106.6
+xr1a  vdd o1n vss sky130_fd_pr__res_high_po_0p35 l=71.24
+xr1b  vdd o1p vss sky130_fd_pr__res_high_po_0p35 l=71.24
 xs1an ga  s1  o1n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1ap ga  s1b o1n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs1bn gb  s1  o1p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -234,8 +173,8 @@ xc2b  hb  o1p sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xq2a  o2n ha  c2t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xq2b  o2p hb  c2t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xq2t  c2t vbp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr2a  vdd o2n vss sky130_fd_pr__res_high_po w=0.5 l=106.6
-xr2b  vdd o2p vss sky130_fd_pr__res_high_po w=0.5 l=106.6
+xr2a  vdd o2n vss sky130_fd_pr__res_high_po_0p35 l=71.24
+xr2b  vdd o2p vss sky130_fd_pr__res_high_po_0p35 l=71.24
 xs2an ha  s2  o2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs2ap ha  s2b o2n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xs2bn hb  s2  o2p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
