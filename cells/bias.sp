@@ -41,91 +41,109 @@ xcc   vbc  vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 *   reset      A and B shorted and held at cm; each side's memory takes its share of the slices'
 *              current; the replica's inputs both on cm; the comparator stores its offset with
 *              its plates on tn and tp
-*   integrate  the replica's inputs on tn and tp: the memories hold, so only the change reaches
-*              C_int and B - A ramps at gm v / (m C_int)
+*   integrate  the replica's inputs on ta and tb (v / 4): the memories hold, so only the change
+*              reaches C_int and B - A ramps at gm v / (4 m C_int)
 *   decide     inputs back on cm (A and B freeze), plates on A and B; edge 8 fires the latch
-* trim_cmp = 1 when B - A passed v = tp - tn itself, that is gm 6 T_clk / (m C_int) > 1.
+* trim_cmp = 1 when B - A passed v = tp - tn itself, that is gm 6 T_clk / (4 m C_int) > 1.
 * Start and end of the window are rising clk edges through matched flops, so it does not depend
 * on when trim_int falls within its cycle, nor on the clock's duty cycle.
 
-* ---- test voltage v = tp - tn, 250 mV: the replica's input and the comparator's threshold
-xps   tp   pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xrt1  tp   cm   vss sky130_fd_pr__res_high_po_1p41 l=20.5
-xrt2  cm   tn   vss sky130_fd_pr__res_high_po_1p41 l=20.5
-* cm follows an nfet's Vgs, as the replica's sources and tails do
-xrtb  tn   tx   vss sky130_fd_pr__res_high_po_0p69 l=30.7
-xdtb  tx   tx   vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- test voltage v = tp - tn, 250 mV, the comparator's threshold; the replica takes v / 4
+* from the middle taps (its undegenerated pair holds 1.5 % of its gm there, 18-24 % at v)
+* cm sits one Vgs of a pair device at the slice's density above 0.3 V, as the trap's x does above
+* its pair's sources; eight equal units of 625 ohm from tn to tp
+xpst  tp   pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xrt8  tp   t7   vss sky130_fd_pr__res_high_po_5p73 l=9.75
+xrt7  t7   t6   vss sky130_fd_pr__res_high_po_5p73 l=9.75
+xrt6  t6   tb   vss sky130_fd_pr__res_high_po_5p73 l=9.75
+xrt5  tb   cm   vss sky130_fd_pr__res_high_po_5p73 l=9.75
+xrt4  cm   ta   vss sky130_fd_pr__res_high_po_5p73 l=9.75
+xrt3  ta   t2   vss sky130_fd_pr__res_high_po_5p73 l=9.75
+xrt2  t2   t1   vss sky130_fd_pr__res_high_po_5p73 l=9.75
+xrt1  t1   tn   vss sky130_fd_pr__res_high_po_5p73 l=9.75
+xrtb  tn   tx   vss sky130_fd_pr__res_high_po_1p41 l=16.6
+xdtb  tx   tx   vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xctp  tp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xctn  tn   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcta  ta   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xctb  tb   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccm  cm   vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* vcr: the replica cascodes' gate, one cascode Vgs above 0.55 V, where the trap holds its pair's drain
+xpvc  vcr  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xdvc  vcr  vcr  vcx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrvc  vcx  vss  vss sky130_fd_pr__res_high_po_0p35 l=21.1
+xcvc  vcr  vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* ---- replica of the trap's gm1: 31 slices, 16 on whenever the trim runs, then 1, 2, 4, 8 on g0..g3
-xg00 ia ib da db ren  vbt vss bias_gm1
-xg01 ia ib da db ren  vbt vss bias_gm1
-xg02 ia ib da db ren  vbt vss bias_gm1
-xg03 ia ib da db ren  vbt vss bias_gm1
-xg04 ia ib da db ren  vbt vss bias_gm1
-xg05 ia ib da db ren  vbt vss bias_gm1
-xg06 ia ib da db ren  vbt vss bias_gm1
-xg07 ia ib da db ren  vbt vss bias_gm1
-xg08 ia ib da db ren  vbt vss bias_gm1
-xg09 ia ib da db ren  vbt vss bias_gm1
-xg10 ia ib da db ren  vbt vss bias_gm1
-xg11 ia ib da db ren  vbt vss bias_gm1
-xg12 ia ib da db ren  vbt vss bias_gm1
-xg13 ia ib da db ren  vbt vss bias_gm1
-xg14 ia ib da db ren  vbt vss bias_gm1
-xg15 ia ib da db ren  vbt vss bias_gm1
-xg16 ia ib da db ren0 vbt vss bias_gm1
-xg17 ia ib da db ren1 vbt vss bias_gm1
-xg18 ia ib da db ren1 vbt vss bias_gm1
-xg19 ia ib da db ren2 vbt vss bias_gm1
-xg20 ia ib da db ren2 vbt vss bias_gm1
-xg21 ia ib da db ren2 vbt vss bias_gm1
-xg22 ia ib da db ren2 vbt vss bias_gm1
-xg23 ia ib da db ren3 vbt vss bias_gm1
-xg24 ia ib da db ren3 vbt vss bias_gm1
-xg25 ia ib da db ren3 vbt vss bias_gm1
-xg26 ia ib da db ren3 vbt vss bias_gm1
-xg27 ia ib da db ren3 vbt vss bias_gm1
-xg28 ia ib da db ren3 vbt vss bias_gm1
-xg29 ia ib da db ren3 vbt vss bias_gm1
-xg30 ia ib da db ren3 vbt vss bias_gm1
-* ---- replica input: both on cm except from edge 1 to edge 7 (ia on tn, ib on tp). The start
+* ---- replica of the trap's gm1 at half scale: 31 slices, 16 on while the trim runs, then 1, 2, 4,
+* 8 on g0..g3
+xg00 ia ib da db ren  vcr vbt vss bias_gm1
+xg01 ia ib da db ren  vcr vbt vss bias_gm1
+xg02 ia ib da db ren  vcr vbt vss bias_gm1
+xg03 ia ib da db ren  vcr vbt vss bias_gm1
+xg04 ia ib da db ren  vcr vbt vss bias_gm1
+xg05 ia ib da db ren  vcr vbt vss bias_gm1
+xg06 ia ib da db ren  vcr vbt vss bias_gm1
+xg07 ia ib da db ren  vcr vbt vss bias_gm1
+xg08 ia ib da db ren  vcr vbt vss bias_gm1
+xg09 ia ib da db ren  vcr vbt vss bias_gm1
+xg10 ia ib da db ren  vcr vbt vss bias_gm1
+xg11 ia ib da db ren  vcr vbt vss bias_gm1
+xg12 ia ib da db ren  vcr vbt vss bias_gm1
+xg13 ia ib da db ren  vcr vbt vss bias_gm1
+xg14 ia ib da db ren  vcr vbt vss bias_gm1
+xg15 ia ib da db ren  vcr vbt vss bias_gm1
+xg16 ia ib da db ren0 vcr vbt vss bias_gm1
+xg17 ia ib da db ren1 vcr vbt vss bias_gm1
+xg18 ia ib da db ren1 vcr vbt vss bias_gm1
+xg19 ia ib da db ren2 vcr vbt vss bias_gm1
+xg20 ia ib da db ren2 vcr vbt vss bias_gm1
+xg21 ia ib da db ren2 vcr vbt vss bias_gm1
+xg22 ia ib da db ren2 vcr vbt vss bias_gm1
+xg23 ia ib da db ren3 vcr vbt vss bias_gm1
+xg24 ia ib da db ren3 vcr vbt vss bias_gm1
+xg25 ia ib da db ren3 vcr vbt vss bias_gm1
+xg26 ia ib da db ren3 vcr vbt vss bias_gm1
+xg27 ia ib da db ren3 vcr vbt vss bias_gm1
+xg28 ia ib da db ren3 vcr vbt vss bias_gm1
+xg29 ia ib da db ren3 vcr vbt vss bias_gm1
+xg30 ia ib da db ren3 vcr vbt vss bias_gm1
+* ---- replica input: both on cm except from edge 1 to edge 7 (ia on ta, ib on tb). The start
 * (gon rising) and the end (goff rising) each close one switch and open another, driven alike
 * from the rising outputs of two equal flops; the series pair is twice as wide, so both
 * transitions see one switch's resistance. lvt: a regular gate leaves them near 17 kohm at
 * ss_cold and 1.71 V
 xa1n  ia  gon  ma  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa1p  ia  q1n  ma  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xa2n  ma  q7n  tn  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa2p  ma  goff tn  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa2n  ma  q7n  ta  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2p  ma  goff ta  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xa3n  ia  q1n  cm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa3p  ia  gon  cm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa4n  ia  goff cm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa4p  ia  q7n  cm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb1n  ib  gon  mb  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb1p  ib  q1n  mb  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xb2n  mb  q7n  tp  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xb2p  mb  goff tp  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb2n  mb  q7n  tb  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb2p  mb  goff tb  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xb3n  ib  q1n  cm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb3p  ib  gon  cm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb4n  ib  goff cm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb4p  ib  q7n  cm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ---- replica drains: pfet diodes, mirrored by 1/m onto the integrating nodes (m = 4)
-xlda  da  da   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xldb  db  db   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xloa  ap  da   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xlob  bp  db   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* ---- replica drains: pfet diodes, mirrored by 1/12 onto the integrating nodes
+* wide, so da sits near cm and the mirrors' Vsd match
+xlda  da  da   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=48 ad=27.84 as=29 pd=205.92 ps=214.5
+xldb  db  db   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=48 ad=27.84 as=29 pd=205.92 ps=214.5
+xloa  ap  da   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xlob  bp  db   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * ---- memory: in reset each side's nfet takes the mirrored current as a diode; its gate holds
 * it while integrating, so only the change charges C_int. Degenerated, so its stored gate noise
 * and charge injection give little current
 xmma  ap  gma  sma vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmmb  bp  gmb  smb vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrma  sma vss  vss sky130_fd_pr__res_high_po_0p69 l=20.1
-xrmb  smb vss  vss sky130_fd_pr__res_high_po_0p69 l=20.1
-xcma  gma vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcmb  gmb vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xrma  sma vss  vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrmb  smb vss  vss sky130_fd_pr__res_high_po_0p69 l=9.5
+* small: the replica starts from off 20 ns before the first integration
+xcma  gma vss  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcmb  gmb vss  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xsman gma st   ap vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsmap gma stb  ap vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsmbn gmb st   bp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -136,8 +154,8 @@ xsiap ap  sib  na vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.1
 xsibn bp  si   nb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsibp bp  sib  nb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- C_int, bottom plates on vss
-xcia  na  vss  sky130_fd_pr__cap_mim_m3_1 w=49.6 l=49.6
-xcib  nb  vss  sky130_fd_pr__cap_mim_m3_1 w=49.6 l=49.6
+xcia  na  vss  sky130_fd_pr__cap_mim_m3_1 w=50.8 l=50.8
+xcib  nb  vss  sky130_fd_pr__cap_mim_m3_1 w=50.8 l=50.8
 * ---- reset: A to B wide (A = B to well under 0.1 mV within the reset's 20 ns), both to cm
 xsrn  na  st   nb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsrp  na  stb  nb vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -240,10 +258,17 @@ xcp5  cpb cp   vdd vss bias_inv
 * latch strobe
 xso1  q8b q8   vdd vss bias_inv
 xso2  stro q8b vdd vss bias_inv
-* run: the replica is on from trim_int's rise until ten edges after its fall (after the last bit)
-xrn1  run q10  vdd vss bias_inv
 xsi1  si  st   q10 vdd vss bias_nor
 xsi2  sib si   vdd vss bias_inv
+* run: the replica is on while trim_int is low and for about 50 ns after any change of g, so at
+* rest (trim_int high, g held) it draws nothing; x_k = g_k xor g_k delayed by an RC
+xdg0  g0  gq0  gd0 gx0 vdd vss bias_chg
+xdg1  g1  gq1  gd1 gx1 vdd vss bias_chg
+xdg2  g2  gq2  gd2 gx2 vdd vss bias_chg
+xdg3  g3  gq3  gd3 gx3 vdd vss bias_chg
+xny0  ny0 gx0  gx1 vdd vss bias_nor
+xny1  ny1 gx2  gx3 vdd vss bias_nor
+xrun  run r    ny0 ny1 vdd vss bias_nand3
 xe0   ren  run vdd vss bias_buf
 xe1a  e1b g0  run vdd vss bias_nand
 xe1b  ren0 e1b vdd vss bias_inv
@@ -263,16 +288,38 @@ xs2ep s2  s2d  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd
 xs2f  s2b s2   vdd vss bias_inv
 .ends bias
 
-* one replica slice: a copy of one trap slice's gm1 pair at the same current density and
-* degeneration ratio, its tail from vbt switched in series
-.subckt bias_gm1 ia ib da db en vbt vss
-xa   da ia sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb   db ib sb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xra  sa ts vss sky130_fd_pr__res_high_po w=1 l=12.96
-xrb  sb ts vss sky130_fd_pr__res_high_po w=1 l=12.96
+* one replica slice: half of a trap slice's gm1 (pair, tail share and its switch). The trap's loop
+* balances its pair by moving x (Ma's drain is on vdd, Mb's cascoded); the replica has no such
+* loop, so both its drains are cascoded to the level of Mb's, and the sides stay balanced
+.subckt bias_gm1 ia ib da db en vc vbt vss
+xa   ca ia ts vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb   cb ib ts vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xca  da vc ca vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcb  db vc cb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs   ts en tt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt   tt vbt vss vss sky130_fd_pr__nfet_01v8 w=1.09 l=1 nf=1 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+xt   tt vbt vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends bias_gm1
+
+* change detector of one g bit: x high for about 50 ns after g changes (0.69 RC)
+.subckt bias_chg g gq gd x vdd vss
+xi1  gq g   vdd vss bias_inv
+xr   gq gr  vss sky130_fd_pr__res_high_po_0p35 l=149.8
+xc   gr vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xi2  gd gr  vdd vss bias_inv
+xi3  gdn gd vdd vss bias_inv
+xn1  p  g   gdn vdd vss bias_nand
+xn2  q  gq  gd  vdd vss bias_nand
+xn3  x  p   q   vdd vss bias_nand
+.ends bias_chg
+
+.subckt bias_nand3 o a b c vdd vss
+xn1 o a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xp1 o a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp2 o b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp3 o c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends bias_nand3
 
 .subckt bias_inv o i vdd vss
 xn o i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
