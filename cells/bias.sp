@@ -209,10 +209,11 @@ xr0a  lp  stro vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xr0b  ln  stro vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr0c  xp  stro vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr0d  xn  stro vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* equal inverters on lp and ln, so the latch's state does not load them; NOR latch; buffer
+* equal inverters on lp and ln, so the latch's state does not load them; NOR latch, cleared
+* while trim_int is high (one operating point at rest; the logic has read it by then); buffer
 xsp   sp  lp  vdd vss bias_inv
 xrp   rp  ln  vdd vss bias_inv
-xq1   q   rp  qb  vdd vss bias_nor
+xq1   q   rp  qb  r   vdd vss bias_nor3
 xq2   qb  sp  q   vdd vss bias_nor
 xob   trim_cmp qb vdd vss bias_inv
 
@@ -311,6 +312,15 @@ xn1  p  g   gdn vdd vss bias_nand
 xn2  q  gq  gd  vdd vss bias_nand
 xn3  x  p   q   vdd vss bias_nand
 .ends bias_chg
+
+.subckt bias_nor3 o a b c vdd vss
+xn1 o a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn2 o b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn3 o c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xp2 m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xp3 o c m2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+.ends bias_nor3
 
 .subckt bias_nand3 o a b c vdd vss
 xn1 o a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
