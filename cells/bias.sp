@@ -261,12 +261,13 @@ xso1  q8b q8   vdd vss bias_inv
 xso2  stro q8b vdd vss bias_inv
 xsi1  si  st   q10 vdd vss bias_nor
 xsi2  sib si   vdd vss bias_inv
-* run: the replica is on while trim_int is low and for about 50 ns after any change of g, so at
-* rest (trim_int high, g held) it draws nothing; x_k = g_k xor g_k delayed by an RC
-xdg0  g0  gq0  gd0 gx0 vdd vss bias_chg
-xdg1  g1  gq1  gd1 gx1 vdd vss bias_chg
-xdg2  g2  gq2  gd2 gx2 vdd vss bias_chg
-xdg3  g3  gq3  gd3 gx3 vdd vss bias_chg
+* run: the replica is on while trim_int is low and for about 50 ns after a g bit rises (the logic
+* sets the bit under trial as each reset phase starts, and none after the last decision), so at
+* rest it draws nothing
+xdg0  g0  gx0 vdd vss bias_chg
+xdg1  g1  gx1 vdd vss bias_chg
+xdg2  g2  gx2 vdd vss bias_chg
+xdg3  g3  gx3 vdd vss bias_chg
 xny0  ny0 gx0  gx1 vdd vss bias_nor
 xny1  ny1 gx2  gx3 vdd vss bias_nor
 xrun  run r    ny0 ny1 vdd vss bias_nand3
@@ -301,16 +302,15 @@ xs   ts en tt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.5
 xt   tt vbt vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends bias_gm1
 
-* change detector of one g bit: x high for about 50 ns after g changes (0.69 RC)
-.subckt bias_chg g gq gd x vdd vss
+* rise detector of one g bit: x high for about 50 ns (0.69 RC) after g rises
+.subckt bias_chg g x vdd vss
 xi1  gq g   vdd vss bias_inv
 xr   gq gr  vss sky130_fd_pr__res_high_po_0p35 l=149.8
 xc   gr vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xi2  gd gr  vdd vss bias_inv
 xi3  gdn gd vdd vss bias_inv
 xn1  p  g   gdn vdd vss bias_nand
-xn2  q  gq  gd  vdd vss bias_nand
-xn3  x  p   q   vdd vss bias_nand
+xi4  x  p   vdd vss bias_inv
 .ends bias_chg
 
 .subckt bias_nor3 o a b c vdd vss
