@@ -175,6 +175,50 @@ code 10 (T11). Fix: group 0 back to the old design's calibration transconductanc
 about a 23rd of the new input): the search lands on code 10 (cal bench, tt: 21.6 dB at 2.44
 GHz, 13.2 dB over the band, NF 5.91 dB, S11 -9.16 dB, gain 15.4 dB).
 
+## Bias
+
+**BI1. The first cut's trim compared 12 mV of test voltage against a 120 mV threshold (a = 10).**
+The plan (DR-24) asks a comparator that trips at the test voltage itself, at least 200 mV. Fix:
+v = tp - tn from an eight-unit poly string is both the stored threshold and the test (k = 1):
+250 mV at tt, 286 ss_hot, 266 ss_cold, 212 ff_cold (scratch trim decks of the bias block).
+
+**BI2. 200 mV on an undegenerated copy of the trap's gm1 measures the tail current, not gm.** The
+new slice's pair has no degeneration (notes/slice.md). A half-scale copy (2 um, 25 uA a side)
+keeps 82 % of its small-signal G at 250 mV at tt, 86 % ss_hot, 79 % ss_cold, 76 % ff_cold: a
++-6 % corner error in the trim. Degenerating the copy instead (4 kohm a side) leaves its G at
+0.32-0.40 of the trap's across the corners, +-11 % (scratch decks of the pair, four corners).
+Fix: the comparator trips at v itself, and the replica takes v / 4 from the string's middle taps
+(62.5 mV: 98.3-99.1 % of its small-signal G); the trim's rule is gm 6 T / (4 m C_int) > 1. This
+departs from the plan's ">= 200 mV into the replica"; the other way is a degenerated gm1 in the
+trap. Open for the lead.
+
+**BI3. At k = 1 the first cut's replica needed a 48 pF C_int.** Fix: pfet diodes on the replica's
+drains mirror 1/12 of each side onto the integrating nodes; nfet memories there store the
+current in reset.
+
+**BI4. The replica at the trap's current density draws 1.1 mA at g = 6 and 2 mA at g = 15**, and
+the first cut ran it whenever trim_int was high, which the logic holds for good after the trim:
+about 2 mW on the power row. Fix: it runs while trim_int is low and for about 50 ns after a g bit
+rises (an RC rise detector a bit); the logic raises the bit under trial as each reset phase
+starts and none after the last decision. At rest the block takes 0.63 mA at tt (0.84 mA in the
+first cut; scratch .op).
+
+**BI5. The test-voltage string collapsed (cm 0.15-0.28 V, tt, scratch .op).** Two causes: `mult`
+on sky130_fd_pr__res_high_po_1p41 does not divide the resistance in ngspice (the kit's wrapper
+uses it only in the mismatch term), so the units were four times too large; and the tap named rb
+was the flops' clear. Fix: single res_high_po_5p73 units of 625 ohm; the taps renamed ta and tb.
+
+**BI6. Replica pair unbalanced: 13 against 31 uA, then 17 against 28 uA (tt, scratch .op).** With
+the cascode gate on tp (1.12 V) the B drains sat at 0.37 V, in triode; with it at 1.28 V the
+A drain (on the diode, 0.74 V of V_DS) still took more, since at L = 0.15 um the current follows
+V_DS. The trap balances its pair by moving x; the replica has no such loop. Fix: both drains
+cascoded from vcr, one cascode Vgs above 0.55 V, where the trap holds Mb's drain: 22.6 uA a side.
+
+**BI7. The trim comparator's NOR latch sat half-way at .op (q = qb = 0.9 V, trim_cmp 0.65 V, every
+corner).** The latch holds its last decision, so at rest it had no preferred state. Fix: it is
+cleared while trim_int is high (trim_cmp = 0 at rest); the logic reads it on the edge that raises
+trim_int.
+
 ## Detector
 
 **D1. det settled in 41 ns.** Two equal-impedance RC sections: the second loaded the first, giving
