@@ -128,12 +128,38 @@ xb3n  ib  q1n  cm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.
 xb3p  ib  gon  cm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb4n  ib  goff cm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb4p  ib  q7n  cm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ---- replica drains: pfet diodes, mirrored by 1/12 onto the integrating nodes
-* wide, so da sits near cm and the mirrors' Vsd match
-xlda  da  da   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=48 ad=27.84 as=29 pd=205.92 ps=214.5
-xldb  db  db   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=48 ad=27.84 as=29 pd=205.92 ps=214.5
-xloa  ap  da   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xlob  bp  db   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* ---- replica drains: pfet diodes, mirrored by 1/12 onto the integrating nodes; each device on
+* its share of equal 2.2 kohm units (0.1 V), so the units' ratio helps the devices' match
+xlda  da  da   sda vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=48 ad=55.68 as=58 pd=397.92 ps=414.5
+xldb  db  db   sdb vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=48 ad=55.68 as=58 pd=397.92 ps=414.5
+xloa  ap  da   soa vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xlob  bp  db   sob vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xroa  vdd soa  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrob  vdd sob  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda01 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda02 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda03 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda04 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda05 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda06 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda07 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda08 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda09 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda10 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda11 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda12 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb01 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb02 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb03 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb04 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb05 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb06 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb07 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb08 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb09 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb10 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb11 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb12 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
 * ---- memory: in reset each side's nfet takes the mirrored current as a diode; its gate holds
 * it while integrating, so only the change charges C_int. Degenerated, so its stored gate noise
 * and charge injection give little current
