@@ -61,8 +61,8 @@ xrt4  cm   ta   vss sky130_fd_pr__res_high_po_5p73 l=9.75
 xrt3  ta   t2   vss sky130_fd_pr__res_high_po_5p73 l=9.75
 xrt2  t2   t1   vss sky130_fd_pr__res_high_po_5p73 l=9.75
 xrt1  t1   tn   vss sky130_fd_pr__res_high_po_5p73 l=9.75
-xrtb  tn   tx   vss sky130_fd_pr__res_high_po_1p41 l=16.6
-xdtb  tx   tx   vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xrtb  tn   tx   vss sky130_fd_pr__res_high_po_1p41 l=20.9
+xdtb  tx   tx   vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xctp  tp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xctn  tn   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcta  ta   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -70,43 +70,43 @@ xctb  tb   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccm  cm   vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * vcr: the replica cascodes' gate, one cascode Vgs above 0.55 V, where the trap holds its pair's drain
 xpvc  vcr  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xdvc  vcr  vcr  vcx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdvc  vcr  vcr  vcx vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrvc  vcx  vss  vss sky130_fd_pr__res_high_po_0p35 l=21.1
 xcvc  vcr  vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ---- replica of the trap's gm1 at half scale: 31 slices, 16 on while the trim runs, then 1, 2, 4,
 * 8 on g0..g3
-xg00 ia ib da db ren  vcr vbt vss bias_gm1
-xg01 ia ib da db ren  vcr vbt vss bias_gm1
-xg02 ia ib da db ren  vcr vbt vss bias_gm1
-xg03 ia ib da db ren  vcr vbt vss bias_gm1
-xg04 ia ib da db ren  vcr vbt vss bias_gm1
-xg05 ia ib da db ren  vcr vbt vss bias_gm1
-xg06 ia ib da db ren  vcr vbt vss bias_gm1
-xg07 ia ib da db ren  vcr vbt vss bias_gm1
-xg08 ia ib da db ren  vcr vbt vss bias_gm1
-xg09 ia ib da db ren  vcr vbt vss bias_gm1
-xg10 ia ib da db ren  vcr vbt vss bias_gm1
-xg11 ia ib da db ren  vcr vbt vss bias_gm1
-xg12 ia ib da db ren  vcr vbt vss bias_gm1
-xg13 ia ib da db ren  vcr vbt vss bias_gm1
-xg14 ia ib da db ren  vcr vbt vss bias_gm1
-xg15 ia ib da db ren  vcr vbt vss bias_gm1
-xg16 ia ib da db ren0 vcr vbt vss bias_gm1
-xg17 ia ib da db ren1 vcr vbt vss bias_gm1
-xg18 ia ib da db ren1 vcr vbt vss bias_gm1
-xg19 ia ib da db ren2 vcr vbt vss bias_gm1
-xg20 ia ib da db ren2 vcr vbt vss bias_gm1
-xg21 ia ib da db ren2 vcr vbt vss bias_gm1
-xg22 ia ib da db ren2 vcr vbt vss bias_gm1
-xg23 ia ib da db ren3 vcr vbt vss bias_gm1
-xg24 ia ib da db ren3 vcr vbt vss bias_gm1
-xg25 ia ib da db ren3 vcr vbt vss bias_gm1
-xg26 ia ib da db ren3 vcr vbt vss bias_gm1
-xg27 ia ib da db ren3 vcr vbt vss bias_gm1
-xg28 ia ib da db ren3 vcr vbt vss bias_gm1
-xg29 ia ib da db ren3 vcr vbt vss bias_gm1
-xg30 ia ib da db ren3 vcr vbt vss bias_gm1
+xg00 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg01 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg02 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg03 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg04 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg05 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg06 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg07 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg08 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg09 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg10 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg11 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg12 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg13 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg14 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg15 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg16 ia ib da db ren0 e1b  vcr vbt vss bias_gm1
+xg17 ia ib da db ren1 e2b  vcr vbt vss bias_gm1
+xg18 ia ib da db ren1 e2b  vcr vbt vss bias_gm1
+xg19 ia ib da db ren2 e3b  vcr vbt vss bias_gm1
+xg20 ia ib da db ren2 e3b  vcr vbt vss bias_gm1
+xg21 ia ib da db ren2 e3b  vcr vbt vss bias_gm1
+xg22 ia ib da db ren2 e3b  vcr vbt vss bias_gm1
+xg23 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
+xg24 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
+xg25 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
+xg26 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
+xg27 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
+xg28 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
+xg29 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
+xg30 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
 * ---- replica input: both on cm except from edge 1 to edge 7 (ia on ta, ib on tb). The start
 * (gon rising) and the end (goff rising) each close one switch and open another, driven alike
 * from the rising outputs of two equal flops; the series pair is twice as wide, so both
@@ -298,6 +298,7 @@ xny0  ny0 gx0  gx1 vdd vss bias_nor
 xny1  ny1 gx2  gx3 vdd vss bias_nor
 xrun  run r    ny0 ny1 vdd vss bias_nand3
 xe0   ren  run vdd vss bias_buf
+xe0b  renb run vdd vss bias_inv
 xe1a  e1b g0  run vdd vss bias_nand
 xe1b  ren0 e1b vdd vss bias_inv
 xe2a  e2b g1  run vdd vss bias_nand
@@ -316,16 +317,17 @@ xs2ep s2  s2d  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd
 xs2f  s2b s2   vdd vss bias_inv
 .ends bias
 
-* one replica slice: half of a trap slice's gm1 (pair, tail share and its switch). The trap's loop
-* balances its pair by moving x (Ma's drain is on vdd, Mb's cascoded); the replica has no such
-* loop, so both its drains are cascoded to the level of Mb's, and the sides stay balanced
-.subckt bias_gm1 ia ib da db en vc vbt vss
-xa   ca ia ts vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb   cb ib ts vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xca  da vc ca vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcb  db vc cb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs   ts en tt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt   tt vbt vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* one replica slice: half of a trap slice's gm1 (pair, tail share switched at its gate). The
+* trap's loop balances its pair by moving x (Ma's drain is on vdd, Mb's cascoded); the replica has
+* no such loop, so both its drains are cascoded to the level of Mb's, and the sides stay balanced
+.subckt bias_gm1 ia ib da db en enb vc vbt vss
+xa   ca ia ts vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb   cb ib ts vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xca  da vc ca vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcb  db vc cb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt   ts tg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtg  tg en vbt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtd  tg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_gm1
 
 * rise detector of one g bit: x high for about 50 ns (0.69 RC) after g rises
