@@ -44,12 +44,12 @@ xcc   vbc  vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 *   integrate  the replica's inputs on ta and tb (v / 4): the memories hold, so only the change
 *              reaches C_int and B - A ramps at gm v / (4 m C_int)
 *   decide     inputs back on cm (A and B freeze), plates on A and B; edge 8 fires the latch
-* trim_cmp = 1 when B - A passed v = tp - tn itself, that is gm 6 T_clk / (4 m C_int) > 1.
+* trim_cmp = 1 when B - A passed v = tp - tn itself, that is gm 6 T_clk / (4 m C_int) > 1 (m = 6).
 * Start and end of the window are rising clk edges through matched flops, so it does not depend
 * on when trim_int falls within its cycle, nor on the clock's duty cycle.
 
 * ---- test voltage v = tp - tn, 250 mV, the comparator's threshold; the replica takes v / 4
-* from the middle taps (its undegenerated pair holds 1.5 % of its gm there, 18-24 % at v)
+* from the middle taps, where its undegenerated pair is still linear
 * cm sits one Vgs of a pair device at the slice's density above 0.3 V, as the trap's x does above
 * its pair's sources; eight equal units of 625 ohm from tn to tp
 xpst  tp   pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
@@ -128,14 +128,16 @@ xb3n  ib  q1n  cm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.
 xb3p  ib  gon  cm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb4n  ib  goff cm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb4p  ib  q7n  cm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ---- replica drains: pfet diodes, mirrored by 1/12 onto the integrating nodes; each device on
-* its share of equal 2.2 kohm units (0.1 V), so the units' ratio helps the devices' match
+* ---- replica drains: pfet diodes, mirrored by 1/6 onto the integrating nodes; each device on
+* its share of equal 2.2 kohm units, so the units' ratio helps the devices' match
 xlda  da  da   sda vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=48 ad=55.68 as=58 pd=397.92 ps=414.5
 xldb  db  db   sdb vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=48 ad=55.68 as=58 pd=397.92 ps=414.5
-xloa  ap  da   soa vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xlob  bp  db   sob vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xroa  vdd soa  vss sky130_fd_pr__res_high_po_1p41 l=8.35
-xrob  vdd sob  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xloa  ap  da   soa vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xlob  bp  db   sob vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xroa1 vdd soa  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xroa2 vdd soa  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrob1 vdd sob  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrob2 vdd sob  vss sky130_fd_pr__res_high_po_1p41 l=8.35
 xrda01 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
 xrda02 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
 xrda03 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
@@ -180,8 +182,8 @@ xsiap ap  sib  na vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.1
 xsibn bp  si   nb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsibp bp  sib  nb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- C_int, bottom plates on vss
-xcia  na  vss  sky130_fd_pr__cap_mim_m3_1 w=50.8 l=50.8
-xcib  nb  vss  sky130_fd_pr__cap_mim_m3_1 w=50.8 l=50.8
+xcia  na  vss  sky130_fd_pr__cap_mim_m3_1 w=48.1 l=48.1
+xcib  nb  vss  sky130_fd_pr__cap_mim_m3_1 w=48.1 l=48.1
 * ---- reset: A to B wide (A = B to well under 0.1 mV within the reset's 20 ns), both to cm
 xsrn  na  st   nb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsrp  na  stb  nb vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
