@@ -38,7 +38,7 @@ xcc   vbc  vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ================= gm trim =================
 * 16 + g replica slices against C_int over 6 clock periods (edges 1 to 7 after trim_int falls):
-*   reset      A and B shorted and held at cm; each side's memory takes its share of the slices'
+*   reset      A and B shorted and held at vr; each side's memory takes its share of the slices'
 *              current; the replica's inputs both on cm; the comparator stores its offset with
 *              its plates on tn and tp
 *   integrate  the replica's inputs on ta and tb (v / 4): the memories hold, so only the change
@@ -68,6 +68,12 @@ xctn  tn   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcta  ta   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xctb  tb   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccm  cm   vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* vr: the reset level of A and B, a copy of cm's branch, so the integrators' reset charge stays
+* off the string
+xpvr  vr   pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xrvr  vr   vrx  vss sky130_fd_pr__res_high_po_1p41 l=31.8
+xdvr  vrx  vrx  vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xcvr  vr   vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * vcr: the replica cascodes' gate, one cascode Vgs above 0.55 V, where the trap holds its pair's drain
 xpvc  vcr  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xdvc  vcr  vcr  vcx vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -182,15 +188,15 @@ xsiap ap  sib  na vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.1
 xsibn bp  si   nb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsibp bp  sib  nb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- C_int, bottom plates on vss
-xcia  na  vss  sky130_fd_pr__cap_mim_m3_1 w=48.1 l=48.1
-xcib  nb  vss  sky130_fd_pr__cap_mim_m3_1 w=48.1 l=48.1
-* ---- reset: A to B wide (A = B to well under 0.1 mV within the reset's 20 ns), both to cm
+xcia  na  vss  sky130_fd_pr__cap_mim_m3_1 w=49 l=49
+xcib  nb  vss  sky130_fd_pr__cap_mim_m3_1 w=49 l=49
+* ---- reset: A to B wide (A = B to well under 0.1 mV within the reset's 20 ns), both to vr
 xsrn  na  st   nb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsrp  na  stb  nb vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsvan na  st   cm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsvap na  stb  cm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsvbn nb  st   cm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsvbp nb  stb  cm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsvan na  st   vr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsvap na  stb  vr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsvbn nb  st   vr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsvbp nb  stb  vr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- comparator: plates on tn and tp, then on A and B after the freeze; offset stored while trim_int is high
 xpa0n pa  cpb  tn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
