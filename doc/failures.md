@@ -193,8 +193,10 @@ departs from the plan's ">= 200 mV into the replica"; the other way is a degener
 trap. Open for the lead.
 
 **BI3. At k = 1 the first cut's replica needed a 48 pF C_int.** Fix: pfet diodes on the replica's
-drains mirror 1/12 of each side onto the integrating nodes; nfet memories there store the
-current in reset.
+drains mirror 1/6 of each side onto the integrating nodes (4.8 pF a side); nfet memories there
+store the current in reset. The mirror's ratio was the largest mismatch term: 2.2 % a side (1/12,
+16 um output), 1.3 % with the devices on equal poly units, less at 1/6 with a 64 um output
+(scratch mirror decks, 10 seeds).
 
 **BI4. The replica at the trap's current density draws 1.1 mA at g = 6 and 2 mA at g = 15**, and
 the first cut ran it whenever trim_int was high, which the logic holds for good after the trim:
@@ -218,6 +220,23 @@ cascoded from vcr, one cascode Vgs above 0.55 V, where the trap holds Mb's drain
 corner).** The latch holds its last decision, so at rest it had no preferred state. Fix: it is
 cleared while trim_int is high (trim_cmp = 0 at rest); the logic reads it on the edge that raises
 trim_int.
+
+**BI8. v drifted by 5 mV over the trim (0.2436 V at the first decision, 0.2483 V at the last;
+the trim bench's deck with B - A saved, tt).** The integrators were reset to cm, so each reset
+put C_int's common-mode charge (2 x 4.6 pF) on the string, whose cm settles through about
+10 kohm. Fix: vr, a copy of cm's branch, is the reset level: v 0.2501-0.2488 V over the four
+decisions (same deck).
+
+**BI9. The trim bench ran past its 10 minutes with the sliced trap (tt).** The transient alone
+took 13 minutes at 10 ps steps; with 50 ps steps as long. Cause: each g change switches trap
+slices, and the trap rings at its notch; the bias block alone takes 100 ps steps and gives the
+same B - A within 0.01 %. Fix: the trap in the trim transient holds g = 6 (it still loads vbt);
+the bench takes 5.4 minutes at tt.
+
+**BI10. The trim chose g = 5 against g_ac = 6 at tt (trim bench).** C_int had been set from B - A
+at the edge that ends the window, 2.8 % below the B - A that the latch sees one cycle later (the
+mirror's lag and the switches' delays integrate past that edge). Fix: C_int from B - A at the
+latch (the threshold at g = 6.2, half a step above the centring g of 5.7): 49 um, g = 6.
 
 ## Detector
 
