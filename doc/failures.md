@@ -195,8 +195,8 @@ trap. Open for the lead.
 **BI3. At k = 1 the first cut's replica needed a 48 pF C_int.** Fix: pfet diodes on the replica's
 drains mirror 1/6 of each side onto the integrating nodes (4.8 pF a side); nfet memories there
 store the current in reset. The mirror's ratio was the largest mismatch term: 2.2 % a side (1/12,
-16 um output), 1.3 % with the devices on equal poly units, less at 1/6 with a 64 um output
-(scratch mirror decks, 10 seeds).
+16 um output), 1.3 % with the devices on equal poly units (scratch mirror decks, 10 seeds); the 1/6 mirror's
+output has twice that area.
 
 **BI4. The replica at the trap's current density draws 1.1 mA at g = 6 and 2 mA at g = 15**, and
 the first cut ran it whenever trim_int was high, which the logic holds for good after the trim:
