@@ -1,11 +1,10 @@
 # trim: the gm trim by its own rule, then the trap's natural centre at code 16 at the g it chose.
 #
-# 1. trim     The bias block and the trap with rtl/pintrap_cal.sv in the loop (d_cosim): reset
-#             falls away at 4 ns and the logic runs its four integrations; g is read once ready
-#             has risen. Prints g and ready_ns. The trap's own g pins stay at the reset code 6:
-#             its slices, switched, ring at the notch and hold the transient to 10 ps steps
-#             (13 minutes at tt), and the trap reaches the trim only through vbt, which the
-#             trap loads either way.
+# 1. trim     The bias block with rtl/pintrap_cal.sv in the loop (d_cosim): reset falls away at
+#             4 ns and the logic runs its four integrations; g is read once ready has risen.
+#             Prints g and ready_ns. The trap is left out: it reaches the trim only through
+#             vbt, which carries no current into it, and its slices, switched or ringing, hold
+#             the transient to 10 ps steps past the bench's 10 minutes.
 # 2. centre   The whole circuit in normal operation at code 16, AC at each g (sim::g_by_ac): the
 #             notch centre at the trim's g, f16_ghz, and f16_err_pct = 100 (f16 / 2.44 GHz - 1).
 #             Also prints g_ac, the g whose centre lies nearest 2.44 GHz (the ideal trim).
@@ -22,14 +21,6 @@ set tlimit 300e-9
 sim::run trim "vdd vdd 0 $vdd
 iiref vdd iref 50u
 xbias iref clk g0 g1 g2 g3 trim_int trim_cmp vdd 0 vbn vbc vbt vbd vbp bias
-xtrap out code0 code1 code2 code3 code4 tg0 tg1 tg2 tg3 vdd 0 vbt trap
-vtg0 tg0 0 dc 0
-vtg1 tg1 0 dc $vdd
-vtg2 tg2 0 dc $vdd
-vtg3 tg3 0 dc 0
-* out held near the LNA's DC level, as the LNA holds it
-vodc odc 0 0.95
-rodc odc out 1k
 vclk clk 0 pulse(0 $vdd 2.5n 50p 50p 2.45n 5n)
 vrst rst_n 0 pwl(0 0 4n 0 4.05n $vdd)
 vstart start 0 dc 0
