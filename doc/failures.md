@@ -202,7 +202,7 @@ output has twice that area.
 the first cut ran it whenever trim_int was high, which the logic holds for good after the trim:
 about 2 mW on the power row. Fix: it runs while trim_int is low and for about 50 ns after a g bit
 rises (an RC rise detector a bit); the logic raises the bit under trial as each reset phase
-starts and none after the last decision. At rest the block takes 0.63 mA at tt (0.84 mA in the
+starts and none after the last decision. At rest the block takes 0.68 mA at tt (0.84 mA in the
 first cut; scratch .op).
 
 **BI5. The test-voltage string collapsed (cm 0.15-0.28 V, tt, scratch .op).** Two causes: `mult`
