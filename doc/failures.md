@@ -230,8 +230,9 @@ decisions (same deck).
 **BI9. The trim bench ran past its 10 minutes with the sliced trap (tt).** The transient alone
 took 13 minutes at 10 ps steps; with 50 ps steps as long. Cause: each g change switches trap
 slices, and the trap rings at its notch; the bias block alone takes 100 ps steps and gives the
-same B - A within 0.01 %. Fix: the trap in the trim transient holds g = 6 (it still loads vbt);
-the bench takes 5.4 minutes at tt.
+same B - A within 0.01 %. First fix: the trap held g = 6 in the transient (5.4 minutes at tt),
+but ss_cold and ff_cold still ran past 10 minutes. Fix: the trap is left out of the transient
+(it takes no current from vbt): about 3.3 minutes a corner, two corners side by side.
 
 **BI10. The trim chose g = 5 against g_ac = 6 at tt (trim bench).** C_int had been set from B - A
 at the edge that ends the window, 2.8 % below the B - A that the latch sees one cycle later (the
