@@ -239,6 +239,14 @@ at the edge that ends the window, 2.8 % below the B - A that the latch sees one 
 mirror's lag and the switches' delays integrate past that edge). Fix: C_int from B - A at the
 latch (the threshold at g = 6.2, half a step above the centring g of 5.7): 49 um, g = 6.
 
+**BI11. Over 20 seeds the trim's centre error reaches +10.3 % (sample 5; -3.1 to +10.3 %, sigma
+3.5 %; trim bench, tt, with the sliced trap from h-trap).** Inside the row, but with little
+margin. The trim's g spreads 5-8 and the AC rule's 5-7, and the two do not follow each other
+(sample 5: trim 8, AC 5). Suspected: what the gm1 replica cannot see, the trap's own shared
+references (gm2's bias from its local pb mirror, vref and vcas from single stacks), against the
+bias block's own shared terms (the 1/6 mirrors, cm). Not split yet: the next run repeats the
+worst seeds with mismatch in one block at a time. Open.
+
 ## Detector
 
 **D1. det settled in 41 ns.** Two equal-impedance RC sections: the second loaded the first, giving
