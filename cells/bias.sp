@@ -37,167 +37,160 @@ xsb   sc1  sc1  vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.
 xcc   vbc  vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ================= gm trim =================
-* gm of 16 + g replica slices against C_int over 6 clock periods:
-*   reset   (trim_int high, and until the first clk rise after it falls): A and B shorted and held at
-*           vr; on each side a PMOS memory stores the slices' current, the replica's offset with it;
-*           the replica's input is zero; the comparator stores its offset, plates on tn and tp
-*   integrate (edges 1 to 7 after trim_int's fall): input v = n17 - n15 across the replica; the
-*           memories hold, so only the change, gm v, charges C_int: B - A ramps at gm v / C_int
-*   decide  (edge 7): input zero (A and B freeze), plates on A and B; edge 8 fires the latch
-*   trim_cmp = 1 when B - A passed V_t = n20 - n0, that is gm 6 T_clk / (a C_int) > 1, a = V_t / v = 10
-* Start and end of the integration are both rising clk edges through matched flops, so the
-* window does not depend on when trim_int falls within its cycle, nor on the clock's duty cycle.
+* 16 + g replica slices against C_int over 6 clock periods (edges 1 to 7 after trim_int falls):
+*   reset      A and B shorted and held at vr; each side's memory takes its share of the slices'
+*              current; the replica's inputs both on cm; the comparator stores its offset with
+*              its plates on tn and tp
+*   integrate  the replica's inputs on ta and tb (v / 4): the memories hold, so only the change
+*              reaches C_int and B - A ramps at gm v / (4 m C_int)
+*   decide     inputs back on cm (A and B freeze), plates on A and B; edge 8 fires the latch
+* trim_cmp = 1 when B - A passed v = tp - tn itself, that is gm 6 T_clk / (4 m C_int) > 1 (m = 6).
+* Start and end of the window are rising clk edges through matched flops, so it does not depend
+* on when trim_int falls within its cycle, nor on the clock's duty cycle.
 
-* ---- trim references from pg (6.25 uA per 5 um finger) and vbt
-* string: v over two units (n15-n17, the replica's input), V_t over twenty (n0-n20)
-xps   n20  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* units of 960 ohm, 10 um wide: 280 um2 each for the ratio's match
-xu20  n20 n19 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu19  n19 n18 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu18  n18 n17 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu17  n17 n16 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu16  n16 n15 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu15  n15 n14 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu14  n14 n13 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu13  n13 n12 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu12  n12 n11 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu11  n11 n10 vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu10  n10 n9  vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu9   n9  n8  vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu8   n8  n7  vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu7   n7  n6  vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu6   n6  n5  vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu5   n5  n4  vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu4   n4  n3  vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu3   n3  n2  vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu2   n2  n1  vss sky130_fd_pr__res_high_po w=10 l=28.24
-xu1   n1  n0  vss sky130_fd_pr__res_high_po w=10 l=28.24
-* levels follow the slices' drain voltage (one Vgs of xmr): n10 = vr sits 0.32 V above it,
-* n16 (the replica's input common mode) 0.39 V above it
-xrsb  n0  nx   vss sky130_fd_pr__res_high_po w=0.5 l=23.56
-xdsb  nx  nx   vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* small on tn and tp: the plates' return kick settles within the reset
-xctn  n0  vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xctp  n20 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* vr: reset level of A and B, equal to n10 = (tn + tp) / 2, from its own branch so that the
-* reset's charge stays off the string
-xpvr  vr   pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrvr  vr   vrx  vss sky130_fd_pr__res_high_po w=0.5 l=77.71
-xdvr  vrx  vrx  vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- test voltage v = tp - tn, 250 mV, the comparator's threshold; the replica takes v / 4
+* from the middle taps, where its undegenerated pair is still linear
+* cm sits one Vgs of a pair device at the slice's density above 0.3 V, as the trap's x does above
+* its pair's sources; eight equal units of 625 ohm from tn to tp
+xpst  tp   pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xrt8  tp   t7   vss sky130_fd_pr__res_high_po_5p73 l=9.75
+xrt7  t7   t6   vss sky130_fd_pr__res_high_po_5p73 l=9.75
+xrt6  t6   tb   vss sky130_fd_pr__res_high_po_5p73 l=9.75
+xrt5  tb   cm   vss sky130_fd_pr__res_high_po_5p73 l=9.75
+xrt4  cm   ta   vss sky130_fd_pr__res_high_po_5p73 l=9.75
+xrt3  ta   t2   vss sky130_fd_pr__res_high_po_5p73 l=9.75
+xrt2  t2   t1   vss sky130_fd_pr__res_high_po_5p73 l=9.75
+xrt1  t1   tn   vss sky130_fd_pr__res_high_po_5p73 l=9.75
+xrtb  tn   tx   vss sky130_fd_pr__res_high_po_1p41 l=20.9
+xdtb  tx   tx   vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xctp  tp   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xctn  tn   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcta  ta   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xctb  tb   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccm  cm   vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* vr: the reset level of A and B, a copy of cm's branch, so the integrators' reset charge stays
+* off the string
+xpvr  vr   pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xrvr  vr   vrx  vss sky130_fd_pr__res_high_po_1p41 l=31.8
+xdvr  vrx  vrx  vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xcvr  vr   vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* vcp: PMOS cascode gate, a cascode replica's Vsg and 0.3 V below vdd (the fixed sources' Vsd)
-xnvp  vcp  vbt  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpvp  vcp  vcp  svp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrvp  vdd  svp  vss sky130_fd_pr__res_high_po w=0.5 l=45.1
-* pfx: gate of the fixed sources, at a low current density for a small Vdsat
-xnfx  pfx  vbt  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpfx  pfx  pfx  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xcfx  pfx  vdd  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xccp  vcp  vdd  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* vcr: the replica cascodes' gate, one cascode Vgs above 0.55 V, where the trap holds its pair's drain
+xpvc  vcr  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xdvc  vcr  vcr  vcx vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrvc  vcx  vss  vss sky130_fd_pr__res_high_po_0p35 l=21.1
+xcvc  vcr  vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* ---- replica of the trap's gm1: 31 slices, 16 on whenever the trim runs, then 1, 2, 4, 8 on g0..g3
-xg00 ia ib da db ren  vbt vss bias_gm1
-xg01 ia ib da db ren  vbt vss bias_gm1
-xg02 ia ib da db ren  vbt vss bias_gm1
-xg03 ia ib da db ren  vbt vss bias_gm1
-xg04 ia ib da db ren  vbt vss bias_gm1
-xg05 ia ib da db ren  vbt vss bias_gm1
-xg06 ia ib da db ren  vbt vss bias_gm1
-xg07 ia ib da db ren  vbt vss bias_gm1
-xg08 ia ib da db ren  vbt vss bias_gm1
-xg09 ia ib da db ren  vbt vss bias_gm1
-xg10 ia ib da db ren  vbt vss bias_gm1
-xg11 ia ib da db ren  vbt vss bias_gm1
-xg12 ia ib da db ren  vbt vss bias_gm1
-xg13 ia ib da db ren  vbt vss bias_gm1
-xg14 ia ib da db ren  vbt vss bias_gm1
-xg15 ia ib da db ren  vbt vss bias_gm1
-xg16 ia ib da db ren0 vbt vss bias_gm1
-xg17 ia ib da db ren1 vbt vss bias_gm1
-xg18 ia ib da db ren1 vbt vss bias_gm1
-xg19 ia ib da db ren2 vbt vss bias_gm1
-xg20 ia ib da db ren2 vbt vss bias_gm1
-xg21 ia ib da db ren2 vbt vss bias_gm1
-xg22 ia ib da db ren2 vbt vss bias_gm1
-xg23 ia ib da db ren3 vbt vss bias_gm1
-xg24 ia ib da db ren3 vbt vss bias_gm1
-xg25 ia ib da db ren3 vbt vss bias_gm1
-xg26 ia ib da db ren3 vbt vss bias_gm1
-xg27 ia ib da db ren3 vbt vss bias_gm1
-xg28 ia ib da db ren3 vbt vss bias_gm1
-xg29 ia ib da db ren3 vbt vss bias_gm1
-xg30 ia ib da db ren3 vbt vss bias_gm1
-* switches on the analog nodes (0.7-1.3 V) are lvt: a regular gate leaves them near 17 kohm
-* at ss_cold and 1.71 V
-* input: zero (both on n16) except from edge 1 to edge 7 (ia on n17, ib on n15). The start
+* ---- replica of the trap's gm1 at half scale: 31 slices, 16 on while the trim runs, then 1, 2, 4,
+* 8 on g0..g3
+xg00 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg01 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg02 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg03 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg04 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg05 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg06 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg07 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg08 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg09 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg10 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg11 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg12 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg13 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg14 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg15 ia ib da db ren  renb vcr vbt vss bias_gm1
+xg16 ia ib da db ren0 e1b  vcr vbt vss bias_gm1
+xg17 ia ib da db ren1 e2b  vcr vbt vss bias_gm1
+xg18 ia ib da db ren1 e2b  vcr vbt vss bias_gm1
+xg19 ia ib da db ren2 e3b  vcr vbt vss bias_gm1
+xg20 ia ib da db ren2 e3b  vcr vbt vss bias_gm1
+xg21 ia ib da db ren2 e3b  vcr vbt vss bias_gm1
+xg22 ia ib da db ren2 e3b  vcr vbt vss bias_gm1
+xg23 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
+xg24 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
+xg25 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
+xg26 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
+xg27 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
+xg28 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
+xg29 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
+xg30 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
+* ---- replica input: both on cm except from edge 1 to edge 7 (ia on ta, ib on tb). The start
 * (gon rising) and the end (goff rising) each close one switch and open another, driven alike
-* from the rising outputs of two equal flops, so the window is 6 T_clk without a rise-fall skew;
-* the series pair is twice as wide, so both transitions see one switch's resistance
+* from the rising outputs of two equal flops; the series pair is twice as wide, so both
+* transitions see one switch's resistance. lvt: a regular gate leaves them near 17 kohm at
+* ss_cold and 1.71 V
 xa1n  ia  gon  ma  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa1p  ia  q1n  ma  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xa2n  ma  q7n  n17 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa2p  ma  goff n17 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xa3n  ia  q1n  n16 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa3p  ia  gon  n16 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa4n  ia  goff n16 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa4p  ia  q7n  n16 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2n  ma  q7n  ta  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2p  ma  goff ta  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa3n  ia  q1n  cm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa3p  ia  gon  cm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa4n  ia  goff cm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa4p  ia  q7n  cm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb1n  ib  gon  mb  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb1p  ib  q1n  mb  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xb2n  mb  q7n  n15 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xb2p  mb  goff n15 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xb3n  ib  q1n  n16 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb3p  ib  gon  n16 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xb4n  ib  goff n16 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb4p  ib  q7n  n16 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* memory: each side's source from vdd takes, in reset, all of the slices' current but the
-* fixed 40 uA that the cascode passes; its gate holds it while integrating. Its drain is
-* the cascode's source (low impedance), so its gds and drain swing do not matter; degenerated
-* so its stored gate noise and charge injection give little current
-xfa   da  gfa  sfa vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-xfb   db  gfb  sfb vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-xrfa  vdd sfa  vss sky130_fd_pr__res_high_po w=4 l=11.3
-xrfb  vdd sfb  vss sky130_fd_pr__res_high_po w=4 l=11.3
-xcfa  gfa vdd  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcfb  gfb vdd  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xsman gfa st   ap vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsmap gfa stb  ap vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsmbn gfb st   bp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsmbp gfb stb  bp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* regulated cascodes: the slices' drains held at one Vgs of xmr, so their gds takes none of the
-* signal (the replica measures the pair's gm1 into a fixed drain voltage), nor does the memory's
-xcaa  ap  rga  da  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xcab  bp  rgb  db  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmra  rga  da   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrb  rgb  db   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpra  rga  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xprb  rgb  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* fixed sources, cascoded: the integrating nodes' output resistance
-xpxa  kxa pfx  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xpxb  kxb pfx  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xpya  ap  vcp  kxa vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xpyb  bp  vcp  kxb vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* ap and bp reach the integrating nodes only while the block runs
+xb2n  mb  q7n  tb  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb2p  mb  goff tb  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb3n  ib  q1n  cm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb3p  ib  gon  cm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb4n  ib  goff cm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb4p  ib  q7n  cm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- replica drains: pfet diodes, mirrored by 1/6 onto the integrating nodes; each device on
+* its share of equal 2.2 kohm units, so the units' ratio helps the devices' match
+xlda  da  da   sda vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=48 ad=55.68 as=58 pd=397.92 ps=414.5
+xldb  db  db   sdb vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=48 ad=55.68 as=58 pd=397.92 ps=414.5
+xloa  ap  da   soa vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xlob  bp  db   sob vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xroa1 vdd soa  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xroa2 vdd soa  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrob1 vdd sob  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrob2 vdd sob  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda01 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda02 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda03 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda04 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda05 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda06 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda07 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda08 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda09 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda10 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda11 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrda12 vdd sda  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb01 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb02 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb03 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb04 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb05 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb06 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb07 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb08 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb09 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb10 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb11 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+xrdb12 vdd sdb  vss sky130_fd_pr__res_high_po_1p41 l=8.35
+* ---- memory: in reset each side's nfet takes the mirrored current as a diode; its gate holds
+* it while integrating, so only the change charges C_int. Degenerated, so its stored gate noise
+* and charge injection give little current
+xmma  ap  gma  sma vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmmb  bp  gmb  smb vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrma  sma vss  vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrmb  smb vss  vss sky130_fd_pr__res_high_po_0p69 l=9.5
+* small: the replica starts from off 20 ns before the first integration
+xcma  gma vss  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcmb  gmb vss  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xsman gma st   ap vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsmap gma stb  ap vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsmbn gmb st   bp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsmbp gmb stb  bp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- ap and bp reach the integrating nodes only while the block runs
 xsian ap  si   na vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsiap ap  sib  na vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsibn bp  si   nb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsibp bp  sib  nb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* C_int: sets the trim's target (threshold gm = a C_int / (6 T_clk)); bottom plates on vss
-xcia  na  vss  sky130_fd_pr__cap_mim_m3_1 w=48.8 l=48.8
-xcib  nb  vss  sky130_fd_pr__cap_mim_m3_1 w=48.8 l=48.8
-* device capacitance on A and B (switches, cascode drains, about 48 fF a side) would add to
-* C_int's charge; xkia/xkib cancel it: each steps by V_t against its node's sense when the
-* integration starts, taking C_k V_t back (the threshold charge is (C_int + C_dev - C_k) V_t)
-xkia  na  ka   sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
-xkib  nb  kb   sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
-xka0n ka  st   n20 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xka0p ka  stb  n20 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xka1n ka  stb  n0  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xka1p ka  st   n0  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xkb0n kb  st   n0  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkb0p kb  stb  n0  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xkb1n kb  stb  n20 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkb1p kb  st   n20 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* reset: A to B wide (A = B to well under 0.1 mV within the reset's 25 ns), both to vr
+* ---- C_int, bottom plates on vss
+xcia  na  vss  sky130_fd_pr__cap_mim_m3_1 w=49 l=49
+xcib  nb  vss  sky130_fd_pr__cap_mim_m3_1 w=49 l=49
+* ---- reset: A to B wide (A = B to well under 0.1 mV within the reset's 20 ns), both to vr
 xsrn  na  st   nb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsrp  na  stb  nb vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsvan na  st   vr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -205,25 +198,23 @@ xsvap na  stb  vr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.5
 xsvbn nb  st   vr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsvbp nb  stb  vr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- comparator: plates on tn/tp, then on A/B after the freeze; offset stored while trim_int is high
-xpa0n pa  cpb  n0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpa0p pa  cp   n0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- comparator: plates on tn and tp, then on A and B after the freeze; offset stored while trim_int is high
+xpa0n pa  cpb  tn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa0p pa  cp   tn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpa1n pa  cp   na vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpa1p pa  cpb  na vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb0n pb  cpb  n20 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb0p pb  cp   n20 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb0n pb  cpb  tp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb0p pb  cp   tp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb1n pb  cp   nb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb1p pb  cpb  nb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcsa  ga  pa  sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcsb  gb  pb  sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-cbpa  pa  vss 25f  $ estimate: bottom plate of xcsa
-cbpb  pb  vss 25f  $ estimate: bottom plate of xcsb
 * stage 1; tails 10 uA from vbp
 xq1a  o1n ga  c1t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xq1b  o1p gb  c1t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xq1t  c1t vbp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr1a  vdd o1n vss sky130_fd_pr__res_high_po w=0.5 l=106.6
-xr1b  vdd o1p vss sky130_fd_pr__res_high_po w=0.5 l=106.6
+xr1a  vdd o1n vss sky130_fd_pr__res_high_po_0p35 l=71.24
+xr1b  vdd o1p vss sky130_fd_pr__res_high_po_0p35 l=71.24
 xs1an ga  s1  o1n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1ap ga  s1b o1n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs1bn gb  s1  o1p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -234,8 +225,8 @@ xc2b  hb  o1p sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xq2a  o2n ha  c2t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xq2b  o2p hb  c2t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xq2t  c2t vbp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr2a  vdd o2n vss sky130_fd_pr__res_high_po w=0.5 l=106.6
-xr2b  vdd o2p vss sky130_fd_pr__res_high_po w=0.5 l=106.6
+xr2a  vdd o2n vss sky130_fd_pr__res_high_po_0p35 l=71.24
+xr2b  vdd o2p vss sky130_fd_pr__res_high_po_0p35 l=71.24
 xs2an ha  s2  o2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs2ap ha  s2b o2n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xs2bn hb  s2  o2p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -252,10 +243,11 @@ xr0a  lp  stro vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xr0b  ln  stro vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr0c  xp  stro vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr0d  xn  stro vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* equal inverters on lp and ln, so the latch's state does not load them; NOR latch; buffer
+* equal inverters on lp and ln, so the latch's state does not load them; NOR latch, cleared
+* while trim_int is high (one operating point at rest; the logic has read it by then); buffer
 xsp   sp  lp  vdd vss bias_inv
 xrp   rp  ln  vdd vss bias_inv
-xq1   q   rp  qb  vdd vss bias_nor
+xq1   q   rp  qb  r   vdd vss bias_nor3
 xq2   qb  sp  q   vdd vss bias_nor
 xob   trim_cmp qb vdd vss bias_inv
 
@@ -301,11 +293,20 @@ xcp5  cpb cp   vdd vss bias_inv
 * latch strobe
 xso1  q8b q8   vdd vss bias_inv
 xso2  stro q8b vdd vss bias_inv
-* run: the replica is on from trim_int's rise until ten edges after its fall (after the last bit)
-xrn1  run q10  vdd vss bias_inv
 xsi1  si  st   q10 vdd vss bias_nor
 xsi2  sib si   vdd vss bias_inv
+* run: the replica is on while trim_int is low and for about 50 ns after a g bit rises (the logic
+* sets the bit under trial as each reset phase starts, and none after the last decision), so at
+* rest it draws nothing
+xdg0  g0  gx0 vdd vss bias_chg
+xdg1  g1  gx1 vdd vss bias_chg
+xdg2  g2  gx2 vdd vss bias_chg
+xdg3  g3  gx3 vdd vss bias_chg
+xny0  ny0 gx0  gx1 vdd vss bias_nor
+xny1  ny1 gx2  gx3 vdd vss bias_nor
+xrun  run r    ny0 ny1 vdd vss bias_nand3
 xe0   ren  run vdd vss bias_buf
+xe0b  renb run vdd vss bias_inv
 xe1a  e1b g0  run vdd vss bias_nand
 xe1b  ren0 e1b vdd vss bias_inv
 xe2a  e2b g1  run vdd vss bias_nand
@@ -324,16 +325,47 @@ xs2ep s2  s2d  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd
 xs2f  s2b s2   vdd vss bias_inv
 .ends bias
 
-* one replica slice: a copy of one trap slice's gm1 pair at the same current density and
-* degeneration ratio, its tail from vbt switched in series
-.subckt bias_gm1 ia ib da db en vbt vss
-xa   da ia sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb   db ib sb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xra  sa ts vss sky130_fd_pr__res_high_po w=1 l=12.96
-xrb  sb ts vss sky130_fd_pr__res_high_po w=1 l=12.96
-xs   ts en tt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt   tt vbt vss vss sky130_fd_pr__nfet_01v8 w=1.09 l=1 nf=1 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+* one replica slice: half of a trap slice's gm1 (pair, tail share switched at its gate). The
+* trap's loop balances its pair by moving x (Ma's drain is on vdd, Mb's cascoded); the replica has
+* no such loop, so both its drains are cascoded to the level of Mb's, and the sides stay balanced
+.subckt bias_gm1 ia ib da db en enb vc vbt vss
+xa   ca ia ts vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb   cb ib ts vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xca  da vc ca vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcb  db vc cb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt   ts tg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtg  tg en vbt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtd  tg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_gm1
+
+* rise detector of one g bit: x high for about 50 ns (0.69 RC) after g rises
+.subckt bias_chg g x vdd vss
+xi1  gq g   vdd vss bias_inv
+xr   gq gr  vss sky130_fd_pr__res_high_po_0p35 l=149.8
+xc   gr vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xi2  gd gr  vdd vss bias_inv
+xi3  gdn gd vdd vss bias_inv
+xn1  p  g   gdn vdd vss bias_nand
+xi4  x  p   vdd vss bias_inv
+.ends bias_chg
+
+.subckt bias_nor3 o a b c vdd vss
+xn1 o a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn2 o b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn3 o c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xp2 m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xp3 o c m2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+.ends bias_nor3
+
+.subckt bias_nand3 o a b c vdd vss
+xn1 o a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xp1 o a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp2 o b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp3 o c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends bias_nand3
 
 .subckt bias_inv o i vdd vss
 xn o i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
