@@ -80,39 +80,13 @@ xdvc  vcr  vcr  vcx vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0
 xrvc  vcx  vss  vss sky130_fd_pr__res_high_po_0p35 l=21.1
 xcvc  vcr  vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* ---- replica of the trap's gm1 at half scale: 31 slices, 16 on while the trim runs, then 1, 2, 4,
-* 8 on g0..g3
-xg00 ia ib da db ren  renb vcr vbt vss bias_gm1
-xg01 ia ib da db ren  renb vcr vbt vss bias_gm1
-xg02 ia ib da db ren  renb vcr vbt vss bias_gm1
-xg03 ia ib da db ren  renb vcr vbt vss bias_gm1
-xg04 ia ib da db ren  renb vcr vbt vss bias_gm1
-xg05 ia ib da db ren  renb vcr vbt vss bias_gm1
-xg06 ia ib da db ren  renb vcr vbt vss bias_gm1
-xg07 ia ib da db ren  renb vcr vbt vss bias_gm1
-xg08 ia ib da db ren  renb vcr vbt vss bias_gm1
-xg09 ia ib da db ren  renb vcr vbt vss bias_gm1
-xg10 ia ib da db ren  renb vcr vbt vss bias_gm1
-xg11 ia ib da db ren  renb vcr vbt vss bias_gm1
-xg12 ia ib da db ren  renb vcr vbt vss bias_gm1
-xg13 ia ib da db ren  renb vcr vbt vss bias_gm1
-xg14 ia ib da db ren  renb vcr vbt vss bias_gm1
-xg15 ia ib da db ren  renb vcr vbt vss bias_gm1
-xg16 ia ib da db ren0 e1b  vcr vbt vss bias_gm1
-xg17 ia ib da db ren1 e2b  vcr vbt vss bias_gm1
-xg18 ia ib da db ren1 e2b  vcr vbt vss bias_gm1
-xg19 ia ib da db ren2 e3b  vcr vbt vss bias_gm1
-xg20 ia ib da db ren2 e3b  vcr vbt vss bias_gm1
-xg21 ia ib da db ren2 e3b  vcr vbt vss bias_gm1
-xg22 ia ib da db ren2 e3b  vcr vbt vss bias_gm1
-xg23 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
-xg24 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
-xg25 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
-xg26 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
-xg27 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
-xg28 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
-xg29 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
-xg30 ia ib da db ren3 e4b  vcr vbt vss bias_gm1
+* ---- replica of the trap's gm1 at half scale, in the trap's five groups: 16 slices on while
+* the trim runs, then 1, 2, 4, 8 on g0..g3
+xg16 ia ib da db ren  renb vcr vbt vss bias_g16
+xg1  ia ib da db ren0 e1b  vcr vbt vss bias_g1
+xg2  ia ib da db ren1 e2b  vcr vbt vss bias_g2
+xg4  ia ib da db ren2 e3b  vcr vbt vss bias_g4
+xg8  ia ib da db ren3 e4b  vcr vbt vss bias_g8
 * ---- replica input: both on cm except from edge 1 to edge 7 (ia on ta, ib on tb). The start
 * (gon rising) and the end (goff rising) each close one switch and open another, driven alike
 * from the rising outputs of two equal flops; the series pair is twice as wide, so both
@@ -325,18 +299,59 @@ xs2ep s2  s2d  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd
 xs2f  s2b s2   vdd vss bias_inv
 .ends bias
 
-* one replica slice: half of a trap slice's gm1 (pair, tail share switched at its gate). The
-* trap's loop balances its pair by moving x (Ma's drain is on vdd, Mb's cascoded); the replica has
-* no such loop, so both its drains are cascoded to the level of Mb's, and the sides stay balanced
-.subckt bias_gm1 ia ib da db en enb vc vbt vss
-xa   ca ia ts vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb   cb ib ts vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xca  da vc ca vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcb  db vc cb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt   ts tg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtg  tg en vbt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtd  tg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends bias_gm1
+* replica groups of n slices, each slice half of a trap slice's gm1 (pair, tail share switched at
+* its gate); every device n fingers of the slice's width, diffusions shared. The trap's loop
+* balances its pair by moving x (Ma's drain is on vdd, Mb's cascoded); the replica has no such
+* loop, so both its drains are cascoded to the level of Mb's, and the sides stay balanced
+.subckt bias_g16 ia ib da db en enb vc vbt vss
+xa  ca ia ts vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xb  cb ib ts vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xca da vc ca vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xcb db vc cb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xt  ts tg vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xtg tg en vbt vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xtd tg enb vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+.ends bias_g16
+
+.subckt bias_g8 ia ib da db en enb vc vbt vss
+xa  ca ia ts vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xb  cb ib ts vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xca da vc ca vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xcb db vc cb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xt  ts tg vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xtg tg en vbt vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xtd tg enb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+.ends bias_g8
+
+.subckt bias_g4 ia ib da db en enb vc vbt vss
+xa  ca ia ts vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xb  cb ib ts vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xca da vc ca vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xcb db vc cb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xt  ts tg vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xtg tg en vbt vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xtd tg enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+.ends bias_g4
+
+.subckt bias_g2 ia ib da db en enb vc vbt vss
+xa  ca ia ts vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xb  cb ib ts vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xca da vc ca vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xcb db vc cb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xt  ts tg vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xtg tg en vbt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xtd tg enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+.ends bias_g2
+
+.subckt bias_g1 ia ib da db en enb vc vbt vss
+xa  ca ia ts vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb  cb ib ts vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xca da vc ca vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcb db vc cb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt  ts tg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtg tg en vbt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtd tg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bias_g1
 
 * rise detector of one g bit: x high for about 50 ns (0.69 RC) after g rises
 .subckt bias_chg g x vdd vss
