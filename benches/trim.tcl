@@ -4,7 +4,9 @@
 #             4 ns and the logic runs its four integrations; g is read once ready has risen.
 #             Prints g and ready_ns. The trap is left out: it reaches the trim only through
 #             vbt, which carries no current into it, and its slices, switched or ringing, hold
-#             the transient to 10 ps steps past the bench's 10 minutes.
+#             the transient to 10 ps steps past the bench's 10 minutes. Without RF the step
+#             follows the clock's edges and the integration's error (reltol 1e-3): B - A at
+#             each latch moves by under 0.01 % against reltol 1e-4 and 100 ps steps.
 # 2. centre   The whole circuit in normal operation at code 16, AC at each g (sim::g_by_ac): the
 #             notch centre at the trim's g, f16_ghz, and f16_err_pct = 100 (f16 / 2.44 GHz - 1).
 #             Also prints g_ac, the g whose centre lies nearest 2.44 GHz (the ideal trim).
@@ -26,11 +28,11 @@ vrst rst_n 0 pwl(0 0 4n 0 4.05n $vdd)
 vstart start 0 dc 0
 vcmp cmp 0 dc 0
 [sim::logic_lines]
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-3
 .control
 set num_threads=1
 save v(ready) v(g0) v(g1) v(g2) v(g3) v(trim_int) v(trim_cmp)
-tran 20p $tlimit 0 100p
+tran 20p $tlimit 0 1n
 set filetype=binary
 write [sim::raw trim.raw] v(ready) v(g0) v(g1) v(g2) v(g3) v(trim_int) v(trim_cmp)
 .endc

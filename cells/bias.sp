@@ -231,7 +231,7 @@ xck2  cki ckb  vdd vss bias_inv
 xtr1  rb  trim_int vdd vss bias_inv
 xtr2  r   rb   vdd vss bias_inv
 * clock gate: enable latched while clk is low, so no edge is cut
-xen   en  q10  r   vdd vss bias_nor
+xen   en  q8   r   vdd vss bias_nor
 xel1n el  ckb  en  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xel1p el  cki  en  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xel2  elb el   vdd vss bias_inv
@@ -240,20 +240,23 @@ xel4n el  cki  elf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 xel4p el  ckb  elf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgc   gck ckb  elb vdd vss bias_nor
 xgcb  gckb gck vdd vss bias_inv
-xf1   q1  vdd  gck gckb r rb vdd vss bias_ff
-xf2   q2  q1   gck gckb r rb vdd vss bias_ff
-xf3   q3  q2   gck gckb r rb vdd vss bias_ff
-xf4   q4  q3   gck gckb r rb vdd vss bias_ff
-xf5   q5  q4   gck gckb r rb vdd vss bias_ff
-xf6   q6  q5   gck gckb r rb vdd vss bias_ff
-xf7   q7  q6   gck gckb r rb vdd vss bias_ff
-xf8   q8  q7   gck gckb r rb vdd vss bias_ff
-xf9   q9  q8   gck gckb r rb vdd vss bias_ff
-xf10  q10 q9   gck gckb r rb vdd vss bias_ff
-* reset phase st = not q1
-xst1  st  q1   vdd vss bias_inv
+xf1   q1  vdd  gck gckb r vdd vss bias_ff
+* edges 2 to 6: a three-stage Johnson ring that starts after edge 1; its state 001 (J3 and not J2)
+* comes only after edge 6, and sets q7 at edge 7, which then holds itself
+xj1   j1  dj1  gck gckb r vdd vss bias_ff
+xj2   j2  j1   gck gckb r vdd vss bias_ff
+xj3   j3  j2   gck gckb r vdd vss bias_ff
+xjd1  dj1 st   j3  vdd vss bias_nor
+xj3b  j3b j3   vdd vss bias_inv
+xj6   j6  j3b  j2  vdd vss bias_nor
+xd7a  d7b q7   j6  vdd vss bias_nor
+xd7b  d7  d7b  vdd vss bias_inv
+xf7   q7  d7   gck gckb r vdd vss bias_ff
+xf8   q8  q7   gck gckb r vdd vss bias_ff
+* reset phase st = not q1, from a gate like q7's hold, so q1 and q7 carry like loads
+xst1  st  q1   vss vdd vss bias_nor
 xst2  stb st   vdd vss bias_inv
-* input window: equal buffers on q1 and q7 (each also drives one inverter and a flop input)
+* input window: equal buffers on q1 and q7
 xg1a  q1n q1   vdd vss bias_inv
 xg1b  gon q1n  vdd vss bias_inv
 xg7a  q7n q7   vdd vss bias_inv
@@ -267,18 +270,16 @@ xcp5  cpb cp   vdd vss bias_inv
 * latch strobe
 xso1  q8b q8   vdd vss bias_inv
 xso2  stro q8b vdd vss bias_inv
-xsi1  si  st   q10 vdd vss bias_nor
+xsi1  si  st   vdd vss bias_inv
 xsi2  sib si   vdd vss bias_inv
-* run: the replica is on while trim_int is low and for about 50 ns after a g bit rises (the logic
-* sets the bit under trial as each reset phase starts, and none after the last decision), so at
-* rest it draws nothing
-xdg0  g0  gx0 vdd vss bias_chg
-xdg1  g1  gx1 vdd vss bias_chg
-xdg2  g2  gx2 vdd vss bias_chg
+* run: the replica is on while trim_int is low and for about 50 ns after g3 or trim_int rises (the
+* logic sets g3 as the first reset phase starts and raises trim_int to start the others), so at
+* rest, 50 ns after the last decision, it draws nothing. trim_int itself, not r, holds run when it
+* falls: r comes late through its load and would let run drop as the pulse ends
 xdg3  g3  gx3 vdd vss bias_chg
-xny0  ny0 gx0  gx1 vdd vss bias_nor
-xny1  ny1 gx2  gx3 vdd vss bias_nor
-xrun  run r    ny0 ny1 vdd vss bias_nand3
+xdtr  trim_int gxt vdd vss bias_chg
+xny   ny  gx3  gxt vdd vss bias_nor
+xrun  run trim_int ny vdd vss bias_nand
 xe0   ren  run vdd vss bias_buf
 xe0b  renb run vdd vss bias_inv
 xe1a  e1b g0  run vdd vss bias_nand
@@ -373,15 +374,6 @@ xp2 m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 p
 xp3 o c m2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 .ends bias_nor3
 
-.subckt bias_nand3 o a b c vdd vss
-xn1 o a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xp1 o a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp2 o b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp3 o c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends bias_nand3
-
 .subckt bias_inv o i vdd vss
 xn o i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp o i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -408,12 +400,12 @@ xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 p
 xp2 o b m   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends bias_nor
 
-* rising-edge flop with asynchronous clear r (rb its complement): transmission-gate master and
-* slave; the clear holds both, so a release while ck is high passes no 1
-.subckt bias_ff q d ck ckb r rb vdd vss
+* rising-edge flop with asynchronous clear r: transmission-gate master and slave. The clear holds
+* the slave only: the gated clock is low whenever r is high, so the master follows d (a cleared 0)
+.subckt bias_ff q d ck ckb r vdd vss
 xt1n m1 ckb d  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xt1p m1 ck  d  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm2  m2 m1 rb vdd vss bias_nand
+xm2  m2 m1 vdd vss bias_inv
 xm3  m3 m2 vdd vss bias_inv
 xt2n m1 ck  m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xt2p m1 ckb m3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
