@@ -1,7 +1,10 @@
 # trim: the gm trim by its own rule, then the trap's natural centre at code 16 at the g it chose.
 #
 # 1. trim     The bias block with rtl/pintrap_cal.sv in the loop (d_cosim): reset falls away at
-#             4 ns and the logic runs its four integrations; g is read once ready has risen.
+#             40 ns and the logic runs its four integrations; g is read once ready has risen.
+#             The bridge gives trim_int low at .op, so the block starts unclear until the
+#             logic's reset raises it: the reset's 36 ns clear it and store the comparator's
+#             offset, as the power-on reset does.
 #             Prints g and ready_ns. The trap is left out: it reaches the trim only through
 #             vbt, which carries no current into it, and its slices, switched or ringing, hold
 #             the transient to 10 ps steps past the bench's 10 minutes. Without RF the step
@@ -19,12 +22,12 @@ sim::setup
 set vdd [sim::get vdd]
 
 # ---- 1. the trim
-set tlimit 300e-9
+set tlimit 340e-9
 sim::run trim "vdd vdd 0 $vdd
 iiref vdd iref 50u
 xbias iref clk g0 g1 g2 g3 trim_int trim_cmp vdd 0 vbn vbc vbt vbd vbp bias
 vclk clk 0 pulse(0 $vdd 2.5n 50p 50p 2.45n 5n)
-vrst rst_n 0 pwl(0 0 4n 0 4.05n $vdd)
+vrst rst_n 0 pwl(0 0 40n 0 40.05n $vdd)
 vstart start 0 dc 0
 vcmp cmp 0 dc 0
 [sim::logic_lines]

@@ -240,19 +240,19 @@ xel4n el  cki  elf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 xel4p el  ckb  elf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgc   gck ckb  elb vdd vss bias_nor
 xgcb  gckb gck vdd vss bias_inv
-xf1   q1  vdd  gck gckb r vdd vss bias_ff
+xf1   q1  vdd  gck gckb r rb vdd vss bias_ff
 * edges 2 to 6: a three-stage Johnson ring that starts after edge 1; its state 001 (J3 and not J2)
 * comes only after edge 6, and sets q7 at edge 7, which then holds itself
-xj1   j1  dj1  gck gckb r vdd vss bias_ff
-xj2   j2  j1   gck gckb r vdd vss bias_ff
-xj3   j3  j2   gck gckb r vdd vss bias_ff
+xj1   j1  dj1  gck gckb r rb vdd vss bias_ff
+xj2   j2  j1   gck gckb r rb vdd vss bias_ff
+xj3   j3  j2   gck gckb r rb vdd vss bias_ff
 xjd1  dj1 st   j3  vdd vss bias_nor
 xj3b  j3b j3   vdd vss bias_inv
 xj6   j6  j3b  j2  vdd vss bias_nor
 xd7a  d7b q7   j6  vdd vss bias_nor
 xd7b  d7  d7b  vdd vss bias_inv
-xf7   q7  d7   gck gckb r vdd vss bias_ff
-xf8   q8  q7   gck gckb r vdd vss bias_ff
+xf7   q7  d7   gck gckb r rb vdd vss bias_ff
+xf8   q8  q7   gck gckb r rb vdd vss bias_ff
 * reset phase st = not q1, from a gate like q7's hold, so q1 and q7 carry like loads
 xst1  st  q1   vss vdd vss bias_nor
 xst2  stb st   vdd vss bias_inv
@@ -400,12 +400,12 @@ xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 p
 xp2 o b m   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends bias_nor
 
-* rising-edge flop with asynchronous clear r: transmission-gate master and slave. The clear holds
-* the slave only: the gated clock is low whenever r is high, so the master follows d (a cleared 0)
-.subckt bias_ff q d ck ckb r vdd vss
+* rising-edge flop with asynchronous clear r (rb its complement): transmission-gate master and
+* slave; the clear holds both, so a release while ck is high passes no 1
+.subckt bias_ff q d ck ckb r rb vdd vss
 xt1n m1 ckb d  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xt1p m1 ck  d  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm2  m2 m1 vdd vss bias_inv
+xm2  m2 m1 rb vdd vss bias_nand
 xm3  m3 m2 vdd vss bias_inv
 xt2n m1 ck  m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xt2p m1 ckb m3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
