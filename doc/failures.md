@@ -187,6 +187,57 @@ junctions, the loop lags less and R_net rises by 11 ohm at every code (also at c
 nf = 4, l = 0.15 (the 3-5 um bin chosen by total width, T3) and moved f16 by 8 %: scratch decks
 need the benches' .spiceinit.
 
+**T24. With the drawn wiring the merged trap tunes 2.03 GHz at code 16 and spans 1.47:1** (scratch
+decks of the trap and bias alone, tt, g = 6, with 60 fF from x and 80 fF from y to vss outside
+the cell, the layout helper's estimate for the five groups; codes 0 / 16 / 31 at 2.58, 2.03 and
+1.75 GHz, R_net -2, +76 and +133 ohm). Cause: the wiring adds about 27 % to C_y at code 16 and
+17 % to C_s + C_x, and the fixed 80 fF on y eats the bank's ratio. Fix: every group 1.675 times
+a slice (finger widths 1.675 times, resistors and the lead MIM to match, so the ratios that set
+R_net hold), bank units 3.05 um (from 2.15) with their switches at 0.7 of the units' area
+ratio (less off capacitance on y, Q still above 20), C_s 11.55 um for Z0; the notch cascode and
+its copy at half width (fingers 1.675 um, nf one a slice): less capacitance on x and d3. The
+pair cascode at half width too took Mb's margin at ss_hot to 0.027 V and was put back (0.062 V).
+Scratch decks with the wiring:
+
+| corner, g | f0 GHz | f16 GHz | f31 GHz | f0/f31 | best code: R_net ohm, Z0 ohm | R_net code 0 ohm | trap mW |
+|---|---|---|---|---|---|---|---|
+| tt, 5 | 3.174 | 2.315 | 1.937 | 1.638 | 13: +5.5, 414 | -39.9 | 7.53 |
+| tt, 6 | 3.328 | 2.421 | 2.027 | 1.642 | 16: +7.7, 417 (15: +1.9) | -48.0 | 7.88 |
+| tt, 7 | 3.486 | 2.527 | 2.115 | 1.648 | 19: +5.4, 414 | -56.4 | 8.22 |
+| ss_hot, 13 | 3.474 | 2.411 | 2.012 | 1.727 | 16: -13.8, 362 | -89.6 | 9.40 |
+| ss_cold, 6 | 3.531 | 2.437 | 2.011 | 1.756 | 16: -0.4, 345 | -61.3 | 7.15 |
+| ff_cold, 1 | 3.288 | 2.470 | 2.082 | 1.579 | 16: +45.1, 482 | -5.8 | 6.72 |
+
+Open: the power. The trap takes 7.9 mW at tt instead of 4.7 mW, so the front end is near 21 mW
+against 20 (the power row's last figure, 18.2 mW, had 4.7 mW of trap). The wiring is not a
+device capacitance, so gm has to grow faster than the slices' own capacitance; at 1.6-1.8 times
+a slice the centre moves as about the 0.8th power of the scale. Not tried: the pair and the notch
+device share 112 uA a slice as 80 (pair, half of whose gm reaches y) and 32; gm1 gm2 per current
+is largest near 28 + 28 and 56, about 20 % more product for the same power, but the trim's replica
+in the bias block copies the pair and would have to follow. The schematic alone (no wiring) now
+tunes 2.80 GHz at code 16, g = 6, so schematic-only runs pick g near 3 (R_net -12 ohm at code 16,
+g = 6, no wiring); the rows are for the extracted trap.
+
+**T25. R_net at code 0 stays below -Z_th/2 when R_net at the best code is in its window: -48 ohm at
+tt, g = 6** (the scratch decks of T24; -40 ohm against Z_th about 80 ohm). Cause: the loop's
+lags grow with frequency (gm1 about 4 degrees per GHz, gm2 about 6, probe decks: y shorted and x
+driven, then the reverse) and a lag that grows as w tau gives the same R_net at every code
+(-w tau Z0, with w Z0 = (C_s + C_x) / C_s^2 fixed), while the lead of the bypassed degeneration
+is nearly constant in phase and the loss at x and y (0.47 and 0.9-1.7 mS, mostly the sources'
+output conductance and the notch device's input) falls as 1/w^2: their R_net grows with Z0 from
+code 0 (Z0 about 270 ohm) to code 16 (about 415). R_net(16) - R_net(0) came to 0.13-0.15 Z0(16)
+in every variant, so with Z0 at 400 or more and R_net(best) at +10 code 0 reads -44 ohm at
+best. Attempts (tt, g = 6, codes 0 and 16): (1) the bypass's zero and pole moved up (degeneration
+2 kohm from 2.9, MIM 6.5 um per slice; 3 kohm with 4.25 or 5.5 um; 4.3 kohm with 2.5 or 3 um):
+R(16) - R(0) 48-56 ohm against 61, the last two losing a quarter of the centre and R_net +100 to
++260; (2) R_f out, and R_f doubled: R_net moves by 9 ohm at every code, the spread by under 1;
+(3) the cascodes out (Mb on y, the notch device on x): the loop's phase slope halves but the
+drains' g_ds put R_net at +80 to +130 at code 16 and there is no resonance at code 16 with
+both out; the cascodes at half width: spread 51.5 against 54. Left at -48 ohm (R_net at the
+best code +7.7, at g - 1 and g + 1 +5.5 and +5.4); -Z_th/2 at the measured Z_th of 98 ohm
+(DR-11) would be -49 ohm. The corners stay as T16 (code 16: -13.8 ohm at ss_hot, +45 at
+ff_cold) and code 0 reads -90 ohm at ss_hot.
+
 ## LNA and bias
 
 **L1. Model bins broken at W = 6 um.** An nfet of 3 um x 2 fingers carried a tenth of the expected
