@@ -1,15 +1,18 @@
 # results.tcl: writes the results tables from a sign-off run's values.
 #
-#   tclsh tcl/results.tcl VALUES.CSV RUN
+#   tclsh tcl/results.tcl VALUES.CSV RUN ?TRAP_VALUES.CSV?
 #
-# VALUES.CSV is the spec/values.csv that `signoff run` leaves (row, where, value, unit,
-# netlist); RUN names the run that made it (command, date). It rewrites, in place:
-#   README.md          between the markers 'results:begin' and 'results:end': the typical corner
-#   doc/results.md    the whole file: every row at every corner and sample
+# VALUES.CSV is the spec/values.csv that `signoff run signoff/pintrap.toml` leaves (row, where,
+# value, unit, netlist); TRAP_VALUES.CSV the one of signoff/trap.toml; RUN names the run that
+# made them (command, date). It rewrites, in place, between the markers 'results:begin' and
+# 'results:end':
+#   README.md          the typical corner
+#   doc/results.md    every row at every corner and sample, then the drawn trap's own rows;
+#                     the text after the end marker (the crossed corners) is kept
 # Both say that they are generated, by this script, from which run. The limits are read from
 # the configuration's rows through `signoff`'s table (spec/table.md beside VALUES.CSV).
 set root [file normalize [file join [file dirname [info script]] ..]]
-lassign $argv csv run
+lassign $argv csv run tcsv
 if {$csv eq "" || $run eq ""} {
     puts stderr "usage: tclsh tcl/results.tcl VALUES.CSV RUN"
     exit 2
@@ -90,14 +93,51 @@ puts -nonewline $fh $readme
 close $fh
 
 # doc/results.md: every corner and sample
-set d "# Results\n\n_${stamp}_\n\nEach row of the specification and of the project, at every corner (and\nmismatch sample at tt) where it was run. The view column is signoff's: the netlist that\nmade the figure (the schematic, or the drawn trap's extraction with the other blocks'\nschematics).\n\n| row | limit | where | value | unit | view |\n|---|---|---|---|---|---|\n"
+set d "<!-- results:begin -->\n_${stamp}_\n\nEach row of the specification and of the project, at every corner (and\nmismatch sample at tt) where it was run. The view column is signoff's: the netlist that\nmade the figure (the schematic, or the drawn trap's extraction with the other blocks'\nschematics).\n\n| row | limit | where | value | unit | view |\n|---|---|---|---|---|---|\n"
 foreach row $rows {
     foreach v $vals($row) {
         lassign $v where value unit netlist
         append d "| $row | [expr {[dict exists $limit $row] ? [dict get $limit $row] : {}}] | $where | [fmt $value] | $unit | $netlist |\n"
     }
 }
-set fh [open [file join $root doc results.md] w]
-puts -nonewline $fh $d
+if {$tcsv ne ""} {
+    set fh [open $tcsv r]
+    set tlines [split [string trim [read $fh]] \n]
+    close $fh
+    if {[lindex $tlines 0] ne "row,where,value,unit,netlist"} {
+        error "results: $tcsv: unexpected header '[lindex $tlines 0]'"
+    }
+    set tlim [dict create]
+    set fh [open [file join $root signoff trap.toml] r]
+    set name ""
+    foreach l [split [read $fh] \n] {
+        if {[regexp {^name = "(.*)"} $l -> n]} { set name $n }
+        if {[regexp {^(min|max) = (\S+)} $l -> k v] && $name ne ""} {
+            dict set tlim $name [expr {$k eq "min" ? ">= $v" : "<= $v"}]
+        }
+        if {[regexp {^\[\[} $l]} { set name "" }
+    }
+    close $fh
+    append d "\n## The drawn trap alone\n\nThe rows of signoff/trap.toml, from the same run.\n\n| row | limit | where | value | unit | view |\n|---|---|---|---|---|---|\n"
+    foreach line [lrange $tlines 1 end] {
+        lassign [split $line ,] row where value unit netlist
+        append d "| $row | [expr {[dict exists $tlim $row] ? [dict get $tlim $row] : {}}] | $where | [fmt $value] | $unit | $netlist |\n"
+    }
+}
+append d "<!-- results:end -->"
+set rpath [file join $root doc results.md]
+set old ""
+if {[file exists $rpath]} {
+    set fh [open $rpath r]
+    set old [read $fh]
+    close $fh
+}
+if {[regexp -indices {<!-- results:begin -->.*<!-- results:end -->} $old span]} {
+    set out [string replace $old [lindex $span 0] [lindex $span 1] $d]
+} else {
+    set out "# Results\n\n$d\n"
+}
+set fh [open $rpath w]
+puts -nonewline $fh $out
 close $fh
 puts "results: README.md and doc/results.md written from $csv"
