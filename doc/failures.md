@@ -407,6 +407,53 @@ references (gm2's bias from its local pb mirror, vref and vcas from single stack
 bias block's own shared terms (the 1/6 mirrors, cm). Not split yet: the next run repeats the
 worst seeds with mismatch in one block at a time. Open.
 
+**BI12. The bias block was half of the front end's devices (756: 683 MOS, 49 resistors, 24
+MIMs), and the trim bench's transient alone took 45-60 s at tt at 100 ps steps.** The replica's 31
+copies of 7 devices (217 MOS), ten counter flops of 20 MOS, four rise detectors, all evaluated
+at every step of every bench though the trim runs only after reset. Fix: the replica in the
+trap's five groups (16 always on, 8, 4, 2, 1), each device n fingers of a copy's width with
+diffusions shared (35 MOS); the counter's edges 2-6 from a three-flop Johnson ring (its state 001
+comes only after edge 6 and sets q7, which holds itself) and no flops for edges 9 and 10 (trim_int
+rises at edge 9 and clears them; the clock gate now stops on q8); two rise detectors (below). 476
+devices (407 MOS, 47 resistors, 22 MIMs). B - A at the four latches, 31 copies against the
+groups, both with the first pass's counter (ss_cold, reset held 40 ns, scratch trim decks):
+0.994 / 1.110 / 1.056 / 1.029 v against 0.998 / 1.110 / 1.056 / 1.030 v. Ramp of vdd and trim_int over 2 us against .op at 1.8 V (tt):
+vbt, vbd, vbp 0.8702 V, vbn 0.8615 V, vbc 1.3237 V, the flops and trim_cmp at 0, 0.677 mA, in
+both.
+
+**BI13. One rise detector on trim_int in place of those on g0-g2 lowered B - A at the latch by
+0.6-2.1 % in trials 2-4** (0.895 / 0.973 / 1.006 v against 0.901 / 0.986 / 1.028 v at g = 4, 6,
+7; trial 1, on g3's detector, unchanged; scratch trim decks, tt). Cause: the trim_int detector's
+pulse ends as trim_int falls, and run = nand(r, ny) dropped for a moment as each integration
+began, because r comes late through its load (every flop's clear): the replica's tails went off
+and on just before the window. Fix: run from trim_int itself: 0.901 / 0.986 / 1.028 v, within
+0.005 % of four detectors. g3's detector covers the first reset phase, trim_int's the other three;
+the replica runs 50 ns past the last decision.
+
+**BI14. Two cuts that moved the trim, reverted.** A detector of a NOR (g and not the delayed g,
+4 MOS fewer each) moved B - A at trial 4 by -0.13 % at tt; not split. The counter flops without the
+master's clear (12 MOS) left trial 1 at ss_cold at 0.57 v instead of 0.99 v (g = 8), with the bench
+starting unclear (BI15). Both kept as they were.
+
+**BI15. The trim bench started with the block unclear.** The DAC bridge gives trim_int = 0 at .op,
+so the flops and latches sat where .op left them (q7 at 0.88 V, goff rising once before the first
+trial) until the logic's reset raised trim_int at 3.6 ns, 25 ns before the first integration; the
+first decision then depended on the netlist. At ss_cold the first pass's g = 7 (+2.2 %) came from a
+first trial (g = 8) decided as passed at B - A = 0.990 v; the same netlists with the reset held
+decide it not passed (scratch trim decks with the 31 copies and with the groups). Fix: the bench
+holds rst_n low for 40 ns, 36 ns of clear and offset storage as at power-on; ready at 303.6 ns.
+ss_cold then trims g = 8 where the AC rule finds 6: +7.4 %, the corner with least margin (the
+replica's threshold near g = 8.3 against the trap's 6; BI11's question at a corner). With the
+reset held, the 31 copies with the first pass's counter still decided the fourth trial (g = 9,
+1.029 v) as not passed and ended at g = 9; the present block decides it as passed: not split.
+
+**BI16. The trim bench's transient was held to 100 ps steps at reltol 1e-4 (11,900 points, 45 s
+at tt).** Without RF the step is set by the clock's and the logic's edges and the integration's
+error. Fix: reltol 1e-3 and a 1 ns cap: 4,190 points, 17 s; B - A at the four latches moves by
+under 0.005 % and the window (q1 to q7) by 1.4 ps in 30.06 ns (scratch trim decks, tt); g the same
+at the four corners (trim bench). The whole bench, transient and the AC scan at 16 g: 31-35 s a
+corner at tt, ss_hot and ss_cold, 42 s at ff_cold (one thread, two corners side by side).
+
 ## Detector
 
 **D1. det settled in 41 ns.** Two equal-impedance RC sections: the second loaded the first, giving
