@@ -408,7 +408,7 @@ bias block's own shared terms (the 1/6 mirrors, cm). Not split yet: the next run
 worst seeds with mismatch in one block at a time. Open.
 
 **BI12. The bias block was half of the front end's devices (756: 683 MOS, 49 resistors, 24
-MIMs), and the trim bench's transient alone took 45-60 s at tt at 100 ps steps.** The replica's 31
+MIMs), and the trim bench's transient alone took 90 s at tt (12,090 points at 100 ps steps).** The replica's 31
 copies of 7 devices (217 MOS), ten counter flops of 20 MOS, four rise detectors, all evaluated
 at every step of every bench though the trim runs only after reset. Fix: the replica in the
 trap's five groups (16 always on, 8, 4, 2, 1), each device n fingers of a copy's width with
@@ -452,7 +452,22 @@ at tt).** Without RF the step is set by the clock's and the logic's edges and th
 error. Fix: reltol 1e-3 and a 1 ns cap: 4,190 points, 17 s; B - A at the four latches moves by
 under 0.005 % and the window (q1 to q7) by 1.4 ps in 30.06 ns (scratch trim decks, tt); g the same
 at the four corners (trim bench). The whole bench, transient and the AC scan at 16 g: 31-35 s a
-corner at tt, ss_hot and ss_cold, 42 s at ff_cold (one thread, two corners side by side).
+corner at tt, ss_hot and ss_cold, 42 s at ff_cold (one thread, two corners side by side), from
+95 s at tt with the groups and the first pass's counter and step. With the T23 trap: tt g = 6,
++1.76 %; ss_hot 15 (AC 14), +3.18 %; ss_cold 8 (AC 6), +7.41 %; ff_cold 0 (AC 0), -1.42 %; 20
+seeds at tt -3.70 to +10.79 % (sigma 4.59 %; g 5-8, AC 5-6; samples 4, 6, 19 at +10.6 to
++10.8 %, trim 8 against AC 5-6: BI11 still open).
+
+**BI17. Against the trap resized for its wiring (T24) the trim row misses on the schematic:** tt
+g = 6 against the AC rule's 3, +12.8 %; ss_hot 15 (AC 10), +13.6 %; ss_cold 8 (AC 3), +20.1 %;
+ff_cold 0 (AC 0), +11.0 % (trim bench, main at 5ee3973 merged). The trim chose the same g as
+against the T23 trap; the schematic's centre rose about 11 % (2.48 to 2.75 GHz at g = 6, code 16,
+tt), since the trap now carries gm for 60 fF on x and 80 fF on y that the schematic lacks. With
+that wiring T24 finds 2.421 GHz at g = 6, tt, where this trim lands. Not changed: C_int is
+centred for the drawn trap. Open for the lead: the row needs the trap's wiring in the trim
+bench's AC scan (the extracted trap, or the helper's estimate), or a schematic target. Also open:
+the trap's pair fingers are now 1.675 um and the replica's 1 um (half of the first pass's slice);
+a replica at the new finger width takes 1.675 times the current and C_int.
 
 ## Detector
 
