@@ -463,8 +463,9 @@ g = 6 against the AC rule's 3, +12.8 %; ss_hot 15 (AC 10), +13.6 %; ss_cold 8 (A
 ff_cold 0 (AC 0), +11.0 % (trim bench, main at 5ee3973 merged). The trim chose the same g as
 against the T23 trap; the schematic's centre rose about 11 % (2.48 to 2.75 GHz at g = 6, code 16,
 tt), since the trap now carries gm for 60 fF on x and 80 fF on y that the schematic lacks. With
-that wiring T24 finds 2.421 GHz at g = 6, tt, where this trim lands. Not changed: C_int is
-centred for the drawn trap. Open for the lead: the row needs the trap's wiring in the trim
+that estimate on x and y (the bench's AC scan decks, scratch copies) the same g give tt -0.6 %
+(AC 6), ss_hot +3.3 % (AC 14, +0.8), ss_cold +8.0 % (AC 6), ff_cold -5.0 % (AC 1, +1.1). Not
+changed: C_int is centred for the drawn trap. Open for the lead: the row needs the trap's wiring in the trim
 bench's AC scan (the extracted trap, or the helper's estimate), or a schematic target. Also open:
 the trap's pair fingers are now 1.675 um and the replica's 1 um (half of the first pass's slice);
 a replica at the new finger width takes 1.675 times the current and C_int.
