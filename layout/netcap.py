@@ -1,14 +1,20 @@
 """Wiring capacitance on the trap's x and y in the C-only extraction (signoff extract first).
 
-Run: $PYTHON_EXE layout/netcap.py [build/extracted/trap.spice] [NET ...]
+Run: $PYTHON_EXE layout/netcap.py [build/extracted/trap.spice] [NET ...] [--top N]
 Prints, for each net, the sum of the extracted capacitors on it (the devices' own capacitance
 is in their models, not here), its largest neighbours, and the coupling between the nets named.
 """
 import sys
 from collections import defaultdict
 
-path = sys.argv[1] if len(sys.argv) > 1 else "build/extracted/trap.spice"
-nets = sys.argv[2:] or ["x", "y"]
+args = sys.argv[1:]
+ntop = 6
+if "--top" in args:
+    i = args.index("--top")
+    ntop = int(args[i + 1])
+    del args[i:i + 2]
+path = args[0] if args else "build/extracted/trap.spice"
+nets = args[1:] or ["x", "y"]
 
 to = {n: defaultdict(float) for n in nets}
 with open(path) as f:
@@ -26,7 +32,7 @@ with open(path) as f:
                 to[n][a] += v
 for n in nets:
     total = sum(to[n].values())
-    top = sorted(to[n].items(), key=lambda kv: -kv[1])[:6]
+    top = sorted(to[n].items(), key=lambda kv: -kv[1])[:ntop]
     print(f"wiring {n} = {total * 1e15:.1f} fF  (" +
           ", ".join(f"{k} {v * 1e15:.1f}" for k, v in top) + ")")
 for i, a in enumerate(nets):

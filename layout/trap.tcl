@@ -14,9 +14,9 @@ array set sz {
 }
 set nbits 5
 
-# ---- the gyrator: trap_slice, drawn once and placed 31 times, and the trap's references
-# Rows {name type w l nf pins} as in cells/trap.sp, w a finger's width: MOS pins d g s b,
-# res_high_po r0 r1 sub (w picks the kit's width), cap_mim_m3_1 c0 c1 (w = l).
+# ---- the gyrator: trap_slice's devices in five groups, and the trap's references
+# Rows {name type w l nf pins} of one slice as in cells/trap.sp, w a finger's width: MOS pins
+# d g s b, res_high_po r0 r1 sub (w picks the kit's width), cap_mim_m3_1 c0 c1.
 set slice_ports {x y en enb vref vcas vcn pb vbt vdd vss}
 set slice_devs {
     {xa   nfet_01v8_lvt 1.0  0.15 2 {vdd x ts vss}}
@@ -37,6 +37,56 @@ set slice_devs {
     {xcb  cap_mim_m3_1  6.0  6.0  1 {s3 s3w}}
     {xs3  nfet_01v8     2.0  0.15 1 {s3w en vss vss}}
     {xm3c nfet_01v8_lvt 1.0  0.15 2 {x vcn d3 vss}}
+}
+# The groups, left to right (nearest the feed first): {n en enb mim_w mim_l}. A group of n
+# slices: each MOS n times the fingers, each resistor n in parallel, the MIM n times the area.
+set groups {
+    {16 vdd vss 24.0 24.0}
+    {8  e3  g3n 12.0 24.0}
+    {4  e2  g2n 12.0 12.0}
+    {2  e1  g1n  6.0 12.0}
+    {1  e0  g0n  6.0  6.0}
+}
+set gyr_ports {x y vref vcas vcn pb vbt vdd vss e0 e1 e2 e3 g0n g1n g2n g3n}
+# a MOS longer than this (um) is drawn in parallel parts, with taps between (LU.2, LU.3)
+set part_max 10.0
+proc pitch {type l nf} { return [expr {$nf > 1 && $l < 0.26 ? $l + 0.33 : $l + 0.29}] }
+set gdevs {}
+foreach grp $groups {
+    lassign $grp n en enb mw ml
+    set p n${n}_
+    foreach d $slice_devs {
+        lassign $d name type w l nf pins
+        set pins2 {}
+        foreach q $pins {
+            if {$q eq "en"} { lappend pins2 $en } elseif {$q eq "enb"} { lappend pins2 $enb } elseif {$q in $gyr_ports} { lappend pins2 $q } else { lappend pins2 $p$q }
+        }
+        switch -glob $type {
+            cap_mim_m3_1 { lappend gdevs [list $p$name $type $mw $ml 1 $pins2]; dict set parts $p$name [list $p$name] }
+            res_high_po  { lappend gdevs [list $p$name $type $w $l $n $pins2]; dict set parts $p$name [list $p$name] }
+            default {
+                set nt [expr {$nf * $n}]
+                if {$name in {xa xb}} {
+                    # gm1's pair as B A A B: two halves each
+                    foreach h {0 1} {
+                        lappend gdevs [list $p${name}_$h $type $w $l [expr {$nt / 2}] $pins2]
+                        dict set parts $p${name}_$h [list $p${name}_$h]
+                    }
+                    continue
+                }
+                set fmax [expr {max(1, int($part_max / [pitch $type $l 2]))}]
+                set k [expr {($nt + $fmax - 1) / $fmax}]
+                set names {}
+                for {set j 0} {$j < $k} {incr j} {
+                    set f [expr {($nt * ($j + 1)) / $k - ($nt * $j) / $k}]
+                    set nm [expr {$j == 0 ? "$p$name" : "$p${name}_$j"}]
+                    lappend gdevs [list $nm $type $w $l $f $pins2]
+                    lappend names $nm
+                }
+                dict set parts $p$name $names
+            }
+        }
+    }
 }
 # gm1's pair, interdigitated A B B A in the references' rows (none there now)
 set pairs {{xa xb}}
@@ -63,15 +113,6 @@ set gyr_refs {
     {xswr nfet_01v8     2.0  0.15 1 {s3w vdd vss vss}}
     {xcvn cap_mim_m3_1  14.0 14.0 1 {vcn vss}}
 }
-# slices 0-15 always on (en at vdd, enb at vss); g0 turns on slice 16, g1 17-18, g2 19-22,
-# g3 23-30, each through its own en (e_k) and enb (g_kn)
-proc slice_net {i port} {
-    if {$i < 16} { return [dict get {en vdd enb vss} $port] }
-    foreach {k lo hi} {0 16 16 1 17 18 2 19 22 3 23 30} {
-        if {$i >= $lo && $i <= $hi} { return [dict get [list en e$k enb g${k}n] $port] }
-    }
-}
-set slice_var {en enb}
 # the g drivers: g_kn = not g_k, e_k = not g_kn (trap_inv)
 set gdrv_devs {}
 for {set k 0} {$k < 4} {incr k} {
@@ -80,7 +121,6 @@ for {set k 0} {$k < 4} {incr k} {
     lappend gdrv_devs [list xg${k}bn nfet_01v8 $sz(invn_w) $sz(inv_l) 1 [list e$k g${k}n vss vss]]
     lappend gdrv_devs [list xg${k}bp pfet_01v8 $sz(invp_w) $sz(inv_l) 1 [list e$k g${k}n vdd vdd]]
 }
-set slices_per_row 8
 # wide tracks: the notch path (x, y) and the supplies
 array set track_w {x 1.0 y 1.0 vdd 1.5 vss 1.5}
 # x and y: strap and spine widths (um), the trade between their wiring capacitance and rseries
@@ -200,12 +240,13 @@ proc rs_via {what key ncuts} {
 }
 
 # ---- devices: the kit's generators, placed by the centre of their guard ring
-proc mim {name w cx cy} {
+proc mim {name w cx cy {l ""}} {
+    if {$l eq ""} { set l $w }
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set p w $w
-    dict set p l $w
-    box [g [expr {$cx - $w/2.0 - 0.93}]]um [g [expr {$cy - $w/2.0 - 0.2}]]um \
-        [g [expr {$cx - $w/2.0 - 0.93}]]um [g [expr {$cy - $w/2.0 - 0.2}]]um
+    dict set p l $l
+    box [g [expr {$cx - $w/2.0 - 0.93}]]um [g [expr {$cy - $l/2.0 - 0.2}]]um \
+        [g [expr {$cx - $w/2.0 - 0.93}]]um [g [expr {$cy - $l/2.0 - 0.2}]]um
     if {!$::dry} { magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p }
 }
 # Unit geometry relative to its origin: top plate (met4 over the contact) centre and half size,
@@ -550,11 +591,28 @@ proc srow_mos {name type w l nf pins x0 yc} {
         if {$k % 2 == 0} { via 1 $xc $ys 0.26 $hsv; lappend srcs $xc } else { via 1 $xc $yd 0.26 $hd; lappend drns $xc }
         incr k
     }
-    if {[llength $srcs] > 1} { hwire metal2 $ys [lindex $srcs 0] [lindex $srcs end] [expr {$hsv + 0.06}] }
-    # risers on one side spread apart: their via2 pads need 0.74 um
     set sp [expr {$ss eq $sd ? 0.15 : 0.0}]
-    want $ss $ns [expr {[lindex $srcs 0] - $sp}] $ys
-    want $sd $nd [expr {[lindex $drns 0] + $sp}] $yd
+    if {$nf > 1 && $ss ne $sd} {
+        # a comb: source and drain leave on opposite sides, each column on metal2 to a bar
+        # beyond the gate strap on its side, or straight to x's or y's strap
+        foreach net [list $ns $nd] side [list $ss $sd] cl [list $srcs $drns] yv [list $ys $yd] {
+            if {$net in {x y}} {
+                foreach xc $cl { want $side $net $xc $yv }
+                continue
+            }
+            set yb [expr {$side eq "T" ? $gt + 0.5 : $gb - 0.5}]
+            foreach xc $cl { vwire metal2 $xc [expr {min($yv, $yb)}] [expr {max($yv, $yb)}] 0.26 }
+            hwire metal2 $yb [expr {[lindex $cl 0] - 0.13}] [expr {[lindex $cl end] + 0.13}] 0.3
+            want $side $net [lindex $cl 0] $yb
+        }
+        set ry [expr {$ry + 0.3}]
+    } else {
+        if {[llength $srcs] > 1} { hwire metal2 $ys [lindex $srcs 0] [lindex $srcs end] [expr {$hsv + 0.06}] }
+        if {[llength $drns] > 1} { hwire metal2 $yd [lindex $drns 0] [lindex $drns end] [expr {$hd + 0.06}] }
+        # risers on one side spread apart: their via2 pads need 0.74 um
+        want $ss $ns [expr {[lindex $srcs 0] - $sp}] $ys
+        want $sd $nd [expr {[lindex $drns 0] + $sp}] $yd
+    }
     set xn [expr {$cx + $rx + 0.3}]
     if {$direct} {
         # the gate's own contact, on the side its pin goes; the other one's metal1 grown
@@ -585,43 +643,53 @@ proc srow_mos {name type w l nf pins x0 yc} {
     return $xn
 }
 
-# res_high_po without a guard ring: pins {r0 r1 sub}, ends swapped so that r0 is the end
-# nearer its side; an end that must cross the body jogs to a riser right of it.
-proc srow_res {name w l pins x0 yc} {
+# res_high_po without a guard ring, nx bodies side by side (1.17 um apart) in parallel: pins
+# {r0 r1 sub}, ends strapped on metal2 and swapped so that r0 is the end nearer its side; an
+# end that must cross the bodies jogs to a riser right of them.
+set res_pitch 1.17
+proc srow_res {name w l nx pins x0 yc} {
     lassign $pins n0 n1 nsub
     set wn [dict get {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} $w]
     set rx [expr {$w / 2.0 + 0.29}]
     set ry [expr {$l / 2.0 + 2.285}]
     set cx [expr {$x0 + 0.3 + $rx}]
-    # the generator's cell box: the body and its ends
+    set cl [expr {$cx + ($nx - 1) * $::res_pitch}]
+    # the generator's cell box: the bodies and their ends
     set bx [expr {$w / 2.0}]
     set by [expr {$l / 2.0 + 2.08}]
     box [g [expr {$cx-$bx}]]um [g [expr {$yc-$by}]]um [g [expr {$cx-$bx}]]um [g [expr {$yc-$by}]]um
     if {!$::dry} {
         set p [sky130::sky130_fd_pr__res_high_po_${wn}_defaults]
-        foreach {k v} [list w $w l $l guard 0] { dict set p $k $v }
+        foreach {k v} [list w $w l $l nx $nx guard 0] { dict set p $k $v }
         magic::gencell sky130::sky130_fd_pr__res_high_po_$wn $name {*}$p
     }
     set ye [expr {$l / 2.0 + 0.9975}]
     set s0 [pside $n0]; set s1 [pside $n1]
     # the top end takes a T pin if there is one
     if {$s0 ne "T" && $s1 eq "T"} { lassign [list $n1 $n0 $s1 $s0] n0 n1 s0 s1 }
-    via 1 $cx [expr {$yc + $ye}] 0.26 0.6
-    via 1 $cx [expr {$yc - $ye}] 0.26 0.6
-    set xn [expr {$cx + $rx + 0.3}]
+    for {set i 0} {$i < $nx} {incr i} {
+        set xb [expr {$cx + $i * $::res_pitch}]
+        via 1 $xb [expr {$yc + $ye}] 0.26 0.6
+        via 1 $xb [expr {$yc - $ye}] 0.26 0.6
+    }
+    if {$nx > 1} {
+        hwire metal2 [expr {$yc + $ye}] [expr {$cx - 0.13}] [expr {$cl + 0.13}] 0.66
+        hwire metal2 [expr {$yc - $ye}] [expr {$cx - 0.13}] [expr {$cl + 0.13}] 0.66
+    }
+    set xn [expr {$cl + $rx + 0.3}]
     if {$s0 eq "T"} {
         want T $n0 $cx [expr {$yc + $ye}]
     } else {
-        set xj [expr {$cx + 0.6}]
-        hwire metal2 [expr {$yc + $ye}] [expr {$cx - 0.13}] [expr {$xj + 0.15}] 0.3
+        set xj [expr {$cl + 0.6}]
+        hwire metal2 [expr {$yc + $ye}] [expr {$cl - 0.13}] [expr {$xj + 0.15}] 0.3
         want B $n0 $xj [expr {$yc + $ye}]
         set xn [expr {$xj + 0.45}]
     }
     if {$s1 eq "B"} {
         want B $n1 $cx [expr {$yc - $ye}]
     } else {
-        set xj [expr {$cx + 0.6}]
-        hwire metal2 [expr {$yc - $ye}] [expr {$cx - 0.13}] [expr {$xj + 0.15}] 0.3
+        set xj [expr {$cl + 0.6}]
+        hwire metal2 [expr {$yc - $ye}] [expr {$cl - 0.13}] [expr {$xj + 0.15}] 0.3
         want T $n1 $xj [expr {$yc - $ye}]
         set xn [expr {$xj + 0.45}]
     }
@@ -646,42 +714,70 @@ proc srow_tap {kind net x0 yc} {
 
 # MIM over devices drawn before it: placed at x0 (its bottom plate's left edge), both pins to
 # the channel on metal4; returns nothing (it does not take row length)
-proc srow_mim {name w pins x0 yc} {
+proc srow_mim {name w l pins x0 yc} {
     lassign $pins n0 n1
     set cx [expr {$x0 + $w / 2.0 + 0.93}]
-    mim $name $w $cx $yc
+    mim $name $w $cx $yc $l
     lassign [mim_top $w] tox toh
     want [pside $n0] $n0 [expr {$cx + $tox}] $yc metal4
     want [pside $n1] $n1 [expr {$cx + $w / 2.0 + 0.67}] $yc metal4
-    set ::mim_range [list [expr {$cx - $w / 2.0 - 0.93}] [expr {$cx + $w / 2.0 + 0.93}]]
-    extent [expr {$yc + $w / 2.0 + 0.2 + 1.34}] [expr {$yc - $w / 2.0 - 0.2 - 1.34}]
+    extent [expr {$yc + $l / 2.0 + 0.2 + 1.34}] [expr {$yc - $l / 2.0 - 0.2 - 1.34}]
+    return [list [expr {$cx - $w / 2.0 - 0.93}] [expr {$cx + $w / 2.0 + 0.93}]]
 }
 
 # an item's half height with its margin
 proc item_h {it devs} {
-    switch -- $it {
+    switch -glob -- $it {
         ntap - ptap { return 0.6 }
-        nwell_on - nwell_off - mim_here - gap { return 0.0 }
+        nwell_on - nwell_off - mim:* - grp:* - gap { return 0.0 }
     }
     lassign [lindex $devs [lsearch -index 0 $devs $it]] name type w l nf pins
     if {$type eq "res_high_po"} { return [expr {$l / 2.0 + 2.285 + 0.2}] }
-    return [expr {$w / 2.0 + ([string match p* $type] ? 0.505 : 0.46) + 0.2}]
+    return [expr {$w / 2.0 + ([string match p* $type] ? 0.505 : 0.46) + 0.2 + ($nf > 1 ? 0.3 : 0.0)}]
 }
-# One slice row: items are device names of the table, ntap and ptap, nwell_on and nwell_off
-# round the pfets' group, mim_here where the MIM's plate starts (it covers the devices after
-# it), gap; returns the x after the row.
+# One row of the gyrator: items are device names of the table, ntap and ptap, nwell_on and
+# nwell_off round a pfets' group, mim:NAME where that MIM's plate starts (it covers the devices
+# after it), grp:N where group N starts (at ::gx's x for it, or further right), gap. A MOS
+# that would stand more than 14 um from the last tap of its kind gets a tap first. Records
+# each group's width in ::gw and its MIM's span (from the group's start) in ::mim_rel; returns
+# the x after the row.
 proc srow_draw {items devs x0 yc {align C}} {
     array unset ::gate_at
     set x $x0
     set yrow $yc
-    foreach it $items {
+    set xtap(p) $x0; set xtap(n) $x0
+    set prev ""
+    set grp ""
+    set mims {}
+    foreach it [concat $items grp:end] {
+        if {[string match grp:* $it]} {
+            if {$grp ne ""} { dict set ::gw $grp [expr {max([dict get $::gw $grp], $x - $gs)}] }
+            set grp [string range $it 4 end]
+            if {$grp eq "end"} break
+            if {![dict exists $::gw $grp]} { dict set ::gw $grp 0.0 }
+            set x [expr {max($x, [dict get $::gx $grp])}]
+            set gs $x
+            continue
+        }
+        set d [lindex $devs [lsearch -index 0 $devs $it]]
+        if {[string match *fet* [lindex $d 1]]} {
+            # a tap of the device's kind first where the last is too far
+            set kind [expr {[string match p* [lindex $d 1]] ? "n" : "p"}]
+            set len [expr {[lindex $d 4] * [pitch [lindex $d 1] [lindex $d 3] [lindex $d 4]] + 1.2}]
+            if {$x + $len - $xtap($kind) > 14.0 && $prev ni {ptap ntap}} {
+                set h [item_h ${kind}tap $devs]
+                set yt [expr {$align eq "T" ? $yrow + 1.0 - $h : ($align eq "B" ? $yrow - 1.0 + $h : $yrow)}]
+                set xtap($kind) $x
+                set x [srow_tap $kind [expr {$kind eq "p" ? "vss" : "vdd"}] $x $yt]
+            }
+        }
         # an item of half height h stands on the row's edge line (1 um from the centre line)
         set h [item_h $it $devs]
         set yc [expr {$align eq "T" ? $yrow + 1.0 - $h : ($align eq "B" ? $yrow - 1.0 + $h : $yrow)}]
-        switch -- $it {
+        switch -glob -- $it {
             gap   { set x [expr {$x + 0.4}] }
-            ptap  { set x [srow_tap p vss $x $yc] }
-            ntap  { set x [srow_tap n vdd $x $yc] }
+            ptap  { set xtap(p) $x; set x [srow_tap p vss $x $yc] }
+            ntap  { set xtap(n) $x; set x [srow_tap n vdd $x $yc] }
             nwell_on {
                 set nw_x1 $x
                 set saved [list $::row_ytop $::row_ybot]
@@ -694,25 +790,26 @@ proc srow_draw {items devs x0 yc {align C}} {
                 extent $gt $gb
                 set x [expr {$x + 0.6}]
             }
-            mim_here {
-                set d [lindex $devs [lsearch -index 0 $devs xcb]]
-                lassign $d name type w l nf pins
-                set mim_at [list $name $w $pins $x]
+            mim:* {
+                set d [lindex $devs [lsearch -index 0 $devs [string range $it 4 end]]]
+                lappend mims [list $d $x $grp $gs]
             }
             default {
-                set d [lindex $devs [lsearch -index 0 $devs $it]]
                 if {$d eq ""} { error "srow_draw: no device $it" }
                 lassign $d name type w l nf pins
                 switch -glob $type {
                     *fet*       { set x [srow_mos $name $type $w $l $nf $pins $x $yc] }
-                    res_high_po { set x [expr {[srow_res $name $w $l $pins $x $yc] + 0.6}] }
+                    res_high_po { set x [expr {[srow_res $name $w $l $nf $pins $x $yc] + 0.6}] }
                 }
             }
         }
+        set prev $it
     }
-    if {[info exists mim_at]} {
-        lassign $mim_at name w pins xm
-        srow_mim $name $w $pins $xm $yrow
+    foreach m $mims {
+        lassign $m d xm grp gs
+        lassign $d name type w l nf pins
+        lassign [srow_mim $name $w $l $pins $xm $yrow] mx1 mx2
+        dict set ::mim_rel $grp [list [expr {$mx1 - $gs}] [expr {$mx2 - $gs}]]
     }
     return $x
 }
@@ -954,87 +1051,53 @@ foreach yy [list [expr {($vdd1_y1+$vdd1_y2)/2}] [expr {($vdd2_y1+$vdd2_y2)/2}]] 
     via 3 $xt_vdd $yy 1.0 0.6
 }
 
-# ==== C_s: right of the bank; top plate (out) up to metal5, bottom plate (x) on metal3/metal4
-set cs_w $sz(cs_w)
-set cs_cx [expr {$bank_x2 + 4.0 + $cs_w/2.0 + 0.93}]
-set cs_cy [expr {$y_y1 + 13.0 + $cs_w / 2.0 + 0.2}]
-mim xcs $cs_w $cs_cx $cs_cy
-lassign [mim_top $cs_w] cstox cstoh
-set csb_x [expr {$cs_cx + $cs_w / 2.0 + 0.93}]
-rect metal3 [expr {$csb_x - 0.1}] [expr {$cs_cy - $cs_w / 2.0 - 0.2}] [expr {$csb_x + 2.2}] [expr {$cs_cy + $cs_w / 2.0 + 0.2}]
-via 3 [expr {$csb_x + 1.1}] $cs_cy 1.6 $cs_w
-set ncs [expr {max(1, int(($cstoh*2 - 0.1) / 1.6))}]
-# via4 may not sit on the MIM's contact: the top plate's metal4 runs up past the MIM to a via4 row
-set out_x1 [expr {$cs_cx + $cstox - $cstoh}]
-set out_x2 [expr {$cs_cx + $cstox + $cstoh}]
-set cs_top [expr {$cs_cy + $cs_w / 2.0 + 0.2}]
-set v4y [expr {$cs_top + 0.6 + 1.6}]
-rect metal4 $out_x1 [expr {$cs_cy}] $out_x2 [expr {$v4y + 1.6}]
-via 4 [expr {$cs_cx + $cstox}] $v4y [expr {$out_x2 - $out_x1 - 0.4}] 3.2
-set out_y2 [expr {$v4y + 3.8}]
-rect metal5 $out_x1 [expr {$v4y - 1.8}] $out_x2 $out_y2
-
-# ==== straps towards the gyrator: x from C_s's bottom-plate stub (metal4), y from the plate (metal5)
-set gyr_x [expr {$cs_cx + $cs_w / 2.0 + 0.93 + 4.0}]
-set xs_x1 [expr {$cs_cx + $cs_w / 2.0 + 0.43}]
-set xs_w  [expr {$cs_w + 0.2}]
-rect metal4 $xs_x1 [expr {$cs_cy - $xs_w / 2.0}] $gyr_x [expr {$cs_cy + $xs_w / 2.0}]
-set ys_w 12.0
-rect metal5 $y_x2 $y_y1 $gyr_x [expr {$y_y1 + $ys_w}]
-
-# ==== gyrator: the references and g drivers on one row, then the slices, eight a row; nets
-# shared by rows run on metal4 spines at the left, which x (from C_s), y (from the plate),
-# vdd and vss (from the bank's bands) reach
-set spine_nets {x vdd y vss vref vcas vcn pb vbt e0 e1 e2 e3 g0n g1n g2n g3n}
-set xl [expr {$gyr_x + 0.1}]
-foreach net $spine_nets {
-    set w [expr {[info exists spine_w($net)] ? $spine_w($net) : 0.6}]
-    set spx($net) [expr {$xl + $w / 2.0}]
-    set spw($net) $w
-    # x and y keep 2 um from their neighbours
-    set xl [expr {$xl + $w + ($net in {x y vdd} ? 2.0 : 0.5)}]
-}
-set arr_x [expr {$xl + 0.6}]
-set ports_map {}
-foreach p $slice_ports { dict set ports_map $p $p }
-
-# ---- trap_slice, drawn once: four rows of devices, x's devices on the top row and y's on the
-# bottom row, so that x and y are straps along the slice's top and bottom edges, shared with
-# the mirrored slice of the next array row. Between rows, a channel: the tracks of the row
-# above (its B side) and of the row below (its T side); a net met in more than one row is
-# joined by a metal4 jumper across the rows. The MIM lies over the resistors of the third row.
+# ==== the gyrator, drawn once as trap_gyr: four rows of devices, the five groups side by side
+# in each, x's devices on the top row and y's on the bottom row, so that x and y are straps
+# along the cell's top and bottom edges. Between rows, a channel: the tracks of the row above
+# (its B side) and of the row below (its T side); a group's net met in more than one row is
+# joined by a metal4 jumper across the rows near its pins. Each MIM lies over its group's
+# resistors in the third row. The ports' tracks run to the cell's left edge, where the trap's
+# spines take them.
 set slice_rows {
     {nwell_on ntap xpx nwell_off xm3c xb_0 xa_0 xa_1 xb_1 ptap}
     {nwell_on ntap xgp nwell_off xtg xtd xt ptap}
-    {xm3 xs3 ptap mim_here xry xrx xrs3}
+    {xm3 xs3 ptap mim:xcb xry xrx xrs3}
     {nwell_on ntap xpy nwell_off xc xrf xgn ptap}
 }
 # the edge rows' devices stand on the edge side, near their strap
 set row_align {T C C B}
 set nrows_s [llength $slice_rows]
-# gm1's pair common-centroid as B A A B: the halves of xa side by side, their gates (x) joined
-# on metal1 to one riser
-set sdevs {}
-foreach d $slice_devs {
-    lassign $d name type w l nf pins
-    if {$name in {xa xb}} {
-        lappend sdevs [list ${name}_0 $type $w $l [expr {$nf / 2}] $pins] [list ${name}_1 $type $w $l [expr {$nf / 2}] $pins]
-    } else {
-        lappend sdevs $d
+set grows {}
+foreach row $slice_rows {
+    set items {}
+    foreach grp $groups {
+        set n [lindex $grp 0]
+        lappend items grp:$n
+        foreach it $row {
+            if {[string match mim:* $it]} {
+                lappend items mim:n${n}_[string range $it 4 end]
+            } elseif {[dict exists $parts n${n}_$it]} {
+                lappend items {*}[dict get $parts n${n}_$it]
+            } else {
+                lappend items $it
+            }
+        }
     }
+    lappend grows $items
 }
-set slice_glob {}
-foreach p $slice_ports { if {$p ni $slice_var} { lappend slice_glob $p } }
+set sdevs $gdevs
+set slice_ports $gyr_ports
+set slice_glob $gyr_ports
 # rows where each net has a pin
 set net_rows {}
 for {set r 0} {$r < $nrows_s} {incr r} {
-    foreach it [lindex $slice_rows $r] {
+    foreach it [lindex $grows $r] {
         set nets {}
-        switch -- $it {
+        switch -glob -- $it {
             ntap { set nets vdd }
             ptap { set nets vss }
-            mim_here { set nets [lindex [lindex $sdevs [lsearch -index 0 $sdevs xcb]] 5] }
-            nwell_on - nwell_off - gap {}
+            mim:* { set nets [lindex [lindex $sdevs [lsearch -index 0 $sdevs [string range $it 4 end]]] 5] }
+            nwell_on - nwell_off - gap - grp:* {}
             default {
                 set d [lindex $sdevs [lsearch -index 0 $sdevs $it]]
                 set nets [lindex $d 5]
@@ -1057,20 +1120,26 @@ proc pside {net} {
     foreach q $rows { if {$q > $r} { return B } }
     return T
 }
-# the slice's tracks: supplies 0.8 um, the rest 0.5 um; x and y are drawn by the array
+# the cell's tracks: supplies 0.5 um, the rest 0.4 um; x and y are drawn by the trap
 set tw {vdd 0.5 vss 0.5 default 0.4}
 set notrack {x y}
 set tsp 0.35
 set tacc0 0.4
-load trap_slice -force
+load trap_gyr -force
 box 0 0 0 0
 set rmark [llength $::risers]
-# three runs: sizes (the width, the jumpers' columns), extents and reaches at the final
-# spans, then the drawing
+# four runs: the groups' widths, the sizes (width, MIMs, the jumpers' columns), extents and
+# reaches at the final spans, then the drawing
 set ::incl {}
-foreach pass {size dry real} {
+set ::gx {}
+set ::gw {}
+set ::mim_rel {}
+foreach grp $groups { dict set ::gx [lindex $grp 0] 0.0 }
+foreach pass {widths size dry real} {
     set ::dry [expr {$pass ne "real"}]
     set ::risers [lrange $::risers 0 [expr {$rmark - 1}]]
+    set force {}
+    if {$pass in {dry real}} { foreach p $slice_glob { dict set force $p [list 0.0 ""] } }
     if {$pass eq "real"} {
         # row centres from the dry run's extents and reaches
         set yc_r(0) 0.0
@@ -1079,43 +1148,36 @@ foreach pass {size dry real} {
             set top [expr {$yc_r($q) + $eb($q) - $reachB($q) - $reachT($r)}]
             set yc_r($r) [expr {$top - $et($r)}]
         }
-        set force {}
-        foreach p $slice_glob { dict set force $p [list 0.0 $sl_w] }
-        foreach p $slice_var { dict set force $p [list 0.6 [expr {$sl_w - 0.6}]] }
     } else {
         for {set r 0} {$r < $nrows_s} {incr r} { set yc_r($r) 0.0 }
-        set force {}
-        if {$pass eq "dry"} {
-            foreach p $slice_glob { dict set force $p [list 0.0 $sl_w] }
-            foreach p $slice_var { dict set force $p [list 0.6 [expr {$sl_w - 0.6}]] }
-        }
     }
     set xmax 0.0
     for {set r 0} {$r < $nrows_s} {incr r} {
         set ::row_i $r
         set ::row_ytop -1e9; set ::row_ybot 1e9
         set mark [llength $::risers]
-        set xe [srow_draw [lindex $slice_rows $r] $sdevs 0.6 $yc_r($r) [lindex $row_align $r]]
+        set xe [srow_draw [lindex $grows $r] $sdevs 0.6 $yc_r($r) [lindex $row_align $r]]
         set xmax [expr {max($xmax, $xe)}]
         set trk($r) [row_tracks $mark $::row_ytop $::row_ybot $force]
         lassign [dict get $trk($r) reach] reachT($r) reachB($r)
         set et($r) [expr {$::row_ytop - $yc_r($r)}]
         set eb($r) [expr {$::row_ybot - $yc_r($r)}]
-        set rtop($r) $::row_ytop
-        if {$pass eq "real"} { puts [format "layout slice row %d: %.2f um long, %.2f um high, channel reach above %.2f below %.2f" $r $xe [expr {$et($r) - $eb($r)}] $reachT($r) $reachB($r)] }
+        if {$pass eq "real"} { puts [format "layout gyrator row %d: %.2f um long, %.2f um high, channel reach above %.2f below %.2f" $r $xe [expr {$et($r) - $eb($r)}] $reachT($r) $reachB($r)] }
+    }
+    if {$pass eq "widths"} {
+        # each group starts where the widest of its rows in the group before ends
+        set xg 0.6
+        foreach grp $groups {
+            set n [lindex $grp 0]
+            dict set ::gx $n $xg
+            set xg [expr {$xg + [dict get $::gw $n] + 0.4}]
+        }
     }
     if {$pass eq "size"} {
-        # the right margin keeps the enables' edge jumpers (0.45 um in) off the MIM
-        set sl_w [expr {max($xmax + 0.3, [lindex $::mim_range 1] + 1.1)}]
-        # jumper columns: 0.8 um apart, clear of the MIM's metal4 and of the enables' edges
-        lassign $::mim_range mx1 mx2
-        set slots {}
-        for {set xj 1.5} {$xj < $sl_w - 1.0} {set xj [expr {$xj + 0.8}]} {
-            if {$xj > $mx1 - 0.8 && $xj < $mx2 + 0.8} continue
-            lappend slots $xj
-        }
-        # each jumper spans the channels of its net's tracks (channel c below row c); nets
-        # whose spans do not meet share a column
+        set sl_w [expr {$xmax + 0.3}]
+        # jumpers: metal4 columns 0.8 um apart inside the net's group, clear of its MIM, each
+        # spanning the channels of its net's tracks (channel c below row c); a net takes the
+        # free column nearest its pins, and nets whose channels do not meet share a column
         set jn {}
         dict for {n rows} $net_rows {
             if {$n in $slice_ports || [llength $rows] < 2} continue
@@ -1124,19 +1186,37 @@ foreach pass {size dry real} {
                 set ::row_i $r
                 lappend chs [expr {[pside $n] eq "T" ? $r - 1 : $r}]
             }
-            lappend jn [list $n [tcl::mathfunc::min {*}$chs] [tcl::mathfunc::max {*}$chs]]
+            set xs {}
+            foreach rr [lrange $::risers $rmark end] { if {[lindex $rr 1] eq $n} { lappend xs [lindex $rr 2] } }
+            set xc [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+            lappend jn [list $n [tcl::mathfunc::min {*}$chs] [tcl::mathfunc::max {*}$chs] $xc]
         }
         set ::incl {}
-        set colend {}
+        set used {}
         foreach j [lsort -integer -index 1 $jn] {
-            lassign $j n c1 c2
-            set k 0
-            while {$k < [llength $colend] && [lindex $colend $k] >= $c1} { incr k }
-            if {$k == [llength $colend]} { lappend colend $c2 } else { lset colend $k $c2 }
-            if {$k >= [llength $slots]} { error "trap_slice: jumpers need [expr {$k + 1}] columns, [llength $slots] free" }
-            dict set ::incl $n [lindex $slots $k]
+            lassign $j n c1 c2 xc
+            regexp {^n(\d+)_} $n -> gn
+            set g1 [dict get $::gx $gn]
+            set g2 [expr {$g1 + [dict get $::gw $gn]}]
+            lassign [dict get $::mim_rel $gn] mx1 mx2
+            set cands {}
+            for {set xj [expr {$g1 + 0.8}]} {$xj < $g2 - 0.6} {set xj [expr {$xj + 0.8}]} {
+                if {$xj > $g1 + $mx1 - 0.8 && $xj < $g1 + $mx2 + 0.8} continue
+                lappend cands [list [expr {abs($xj - $xc)}] $xj]
+            }
+            set got ""
+            foreach cd [lsort -real -index 0 $cands] {
+                set xj [lindex $cd 1]
+                set k [format %.2f $xj]
+                set free 1
+                if {[dict exists $used $k]} {
+                    foreach iv [dict get $used $k] { if {!([lindex $iv 1] < $c1 || [lindex $iv 0] > $c2)} { set free 0 } }
+                }
+                if {$free} { set got $xj; dict lappend used $k [list $c1 $c2]; break }
+            }
+            if {$got eq ""} { error "trap_gyr: no free jumper column for $n" }
+            dict set ::incl $n $got
         }
-        if {[info exists ::env(TRAP_DEBUG)]} { puts "debug mim $::mim_range slots $slots incl $::incl" }
     }
 }
 # jumpers: metal4 across the rows, a via3 on each of the net's tracks
@@ -1155,23 +1235,23 @@ set notrack {}
 set tw {}
 set tsp 0.5
 set tacc0 0.8
-# the slice as the array sees it: the straps' centres, the ports' tracks, the spare tracks
+# the cell as the trap sees it: the straps' centres, the ports' tracks
 set Xs [lindex [dict get $trk(0) {T x}] 0]
 set Ys [lindex [dict get $trk([expr {$nrows_s - 1}]) {B y}] 0]
 set sl_gtr {}
-set var_y {}
 for {set r 0} {$r < $nrows_s} {incr r} {
     dict for {k v} $trk($r) {
         if {$k eq "reach"} continue
         lassign $k side net
         if {$net in $slice_glob && $net ni {x y}} { lappend sl_gtr [list $net [lindex $v 0] [lindex $v 3]] }
-        if {$net in $slice_var} { dict lappend var_y $net [lindex $v 0] }
     }
 }
 set sl_h [expr {$Xs - $Ys}]
-puts "layout trap_slice: [format %.2f $sl_w] x [format %.2f $sl_h] um (strap to strap)"
+set gw_txt {}
+foreach grp $groups { set n [lindex $grp 0]; lappend gw_txt "$n: [format %.1f [dict get $::gw $n]]" }
+puts "layout trap_gyr: [format %.2f $sl_w] x [format %.2f $sl_h] um (strap to strap); groups' widths [join $gw_txt {, }] um"
 if {[info exists ::env(TRAP_SLICE_DRC)]} {
-    load trap_slice
+    load trap_gyr
     if {$::env(TRAP_SLICE_DRC) eq "full"} { drc style drc(full) }
     select top cell
     drc catchup
@@ -1189,141 +1269,86 @@ if {[info exists ::env(TRAP_SLICE_DRC)]} {
 set ::incl {}
 load trap
 
-# ---- the array: three rows of slices, the middle one mirrored, so that rows 0 and 1 share
-# y's strap and rows 1 and 2 share x's. The enables run along each row: a row's first run
-# reaches its spine on the slices' own track, an always-on run ties to the slices' vdd
-# (en) or vss (enb) track by a jumper, and the last row's other runs drop by jumpers below
-# the array to tracks of their own
-set arr_rows {
-    {0 1 2 3 4 5 6 7 8 9 10}
-    {23 24 25 26 27 28 29 30 11 12}
-    {19 20 21 22 17 18 16 13 14 15}
+# ==== levels: the gyrator mirrored, y's strap on top level with the bank plate's metal5
+# strap, x's strap at the bottom level with C_s
+set ys_w 12.0
+set ystrap [expr {$y_y1 + $ys_w / 2.0}]
+set Yg [expr {$ystrap + $Ys}]
+set xstrap [expr {$Yg - $Xs}]
+
+# ==== C_s: right of the bank; top plate (out) up to metal5, bottom plate (x) on metal3/metal4
+set cs_w $sz(cs_w)
+set cs_cx [expr {$bank_x2 + 4.0 + $cs_w/2.0 + 0.93}]
+set cs_cy $xstrap
+mim xcs $cs_w $cs_cx $cs_cy
+lassign [mim_top $cs_w] cstox cstoh
+set csb_x [expr {$cs_cx + $cs_w / 2.0 + 0.93}]
+rect metal3 [expr {$csb_x - 0.1}] [expr {$cs_cy - $cs_w / 2.0 - 0.2}] [expr {$csb_x + 2.2}] [expr {$cs_cy + $cs_w / 2.0 + 0.2}]
+via 3 [expr {$csb_x + 1.1}] $cs_cy 1.6 $cs_w
+set ncs [expr {max(1, int(($cstoh*2 - 0.1) / 1.6))}]
+# via4 may not sit on the MIM's contact: the top plate's metal4 runs up past the MIM to a via4 row
+set out_x1 [expr {$cs_cx + $cstox - $cstoh}]
+set out_x2 [expr {$cs_cx + $cstox + $cstoh}]
+set cs_top [expr {$cs_cy + $cs_w / 2.0 + 0.2}]
+set v4y [expr {$cs_top + 0.6 + 1.6}]
+rect metal4 $out_x1 [expr {$cs_cy}] $out_x2 [expr {$v4y + 1.6}]
+via 4 [expr {$cs_cx + $cstox}] $v4y [expr {$out_x2 - $out_x1 - 0.4}] 3.2
+set out_y2 [expr {$v4y + 3.8}]
+rect metal5 $out_x1 [expr {$v4y - 1.8}] $out_x2 $out_y2
+
+# ==== straps towards the gyrator: x from C_s's bottom-plate stub (metal4), y from the plate (metal5)
+set gyr_x [expr {$cs_cx + $cs_w / 2.0 + 0.93 + 4.0}]
+set xs_x1 [expr {$cs_cx + $cs_w / 2.0 + 0.43}]
+set xs_w  [expr {$cs_w + 0.2}]
+rect metal4 $xs_x1 [expr {$cs_cy - $xs_w / 2.0}] $gyr_x [expr {$cs_cy + $xs_w / 2.0}]
+rect metal5 $y_x2 $y_y1 $gyr_x [expr {$y_y1 + $ys_w}]
+
+# ==== spines: nets shared by the gyrator and the references' row run on metal4 at the left,
+# which x (from C_s), y (from the plate), vdd and vss (from the bank's bands) reach
+set spine_nets {x vdd y vss vref vcas vcn pb vbt e0 e1 e2 e3 g0n g1n g2n g3n}
+set xl [expr {$gyr_x + 0.1}]
+foreach net $spine_nets {
+    set w [expr {[info exists spine_w($net)] ? $spine_w($net) : 0.6}]
+    set spx($net) [expr {$xl + $w / 2.0}]
+    set spw($net) $w
+    # x and y keep 2 um from their neighbours
+    set xl [expr {$xl + $w + ($net in {x y vdd} ? 2.0 : 0.5)}]
 }
-set nar [llength $arr_rows]
-set Y(0) [expr {$cs_cy - $Xs}]
-set orient(0) 1
-for {set r 1} {$r < $nar} {incr r} {
-    set q [expr {$r - 1}]
-    set orient($r) [expr {-$orient($q)}]
-    if {$orient($q) == 1} { set Y($r) [expr {$Y($q) + 2.0 * $Ys}] } else { set Y($r) [expr {$Y($q) - 2.0 * $Xs}] }
-}
+set arr_x [expr {$xl + 0.6}]
+
+# ==== the gyrator placed, its ports' tracks to the spines, the x and y straps with a via2 on
+# each riser
 set gyr_rows {}
-set drops {}
-set straps {}
-array set xr_n {x 0 y 0}
-for {set r 0} {$r < $nar} {incr r} {
-    set o $orient($r)
-    set Yr $Y($r)
-    set idx [lindex $arr_rows $r]
-    set n [llength $idx]
-    set x_end [expr {$arr_x + $n * $sl_w}]
-    set tr [dict create]
-    # slices
-    for {set j 0} {$j < $n} {incr j} {
-        set i [lindex $idx $j]
-        set xi [expr {$arr_x + $j * $sl_w}]
-        set slx($i) $xi
-        box [g $xi]um [g $Yr]um [g $xi]um [g $Yr]um
-        if {[info exists ::env(TRAP_NO_SLICES)]} {
-        } elseif {$o == 1} {
-            getcell trap_slice child 0 0 parent [g $xi]um [g $Yr]um
-        } else {
-            getcell trap_slice v child 0 0 parent [g $xi]um [g $Yr]um
-        }
-        foreach rr $slice_risers {
-            lassign $rr side net x y layer
-            if {$net in {x y}} { dict lappend strap_x [list $net [format %.3f [expr {$Yr + $o * ($net eq "x" ? $Xs : $Ys)}]]] [expr {$xi + $x}] }
-        }
-    }
-    foreach net {x y} {
-        set ys [format %.3f [expr {$Yr + $o * ($net eq "x" ? $Xs : $Ys)}]]
-        set k [list $net $ys]
-        if {![dict exists $straps $k] || [dict get $straps $k] < $x_end} { dict set straps $k $x_end }
-        dict incr nsl $k $n
-    }
-    # the ports' tracks from the spines to the row
-    set kk 0
-    foreach gt $sl_gtr {
-        lassign $gt net y w
-        set yw [expr {$Yr + $o * $y}]
-        hwire metal3 $yw [expr {$spx($net) - $spw($net) / 2.0}] [expr {$arr_x + 0.1}] $w
-        dict set tr [list G$kk $net] [list $yw [expr {$spx($net) - $spw($net) / 2.0}] $x_end $w]
-        incr kk
-    }
-    # the enables' runs
-    set nextra {en 0 enb 0}
-    foreach p $slice_var {
-        set runs {}
-        foreach i $idx {
-            set net [slice_net $i $p]
-            if {[llength $runs] && [lindex $runs end 0] eq $net} { lset runs end 2 $i } else { lappend runs [list $net $i $i] }
-        }
-        set k 0
-        foreach run $runs {
-            lassign $run net a b
-            set xa [expr {$slx($a) + 0.3}]
-            set xb [expr {$slx($b) + $sl_w - 0.3}]
-            set yws {}
-            set xja [expr {$slx($a) + 0.45}]
-            set xjb [expr {$slx($b) + $sl_w - 0.45}]
-            foreach y [dict get $var_y $p] { lappend yws [expr {$Yr + $o * $y}] }
-            foreach yv $yws {
-                if {$k == 0} {
-                    hwire metal3 $yv [expr {$spx($net) - 0.5}] $xb 0.4
-                    dict set tr [list V$p$yv $net] [list $yv [expr {$spx($net) - 0.5}] $xb 0.4]
-                } else {
-                    hwire metal3 $yv $xa $xb 0.4
-                }
-            }
-            if {$k > 0 && $net in {vdd vss}} {
-                # always on: to the nearest supply track of the run's first (en) or last slice
-                set xj [expr {$p eq "en" ? $xja : $xjb}]
-                set best {}
-                foreach gt $sl_gtr {
-                    lassign $gt gn gy
-                    if {$gn ne $net} continue
-                    set gyw [expr {$Yr + $o * $gy}]
-                    if {$best eq "" || abs($gyw - [lindex $yws 0]) < abs($best - [lindex $yws 0])} { set best $gyw }
-                }
-                set yl [concat $yws $best]
-                foreach yv $yl { via 3 $xj $yv 0.4 0.4 }
-                vwire metal4 $xj [expr {[tcl::mathfunc::min {*}$yl] - 0.23}] [expr {[tcl::mathfunc::max {*}$yl] + 0.23}] 0.46
-            } elseif {$k > 0} {
-                if {$r != $nar - 1} { error "array row $r: a second switched run of $p" }
-                set xj [expr {$p eq "en" ? $xja : $xjb}]
-                lappend drops [list $net $xj $yws]
-            }
-            incr k
-        }
-    }
-    lappend gyr_rows $tr
+box [g $arr_x]um [g $Yg]um [g $arr_x]um [g $Yg]um
+if {![info exists ::env(TRAP_NO_SLICES)]} { getcell trap_gyr v child 0 0 parent [g $arr_x]um [g $Yg]um }
+set tr [dict create]
+set kk 0
+foreach gt $sl_gtr {
+    lassign $gt net y w
+    set yw [expr {$Yg - $y}]
+    hwire metal3 $yw [expr {$spx($net) - $spw($net) / 2.0}] [expr {$arr_x + 0.1}] $w
+    dict set tr [list G$kk $net] [list $yw [expr {$spx($net) - $spw($net) / 2.0}] [expr {$arr_x + 0.1}] $w]
+    incr kk
 }
-# x and y straps: metal3 from the spine to the row's end, a via2 on each riser
-set strap_tr [dict create]
-dict for {k xe} $straps {
-    lassign $k net ys
+lappend gyr_rows $tr
+array set strap_y [list x $xstrap y $ystrap]
+array set xr_n {x 0 y 0}
+foreach net {x y} { set strap_rx($net) {} }
+foreach rr $slice_risers {
+    lassign $rr side net x
+    if {$net in {x y}} { lappend strap_rx($net) [expr {$arr_x + $x}] }
+}
+foreach net {x y} {
     set w $track_w($net)
     set x1 [expr {$spx($net) - $spw($net) / 2.0}]
-    hwire metal3 $ys $x1 $xe $w
-    foreach xv [lsort -unique -real [dict get $strap_x $k]] { via 2 $xv $ys 0.3 0.4; incr xr_n($net) }
-    dict set strap_tr [list S $net] [list $ys $x1 $xe $w]
-    lappend gyr_rows [dict create [list S $net] [list $ys $x1 $xe $w]]
+    set xe [expr {[tcl::mathfunc::max {*}$strap_rx($net)] + 0.5}]
+    hwire metal3 $strap_y($net) $x1 $xe $w
+    foreach xv [lsort -unique -real $strap_rx($net)] { via 2 $xv $strap_y($net) 0.3 0.4; incr xr_n($net) }
+    set strap_x2($net) $xe
+    lappend gyr_rows [dict create [list S $net] [list $strap_y($net) $x1 $xe $w]]
 }
-set gyr_bot_s [expr {$Y([expr {$nar - 1}]) + $orient([expr {$nar - 1}]) * ($orient([expr {$nar - 1}]) == 1 ? $Ys : $Xs)}]
+set gyr_bot_s [expr {$xstrap - $track_w(x) / 2.0}]
 set yprev_bot [expr {$gyr_bot_s - 1.5}]
-# the last row's later runs: jumpers down past its edge strap, tracks to their spines
-set k 0
-foreach d $drops {
-    lassign $d net xj yws
-    set yd [expr {$gyr_bot_s - 2.0 - $k * 1.0}]
-    foreach yv $yws { via 3 $xj $yv 0.4 0.4 }
-    via 3 $xj $yd 0.4 0.4
-    vwire metal4 $xj [expr {$yd - 0.23}] [expr {[tcl::mathfunc::max {*}$yws] + 0.23}] 0.46
-    hwire metal3 $yd [expr {$spx($net) - 0.5}] [expr {$xj + 0.25}] 0.4
-    lappend gyr_rows [dict create [list D$k $net] [list $yd [expr {$spx($net) - 0.5}] $xj 0.4]]
-    set yprev_bot [expr {$yd - 1.0}]
-    incr k
-}
 set reach_up 0.0
 
 # ---- last row: the g drivers and the references, drawn in place
@@ -1380,7 +1405,7 @@ set spine5(y) -1e9
 # y: its metal4 spine up to the plate's strap, via4s where the strap crosses it
 set hy [expr {$spw(y) / 2.0}]
 set ytop_y [expr {$y_y1 + $ys_w}]
-rect metal4 [expr {$spx(y) - $hy}] [lindex $spy(y) 0] [expr {$spx(y) + $hy}] $ytop_y
+rect metal4 [expr {$spx(y) - $hy}] [expr {min([lindex $spy(y) 0], $y_y1)}] [expr {$spx(y) + $hy}] $ytop_y
 for {set yv [expr {$y_y1 + 1.0}]} {$yv < $ytop_y - 0.8} {set yv [expr {$yv + 2.0}]} {
     via 4 $spx(y) $yv [expr {$spw(y) - 0.3}] 1.18
 }
@@ -1413,9 +1438,7 @@ foreach p {g0 g1 g2 g3 vbt} {
 
 # ==== internal nets probed from the level above (xtrap.x, xtrap.y): labels on their straps
 foreach net {x y} {
-    set k [lindex [lsort -real -index 1 -decreasing [dict keys $straps]] [lsearch -index 0 [lsort -real -index 1 -decreasing [dict keys $straps]] $net]]
-    set ys [lindex $k 1]
-    box [g [expr {$arr_x + 0.5}]]um [g [expr {$ys - 0.1}]]um [g [expr {$arr_x + 0.7}]]um [g [expr {$ys + 0.1}]]um
+    box [g [expr {$arr_x + 0.5}]]um [g [expr {$strap_y($net) - 0.1}]]um [g [expr {$arr_x + 0.7}]]um [g [expr {$strap_y($net) + 0.1}]]um
     label $net c metal3
 }
 
@@ -1442,50 +1465,47 @@ rs_strap "y: metal5 plate, half its length" m5 [expr {($y_x2 - $y_x1) / 2.0}] [e
 rs_via   "y: via4, one a unit" via4 [expr {$nunits * [cuts 4 1.18 1.18]}]
 rs_strap "y: metal4 drops" m4 [expr {$py / 2.0}] 1.0 $nunits
 rs_via   "y: unit top contacts" mimcc [expr {$nunits * [cuts 3 [expr {$W - 0.4}] [expr {$W - 0.4}]]}]
-# x and y inside the gyrator: the spine from the feed to each strap, carrying the share of the
-# slices beyond it (R f^2), and each strap fed from its left end and loaded evenly by its
-# slices' risers (R/3 over the slices, R over the lead from the spine), metal3 and metal4 in
-# parallel
-proc rs_straps {net ytap} {
-    global strap_tr straps nsl spx spw rsheet rcut arr_x xr_n
-    set taps {}
-    dict for {k xe} $straps {
-        lassign $k nn ys
-        if {$nn ne $net} continue
-        lappend taps [list $ys $xe [dict get $nsl $k]]
-    }
-    set taps [lsort -real -index 0 -decreasing $taps]
+# x and y inside the gyrator: the spine from the feed to the strap, its via3s and the lead to
+# the first riser carry the whole current; along the strap (metal3) each segment carries the
+# share of the risers beyond it (R f^2), a group's share n/31 split evenly over its risers,
+# and each riser's via2 its own share
+proc rs_gyr {net ytap} {
+    global strap_rx strap_y spx spw rsheet rcut track_w groups arr_x
+    set w $track_w($net)
+    set xs [lsort -unique -real $strap_rx($net)]
     set ntot 0
-    foreach t $taps { incr ntot [lindex $t 2] }
-    set s34 [expr {1.0 / (1.0 / $rsheet(m3) + 1.0 / $rsheet(m4))}]
-    set y5 $::spine5($net)
-    set s45 [expr {1.0 / (1.0 / $rsheet(m4) + 1.0 / $rsheet(m5))}]
-    set r 0.0
-    set yprev $ytap
-    set left $ntot
-    foreach t $taps {
-        lassign $t ys xe nk
-        set f [expr {double($left) / $ntot}]
-        set hi [expr {max($yprev, $ys)}]; set lo [expr {min($yprev, $ys)}]
-        set l5 [expr {max(0.0, min($hi, $y5) - $lo)}]
-        set l4 [expr {$hi - $lo - $l5}]
-        set r [expr {$r + ($rsheet(m4) * $l4 + $s45 * $l5) / $spw($net) * $f * $f}]
-        set w $::track_w($net)
-        set fk [expr {double($nk) / $ntot}]
-        set lead [expr {$arr_x - $spx($net)}]
-        set r [expr {$r + $s34 * ($lead + ($xe - $arr_x) / 3.0) / $w * $fk * $fk}]
-        set r [expr {$r + $rcut(via3) / [cuts 3 [expr {$spw($net) - 0.2}] [expr {$w - 0.2}]] * $fk * $fk}]
-        set yprev $ys
-        set left [expr {$left - $nk}]
+    foreach grp $groups { incr ntot [lindex $grp 0] }
+    set wt {}
+    foreach xv $xs {
+        foreach grp $groups {
+            set n [lindex $grp 0]
+            set g1 [expr {$arr_x + [dict get $::gx $n]}]
+            set g2 [expr {$g1 + [dict get $::gw $n]}]
+            if {$xv >= $g1 && $xv <= $g2} {
+                set k 0
+                foreach xq $xs { if {$xq >= $g1 && $xq <= $g2} { incr k } }
+                lappend wt [expr {double($n) / $ntot / $k}]
+                break
+            }
+        }
     }
-    puts [format "rseries %-28s spine and %d straps         %7.4f ohm" "$net: in the gyrator" [llength $taps] $r]
-    set ::rseries [expr {$::rseries + $r}]
-    return $xr_n($net)
+    set r [expr {$rsheet(m4) * abs($strap_y($net) - $ytap) / $spw($net)}]
+    set r [expr {$r + $rcut(via3) / [cuts 3 [expr {$spw($net) - 0.2}] [expr {$w - 0.2}]]}]
+    set xp $spx($net)
+    set left 1.0
+    set rv 0.0
+    foreach xv $xs f $wt {
+        set r [expr {$r + $rsheet(m3) * ($xv - $xp) / $w * $left * $left}]
+        set rv [expr {$rv + $rcut(m3c) / [cuts 2 0.3 0.4] * $f * $f}]
+        set left [expr {$left - $f}]
+        set xp $xv
+    }
+    puts [format "rseries %-28s spine, strap %5.1f um / %4.2f um  %7.4f ohm" "$net: in the gyrator" [expr {[lindex $xs end] - $spx($net)}] $w $r]
+    puts [format "rseries %-28s m3c   %5d risers          %7.4f ohm" "$net: risers' via2" [llength $xs] $rv]
+    set ::rseries [expr {$::rseries + $r + $rv}]
 }
-set nxr [rs_straps x $cs_cy]
-rs_via   "x: risers' via2" m3c $nxr
-set nyr [rs_straps y [expr {$y_y1 + $ys_w / 2.0}]]
-rs_via   "y: risers' via2" m3c $nyr
+rs_gyr x $cs_cy
+rs_gyr y [expr {$y_y1 + $ys_w / 2.0}]
 # the switches' sources to vss
 rs_via   "sources: via1" m2c $sw_nsrc
 rs_via   "sources: via2" m3c $sw_nsrc2
