@@ -38,22 +38,30 @@ set slice_devs {
     {xs3  nfet_01v8     2.0  0.15 1 {s3w en vss vss}}
     {xm3c nfet_01v8_lvt 1.0  0.15 2 {x vcn d3 vss}}
 }
-# The groups, left to right (nearest the feed first): {n en enb mim_w mim_l}. A group of n
-# slices: each MOS n times the fingers, each resistor n in parallel, the MIM n times the area.
+# The groups, left to right (nearest the feed first): {n en enb res_w res_nx mim_w}. A group of
+# n slices: each MOS n times the fingers; each resistor res_nx bodies at width res_w, in
+# parallel, at the lengths below; the MIM square, n times the slice's area.
 set groups {
-    {16 vdd vss 24.0 24.0}
-    {8  e3  g3n 12.0 24.0}
-    {4  e2  g2n 12.0 12.0}
-    {2  e1  g1n  6.0 12.0}
-    {1  e0  g0n  6.0  6.0}
+    {16 vdd vss 5.73 2 24.45}
+    {8  e3  g3n 5.73 1 17.245}
+    {4  e2  g2n 2.85 1 12.15}
+    {2  e1  g1n 1.41 1 8.545}
+    {1  e0  g0n 0.69 1 6.0}
+}
+array set res_l {
+    xry  {5.22 5.22 5.205 5.19 5.14}
+    xrx  {6.87 6.87 6.85 6.815 6.73}
+    xrf  {0.395 0.395 0.415 0.445 0.5}
+    xrs3 {5.075 5.075 5.06 5.045 5.0}
 }
 set gyr_ports {x y vref vcas vcn pb vbt vdd vss e0 e1 e2 e3 g0n g1n g2n g3n}
 # a MOS longer than this (um) is drawn in parallel parts, with taps between (LU.2, LU.3)
 set part_max 10.0
 proc pitch {type l nf} { return [expr {$nf > 1 && $l < 0.26 ? $l + 0.33 : $l + 0.29}] }
 set gdevs {}
+set gi 0
 foreach grp $groups {
-    lassign $grp n en enb mw ml
+    lassign $grp n en enb rw rnx mw
     set p n${n}_
     foreach d $slice_devs {
         lassign $d name type w l nf pins
@@ -62,8 +70,11 @@ foreach grp $groups {
             if {$q eq "en"} { lappend pins2 $en } elseif {$q eq "enb"} { lappend pins2 $enb } elseif {$q in $gyr_ports} { lappend pins2 $q } else { lappend pins2 $p$q }
         }
         switch -glob $type {
-            cap_mim_m3_1 { lappend gdevs [list $p$name $type $mw $ml 1 $pins2]; dict set parts $p$name [list $p$name] }
-            res_high_po  { lappend gdevs [list $p$name $type $w $l $n $pins2]; dict set parts $p$name [list $p$name] }
+            cap_mim_m3_1 { lappend gdevs [list $p$name $type $mw $mw 1 $pins2]; dict set parts $p$name [list $p$name] }
+            res_high_po  {
+                lappend gdevs [list $p$name $type $rw [lindex $res_l($name) $gi] $rnx $pins2]
+                dict set parts $p$name [list $p$name]
+            }
             default {
                 set nt [expr {$nf * $n}]
                 if {$name in {xa xb}} {
@@ -87,6 +98,7 @@ foreach grp $groups {
             }
         }
     }
+    incr gi
 }
 # gm1's pair, interdigitated A B B A in the references' rows (none there now)
 set pairs {{xa xb}}
@@ -643,17 +655,17 @@ proc srow_mos {name type w l nf pins x0 yc} {
     return $xn
 }
 
-# res_high_po without a guard ring, nx bodies side by side (1.17 um apart) in parallel: pins
+# res_high_po without a guard ring, nx bodies side by side (0.48 um apart) in parallel: pins
 # {r0 r1 sub}, ends strapped on metal2 and swapped so that r0 is the end nearer its side; an
 # end that must cross the bodies jogs to a riser right of them.
-set res_pitch 1.17
 proc srow_res {name w l nx pins x0 yc} {
     lassign $pins n0 n1 nsub
     set wn [dict get {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} $w]
     set rx [expr {$w / 2.0 + 0.29}]
     set ry [expr {$l / 2.0 + 2.285}]
     set cx [expr {$x0 + 0.3 + $rx}]
-    set cl [expr {$cx + ($nx - 1) * $::res_pitch}]
+    set pr [expr {$w + 0.48}]
+    set cl [expr {$cx + ($nx - 1) * $pr}]
     # the generator's cell box: the bodies and their ends
     set bx [expr {$w / 2.0}]
     set by [expr {$l / 2.0 + 2.08}]
@@ -668,7 +680,7 @@ proc srow_res {name w l nx pins x0 yc} {
     # the top end takes a T pin if there is one
     if {$s0 ne "T" && $s1 eq "T"} { lassign [list $n1 $n0 $s1 $s0] n0 n1 s0 s1 }
     for {set i 0} {$i < $nx} {incr i} {
-        set xb [expr {$cx + $i * $::res_pitch}]
+        set xb [expr {$cx + $i * $pr}]
         via 1 $xb [expr {$yc + $ye}] 0.26 0.6
         via 1 $xb [expr {$yc - $ye}] 0.26 0.6
     }
@@ -680,18 +692,18 @@ proc srow_res {name w l nx pins x0 yc} {
     if {$s0 eq "T"} {
         want T $n0 $cx [expr {$yc + $ye}]
     } else {
-        set xj [expr {$cl + 0.6}]
+        set xj [expr {$cl + $w / 2.0 + 0.255}]
         hwire metal2 [expr {$yc + $ye}] [expr {$cl - 0.13}] [expr {$xj + 0.15}] 0.3
         want B $n0 $xj [expr {$yc + $ye}]
-        set xn [expr {$xj + 0.45}]
+        set xn [expr {max($xn, $xj + 0.45)}]
     }
     if {$s1 eq "B"} {
         want B $n1 $cx [expr {$yc - $ye}]
     } else {
-        set xj [expr {$cl + 0.6}]
+        set xj [expr {$cl + $w / 2.0 + 0.255}]
         hwire metal2 [expr {$yc - $ye}] [expr {$cl - 0.13}] [expr {$xj + 0.15}] 0.3
         want T $n1 $xj [expr {$yc - $ye}]
-        set xn [expr {$xj + 0.45}]
+        set xn [expr {max($xn, $xj + 0.45)}]
     }
     extent [expr {$yc + $ry + 0.2}] [expr {$yc - $ry - 0.2}]
     return $xn
@@ -749,6 +761,7 @@ proc srow_draw {items devs x0 yc {align C}} {
     set prev ""
     set grp ""
     set mims {}
+    set mim_end -1e9
     foreach it [concat $items grp:end] {
         if {[string match grp:* $it]} {
             if {$grp ne ""} { dict set ::gw $grp [expr {max([dict get $::gw $grp], $x - $gs)}] }
@@ -760,11 +773,18 @@ proc srow_draw {items devs x0 yc {align C}} {
             continue
         }
         set d [lindex $devs [lsearch -index 0 $devs $it]]
+        if {$d ne "" && $x < $mim_end} {
+            # a device does not straddle the MIM's edge: under it whole, or clear of it
+            lassign $d - type w l nf
+            set est [expr {$type eq "res_high_po" ? 2.0 + $nf * ($w + 0.48) : 1.5 + $nf * [pitch $type $l $nf]}]
+            if {$x + $est > $mim_end - 0.3} { set x [expr {$mim_end + 0.3}] }
+        }
         if {[string match *fet* [lindex $d 1]]} {
             # a tap of the device's kind first where the last is too far
             set kind [expr {[string match p* [lindex $d 1]] ? "n" : "p"}]
             set len [expr {[lindex $d 4] * [pitch [lindex $d 1] [lindex $d 3] [lindex $d 4]] + 1.2}]
-            if {$x + $len - $xtap($kind) > 14.0 && $prev ni {ptap ntap}} {
+            # (not between two halves whose gates join on metal1)
+            if {$x + $len - $xtap($kind) > 14.0 && $prev ni {ptap ntap} && ![info exists ::gate_at([lindex $d 5 1])]} {
                 set h [item_h ${kind}tap $devs]
                 set yt [expr {$align eq "T" ? $yrow + 1.0 - $h : ($align eq "B" ? $yrow - 1.0 + $h : $yrow)}]
                 set xtap($kind) $x
@@ -793,6 +813,7 @@ proc srow_draw {items devs x0 yc {align C}} {
             mim:* {
                 set d [lindex $devs [lsearch -index 0 $devs [string range $it 4 end]]]
                 lappend mims [list $d $x $grp $gs]
+                set mim_end [expr {$x + [lindex $d 2] + 1.86}]
             }
             default {
                 if {$d eq ""} { error "srow_draw: no device $it" }
@@ -1342,12 +1363,13 @@ foreach net {x y} {
     set w $track_w($net)
     set x1 [expr {$spx($net) - $spw($net) / 2.0}]
     set xe [expr {[tcl::mathfunc::max {*}$strap_rx($net)] + 0.5}]
-    hwire metal3 $strap_y($net) $x1 $xe $w
+    if {![info exists ::env(TRAP_DBG_NOSTRAP)] || $net ne $::env(TRAP_DBG_NOSTRAP)} { hwire metal3 $strap_y($net) $x1 $xe $w }
     foreach xv [lsort -unique -real $strap_rx($net)] { via 2 $xv $strap_y($net) 0.3 0.4; incr xr_n($net) }
     set strap_x2($net) $xe
     lappend gyr_rows [dict create [list S $net] [list $strap_y($net) $x1 $xe $w]]
 }
 set gyr_bot_s [expr {$xstrap - $track_w(x) / 2.0}]
+if {[info exists ::env(TRAP_DEBUG)]} { puts "debug row_x2 $row_x2 bank_x2 $bank_x2 cs_cx $cs_cx cs_cy $cs_cy vss1 $vss1_y1 $vss1_y2 vdd1 $vdd1_y1 $vdd1_y2 vss2 $vss2_y1 $vss2_y2 vdd2 $vdd2_y1 $vdd2_y2 band_x1 $band_x1" }
 set yprev_bot [expr {$gyr_bot_s - 1.5}]
 set reach_up 0.0
 
