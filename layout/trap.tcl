@@ -576,11 +576,6 @@ proc srow_mos {name type w l nf pins x0 yc} {
     box [g [expr {$cx-$bx}]]um [g [expr {$yc-$by}]]um [g [expr {$cx-$bx}]]um [g [expr {$yc-$by}]]um
     set sd [pside $nd]; set ss [pside $ns]; set sg [pside $ng]
     set direct [expr {$nf == 1 && $sg ne $sd && $sg ne $ss}]
-    if {!$::dry} {
-        set p [sky130::sky130_fd_pr__${type}_defaults]
-        foreach {k v} [list w $w l $l nf $nf guard 0] { dict set p $k $v }
-        magic::gencell sky130::sky130_fd_pr__$type $name {*}$p
-    }
     set cols {}
     for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$cx + ($k - $nf/2.0) * $pch}] }
     set hw [expr {$w / 2.0}]
@@ -596,6 +591,11 @@ proc srow_mos {name type w l nf pins x0 yc} {
         # one column each: both on the level away from a direct gate via, else on the drain's
         set lvl [expr {$direct ? ($sg eq "T" ? "lo" : "hi") : ($sd eq "T" ? "hi" : "lo")}]
         if {$lvl eq "hi"} { set yd $yhi; set ys $yhi; set hd 0.32; set hsv 0.32 } else { set yd $ylo; set ys $ylo; set hd $hs; set hsv $hs }
+    }
+    if {!$::dry} {
+        set p [sky130::sky130_fd_pr__${type}_defaults]
+        foreach {k v} [list w $w l $l nf $nf guard 0] { dict set p $k $v }
+        magic::gencell sky130::sky130_fd_pr__$type $name {*}$p
     }
     set srcs {}; set drns {}
     set k 0
@@ -764,7 +764,10 @@ proc srow_draw {items devs x0 yc {align C}} {
     set mim_end -1e9
     foreach it [concat $items grp:end] {
         if {[string match grp:* $it]} {
-            if {$grp ne ""} { dict set ::gw $grp [expr {max([dict get $::gw $grp], $x - $gs)}] }
+            if {$grp ne ""} {
+                dict set ::gw $grp [expr {max([dict get $::gw $grp], $x - $gs)}]
+                if {[info exists ::env(TRAP_DEBUG)]} { puts [format "debug row %d group %s: %.1f um" $::row_i $grp [expr {$x - $gs}]] }
+            }
             set grp [string range $it 4 end]
             if {$grp eq "end"} break
             if {![dict exists $::gw $grp]} { dict set ::gw $grp 0.0 }
@@ -903,7 +906,12 @@ set y_x1 [expr {$colx(1) + $tox - $toh - 0.3}]
 set y_x2 [expr {$colx([expr {$ncol-2}]) + $tox + $toh + 0.3}]
 set y_y1 [expr {$py * 1.5 - 0.8}]
 set y_y2 [expr {$toprow + $py / 2.0 + 0.8}]
-rect metal5 $y_x1 $y_y1 $y_x2 $y_y2
+# y: a metal5 line along each row gap over the via4s (not a plate: metal5 over the units' bottom
+# plates is wiring from y to k), joined at the right end, where the strap to the gyrator leaves
+# from the middle
+set yl_w 1.6
+for {set r 1} {$r <= 4} {incr r} { hwire metal5 [expr {$r * $py + $py / 2.0}] $y_x1 $y_x2 $yl_w }
+vwire metal5 [expr {$y_x2 - $yl_w / 2.0}] $y_y1 $y_y2 $yl_w
 
 # ==== k buses (metal3) under the array: vss (dummies) first, then k4 .. k0
 set bus_y0 [expr {-$W/2.0 - 1.34 - 0.2 - $bus_w/2.0}]
@@ -1292,8 +1300,10 @@ load trap
 
 # ==== levels: the gyrator mirrored, y's strap on top level with the bank plate's metal5
 # strap, x's strap at the bottom level with C_s
-set ys_w 12.0
-set ystrap [expr {$y_y1 + $ys_w / 2.0}]
+set ys_w [expr {[info exists env(TRAP_Y5_W)] ? $env(TRAP_Y5_W) : 4.0}]
+set ystrap [expr {3.0 * $py}]
+set ys_lo [expr {$ystrap - $ys_w / 2.0}]
+set ys_hi [expr {$ystrap + $ys_w / 2.0}]
 set Yg [expr {$ystrap + $Ys}]
 set xstrap [expr {$Yg - $Xs}]
 
@@ -1322,7 +1332,7 @@ set gyr_x [expr {$cs_cx + $cs_w / 2.0 + 0.93 + 4.0}]
 set xs_x1 [expr {$cs_cx + $cs_w / 2.0 + 0.43}]
 set xs_w  [expr {$cs_w + 0.2}]
 rect metal4 $xs_x1 [expr {$cs_cy - $xs_w / 2.0}] $gyr_x [expr {$cs_cy + $xs_w / 2.0}]
-rect metal5 $y_x2 $y_y1 $gyr_x [expr {$y_y1 + $ys_w}]
+rect metal5 [expr {$y_x2 - $yl_w}] $ys_lo $gyr_x $ys_hi
 
 # ==== spines: nets shared by the gyrator and the references' row run on metal4 at the left,
 # which x (from C_s), y (from the plate), vdd and vss (from the bank's bands) reach
@@ -1426,12 +1436,12 @@ set spine5(x) -1e9
 set spine5(y) -1e9
 # y: its metal4 spine up to the plate's strap, via4s where the strap crosses it
 set hy [expr {$spw(y) / 2.0}]
-set ytop_y [expr {$y_y1 + $ys_w}]
-rect metal4 [expr {$spx(y) - $hy}] [expr {min([lindex $spy(y) 0], $y_y1)}] [expr {$spx(y) + $hy}] $ytop_y
-for {set yv [expr {$y_y1 + 1.0}]} {$yv < $ytop_y - 0.8} {set yv [expr {$yv + 2.0}]} {
+set ytop_y $ys_hi
+rect metal4 [expr {$spx(y) - $hy}] [expr {min([lindex $spy(y) 0], $ys_lo)}] [expr {$spx(y) + $hy}] $ytop_y
+for {set yv [expr {$ys_lo + 1.0}]} {$yv < $ytop_y - 0.8} {set yv [expr {$yv + 2.0}]} {
     via 4 $spx(y) $yv [expr {$spw(y) - 0.3}] 1.18
 }
-rect metal5 $gyr_x $y_y1 [expr {$spx(y) + $hy}] $ytop_y
+rect metal5 $gyr_x $ys_lo [expr {$spx(y) + $hy}] $ytop_y
 # vdd and vss: from the bank's bands, metal4 drops right of the driver row go below the
 # gyrator, where metal3 crosses to the spines under every track
 set j 0
@@ -1483,7 +1493,8 @@ rs_via   "C_s bottom plate via3" via3 [expr {[cuts 3 0.32 [expr {$cs_w + 0.12}]]
 rs_strap "x: metal4 to the gyrator" m4 [expr {$gyr_x - $xs_x1}] $xs_w
 # y: the gyrator to the bank's top plates
 rs_strap "y: metal5 strap" m5 [expr {$gyr_x - $y_x2}] $ys_w
-rs_strap "y: metal5 plate, half its length" m5 [expr {($y_x2 - $y_x1) / 2.0}] [expr {$y_y2 - $y_y1}]
+rs_strap "y: metal5 join, half its length" m5 [expr {($y_y2 - $y_y1) / 4.0}] $yl_w 2
+rs_strap "y: metal5 row lines, a third" m5 [expr {($y_x2 - $y_x1) / 3.0}] $yl_w 4
 rs_via   "y: via4, one a unit" via4 [expr {$nunits * [cuts 4 1.18 1.18]}]
 rs_strap "y: metal4 drops" m4 [expr {$py / 2.0}] 1.0 $nunits
 rs_via   "y: unit top contacts" mimcc [expr {$nunits * [cuts 3 [expr {$W - 0.4}] [expr {$W - 0.4}]]}]
@@ -1527,7 +1538,7 @@ proc rs_gyr {net ytap} {
     set ::rseries [expr {$::rseries + $r + $rv}]
 }
 rs_gyr x $cs_cy
-rs_gyr y [expr {$y_y1 + $ys_w / 2.0}]
+rs_gyr y $ystrap
 # the switches' sources to vss
 rs_via   "sources: via1" m2c $sw_nsrc
 rs_via   "sources: via2" m3c $sw_nsrc2
