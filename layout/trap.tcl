@@ -1307,36 +1307,13 @@ set ys_hi [expr {$ystrap + $ys_w / 2.0}]
 set Yg [expr {$ystrap + $Ys}]
 set xstrap [expr {$Yg - $Xs}]
 
-# ==== C_s: right of the bank; top plate (out) up to metal5, bottom plate (x) on metal3/metal4
-set cs_w $sz(cs_w)
-set cs_cx [expr {$bank_x2 + 4.0 + $cs_w/2.0 + 0.93}]
-set cs_cy $xstrap
-mim xcs $cs_w $cs_cx $cs_cy
-lassign [mim_top $cs_w] cstox cstoh
-set csb_x [expr {$cs_cx + $cs_w / 2.0 + 0.93}]
-rect metal3 [expr {$csb_x - 0.1}] [expr {$cs_cy - $cs_w / 2.0 - 0.2}] [expr {$csb_x + 2.2}] [expr {$cs_cy + $cs_w / 2.0 + 0.2}]
-via 3 [expr {$csb_x + 1.1}] $cs_cy 1.6 $cs_w
-set ncs [expr {max(1, int(($cstoh*2 - 0.1) / 1.6))}]
-# via4 may not sit on the MIM's contact: the top plate's metal4 runs up past the MIM to a via4 row
-set out_x1 [expr {$cs_cx + $cstox - $cstoh}]
-set out_x2 [expr {$cs_cx + $cstox + $cstoh}]
-set cs_top [expr {$cs_cy + $cs_w / 2.0 + 0.2}]
-set v4y [expr {$cs_top + 0.6 + 1.6}]
-rect metal4 $out_x1 [expr {$cs_cy}] $out_x2 [expr {$v4y + 1.6}]
-via 4 [expr {$cs_cx + $cstox}] $v4y [expr {$out_x2 - $out_x1 - 0.4}] 3.2
-set out_y2 [expr {$v4y + 3.8}]
-rect metal5 $out_x1 [expr {$v4y - 1.8}] $out_x2 $out_y2
-
-# ==== straps towards the gyrator: x from C_s's bottom-plate stub (metal4), y from the plate (metal5)
-set gyr_x [expr {$cs_cx + $cs_w / 2.0 + 0.93 + 4.0}]
-set xs_x1 [expr {$cs_cx + $cs_w / 2.0 + 0.43}]
-set xs_w  [expr {$cs_w + 0.2}]
-rect metal4 $xs_x1 [expr {$cs_cy - $xs_w / 2.0}] $gyr_x [expr {$cs_cy + $xs_w / 2.0}]
+# ==== the strap towards the gyrator: y from the bank's lines (metal5)
+set gyr_x [expr {$bank_x2 + 4.0}]
 rect metal5 [expr {$y_x2 - $yl_w}] $ys_lo $gyr_x $ys_hi
 
 # ==== spines: nets shared by the gyrator and the references' row run on metal4 at the left,
-# which x (from C_s), y (from the plate), vdd and vss (from the bank's bands) reach
-set spine_nets {x vdd y vss vref vcas vcn pb vbt e0 e1 e2 e3 g0n g1n g2n g3n}
+# which y (from the bank's lines), vdd and vss (from the bank's bands) reach
+set spine_nets {vdd y vss vref vcas vcn pb vbt e0 e1 e2 e3 g0n g1n g2n g3n}
 set xl [expr {$gyr_x + 0.1}]
 foreach net $spine_nets {
     set w [expr {[info exists spine_w($net)] ? $spine_w($net) : 0.6}]
@@ -1371,7 +1348,7 @@ foreach rr $slice_risers {
 }
 foreach net {x y} {
     set w $track_w($net)
-    set x1 [expr {$spx($net) - $spw($net) / 2.0}]
+    set x1 [expr {$net eq "x" ? [tcl::mathfunc::min {*}$strap_rx(x)] - 0.5 : $spx($net) - $spw($net) / 2.0}]
     set xe [expr {[tcl::mathfunc::max {*}$strap_rx($net)] + 0.5}]
     if {![info exists ::env(TRAP_DBG_NOSTRAP)] || $net ne $::env(TRAP_DBG_NOSTRAP)} { hwire metal3 $strap_y($net) $x1 $xe $w }
     foreach xv [lsort -unique -real $strap_rx($net)] { via 2 $xv $strap_y($net) 0.3 0.4; incr xr_n($net) }
@@ -1379,8 +1356,29 @@ foreach net {x y} {
     lappend gyr_rows [dict create [list S $net] [list $strap_y($net) $x1 $xe $w]]
 }
 set gyr_bot_s [expr {$xstrap - $track_w(x) / 2.0}]
-if {[info exists ::env(TRAP_DEBUG)]} { puts "debug row_x2 $row_x2 bank_x2 $bank_x2 cs_cx $cs_cx cs_cy $cs_cy vss1 $vss1_y1 $vss1_y2 vdd1 $vdd1_y1 $vdd1_y2 vss2 $vss2_y1 $vss2_y2 vdd2 $vdd2_y1 $vdd2_y2 band_x1 $band_x1" }
-set yprev_bot [expr {$gyr_bot_s - 1.5}]
+
+# ==== C_s under x's strap where half the groups' x current is on either side (g16's right
+# end): its bottom plate (metal3) joins the strap, its top plate (out) drops on metal4 past
+# the MIM to a via4 row and metal5
+set cs_w $sz(cs_w)
+set xr [lsort -real $strap_rx(x)]
+set cs_cx [expr {$arr_x + [dict get $::gx 16] + [dict get $::gw 16] - $cs_w / 2.0 - 1.5}]
+set cs_cy [expr {$gyr_bot_s - $cs_w / 2.0 - 0.2}]
+mim xcs $cs_w $cs_cx $cs_cy
+lassign [mim_top $cs_w] cstox cstoh
+set csp_x1 [expr {$cs_cx - $cs_w / 2.0 - 0.93}]
+set csp_x2 [expr {$cs_cx + $cs_w / 2.0 + 0.93}]
+rect metal3 $csp_x1 [expr {$cs_cy + $cs_w / 2.0 + 0.1}] $csp_x2 $xstrap
+# via4 may not sit on the MIM's contact: the top plate's metal4 runs down past the MIM to a via4 row
+set out_x1 [expr {$cs_cx + $cstox - $cstoh}]
+set out_x2 [expr {$cs_cx + $cstox + $cstoh}]
+set cs_bot [expr {$cs_cy - $cs_w / 2.0 - 0.2}]
+set v4y [expr {$cs_bot - 0.6 - 1.6}]
+rect metal4 $out_x1 [expr {$v4y - 1.6}] $out_x2 $cs_cy
+via 4 [expr {$cs_cx + $cstox}] $v4y [expr {$out_x2 - $out_x1 - 0.4}] 3.2
+set out_y1 [expr {$v4y - 3.8}]
+rect metal5 $out_x1 $out_y1 $out_x2 [expr {$v4y + 1.8}]
+set yprev_bot [expr {$out_y1 - 1.5}]
 set reach_up 0.0
 
 # ---- last row: the g drivers and the references, drawn in place
@@ -1388,7 +1386,7 @@ set gmap {vdd vdd vss vss}
 for {set k 0} {$k < 4} {incr k} { lappend gmap g$k g$k g${k}n g${k}n e$k e$k }
 set devsets [list [list $gdrv_devs $gmap gd_] [list $gyr_refs {} ""]]
 set force {}
-foreach net $spine_nets { dict set force $net [list [expr {$spx(x) - 0.5}] ""] }
+foreach net $spine_nets { dict set force $net [list [expr {$spx(vdd) - 1.5}] ""] }
 foreach pass {dry real} {
     set ::dry [expr {$pass eq "dry"}]
     set ycr [expr {$pass eq "dry" ? 0.0 : $yprev_bot - 1.0 - $reach_up}]
@@ -1428,11 +1426,6 @@ foreach net $spine_nets {
     }
     vwire metal4 $spx($net) [expr {[lindex $spy($net) 0] - 0.3}] [expr {[lindex $spy($net) 1] + 0.3}] $spw($net)
 }
-# x: the strap from C_s ends on its spine; y: the plate's metal5 strap drops to its spine
-set hx [expr {$spw(x) / 2.0}]
-rect metal4 [expr {$spx(x) - $hx}] [lindex $spy(x) 1] [expr {$spx(x) + $hx}] [expr {$cs_cy + $xs_w / 2.0}]
-rect metal4 [expr {$gyr_x - 0.1}] [expr {$cs_cy - $xs_w / 2.0}] [expr {$spx(x) + $hx}] [expr {$cs_cy + $xs_w / 2.0}]
-set spine5(x) -1e9
 set spine5(y) -1e9
 # y: its metal4 spine up to the plate's strap, via4s where the strap crosses it
 set hy [expr {$spw(y) / 2.0}]
@@ -1475,7 +1468,7 @@ foreach net {x y} {
 }
 
 # ==== ports
-pin out metal5 [expr {$cs_cx + $cstox}] [expr {$out_y2 - 1.0}]
+pin out metal5 [expr {$cs_cx + $cstox}] [expr {$out_y1 + 1.0}]
 for {set b 0} {$b < $nbits} {incr b} {
     pin code$b metal2 {*}$codepin($b)
 }
@@ -1484,13 +1477,12 @@ pin vss metal4 $vss_pin_x $vss1_yc
 
 # ==== the notch path's wiring resistance: a plain series sum of what the notch current crosses
 # out to C_s's top plate
-rs_strap "out: metal5 to the via4 row" m5 [expr {$out_y2 - 1.0 - $v4y}] [expr {$out_x2 - $out_x1}]
+rs_strap "out: metal5 to the via4 row" m5 [expr {$v4y - $out_y1 - 1.0}] [expr {$out_x2 - $out_x1}]
 rs_via   "out: via4 rows" via4 [cuts 4 [expr {$out_x2 - $out_x1 - 0.4}] 3.2]
-rs_strap "out: metal4 down to C_s" m4 [expr {$v4y - $cs_cy - $cstoh}] [expr {$out_x2 - $out_x1}]
+rs_strap "out: metal4 up to C_s" m4 [expr {$cs_cy - $cstoh - $v4y}] [expr {$out_x2 - $out_x1}]
 rs_via   "C_s top contact" mimcc [cuts 3 [expr {$cs_w - 0.4}] [expr {$cs_w - 0.4}]]
-# C_s's bottom plate to x
-rs_via   "C_s bottom plate via3" via3 [expr {[cuts 3 0.32 [expr {$cs_w + 0.12}]] + [cuts 3 1.6 $cs_w]}]
-rs_strap "x: metal4 to the gyrator" m4 [expr {$gyr_x - $xs_x1}] $xs_w
+# C_s's bottom plate to x: half the plate and the stub to the strap
+rs_strap "x: C_s bottom plate to the strap" m3 [expr {$xstrap - $cs_cy}] [expr {$csp_x2 - $csp_x1}]
 # y: the gyrator to the bank's top plates
 rs_strap "y: metal5 strap" m5 [expr {$gyr_x - $y_x2}] $ys_w
 rs_strap "y: metal5 join, half its length" m5 [expr {($y_y2 - $y_y1) / 4.0}] $yl_w 2
@@ -1498,17 +1490,17 @@ rs_strap "y: metal5 row lines, a third" m5 [expr {($y_x2 - $y_x1) / 3.0}] $yl_w 
 rs_via   "y: via4, one a unit" via4 [expr {$nunits * [cuts 4 1.18 1.18]}]
 rs_strap "y: metal4 drops" m4 [expr {$py / 2.0}] 1.0 $nunits
 rs_via   "y: unit top contacts" mimcc [expr {$nunits * [cuts 3 [expr {$W - 0.4}] [expr {$W - 0.4}]]}]
-# x and y inside the gyrator: the spine from the feed to the strap, its via3s and the lead to
-# the first riser carry the whole current; along the strap (metal3) each segment carries the
-# share of the risers beyond it (R f^2), a group's share n/31 split evenly over its risers,
-# and each riser's via2 its own share
-proc rs_gyr {net ytap} {
+# x and y inside the gyrator: along the strap (metal3) from the feed each segment carries the
+# share of the risers beyond it (R f^2), a group's share n/31 split evenly over its risers, and
+# each riser's via2 its own share; y's feed is its spine (the spine from the bank's strap and its
+# via3s carry the whole current), x's is C_s's stub
+proc rs_gyr {net xfeed {ytap ""}} {
     global strap_rx strap_y spx spw rsheet rcut track_w groups arr_x
     set w $track_w($net)
     set xs [lsort -unique -real $strap_rx($net)]
     set ntot 0
     foreach grp $groups { incr ntot [lindex $grp 0] }
-    set wt {}
+    set wt [dict create]
     foreach xv $xs {
         foreach grp $groups {
             set n [lindex $grp 0]
@@ -1517,28 +1509,38 @@ proc rs_gyr {net ytap} {
             if {$xv >= $g1 && $xv <= $g2} {
                 set k 0
                 foreach xq $xs { if {$xq >= $g1 && $xq <= $g2} { incr k } }
-                lappend wt [expr {double($n) / $ntot / $k}]
+                dict set wt $xv [expr {double($n) / $ntot / $k}]
                 break
             }
         }
     }
-    set r [expr {$rsheet(m4) * abs($strap_y($net) - $ytap) / $spw($net)}]
-    set r [expr {$r + $rcut(via3) / [cuts 3 [expr {$spw($net) - 0.2}] [expr {$w - 0.2}]]}]
-    set xp $spx($net)
-    set left 1.0
-    set rv 0.0
-    foreach xv $xs f $wt {
-        set r [expr {$r + $rsheet(m3) * ($xv - $xp) / $w * $left * $left}]
-        set rv [expr {$rv + $rcut(m3c) / [cuts 2 0.3 0.4] * $f * $f}]
-        set left [expr {$left - $f}]
-        set xp $xv
+    set r 0.0
+    if {$ytap ne ""} {
+        set r [expr {$rsheet(m4) * abs($strap_y($net) - $ytap) / $spw($net)}]
+        set r [expr {$r + $rcut(via3) / [cuts 3 [expr {$spw($net) - 0.2}] [expr {$w - 0.2}]]}]
     }
-    puts [format "rseries %-28s spine, strap %5.1f um / %4.2f um  %7.4f ohm" "$net: in the gyrator" [expr {[lindex $xs end] - $spx($net)}] $w $r]
+    set rv 0.0
+    foreach side {left right} {
+        set sel {}
+        foreach xv $xs { if {($side eq "left") == ($xv < $xfeed)} { lappend sel $xv } }
+        if {$side eq "left"} { set sel [lsort -real -decreasing $sel] }
+        set left 0.0
+        foreach xv $sel { set left [expr {$left + [dict get $wt $xv]}] }
+        set xp $xfeed
+        foreach xv $sel {
+            set f [dict get $wt $xv]
+            set r [expr {$r + $rsheet(m3) * abs($xv - $xp) / $w * $left * $left}]
+            set rv [expr {$rv + $rcut(m3c) / [cuts 2 0.3 0.4] * $f * $f}]
+            set left [expr {$left - $f}]
+            set xp $xv
+        }
+    }
+    puts [format "rseries %-28s strap %5.1f um / %4.2f um, fed at %.1f  %7.4f ohm" "$net: in the gyrator" [expr {[lindex $xs end] - [lindex $xs 0]}] $w [expr {$xfeed - $arr_x}] $r]
     puts [format "rseries %-28s m3c   %5d risers          %7.4f ohm" "$net: risers' via2" [llength $xs] $rv]
     set ::rseries [expr {$::rseries + $r + $rv}]
 }
-rs_gyr x $cs_cy
-rs_gyr y $ystrap
+rs_gyr x $cs_cx
+rs_gyr y $spx(y) $ystrap
 # the switches' sources to vss
 rs_via   "sources: via1" m2c $sw_nsrc
 rs_via   "sources: via2" m3c $sw_nsrc2
