@@ -134,9 +134,10 @@ for {set k 0} {$k < 4} {incr k} {
     lappend gdrv_devs [list xg${k}bp pfet_01v8 $sz(invp_w) $sz(inv_l) 1 [list e$k g${k}n vdd vdd]]
 }
 # wide tracks: the notch path (x, y) and the supplies
-array set track_w {x 1.0 y 1.0 vdd 1.5 vss 1.5}
-# x and y: strap and spine widths (um), the trade between their wiring capacitance and rseries
-foreach {k v} [list x [expr {[info exists env(TRAP_XY_STRAP)] ? $env(TRAP_XY_STRAP) : 1.0}]] { set track_w(x) $v; set track_w(y) $v }
+array set track_w {x 1.5 y 2.0 vdd 1.5 vss 1.5}
+# x's and y's strap widths (um): the trade between their wiring capacitance and rseries
+if {[info exists env(TRAP_X_STRAP)]} { set track_w(x) $env(TRAP_X_STRAP) }
+if {[info exists env(TRAP_Y_STRAP)]} { set track_w(y) $env(TRAP_Y_STRAP) }
 # the wide tracks nearest the row first: vdd between x and y keeps them apart
 set track_order {x vdd vss y}
 array set spine_w {x 1.5 y 1.5 vdd 2.0 vss 2.0}
@@ -1150,7 +1151,7 @@ proc pside {net} {
     return T
 }
 # the cell's tracks: supplies 0.5 um, the rest 0.4 um; x and y are drawn by the trap
-set tw {vdd 0.5 vss 0.5 default 0.4}
+set tw [list vdd 0.5 vss 0.5 x $track_w(x) y $track_w(y) default 0.4]
 set notrack {x y}
 set tsp 0.35
 set tacc0 0.4
