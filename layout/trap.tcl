@@ -1313,15 +1313,16 @@ set gyr_x [expr {$bank_x2 + 4.0}]
 rect metal5 [expr {$y_x2 - $yl_w}] $ys_lo $gyr_x $ys_hi
 
 # ==== spines: nets shared by the gyrator and the references' row run on metal4 at the left,
-# which y (from the bank's lines), vdd and vss (from the bank's bands) reach
-set spine_nets {vdd y vss vref vcas vcn pb vbt e0 e1 e2 e3 g0n g1n g2n g3n}
+# which y (from the bank's lines), vdd and vss (from the bank's bands) reach; y's nearest the
+# gyrator, so that its strap crosses no spine and has no lead
+set spine_nets {vdd vss vref vcas vcn pb vbt e0 e1 e2 e3 g0n g1n g2n g3n y}
 set xl [expr {$gyr_x + 0.1}]
 foreach net $spine_nets {
     set w [expr {[info exists spine_w($net)] ? $spine_w($net) : 0.6}]
     set spx($net) [expr {$xl + $w / 2.0}]
     set spw($net) $w
-    # x and y keep 2 um from their neighbours
-    set xl [expr {$xl + $w + ($net in {x y vdd} ? 2.0 : 0.5)}]
+    # y keeps 2 um from its neighbours
+    set xl [expr {$xl + $w + ($net in {g3n y} ? 2.0 : 0.5)}]
 }
 set arr_x [expr {$xl + 0.6}]
 

@@ -483,6 +483,67 @@ slice's own check now run Magic's full rules.
 before `gds write` changed how it wrote the high-resistance poly, and every res_high_po came out
 as res_generic_po. Fix: the GDS is written first, then the style is switched for the count.
 
+**Y18. The gyrator as five groups: the first drawing still carries about 100 fF of wiring on x**
+(C-only extraction by `signoff extract` on a scratch configuration whose schematic is main's
+cells/trap.sp with xrf at 0.5 um, layout/netcap.py). trap_gyr is one cell of four device rows,
+the five groups side by side in each (g16 nearest the feed, then g8, g4, g2, g1), x's devices on
+the top row and y's on the bottom row, a group's nets met in several rows joined by metal4
+jumpers in its own columns nearest its pins, the ports' tracks to spines at the cell's left; a MOS
+longer than 10 um in parallel parts with a tap wherever a device would stand 14 um from the
+last; the MIM of each group over its resistors; 207 x 80 um. Placed mirrored, y's strap on top
+level with the bank's y lines and x's at the bottom. Steps (x, y, rseries):
+
+| step | x fF | y fF | rseries ohm |
+|---|---|---|---|
+| 31 compact slices (Y15) | 143 | 212 | 6.32 |
+| five groups, C_s left of the spines, source and drain straps side by side on metal2 | 112 | 160 | 8.7 |
+| combs: source and drain leave on opposite sides, each finger risen (x's and y's straight to their strap) | 105 | 153 | 8.3 |
+| the groups' resistors and MIMs at main's sizes (wide bodies, square lead MIMs) | 105 | 150 | 8.2 |
+| y over the bank as metal5 lines along the row gaps (no plate), strap from the middle | 105 | 136 | 8.4 |
+| C_s under x's strap at g16's right end (x fed from the current's middle, no spine) | 98 | 134 | 5.1 |
+| x's strap 1.5 um, y's 2 um (1 um before) | 100 | 138 | 3.04 |
+| y's spine nearest the gyrator (no lead on y's strap) | 100 | 138 | 2.64 |
+
+Of x's 100 fF, 11 fF is to out across C_s (it adds to C_s) and about 40 fF to the groups' own
+nodes (rx, d3, sg, ts, vcn: the metal of the multi-finger devices beside x's fingers, about
+0.2 fF a finger pair, the same as in 31 slices); x's strap (195 um) is most of the 34 fF to vss.
+Of y's 138 fF, 35.5 fF is to k0..k4 in proportion to the units (the units' own fringe: it
+switches with them), about 30 fF to the groups' own nodes, 52 fF to vss. At tt the extracted trap
+(the x 98 / y 134 drawing) has its notch at 1.92 GHz (code 0) and 1.47 GHz (code 31), f(0)/f(31)
+1.306, against 3.42 and 2.05 GHz, 1.668, on the same schematic (`signoff sim
+build/scratch/trap.toml bank --corner tt`, and signoff/trap.toml with --schematic). Cause: what
+is left is per finger and per um of strap (about 0.09 fF/um, mostly fringe, so a narrower strap
+saves little); the straps' resistance trades against their width. Open: x about 85 fF and y
+about 100 fF fixed against 60 and 80; rseries 2.64 ohm (y's strap, fed from its end, 1.41 ohm).
+
+**Y19. Via2 pads of two risers 0.45 um apart** (`make layout`: 32 met2.2 in g1). A comb's bar
+rose from its middle column, next to the gate's riser on the same side. Fix: a bar rises from
+its first column.
+
+**Y20. A MIM's edge over a resistor's end, and a jog over a wide body** (`make layout`: 4 "Can't
+overlap those layers"; `signoff run ... --only lvs`: s3 joined to vdd and s3w to rx in g16). The
+24.45 um lead MIM of g16 ended over the end contacts of xrs3, and the jog column of an end that
+crosses its body stood 0.6 um right of the last body's centre, inside a 5.73 um body, so the next
+resistor was drawn over it. Fix: a device after a MIM lies under it whole or clear of its edge;
+the jog column 0.255 um past the body's edge.
+
+**Y21. x shorted to vss through a tap between xa's halves** (`signoff run ... --only lvs`: port vss
+also had one nfet_01v8_lvt gate). In g1 the two halves of xa (nf = 1 each) join their gates on
+metal1 across the gap between them, and the automatic substrate tap landed in that gap. Fix: no
+tap between halves whose gates join on metal1.
+
+**Y22. The generator's via coverage anchored to one end** (`make layout`: 380 met1.2). To keep
+metal1 off the neighbouring columns, viadrn and viasrc were set to 45 % and 60 % anchored at
+the via1's end; the anchored metal1 came within 0.14 um of the gate straps. Reverted; open
+(about 0.1 fF a finger pair between source and drain columns).
+
+**Y23. xrf below the generator's shortest resistor** (`signoff run signoff/trap.toml --only lvs`
+on main's cells/trap.sp: xrf of g16, g8, g4, g2 at 0.395-0.445 um in the schematic, 0.5 um in
+the layout). Magic's res_high_po generator clamps l to 0.50 um, and at 0.395, 0.445 and 0.5 um it
+also leaves Y9's 0.01 um sliver (poly.1a, 6 bodies). Open: xrf at 0.52 um or more in
+cells/trap.sp (asked of the trap's owner in /work/notes/layout.md); the scratch configuration
+draws and compares 0.5 um.
+
 ## Benches and tools
 
 **B1. ngspice control: `let x = a > b` wrote a file named b.** In ngspice's control language `>`
