@@ -890,9 +890,15 @@ for {set r 0} {$r < $nrow} {incr r} {
             mim xu${s}_$nu($s) $W $cx $cy
             incr nu($s)
             incr nunits
-            # via4 may not sit on the MIM's contact: it goes in the row gap above
-            vwire metal4 [expr {$cx + $tox}] $cy [expr {$cy + $py/2.0 + 0.6}] 1.0
-            via 4 [expr {$cx + $tox}] [expr {$cy + $py/2.0}]
+            # via4 may not sit on the MIM's contact: it goes in the row gap, above the unit on
+            # rows 1 and 3, below it on rows 2 and 4, one via4 for the two units of a gap
+            set dir [expr {$r % 2 ? 1 : -1}]
+            set yv [expr {$cy + $dir * $py / 2.0}]
+            vwire metal4 [expr {$cx + $tox}] [expr {min($cy, $yv - 0.6)}] [expr {max($cy, $yv + 0.6)}] 1.0
+            if {![info exists v4at($c,$yv)]} {
+                via 4 [expr {$cx + $tox}] $yv
+                set v4at($c,$yv) 1
+            }
         }
         # bottom plate: a metal3 tab into the channel on the right, via2 onto its line
         set x2 [expr {$lx($c,$net) + 0.3}]
@@ -905,13 +911,14 @@ set toprow [expr {($nrow - 2) * $py}]
 # y: one metal5 plate over the 32 active slots, a via4 on every unit's top plate
 set y_x1 [expr {$colx(1) + $tox - $toh - 0.3}]
 set y_x2 [expr {$colx([expr {$ncol-2}]) + $tox + $toh + 0.3}]
-set y_y1 [expr {$py * 1.5 - 0.8}]
-set y_y2 [expr {$toprow + $py / 2.0 + 0.8}]
-# y: a metal5 line along each row gap over the via4s (not a plate: metal5 over the units' bottom
-# plates is wiring from y to k), joined at the right end, where the strap to the gyrator leaves
-# from the middle
-set yl_w 1.6
-for {set r 1} {$r <= 4} {incr r} { hwire metal5 [expr {$r * $py + $py / 2.0}] $y_x1 $y_x2 $yl_w }
+set y_y1 [expr {$py * 1.5 - 1.2}]
+set y_y2 [expr {$py * 3.5 + 1.2}]
+# y: a metal5 line along each of the two row gaps with via4s (not a plate: metal5 over the
+# units' bottom plates is wiring from y to k, and each line's edges are), joined at the right
+# end, where the strap to the gyrator leaves from the middle
+set yl_w 2.4
+set nyl [array size v4at]
+foreach r {1.5 3.5} { hwire metal5 [expr {$r * $py}] $y_x1 $y_x2 $yl_w }
 vwire metal5 [expr {$y_x2 - $yl_w / 2.0}] $y_y1 $y_y2 $yl_w
 
 # ==== k buses (metal3) under the array: vss (dummies) first, then k4 .. k0
@@ -1488,8 +1495,8 @@ rs_strap "x: C_s bottom plate to the strap" m3 [expr {$xstrap - $cs_cy}] [expr {
 # y: the gyrator to the bank's top plates
 rs_strap "y: metal5 strap" m5 [expr {$gyr_x - $y_x2}] $ys_w
 rs_strap "y: metal5 join, half its length" m5 [expr {($y_y2 - $y_y1) / 4.0}] $yl_w 2
-rs_strap "y: metal5 row lines, a third" m5 [expr {($y_x2 - $y_x1) / 3.0}] $yl_w 4
-rs_via   "y: via4, one a unit" via4 [expr {$nunits * [cuts 4 1.18 1.18]}]
+rs_strap "y: metal5 row lines, a third" m5 [expr {($y_x2 - $y_x1) / 3.0}] $yl_w 2
+rs_via   "y: via4, one a gap's two units" via4 [expr {$nyl * [cuts 4 1.18 1.18]}]
 rs_strap "y: metal4 drops" m4 [expr {$py / 2.0}] 1.0 $nunits
 rs_via   "y: unit top contacts" mimcc [expr {$nunits * [cuts 3 [expr {$W - 0.4}] [expr {$W - 0.4}]]}]
 # x and y inside the gyrator: along the strap (metal3) from the feed each segment carries the
