@@ -937,9 +937,9 @@ foreach net $busnets {
     }
     set xmin [tcl::mathfunc::min {*}$xs]
     set xmax [tcl::mathfunc::max {*}$xs]
-    set bx1($net) [expr {$net eq "vss" ? $bank_x1 - 3.0 : $bank_x1 - 1.0}]
-    set bx2($net) $bank_x2
-    hwire metal3 $by($net) $bx1($net) $bx2($net) $bus_w
+    # a bus spans its lines and its risers only (drawn after the switch row): less wiring on k
+    set bx1($net) [expr {$net eq "vss" ? $bank_x1 - 3.0 : $xmin - 0.5}]
+    set bx2($net) [expr {$xmax + 0.5}]
 }
 # channel lines down to their bus
 foreach key [array names lx] {
@@ -992,6 +992,8 @@ for {set b 0} {$b < $nbits} {incr b} {
     # drain riser to bus k_b
     set xr [expr {$slot_x + $slot_w - 1.65}]
     riser $xr $y_sw $by(k$b)
+    set bx1(k$b) [expr {min($bx1(k$b), $xr - 0.5)}]
+    set bx2(k$b) [expr {max($bx2(k$b), $xr + 0.5)}]
     # guard ring to vss: via stacks along its bottom side
     set ryb [expr {$y_sw - [dict get $s ry]}]
     for {set xv [expr {$cxs - $swrx + 0.6}]} {$xv < $cxs + $swrx - 0.4} {set xv [expr {$xv + 1.2}]} {
@@ -1012,6 +1014,8 @@ for {set b 0} {$b < $nbits} {incr b} {
     via 2 $ps $y_pu 0.28 0.28
     via 1 $pd $y_pu 0.26 0.26
     riser $pd $y_pu $by(k$b)
+    set bx1(k$b) [expr {min($bx1(k$b), $pd - 0.5)}]
+    set bx2(k$b) [expr {max($bx2(k$b), $pd + 0.5)}]
     set ryt [expr {$y_pu + [dict get $p ry]}]
     via 1 [expr {$cxp - 0.6}] $ryt 0.26 0.26
     via 2 [expr {$cxp - 0.6}] $ryt 0.28 0.28
@@ -1060,6 +1064,7 @@ for {set b 0} {$b < $nbits} {incr b} {
     set slot_x [expr {$slot_x + $slot_w}]
 }
 set row_x2 $slot_x
+foreach net $busnets { hwire metal3 $by($net) $bx1($net) $bx2($net) $bus_w }
 # supply bands (metal3): vdd over the pull-ups, vss over the switches' sources, and the drivers'
 set vss2_y1 [expr {$y_dn - 0.4}];  set vss2_y2 [expr {$y_dn + 1.3}]
 set vdd2_y1 [expr {$y_dp - 2.3}];  set vdd2_y2 [expr {$y_dp + 0.4}]
