@@ -855,10 +855,13 @@ proc slot {r c} {
     return [lindex $ccmap [expr {$r - 1}] [expr {$c - 1}]]
 }
 proc netof {s} { return [expr {$s eq "D" ? "vss" : "k$s"}] }
+# the ring's top and bottom rows: their dummies' bottom plates joined by a metal3 strip along
+# the row to the end columns, so that no vss line runs up a channel beside the k lines
+proc ringrow {r c} { return [expr {($r == 0 || $r == $::nrow - 1) && $c > 0 && $c < $::ncol - 1}] }
 # channel lines: the nets of the units in the column on its left, low bit nearest the column
 for {set c 0} {$c < $ncol} {incr c} {
     set nets {}
-    for {set r 0} {$r < $nrow} {incr r} { lappend nets [netof [slot $r $c]] }
+    for {set r 0} {$r < $nrow} {incr r} { if {![ringrow $r $c]} { lappend nets [netof [slot $r $c]] } }
     set chan($c) [lsort -unique $nets]
 }
 set x 0.0
@@ -901,12 +904,14 @@ for {set r 0} {$r < $nrow} {incr r} {
             }
         }
         # bottom plate: a metal3 tab into the channel on the right, via2 onto its line
+        if {[ringrow $r $c]} continue
         set x2 [expr {$lx($c,$net) + 0.3}]
         hwire metal3 $cy [expr {$cx + $bhx - 0.2}] $x2 0.6
         via 2 $lx($c,$net) $cy 0.4 0.4
         if {![info exists ltop($c,$net)] || $ltop($c,$net) < $cy} { set ltop($c,$net) $cy }
     }
 }
+foreach r [list 0 [expr {$nrow - 1}]] { hwire metal3 [expr {$r * $py}] $colx(0) $colx([expr {$ncol - 1}]) 0.6 }
 set toprow [expr {($nrow - 2) * $py}]
 # y: one metal5 plate over the 32 active slots, a via4 on every unit's top plate
 set y_x1 [expr {$colx(1) + $tox - $toh - 0.3}]
