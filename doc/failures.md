@@ -503,6 +503,8 @@ level with the bank's y lines and x's at the bottom. Steps (x, y, rseries):
 | C_s under x's strap at g16's right end (x fed from the current's middle, no spine) | 98 | 134 | 5.1 |
 | x's strap 1.5 um, y's 2 um (1 um before) | 100 | 138 | 3.04 |
 | y's spine nearest the gyrator (no lead on y's strap) | 100 | 138 | 2.64 |
+| the bank's units of rows 1-2 and 3-4 sharing a via4 a gap, y on two metal5 lines | 100 | 129 | 2.68 |
+| k buses over their own span; the ring's top and bottom dummies joined along their rows (Y24) | 100 | 128 | 2.66 |
 
 Of x's 100 fF, 11 fF is to out across C_s (it adds to C_s) and about 40 fF to the groups' own
 nodes (rx, d3, sg, ts, vcn: the metal of the multi-finger devices beside x's fingers, about
@@ -514,7 +516,8 @@ switches with them), about 30 fF to the groups' own nodes, 52 fF to vss. At tt t
 build/scratch/trap.toml bank --corner tt`, and signoff/trap.toml with --schematic). Cause: what
 is left is per finger and per um of strap (about 0.09 fF/um, mostly fringe, so a narrower strap
 saves little); the straps' resistance trades against their width. Open: x about 85 fF and y
-about 100 fF fixed against 60 and 80; rseries 2.64 ohm (y's strap, fed from its end, 1.41 ohm).
+about 100 fF fixed against 60 and 80 (x 89, y 92 fF after the last row); rseries 2.66 ohm (y's
+strap, fed from its end, 1.41 ohm).
 
 **Y19. Via2 pads of two risers 0.45 um apart** (`make layout`: 32 met2.2 in g1). A comb's bar
 rose from its middle column, next to the gate's riser on the same side. Fix: a bar rises from
@@ -543,6 +546,19 @@ the layout). Magic's res_high_po generator clamps l to 0.50 um, and at 0.395, 0.
 also leaves Y9's 0.01 um sliver (poly.1a, 6 bodies). Open: xrf at 0.52 um or more in
 cells/trap.sp (asked of the trap's owner in /work/notes/layout.md); the scratch configuration
 draws and compares 0.5 um.
+
+**Y24. The bank's k nodes carry as much of the ratio as x and y** (tt, plain ngspice on copies
+of the bank deck that `signoff sim build/scratch/trap.toml bank --corner tt` wrote, with the
+extraction's wiring capacitors left out by net; the y 129 fF drawing). f(0) / f(31) / ratio:
+all wiring 1.92 / 1.47 GHz / 1.305; none 3.34 / 2.03 / 1.647; none on x and y (but x-out and
+y-k) 2.47 / 1.76 / 1.402; none on the k nodes (but y-k) 2.10 / 1.47 / 1.427; none on the groups'
+own nodes 2.34 / 1.71 / 1.370. An off bit's units see their k node's wiring to vss and vdd in
+series: k0..k4 carried 22, 31, 42, 60 and 85 fF (k4 44 fF to vss: its bus beside the dummies'
+bus, and the dummies' vss line beside it in every channel). Fix, in part: each k bus spans only
+its lines and risers, and the ring's top and bottom dummies join along their rows, so vss runs
+up only the end channels and to the centre dummy: k0..k4 14, 24, 35, 52 and 76 fF, ratio 1.317 at
+tt (1.94 / 1.48 GHz). Open: k4 and k3 (37 and 18 fF to vss, mostly their lines' and bus's fringe
+to the substrate).
 
 ## Benches and tools
 
