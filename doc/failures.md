@@ -516,7 +516,7 @@ switches with them), about 30 fF to the groups' own nodes, 52 fF to vss. At tt t
 build/scratch/trap.toml bank --corner tt`, and signoff/trap.toml with --schematic). Cause: what
 is left is per finger and per um of strap (about 0.09 fF/um, mostly fringe, so a narrower strap
 saves little); the straps' resistance trades against their width. Open: x about 85 fF and y
-about 100 fF fixed against 60 and 80 (x 89, y 92 fF after the last row); rseries 2.66 ohm (y's
+about 100 fF fixed against 60 and 80 (x 89, y 96 fF after the last row); rseries 2.66 ohm (y's
 strap, fed from its end, 1.41 ohm).
 
 **Y19. Via2 pads of two risers 0.45 um apart** (`make layout`: 32 met2.2 in g1). A comb's bar
