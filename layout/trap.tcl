@@ -557,6 +557,8 @@ proc row_tracks {mark ytop ybot {force {}}} {
     return $out
 }
 
+# the generator's source and drain metal1 on a comb's columns, % of the finger
+set comb_cov [expr {[info exists env(TRAP_COMB_COV)] ? $env(TRAP_COMB_COV) : 15}]
 # ---- trap_slice's rows: kit devices without guard rings, one well and tap per group; each
 # pin rises on metal2 to the side pside gives it (T above the row, B below)
 
@@ -593,9 +595,14 @@ proc srow_mos {name type w l nf pins x0 yc} {
         set lvl [expr {$direct ? ($sg eq "T" ? "lo" : "hi") : ($sd eq "T" ? "hi" : "lo")}]
         if {$lvl eq "hi"} { set yd $yhi; set ys $yhi; set hd 0.32; set hsv 0.32 } else { set yd $ylo; set ys $ylo; set hd $hs; set hsv $hs }
     }
+    # a comb (below) takes every column at mid-finger, where the generator's first metal then
+    # covers its via only: less metal1 beside the neighbouring columns
+    set comb [expr {$nf > 1 && $ss ne $sd}]
+    if {$comb} { set yd $yc; set ys $yc; set hd 0.32; set hsv 0.32 }
     if {!$::dry} {
         set p [sky130::sky130_fd_pr__${type}_defaults]
         foreach {k v} [list w $w l $l nf $nf guard 0] { dict set p $k $v }
+        if {$comb} { dict set p viasrc [expr {$::comb_cov}]; dict set p viadrn [expr {$::comb_cov}] }
         magic::gencell sky130::sky130_fd_pr__$type $name {*}$p
     }
     set srcs {}; set drns {}
@@ -605,7 +612,7 @@ proc srow_mos {name type w l nf pins x0 yc} {
         incr k
     }
     set sp [expr {$ss eq $sd ? 0.15 : 0.0}]
-    if {$nf > 1 && $ss ne $sd} {
+    if {$comb} {
         # a comb: source and drain leave on opposite sides, each column on metal2 to a bar
         # beyond the gate strap on its side, or straight to x's or y's strap
         foreach net [list $ns $nd] side [list $ss $sd] cl [list $srcs $drns] yv [list $ys $yd] {
