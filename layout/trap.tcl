@@ -933,9 +933,9 @@ set nyl [array size v4at]
 foreach r {1.5 3.5} { hwire metal5 [expr {$r * $py}] $y_x1 $y_x2 $yl_w }
 vwire metal5 [expr {$y_x2 - $yl_w / 2.0}] $y_y1 $y_y2 $yl_w
 
-# ==== k buses (metal3) under the array: vss (dummies) first, then k4 .. k0
+# ==== k buses (metal3) under the array: k4 .. k0, then vss (dummies), away from k4
 set bus_y0 [expr {-$W/2.0 - 1.34 - 0.2 - $bus_w/2.0}]
-set busnets {vss k4 k3 k2 k1 k0}
+set busnets {k4 k3 k2 k1 k0 vss}
 set i 0
 foreach net $busnets {
     set by($net) [expr {$bus_y0 - $i * $bus_p}]
@@ -959,7 +959,7 @@ foreach key [array names lx] {
     vwire metal2 $lx($c,$net) [expr {$by($net) - 0.3}] [expr {$ltop($c,$net) + 0.3}] $line_w
     via 2 $lx($c,$net) $by($net) 0.4 0.4
 }
-set bus_bottom [expr {$by(k0) - $bus_w/2.0}]
+set bus_bottom [expr {$by(vss) - $bus_w/2.0}]
 
 # ==== pull-up row, then switch row, then drivers; one slot per bit, left to right
 set slot_x [expr {$bank_x1 + 2.0}]
