@@ -505,6 +505,7 @@ level with the bank's y lines and x's at the bottom. Steps (x, y, rseries):
 | y's spine nearest the gyrator (no lead on y's strap) | 100 | 138 | 2.64 |
 | the bank's units of rows 1-2 and 3-4 sharing a via4 a gap, y on two metal5 lines | 100 | 129 | 2.68 |
 | k buses over their own span; the ring's top and bottom dummies joined along their rows (Y24) | 100 | 128 | 2.66 |
+| a comb's columns taken at mid-finger, the generator's metal1 only under their vias (Y22) | 93 | 118.5 | 2.66 |
 
 Of x's 100 fF, 11 fF is to out across C_s (it adds to C_s) and about 40 fF to the groups' own
 nodes (rx, d3, sg, ts, vcn: the metal of the multi-finger devices beside x's fingers, about
@@ -516,8 +517,8 @@ switches with them), about 30 fF to the groups' own nodes, 52 fF to vss. At tt t
 build/scratch/trap.toml bank --corner tt`, and signoff/trap.toml with --schematic). Cause: what
 is left is per finger and per um of strap (about 0.09 fF/um, mostly fringe, so a narrower strap
 saves little); the straps' resistance trades against their width. Open: x about 85 fF and y
-about 100 fF fixed against 60 and 80 (x 89, y 96 fF after the last row); rseries 2.66 ohm (y's
-strap, fed from its end, 1.41 ohm).
+about 82 and 86 fF fixed (x less its 10.9 fF to out, y less its 32 fF to k) after the last row,
+against 60 and 80; rseries 2.66 ohm (y's strap, fed from its end, 1.41 ohm).
 
 **Y19. Via2 pads of two risers 0.45 um apart** (`make layout`: 32 met2.2 in g1). A comb's bar
 rose from its middle column, next to the gate's riser on the same side. Fix: a bar rises from
@@ -537,8 +538,10 @@ tap between halves whose gates join on metal1.
 
 **Y22. The generator's via coverage anchored to one end** (`make layout`: 380 met1.2). To keep
 metal1 off the neighbouring columns, viadrn and viasrc were set to 45 % and 60 % anchored at
-the via1's end; the anchored metal1 came within 0.14 um of the gate straps. Reverted; open
-(about 0.1 fF a finger pair between source and drain columns).
+the via1's end; the anchored metal1 came within 0.14 um of the gate straps. Reverted. Fix, for
+the combs: both vias at mid-finger, the coverage at 15 % (the mcon under the via only): x 99.8 ->
+93.0 fF, y 127.7 -> 118.5 fF. Open for the devices whose source and drain leave on one side (xa,
+xb: strapped on two levels of the finger).
 
 **Y23. xrf below the generator's shortest resistor** (`signoff run signoff/trap.toml --only lvs`
 on main's cells/trap.sp: xrf of g16, g8, g4, g2 at 0.395-0.445 um in the schematic, 0.5 um in
@@ -557,8 +560,9 @@ series: k0..k4 carried 22, 31, 42, 60 and 85 fF (k4 44 fF to vss: its bus beside
 bus, and the dummies' vss line beside it in every channel). Fix, in part: each k bus spans only
 its lines and risers, and the ring's top and bottom dummies join along their rows, so vss runs
 up only the end channels and to the centre dummy: k0..k4 14, 24, 35, 52 and 76 fF, ratio 1.317 at
-tt (1.94 / 1.48 GHz). Open: k4 and k3 (37 and 18 fF to vss, mostly their lines' and bus's fringe
-to the substrate).
+tt (1.94 / 1.48 GHz); the dummies' bus moved from beside k4's to below k0's: k0..k4 15, 24, 34,
+51 and 73 fF. Open: k4 and k3 (34 and 17 fF to vss, mostly their lines' and bus's fringe to the
+substrate).
 
 ## Benches and tools
 
