@@ -140,8 +140,7 @@ if {[info exists env(TRAP_X_STRAP)]} { set track_w(x) $env(TRAP_X_STRAP) }
 if {[info exists env(TRAP_Y_STRAP)]} { set track_w(y) $env(TRAP_Y_STRAP) }
 # the wide tracks nearest the row first: vdd between x and y keeps them apart
 set track_order {x vdd vss y}
-array set spine_w {x 1.5 y 1.5 vdd 2.0 vss 2.0}
-if {[info exists env(TRAP_XY_SPINE)]} { set spine_w(x) $env(TRAP_XY_SPINE); set spine_w(y) $env(TRAP_XY_SPINE) }
+array set spine_w {y 1.5 vdd 2.0 vss 2.0}
 
 # ---- floorplan (um)
 set py [expr {$sz(unit_w) + 1.6}]   ;# bank row pitch: capm.11 keeps unrelated metal3 1.34 um from a MIM
@@ -291,12 +290,12 @@ proc mos {name type w l nf cx cy args} {
         gt [expr {$cy + $goff}] gb [expr {$cy - $goff}] g0 $g0 g1 $g1 hw [expr {$w/2.0}]]
 }
 
-# ---- device rows (the gyrator's slices, its references and the g drivers)
+# ---- device rows (the gyrator's references and the g drivers)
 # Devices stand left to right on a row. Each pin is strapped and risen on metal2 (metal4 for a
 # MIM) to a metal3 track of its net: above the row for drains, gates, a resistor's first end, a
 # MIM's top plate and a pfet's well tie; below for sources, a resistor's second end, a MIM's
 # bottom plate and substrate ties. A net met on both sides gets a link column at the end
-# of its slice. Tracks are shared by nets whose spans do not overlap.
+# of its row. Tracks are shared by nets whose spans do not overlap.
 set risers {}
 set dry 0
 proc want {side net x y {layer metal2}} { lappend ::risers [list $side $net $x $y $layer] }
@@ -453,7 +452,7 @@ proc row_draw {devs map prefix x0 yc} {
     return [expr {$x + 0.6}]
 }
 
-# track widths: ::tw (the slice's) before ::track_w; nets in ::notrack get their risers only
+# track widths: ::tw (the gyrator cell's) before ::track_w; nets in ::notrack get their risers only
 set tw {}
 set notrack {}
 set incl {}
@@ -557,14 +556,15 @@ proc row_tracks {mark ytop ybot {force {}}} {
     return $out
 }
 
-# the generator's source and drain metal1 on a comb's columns, % of the finger
-set comb_cov [expr {[info exists env(TRAP_COMB_COV)] ? $env(TRAP_COMB_COV) : 15}]
-# ---- trap_slice's rows: kit devices without guard rings, one well and tap per group; each
+# ---- the gyrator cell's rows: kit devices without guard rings, one well and tap per group; each
 # pin rises on metal2 to the side pside gives it (T above the row, B below)
 
-# MOS without a guard ring (nf <= 2): pins {d g s b}, the bulk left to the row's well and taps.
-# The drain's via sits on the level nearer its side, the source's on the other, strapped there
-# when nf = 2 and risen from the first column; returns the x after the device.
+# the generator's source and drain metal1 on a comb's columns, % of the finger
+set comb_cov [expr {[info exists env(TRAP_COMB_COV)] ? $env(TRAP_COMB_COV) : 15}]
+# MOS without a guard ring: pins {d g s b}, the bulk left to the row's well and taps. Where
+# source and drain leave on one side, the drain's via sits on the level nearer its side, the
+# source's on the other, each strapped there and risen from its first column; otherwise a comb
+# (below). Returns the x after the device.
 proc srow_mos {name type w l nf pins x0 yc} {
     lassign $pins nd ng ns nb
     set ispm [string match p* $type]
@@ -1376,7 +1376,7 @@ foreach net {x y} {
     set w $track_w($net)
     set x1 [expr {$net eq "x" ? [tcl::mathfunc::min {*}$strap_rx(x)] - 0.5 : $spx($net) - $spw($net) / 2.0}]
     set xe [expr {[tcl::mathfunc::max {*}$strap_rx($net)] + 0.5}]
-    if {![info exists ::env(TRAP_DBG_NOSTRAP)] || $net ne $::env(TRAP_DBG_NOSTRAP)} { hwire metal3 $strap_y($net) $x1 $xe $w }
+    hwire metal3 $strap_y($net) $x1 $xe $w
     foreach xv [lsort -unique -real $strap_rx($net)] { via 2 $xv $strap_y($net) 0.3 0.4; incr xr_n($net) }
     set strap_x2($net) $xe
     lappend gyr_rows [dict create [list S $net] [list $strap_y($net) $x1 $xe $w]]
