@@ -564,6 +564,13 @@ tt (1.94 / 1.48 GHz); the dummies' bus moved from beside k4's to below k0's: k0.
 51 and 73 fF. Open: k4 and k3 (34 and 17 fF to vss, mostly their lines' and bus's fringe to the
 substrate).
 
+**Y25. A comb for devices whose source and drain leave on one side, tried in the middle rows**
+(`signoff extract` on the scratch configuration, layout/netcap.py). The source's bar on the far
+side, risen past the device's left end, took xt's ts strap away from its gate strap: g16's ts
+73.8 -> 69.3 fF (ts-tg 16.1 -> 14.8 fF, the rest is the gate fingers beside the drain columns),
+but the 0.6 um a device made the cell 7 um wider: x 93.0 -> 93.8 fF, y 118.5 -> 119.4 fF.
+Reverted.
+
 ## Benches and tools
 
 **B1. ngspice control: `let x = a > b` wrote a file named b.** In ngspice's control language `>`
