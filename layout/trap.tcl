@@ -14,9 +14,11 @@ array set sz {
 }
 set nbits 5
 
-# ---- the gyrator: trap_slice's devices in five groups, and the trap's references
-# Rows {name type w l nf pins} of one slice as in cells/trap.sp, w a finger's width: MOS pins
-# d g s b, res_high_po r0 r1 sub (w picks the kit's width), cap_mim_m3_1 c0 c1.
+# ---- the gyrator: five groups of one slice's devices (cells/trap.sp's trap_g16 .. trap_g1), and
+# the trap's references
+# Rows {name type w l nf pins} of one slice, w a finger's width: MOS pins d g s b, res_high_po
+# r0 r1 sub (w picks the kit's width), cap_mim_m3_1 c0 c1. The groups' resistors and MIMs take
+# the sizes below.
 set slice_ports {x y en enb vref vcas vcn pb vbt vdd vss}
 set slice_devs {
     {xa   nfet_01v8_lvt 1.0  0.15 2 {vdd x ts vss}}
