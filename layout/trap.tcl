@@ -16,9 +16,8 @@ set nbits 5
 
 # ---- the gyrator: five groups of one slice's devices (cells/trap.sp's trap_g16 .. trap_g1), and
 # the trap's references
-# Rows {name type w l nf pins} of one slice, w a finger's width: MOS pins d g s b, res_high_po
-# r0 r1 sub (w picks the kit's width), cap_mim_m3_1 c0 c1. The groups' resistors and MIMs take
-# the sizes below.
+# Rows {name type w l nf pins} of one slice: MOS pins d g s b, res_high_po r0 r1 sub,
+# cap_mim_m3_1 c0 c1; the groups take their type, l and pins, and the sizes below.
 set slice_ports {x y en enb vref vcas vcn pb vbt vdd vss}
 set slice_devs {
     {xa   nfet_01v8_lvt 1.0  0.15 2 {vdd x ts vss}}
@@ -40,21 +39,35 @@ set slice_devs {
     {xs3  nfet_01v8     2.0  0.15 1 {s3w en vss vss}}
     {xm3c nfet_01v8_lvt 1.0  0.15 2 {x vcn d3 vss}}
 }
-# The groups, left to right (nearest the feed first): {n en enb res_w res_nx mim_w}. A group of
-# n slices: each MOS n times the fingers; each resistor res_nx bodies at width res_w, in
-# parallel, at the lengths below; the MIM square, n times the slice's area.
+# The groups, left to right (nearest the feed first): {n en enb}, and their sizes as in
+# cells/trap.sp, g16 g8 g4 g2 g1: a MOS {finger w, nf}; a resistor {count in parallel, w, l};
+# the lead MIM {w} (square)
 set groups {
-    {16 vdd vss 5.73 2 24.45}
-    {8  e3  g3n 5.73 1 17.245}
-    {4  e2  g2n 2.85 1 12.15}
-    {2  e1  g1n 1.41 1 8.545}
-    {1  e0  g0n 0.69 1 6.0}
+    {16 vdd vss}
+    {8  e3  g3n}
+    {4  e2  g2n}
+    {2  e1  g1n}
+    {1  e0  g0n}
 }
-array set res_l {
-    xry  {5.22 5.22 5.205 5.19 5.14}
-    xrx  {6.87 6.87 6.85 6.815 6.73}
-    xrf  {0.395 0.395 0.415 0.445 0.5}
-    xrs3 {5.075 5.075 5.06 5.045 5.0}
+set gsz {
+    xa   {{1.0 32} {1.0 16} {1.0 8} {1.0 4} {1.0 2}}
+    xb   {{1.0 32} {1.0 16} {1.0 8} {1.0 4} {1.0 2}}
+    xtg  {{1.0 16} {1.0 8} {1.0 4} {1.0 2} {1.0 1}}
+    xtd  {{1.0 16} {1.0 8} {1.0 4} {1.0 2} {1.0 1}}
+    xt   {{4.0 32} {4.0 16} {4.0 8} {4.0 4} {4.0 2}}
+    xc   {{1.0 32} {1.0 16} {1.0 8} {1.0 4} {1.0 2}}
+    xgn  {{1.0 16} {1.0 8} {1.0 4} {1.0 2} {1.0 1}}
+    xgp  {{1.0 16} {1.0 8} {1.0 4} {1.0 2} {1.0 1}}
+    xry  {{2 5.73 5.22} {1 5.73 5.22} {1 2.85 5.205} {1 1.41 5.19} {1 0.69 5.14}}
+    xpy  {{2.0 32} {2.0 16} {2.0 8} {2.0 4} {2.0 2}}
+    xrx  {{2 5.73 6.87} {1 5.73 6.87} {1 2.85 6.85} {1 1.41 6.815} {1 0.69 6.73}}
+    xpx  {{1.6 32} {1.6 16} {1.6 8} {1.6 4} {1.6 2}}
+    xrf  {{2 5.73 0.395} {1 5.73 0.395} {1 2.85 0.415} {1 1.41 0.445} {1 0.69 0.5}}
+    xm3  {{1.0 32} {1.0 16} {1.0 8} {1.0 4} {1.0 2}}
+    xrs3 {{2 5.73 5.075} {1 5.73 5.075} {1 2.85 5.06} {1 1.41 5.045} {1 0.69 5.0}}
+    xcb  {24.45 17.245 12.15 8.545 6.0}
+    xs3  {{2.0 16} {2.0 8} {2.0 4} {2.0 2} {2.0 1}}
+    xm3c {{1.0 32} {1.0 16} {1.0 8} {1.0 4} {1.0 2}}
 }
 set gyr_ports {x y vref vcas vcn pb vbt vdd vss e0 e1 e2 e3 g0n g1n g2n g3n}
 # a MOS longer than this (um) is drawn in parallel parts, with taps between (LU.2, LU.3)
@@ -63,7 +76,7 @@ proc pitch {type l nf} { return [expr {$nf > 1 && $l < 0.26 ? $l + 0.33 : $l + 0
 set gdevs {}
 set gi 0
 foreach grp $groups {
-    lassign $grp n en enb rw rnx mw
+    lassign $grp n en enb
     set p n${n}_
     foreach d $slice_devs {
         lassign $d name type w l nf pins
@@ -71,14 +84,16 @@ foreach grp $groups {
         foreach q $pins {
             if {$q eq "en"} { lappend pins2 $en } elseif {$q eq "enb"} { lappend pins2 $enb } elseif {$q in $gyr_ports} { lappend pins2 $q } else { lappend pins2 $p$q }
         }
+        set gs [lindex [dict get $gsz $name] $gi]
         switch -glob $type {
-            cap_mim_m3_1 { lappend gdevs [list $p$name $type $mw $mw 1 $pins2]; dict set parts $p$name [list $p$name] }
+            cap_mim_m3_1 { lappend gdevs [list $p$name $type $gs $gs 1 $pins2]; dict set parts $p$name [list $p$name] }
             res_high_po  {
-                lappend gdevs [list $p$name $type $rw [lindex $res_l($name) $gi] $rnx $pins2]
+                lassign $gs rnx rw rl
+                lappend gdevs [list $p$name $type $rw $rl $rnx $pins2]
                 dict set parts $p$name [list $p$name]
             }
             default {
-                set nt [expr {$nf * $n}]
+                lassign $gs w nt
                 if {$name in {xa xb}} {
                     # gm1's pair as B A A B: two halves each
                     foreach h {0 1} {
