@@ -584,6 +584,9 @@ set comb_cov [expr {[info exists env(TRAP_COMB_COV)] ? $env(TRAP_COMB_COV) : 15}
 # (below). Returns the x after the device.
 proc srow_mos {name type w l nf pins x0 yc} {
     lassign $pins nd ng ns nb
+    # the finger's edges on the 5 nm grid, as the generator draws them (a 1.675 um finger's
+    # centre is not)
+    set yc [expr {[g [expr {$yc - $w / 2.0}]] + $w / 2.0}]
     set ispm [string match p* $type]
     set intc [expr {$nf > 1 && $l < 0.26}]
     set pch [expr {$intc ? $l + 0.33 : $l + 0.29}]
