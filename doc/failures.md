@@ -571,6 +571,17 @@ side, risen past the device's left end, took xt's ts strap away from its gate st
 but the 0.6 um a device made the cell 7 um wider: x 93.0 -> 93.8 fF, y 118.5 -> 119.4 fF.
 Reverted.
 
+**Y26. The trap's resized groups on a scratch run: g16's lead MIM beyond the generator, and
+a via1 cut off by half-grid fingers** (h-trap 678731f's sizes in a copy of layout/trap.tcl, `signoff
+run` with --only lvs on a scratch configuration). The kit's cap_mim_m3_1 generator clamps w and
+l to 30 um, so g16's 33.24 um lead came out 30 um wide and the bottom plate's riser, placed for
+33.24 um, missed it (LVS: g16's s3w split); and 1.675 um fingers put the gate straps 2.5 nm off
+the 5 nm grid, where a gate via1 lost a sliver and its cut (Magic: 10 via.1a; LVS: g16's xtg and
+xtd gates open). Fix: a MOS's finger edges are snapped to the grid; open: the lead MIM at 30 um
+a side or less in cells/trap.sp (asked of the trap's owner). With the lead at 30 um the scratch
+run is DRC and LVS clean: x 101.1 fF (13.4 to out), y 157.7 fF (49 to k), k0..k4 17-91 fF,
+rseries 2.98 ohm; bank bench at tt 2.567 / 1.755 GHz, 1.463 (schematic 3.960 / 2.219, 1.785).
+
 ## Benches and tools
 
 **B1. ngspice control: `let x = a > b` wrote a file named b.** In ngspice's control language `>`
