@@ -187,6 +187,57 @@ junctions, the loop lags less and R_net rises by 11 ohm at every code (also at c
 nf = 4, l = 0.15 (the 3-5 um bin chosen by total width, T3) and moved f16 by 8 %: scratch decks
 need the benches' .spiceinit.
 
+**T24. With the drawn wiring the merged trap tunes 2.03 GHz at code 16 and spans 1.47:1** (scratch
+decks of the trap and bias alone, tt, g = 6, with 60 fF from x and 80 fF from y to vss outside
+the cell, the layout helper's estimate for the five groups; codes 0 / 16 / 31 at 2.58, 2.03 and
+1.75 GHz, R_net -2, +76 and +133 ohm). Cause: the wiring adds about 27 % to C_y at code 16 and
+17 % to C_s + C_x, and the fixed 80 fF on y eats the bank's ratio. Fix: every group 1.675 times
+a slice (finger widths 1.675 times, resistors and the lead MIM to match, so the ratios that set
+R_net hold), bank units 3.05 um (from 2.15) with their switches at 0.7 of the units' area
+ratio (less off capacitance on y, Q still above 20), C_s 11.55 um for Z0; the notch cascode and
+its copy at half width (fingers 1.675 um, nf one a slice): less capacitance on x and d3. The
+pair cascode at half width too took Mb's margin at ss_hot to 0.027 V and was put back (0.062 V).
+Scratch decks with the wiring:
+
+| corner, g | f0 GHz | f16 GHz | f31 GHz | f0/f31 | best code: R_net ohm, Z0 ohm | R_net code 0 ohm | trap mW |
+|---|---|---|---|---|---|---|---|
+| tt, 5 | 3.174 | 2.315 | 1.937 | 1.638 | 13: +5.5, 414 | -39.9 | 7.53 |
+| tt, 6 | 3.328 | 2.421 | 2.027 | 1.642 | 16: +7.7, 417 (15: +1.9) | -48.0 | 7.88 |
+| tt, 7 | 3.486 | 2.527 | 2.115 | 1.648 | 19: +5.4, 414 | -56.4 | 8.22 |
+| ss_hot, 13 | 3.474 | 2.411 | 2.012 | 1.727 | 16: -13.8, 362 | -89.6 | 9.40 |
+| ss_cold, 6 | 3.531 | 2.437 | 2.011 | 1.756 | 16: -0.4, 345 | -61.3 | 7.15 |
+| ff_cold, 1 | 3.288 | 2.470 | 2.082 | 1.579 | 16: +45.1, 482 | -5.8 | 6.72 |
+
+Open: the power. The trap takes 7.9 mW at tt instead of 4.7 mW, so the front end is near 21 mW
+against 20 (the power row's last figure, 18.2 mW, had 4.7 mW of trap). The wiring is not a
+device capacitance, so gm has to grow faster than the slices' own capacitance; at 1.6-1.8 times
+a slice the centre moves as about the 0.8th power of the scale. Not tried: the pair and the notch
+device share 112 uA a slice as 80 (pair, half of whose gm reaches y) and 32; gm1 gm2 per current
+is largest near 28 + 28 and 56, about 20 % more product for the same power, but the trim's replica
+in the bias block copies the pair and would have to follow. The schematic alone (no wiring) now
+tunes 2.80 GHz at code 16, g = 6, so schematic-only runs pick g near 3 (R_net -12 ohm at code 16,
+g = 6, no wiring); the rows are for the extracted trap.
+
+**T25. R_net at code 0 stays below -Z_th/2 when R_net at the best code is in its window: -48 ohm at
+tt, g = 6** (the scratch decks of T24; -40 ohm against Z_th about 80 ohm). Cause: the loop's
+lags grow with frequency (gm1 about 4 degrees per GHz, gm2 about 6, probe decks: y shorted and x
+driven, then the reverse) and a lag that grows as w tau gives the same R_net at every code
+(-w tau Z0, with w Z0 = (C_s + C_x) / C_s^2 fixed), while the lead of the bypassed degeneration
+is nearly constant in phase and the loss at x and y (0.47 and 0.9-1.7 mS, mostly the sources'
+output conductance and the notch device's input) falls as 1/w^2: their R_net grows with Z0 from
+code 0 (Z0 about 270 ohm) to code 16 (about 415). R_net(16) - R_net(0) came to 0.13-0.15 Z0(16)
+in every variant, so with Z0 at 400 or more and R_net(best) at +10 code 0 reads -44 ohm at
+best. Attempts (tt, g = 6, codes 0 and 16): (1) the bypass's zero and pole moved up (degeneration
+2 kohm from 2.9, MIM 6.5 um per slice; 3 kohm with 4.25 or 5.5 um; 4.3 kohm with 2.5 or 3 um):
+R(16) - R(0) 48-56 ohm against 61, the last two losing a quarter of the centre and R_net +100 to
++260; (2) R_f out, and R_f doubled: R_net moves by 9 ohm at every code, the spread by under 1;
+(3) the cascodes out (Mb on y, the notch device on x): the loop's phase slope halves but the
+drains' g_ds put R_net at +80 to +130 at code 16 and there is no resonance at code 16 with
+both out; the cascodes at half width: spread 51.5 against 54. Left at -48 ohm (R_net at the
+best code +7.7, at g - 1 and g + 1 +5.5 and +5.4); -Z_th/2 at the measured Z_th of 98 ohm
+(DR-11) would be -49 ohm. The corners stay as T16 (code 16: -13.8 ohm at ss_hot, +45 at
+ff_cold) and code 0 reads -90 ohm at ss_hot.
+
 ## LNA and bias
 
 **L1. Model bins broken at W = 6 um.** An nfet of 3 um x 2 fingers carried a tenth of the expected
@@ -283,6 +334,78 @@ instead of 0.18 mA), so the trap compressed further and the notch under the tone
 code 10 (T11). Fix: group 0 back to the old design's calibration transconductance (14 um,
 about a 23rd of the new input): the search lands on code 10 (cal bench, tt: 21.6 dB at 2.44
 GHz, 13.2 dB over the band, NF 5.91 dB, S11 -9.16 dB, gain 15.4 dB).
+
+## Bias
+
+**BI1. The first cut's trim compared 12 mV of test voltage against a 120 mV threshold (a = 10).**
+The plan (DR-24) asks a comparator that trips at the test voltage itself, at least 200 mV. Fix:
+v = tp - tn from an eight-unit poly string is both the stored threshold and the test (k = 1):
+250 mV at tt, 286 ss_hot, 266 ss_cold, 212 ff_cold (scratch trim decks of the bias block).
+
+**BI2. 200 mV on an undegenerated copy of the trap's gm1 measures the tail current, not gm.** The
+new slice's pair has no degeneration (notes/slice.md). A half-scale copy (2 um, 25 uA a side)
+keeps 82 % of its small-signal G at 250 mV at tt, 86 % ss_hot, 79 % ss_cold, 76 % ff_cold: a
++-6 % corner error in the trim. Degenerating the copy instead (4 kohm a side) leaves its G at
+0.32-0.40 of the trap's across the corners, +-11 % (scratch decks of the pair, four corners).
+Fix: the comparator trips at v itself, and the replica takes v / 4 from the string's middle taps
+(62.5 mV: 98.3-99.1 % of its small-signal G); the trim's rule is gm 6 T / (4 m C_int) > 1. This
+departs from the plan's ">= 200 mV into the replica"; the other way is a degenerated gm1 in the
+trap. Open for the lead.
+
+**BI3. At k = 1 the first cut's replica needed a 48 pF C_int.** Fix: pfet diodes on the replica's
+drains mirror 1/6 of each side onto the integrating nodes (4.8 pF a side); nfet memories there
+store the current in reset. The mirror's ratio was the largest mismatch term: 2.2 % a side (1/12,
+16 um output), 1.3 % with the devices on equal poly units (scratch mirror decks, 10 seeds); the 1/6 mirror's
+output has twice that area.
+
+**BI4. The replica at the trap's current density draws 1.1 mA at g = 6 and 2 mA at g = 15**, and
+the first cut ran it whenever trim_int was high, which the logic holds for good after the trim:
+about 2 mW on the power row. Fix: it runs while trim_int is low and for about 50 ns after a g bit
+rises (an RC rise detector a bit); the logic raises the bit under trial as each reset phase
+starts and none after the last decision. At rest the block takes 0.68 mA at tt (0.84 mA in the
+first cut; scratch .op).
+
+**BI5. The test-voltage string collapsed (cm 0.15-0.28 V, tt, scratch .op).** Two causes: `mult`
+on sky130_fd_pr__res_high_po_1p41 does not divide the resistance in ngspice (the kit's wrapper
+uses it only in the mismatch term), so the units were four times too large; and the tap named rb
+was the flops' clear. Fix: single res_high_po_5p73 units of 625 ohm; the taps renamed ta and tb.
+
+**BI6. Replica pair unbalanced: 13 against 31 uA, then 17 against 28 uA (tt, scratch .op).** With
+the cascode gate on tp (1.12 V) the B drains sat at 0.37 V, in triode; with it at 1.28 V the
+A drain (on the diode, 0.74 V of V_DS) still took more, since at L = 0.15 um the current follows
+V_DS. The trap balances its pair by moving x; the replica has no such loop. Fix: both drains
+cascoded from vcr, one cascode Vgs above 0.55 V, where the trap holds Mb's drain: 22.6 uA a side.
+
+**BI7. The trim comparator's NOR latch sat half-way at .op (q = qb = 0.9 V, trim_cmp 0.65 V, every
+corner).** The latch holds its last decision, so at rest it had no preferred state. Fix: it is
+cleared while trim_int is high (trim_cmp = 0 at rest); the logic reads it on the edge that raises
+trim_int.
+
+**BI8. v drifted by 5 mV over the trim (0.2436 V at the first decision, 0.2483 V at the last;
+the trim bench's deck with B - A saved, tt).** The integrators were reset to cm, so each reset
+put C_int's common-mode charge (2 x 4.6 pF) on the string, whose cm settles through about
+10 kohm. Fix: vr, a copy of cm's branch, is the reset level: v 0.2501-0.2488 V over the four
+decisions (same deck).
+
+**BI9. The trim bench ran past its 10 minutes with the sliced trap (tt).** The transient alone
+took 13 minutes at 10 ps steps; with 50 ps steps as long. Cause: each g change switches trap
+slices, and the trap rings at its notch; the bias block alone takes 100 ps steps and gives the
+same B - A within 0.01 %. First fix: the trap held g = 6 in the transient (5.4 minutes at tt),
+but ss_cold and ff_cold still ran past 10 minutes. Fix: the trap is left out of the transient
+(it takes no current from vbt): about 3.3 minutes a corner, two corners side by side.
+
+**BI10. The trim chose g = 5 against g_ac = 6 at tt (trim bench).** C_int had been set from B - A
+at the edge that ends the window, 2.8 % below the B - A that the latch sees one cycle later (the
+mirror's lag and the switches' delays integrate past that edge). Fix: C_int from B - A at the
+latch (the threshold at g = 6.2, half a step above the centring g of 5.7): 49 um, g = 6.
+
+**BI11. Over 20 seeds the trim's centre error reaches +10.3 % (sample 5; -3.1 to +10.3 %, sigma
+3.5 %; trim bench, tt, with the sliced trap from h-trap).** Inside the row, but with little
+margin. The trim's g spreads 5-8 and the AC rule's 5-7, and the two do not follow each other
+(sample 5: trim 8, AC 5). Suspected: what the gm1 replica cannot see, the trap's own shared
+references (gm2's bias from its local pb mirror, vref and vcas from single stacks), against the
+bias block's own shared terms (the 1/6 mirrors, cm). Not split yet: the next run repeats the
+worst seeds with mismatch in one block at a time. Open.
 
 ## Detector
 
