@@ -2,9 +2,9 @@
 
 # ---- sizes from cells/trap.sp (um)
 array set sz {
-    unit_w      2.15
-    cs_w        10.3
-    sw_wf       1.25
+    unit_w      3.05
+    cs_w        11.55
+    sw_wf       1.69
     sw_l        0.15
     pu_w        0.42
     pu_l        1.0
@@ -50,24 +50,24 @@ set groups {
     {1  e0  g0n}
 }
 set gsz {
-    xa   {{1.0 32} {1.0 16} {1.0 8} {1.0 4} {1.0 2}}
-    xb   {{1.0 32} {1.0 16} {1.0 8} {1.0 4} {1.0 2}}
-    xtg  {{1.0 16} {1.0 8} {1.0 4} {1.0 2} {1.0 1}}
-    xtd  {{1.0 16} {1.0 8} {1.0 4} {1.0 2} {1.0 1}}
-    xt   {{4.0 32} {4.0 16} {4.0 8} {4.0 4} {4.0 2}}
-    xc   {{1.0 32} {1.0 16} {1.0 8} {1.0 4} {1.0 2}}
-    xgn  {{1.0 16} {1.0 8} {1.0 4} {1.0 2} {1.0 1}}
-    xgp  {{1.0 16} {1.0 8} {1.0 4} {1.0 2} {1.0 1}}
-    xry  {{2 5.73 5.22} {1 5.73 5.22} {1 2.85 5.205} {1 1.41 5.19} {1 0.69 5.14}}
-    xpy  {{2.0 32} {2.0 16} {2.0 8} {2.0 4} {2.0 2}}
-    xrx  {{2 5.73 6.87} {1 5.73 6.87} {1 2.85 6.85} {1 1.41 6.815} {1 0.69 6.73}}
-    xpx  {{1.6 32} {1.6 16} {1.6 8} {1.6 4} {1.6 2}}
-    xrf  {{2 5.73 0.395} {1 5.73 0.395} {1 2.85 0.415} {1 1.41 0.445} {1 0.69 0.5}}
-    xm3  {{1.0 32} {1.0 16} {1.0 8} {1.0 4} {1.0 2}}
-    xrs3 {{2 5.73 5.075} {1 5.73 5.075} {1 2.85 5.06} {1 1.41 5.045} {1 0.69 5.0}}
-    xcb  {24.45 17.245 12.15 8.545 6.0}
-    xs3  {{2.0 16} {2.0 8} {2.0 4} {2.0 2} {2.0 1}}
-    xm3c {{1.0 32} {1.0 16} {1.0 8} {1.0 4} {1.0 2}}
+    xa   {{1.675 32} {1.675 16} {1.675 8} {1.675 4} {1.675 2}}
+    xb   {{1.675 32} {1.675 16} {1.675 8} {1.675 4} {1.675 2}}
+    xtg  {{1.675 16} {1.675 8} {1.675 4} {1.675 2} {1.675 1}}
+    xtd  {{1.675 16} {1.675 8} {1.675 4} {1.675 2} {1.675 1}}
+    xt   {{6.7 32} {6.7 16} {6.7 8} {6.7 4} {6.7 2}}
+    xc   {{1.675 32} {1.675 16} {1.675 8} {1.675 4} {1.675 2}}
+    xgn  {{1.675 16} {1.675 8} {1.675 4} {1.675 2} {1.675 1}}
+    xgp  {{1.675 16} {1.675 8} {1.675 4} {1.675 2} {1.675 1}}
+    xry  {{3 5.73 4.54} {2 5.73 6.48} {1 2.85 2.6} {1 1.41 2.615} {1 0.69 2.62}}
+    xpy  {{3.35 32} {3.35 16} {3.35 8} {3.35 4} {3.35 2}}
+    xrx  {{3 5.73 6.02} {2 5.73 8.455} {1 2.85 3.58} {1 1.41 3.585} {1 0.69 3.57}}
+    xpx  {{2.68 32} {2.68 16} {2.68 8} {2.68 4} {2.68 2}}
+    xrf  {{4 5.73 0.72} {2 5.73 0.72} {2 2.85 0.74} {2 1.41 0.765} {2 0.69 0.815}}
+    xm3  {{1.675 32} {1.675 16} {1.675 8} {1.675 4} {1.675 2}}
+    xrs3 {{3 5.73 1.615} {2 5.73 2.585} {1 2.85 0.665} {1 1.41 0.695} {1 0.69 0.745}}
+    xcb  {33.24 23.46 16.545 11.655 8.2}
+    xs3  {{3.35 16} {3.35 8} {3.35 4} {3.35 2} {3.35 1}}
+    xm3c {{1.675 16} {1.675 8} {1.675 4} {1.675 2} {1.675 1}}
 }
 set gyr_ports {x y vref vcas vcn pb vbt vdd vss e0 e1 e2 e3 g0n g1n g2n g3n}
 # a MOS longer than this (um) is drawn in parallel parts, with taps between (LU.2, LU.3)
@@ -86,7 +86,15 @@ foreach grp $groups {
         }
         set gs [lindex [dict get $gsz $name] $gi]
         switch -glob $type {
-            cap_mim_m3_1 { lappend gdevs [list $p$name $type $gs $gs 1 $pins2]; dict set parts $p$name [list $p$name] }
+            cap_mim_m3_1 {
+                # over 30 um a side: two MIMs 30 um wide of half the area each, in a column
+                if {$gs > 30.0} {
+                    lappend gdevs [list $p$name $type 30.0 [expr {round($gs * $gs / 60.0 * 200.0) / 200.0}] 2 $pins2]
+                } else {
+                    lappend gdevs [list $p$name $type $gs $gs 1 $pins2]
+                }
+                dict set parts $p$name [list $p$name]
+            }
             res_high_po  {
                 lassign $gs rnx rw rl
                 lappend gdevs [list $p$name $type $rw $rl $rnx $pins2]
@@ -136,9 +144,9 @@ set gyr_refs {
     {xrcr res_high_po   0.69 31.7 1 {dbr vss vss}}
     {xcvc cap_mim_m3_1  14.0 14.0 1 {vcas vss}}
     {xpn  pfet_01v8_lvt 5.0  0.5  8 {vcn pf vdd vdd}}
-    {xdn  nfet_01v8_lvt 1.0  0.15 2 {vcn vcn d3r vss}}
+    {xdn  nfet_01v8_lvt 1.0  0.15 1 {vcn vcn d3r vss}}
     {xrmr res_high_po   0.69 15.75 1 {d3r s3r vss}}
-    {xrsr res_high_po   0.69 5.0  1 {s3r s3w vss}}
+    {xrsr res_high_po   0.69 2.0  1 {s3r s3w vss}}
     {xswr nfet_01v8     2.0  0.15 1 {s3w vdd vss vss}}
     {xcvn cap_mim_m3_1  14.0 14.0 1 {vcn vss}}
 }
@@ -269,13 +277,15 @@ proc rs_via {what key ncuts} {
 }
 
 # ---- devices: the kit's generators, placed by the centre of their guard ring
-proc mim {name w cx cy {l ""}} {
+proc mim {name w cx cy {l ""} {ny 1}} {
     if {$l eq ""} { set l $w }
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set p w $w
     dict set p l $l
-    box [g [expr {$cx - $w/2.0 - 0.93}]]um [g [expr {$cy - $l/2.0 - 0.2}]]um \
-        [g [expr {$cx - $w/2.0 - 0.93}]]um [g [expr {$cy - $l/2.0 - 0.2}]]um
+    dict set p ny $ny
+    # two in a column: the second 2.205 um below the first, the pair centred on cy
+    set y0 [expr {$ny > 1 ? $cy + 0.6 : $cy - $l/2.0 - 0.2}]
+    box [g [expr {$cx - $w/2.0 - 0.93}]]um [g $y0]um [g [expr {$cx - $w/2.0 - 0.93}]]um [g $y0]um
     if {!$::dry} { magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p }
 }
 # Unit geometry relative to its origin: top plate (met4 over the contact) centre and half size,
@@ -754,14 +764,17 @@ proc srow_tap {kind net x0 yc} {
 
 # MIM over devices drawn before it: placed at x0 (its bottom plate's left edge), both pins to
 # the channel on metal4; returns nothing (it does not take row length)
-proc srow_mim {name w l pins x0 yc} {
+# ny MIMs in a column (the generator's array, its plates joined on metal4), for a capacitance
+# the generator cannot draw as one (30 um a side at most)
+proc srow_mim {name w l ny pins x0 yc} {
     lassign $pins n0 n1
     set cx [expr {$x0 + $w / 2.0 + 0.93}]
-    mim $name $w $cx $yc $l
+    mim $name $w $cx $yc $l $ny
     lassign [mim_top $w] tox toh
     want [pside $n0] $n0 [expr {$cx + $tox}] $yc metal4
     want [pside $n1] $n1 [expr {$cx + $w / 2.0 + 0.67}] $yc metal4
-    extent [expr {$yc + $l / 2.0 + 0.2 + 1.34}] [expr {$yc - $l / 2.0 - 0.2 - 1.34}]
+    set hh [expr {$ny > 1 ? $l + 1.605 : $l / 2.0 + 0.2}]
+    extent [expr {$yc + $hh + 1.34}] [expr {$yc - $hh - 1.34}]
     return [list [expr {$cx - $w / 2.0 - 0.93}] [expr {$cx + $w / 2.0 + 0.93}]]
 }
 
@@ -860,7 +873,7 @@ proc srow_draw {items devs x0 yc {align C}} {
     foreach m $mims {
         lassign $m d xm grp gs
         lassign $d name type w l nf pins
-        lassign [srow_mim $name $w $l $pins $xm $yrow] mx1 mx2
+        lassign [srow_mim $name $w $l $nf $pins $xm $yrow] mx1 mx2
         dict set ::mim_rel $grp [list [expr {$mx1 - $gs}] [expr {$mx2 - $gs}]]
     }
     return $x
