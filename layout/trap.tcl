@@ -1006,12 +1006,18 @@ set vss1_y1 [expr {$y_sw - 5.6}]
 set vss1_y2 [expr {$y_sw - 0.05}]
 set sw_nsrc 0
 set sw_nsrc2 0
-for {set b 0} {$b < $nbits} {incr b} {
+# slots left to right: bit 0's switch under its unit's channel line (column 4), so that k0, the
+# one unit's node, has no bus to speak of; the other risers fall inside their buses' lines
+set slot_order {4 3 0 2 1}
+foreach b $slot_order {
     set nf [expr {2 << $b}]
     set swrx [expr {$nf * ($sz(sw_l) + 0.33) / 2.0 + 0.57}]
-    set slot_w [expr {max(2*$swrx + 3.2, 9.0)}]
+    # a small switch stands further in, so that its drivers (left of its gate join) stay in
+    # its slot
+    set off [expr {max(0.0, 5.06 - 2 * $swrx)}]
+    set slot_w [expr {max(2*$swrx + 3.2, 9.0) + $off}]
     # switch: source at vss, drain on k_b
-    set cxs [expr {$slot_x + $swrx}]
+    set cxs [expr {$slot_x + $off + $swrx}]
     set s [mos xsw$b nfet_01v8 $sz(sw_wf) $sz(sw_l) $nf $cxs $y_sw viagb 100]
     set cols [dict get $s cols]
     set hw [dict get $s hw]
