@@ -629,6 +629,7 @@ level with the bank's y lines and x's at the bottom. Steps (x, y, rseries):
 | the bank's units of rows 1-2 and 3-4 sharing a via4 a gap, y on two metal5 lines | 100 | 129 | 2.68 |
 | k buses over their own span; the ring's top and bottom dummies joined along their rows (Y24) | 100 | 128 | 2.66 |
 | a comb's columns taken at mid-finger, the generator's metal1 only under their vias (Y22) | 93 | 118.5 | 2.66 |
+| main's resized groups (1.675 um fingers, 3.05 um units, C_s 11.55 um; Y26), 237 x 100 um | 101 | 158 | 2.99 |
 
 Of x's 100 fF, 11 fF is to out across C_s (it adds to C_s) and about 40 fF to the groups' own
 nodes (rx, d3, sg, ts, vcn: the metal of the multi-finger devices beside x's fingers, about
@@ -700,10 +701,22 @@ run` with --only lvs on a scratch configuration). The kit's cap_mim_m3_1 generat
 l to 30 um, so g16's 33.24 um lead came out 30 um wide and the bottom plate's riser, placed for
 33.24 um, missed it (LVS: g16's s3w split); and 1.675 um fingers put the gate straps 2.5 nm off
 the 5 nm grid, where a gate via1 lost a sliver and its cut (Magic: 10 via.1a; LVS: g16's xtg and
-xtd gates open). Fix: a MOS's finger edges are snapped to the grid; open: the lead MIM at 30 um
-a side or less in cells/trap.sp (asked of the trap's owner). With the lead at 30 um the scratch
-run is DRC and LVS clean: x 101.1 fF (13.4 to out), y 157.7 fF (49 to k), k0..k4 17-91 fF,
-rseries 2.98 ohm; bank bench at tt 2.567 / 1.755 GHz, 1.463 (schematic 3.960 / 2.219, 1.785).
+xtd gates open). Fix: a MOS's finger edges are snapped to the grid; a lead over 30 um a side is
+drawn as two MIMs 30 um wide of half its area each, one above the other (the generator's ny
+array, its plates joined on metal4): LVS compares a MIM's area after merging parallel ones, so
+g16's 33.24 um lead matches as 2 x 30 x 18.415 um. After main took these sizes (merge of
+880e0d0) `signoff run signoff/trap.toml` passes DRC (the xrf of 0.665 um or more also ends Y9 and
+Y23), LVS and the fault: x 101.1 fF (13.4 to out), y 157.7 fF (49 to k), k0..k4 17-92 fF,
+rseries 2.99 ohm.
+
+**Y27. The least step under half a typical step at ff_cold** (`signoff run signoff/trap.toml`,
+row bank_steps after main's 32-code bank bench: 0.497 % against 0.5 % at ff_cold, between codes 30
+and 31). Bit 0's one unit sees its k0 wiring (17.4 fF, its bus 34 um from its channel line to a
+switch at the row's left end) in series when off, so its on/off difference falls short of a
+sixteenth of bit 4's per-unit difference, and the last bit-0 step is the smallest. Fix: the
+switches' slots in the order 4 3 0 2 1, bit 0's under its unit's channel line, the small
+switches set in so their drivers stay in their slot: k0 11.9 fF, the least step 0.563 % at
+ff_cold (`signoff sim signoff/trap.toml bank --corner ff_cold`).
 
 ## Benches and tools
 
