@@ -522,8 +522,8 @@ fewer tracks than the real run drew. Fix: both runs colour with the same spans.
 **Y9. Magic flags every 0.50 um res_high_po_0p69** (poly.1a, "xhrpoly resistor width", 31
 errors, one a slice, at trap_slice's xrf; KLayout's deck passes). The kit's generator leaves a
 0.01 um sliver at the body's end at that length; a lone generated 0.50 um resistor shows it, 0.52
-and 1.0 um do not. Drawn at 0.52 um, LVS fails on the size (it compares resistor lengths). Open:
-xrf at 0.52 um or more in cells/trap.sp.
+and 1.0 um do not. Drawn at 0.52 um, LVS fails on the size (it compares resistor lengths). Closed
+by the trap's resize (main 880e0d0): every xrf 0.72 um or more (Y23, Y26).
 
 **Y10. Interdigitation lost by the fault patch's regeneration.** The patch was made by editing
 layout/trap.tcl, diffing and `git checkout`, which also threw away the uncommitted pair code.
@@ -672,7 +672,7 @@ on main's cells/trap.sp: xrf of g16, g8, g4, g2 at 0.395-0.445 um in the schemat
 the layout). Magic's res_high_po generator clamps l to 0.50 um, and at 0.395, 0.445 and 0.5 um it
 also leaves Y9's 0.01 um sliver (poly.1a, 6 bodies). Open: xrf at 0.52 um or more in
 cells/trap.sp (asked of the trap's owner in /work/notes/layout.md); the scratch configuration
-draws and compares 0.5 um.
+draws and compares 0.5 um. Closed by the trap's resize (main 880e0d0): every xrf 0.72 um or more.
 
 **Y24. The bank's k nodes carry as much of the ratio as x and y** (tt, plain ngspice on copies
 of the bank deck that `signoff sim build/scratch/trap.toml bank --corner tt` wrote, with the
