@@ -238,6 +238,17 @@ best code +7.7, at g - 1 and g + 1 +5.5 and +5.4); -Z_th/2 at the measured Z_th 
 (DR-11) would be -49 ohm. The corners stay as T16 (code 16: -13.8 ohm at ss_hot, +45 at
 ff_cold) and code 0 reads -90 ohm at ss_hot.
 
+**T26. The tune bench with the grouped trap: 8 min 47 s at tt** (`signoff sim signoff/pintrap.toml
+tune --corner tt --samples 0`, the cell of T24, three helpers on the machine), against about 22
+min with 31 slices (T22) and the configuration's 10. The seven 30 ns tone transients took 4 min
+54 s (about 15 min before), the trap-alone scan of 32 codes 54 s, the two AC scans of the whole
+circuit 46 and 48 s. The trap is now 205 devices (122 MOS) and 140 nodes with the resistors'
+internal ones, from 657 (460 MOS) and 488. The schematic carries no wiring, so the bench sees the
+trap of T24 tuned high and picks g = 3: best code 15, f0 / f16 / f31 3.261 / 2.406 / 1.962 GHz,
+tune_span 24.9 %, R_net +6.8 ohm at the best code (+9.3 and +9.0 at the best codes of g - 1 and
+g + 1), Z0 359 ohm, R_net -42.2 ohm at worst (code 0), calm_shift 0.33 %, tone_shift 1.40 % (the
+last two still missed; T21). These are the schematic's rows, not the drawn trap's.
+
 ## LNA and bias
 
 **L1. Model bins broken at W = 6 um.** An nfet of 3 um x 2 fingers carried a tenth of the expected
