@@ -211,10 +211,11 @@ Scratch decks with the wiring:
 Open: the power. The trap takes 7.9 mW at tt instead of 4.7 mW, so the front end is near 21 mW
 against 20 (the power row's last figure, 18.2 mW, had 4.7 mW of trap). The wiring is not a
 device capacitance, so gm has to grow faster than the slices' own capacitance; at 1.6-1.8 times
-a slice the centre moves as about the 0.8th power of the scale. Not tried: the pair and the notch
-device share 112 uA a slice as 80 (pair, half of whose gm reaches y) and 32; gm1 gm2 per current
-is largest near 28 + 28 and 56, about 20 % more product for the same power, but the trim's replica
-in the bias block copies the pair and would have to follow. The schematic alone (no wiring) now
+a slice the centre moves as about the 0.8th power of the scale. Tried: the 112 uA of a slice
+split as 28 + 28 for the pair and 56 for the notch device instead of 40 + 40 and 32 (gm1 gm2 per
+current is largest there by the square law): f16 2.436 GHz against 2.421 at the same power
+(scratch, tt, g = 6), since the wider notch device and x source add to C_y and C_x; not kept.
+The schematic alone (no wiring) now
 tunes 2.80 GHz at code 16, g = 6, so schematic-only runs pick g near 3 (R_net -12 ohm at code 16,
 g = 6, no wiring); the rows are for the extracted trap.
 
