@@ -208,15 +208,15 @@ Scratch decks with the wiring:
 | ss_cold, 6 | 3.531 | 2.437 | 2.011 | 1.756 | 16: -0.4, 345 | -61.3 | 7.15 |
 | ff_cold, 1 | 3.288 | 2.470 | 2.082 | 1.579 | 16: +45.1, 482 | -5.8 | 6.72 |
 
-Open: the power. The trap takes 7.9 mW at tt instead of 4.7 mW, so the front end is near 21 mW
-against 20 (the power row's last figure, 18.2 mW, had 4.7 mW of trap). The wiring is not a
+Open: the power. The trap takes 7.9 mW at tt instead of 4.7 mW (the 31 slices), 3.2 mW more,
+against the 1.8 mW that the last power row leaves (18.2 mW in doc/results.md, from commit
+695aa34, an earlier trap): the power row needs a run of the whole circuit to judge. The wiring is not a
 device capacitance, so gm has to grow faster than the slices' own capacitance; at 1.6-1.8 times
 a slice the centre moves as about the 0.8th power of the scale. Tried: the 112 uA of a slice
 split as 28 + 28 for the pair and 56 for the notch device instead of 40 + 40 and 32 (gm1 gm2 per
 current is largest there by the square law): f16 2.436 GHz against 2.421 at the same power
 (scratch, tt, g = 6), since the wider notch device and x source add to C_y and C_x; not kept.
-The schematic alone (no wiring) now
-tunes 2.80 GHz at code 16, g = 6, so schematic-only runs pick g near 3 (R_net -12 ohm at code 16,
+The schematic alone (no wiring) now tunes 2.80 GHz at code 16, g = 6, so schematic-only runs pick g near 3 (R_net -12 ohm at code 16,
 g = 6, no wiring); the rows are for the extracted trap.
 
 **T25. R_net at code 0 stays below -Z_th/2 when R_net at the best code is in its window: -48 ohm at
