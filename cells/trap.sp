@@ -19,7 +19,7 @@ xg3b e3 g3n vdd vss trap_inv
 * ---- pfet sources' gate
 xmr pb vbt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 40 uA (50 uA x W/5)
 xrr vdd rr vss sky130_fd_pr__res_high_po_0p69 l=5.14
-xpr pb pb rr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ a slice's y source as a diode
+xpr pb pb rr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ the y sources' copy as a diode, at their current density
 xcpb pb vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ---- reference stacks' feed
 xmr2 pf vbt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 40 uA
@@ -54,7 +54,7 @@ xj3 b3 n3 vdd vss trap_inv
 xi4 n4 code4 vdd vss trap_inv
 xj4 b4 n4 vdd vss trap_inv
 * ---- bank: one unit per instance, the switch's source at vss, a pull-up on its drain
-* bit 0; units 2.95 um: f(0)/f(31) >= 1.55 at ff_cold over the devices' and wiring's fixed capacitance on y
+* bit 0; units 3.05 um: f(0)/f(31) >= 1.55 at ff_cold over the devices' and wiring's fixed capacitance on y
 xu0_0 y k0 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
 xsw0 k0 b0 vss vss sky130_fd_pr__nfet_01v8 w=3.38 l=0.15 nf=2 ad=0.4901 as=0.9802 pd=3.96 ps=7.92
 xpu0 k0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ w = 0.42: weak, so an off bit adds little loss at y
