@@ -208,14 +208,15 @@ Scratch decks with the wiring:
 | ss_cold, 6 | 3.531 | 2.437 | 2.011 | 1.756 | 16: -0.4, 345 | -61.3 | 7.15 |
 | ff_cold, 1 | 3.288 | 2.470 | 2.082 | 1.579 | 16: +45.1, 482 | -5.8 | 6.72 |
 
-Open: the power. The trap takes 7.9 mW at tt instead of 4.7 mW, so the front end is near 21 mW
-against 20 (the power row's last figure, 18.2 mW, had 4.7 mW of trap). The wiring is not a
+Open: the power. The trap takes 7.9 mW at tt instead of 4.7 mW (the 31 slices), 3.2 mW more,
+against the 1.8 mW that the last power row leaves (18.2 mW in doc/results.md, from commit
+695aa34, an earlier trap): the power row needs a run of the whole circuit to judge. The wiring is not a
 device capacitance, so gm has to grow faster than the slices' own capacitance; at 1.6-1.8 times
-a slice the centre moves as about the 0.8th power of the scale. Not tried: the pair and the notch
-device share 112 uA a slice as 80 (pair, half of whose gm reaches y) and 32; gm1 gm2 per current
-is largest near 28 + 28 and 56, about 20 % more product for the same power, but the trim's replica
-in the bias block copies the pair and would have to follow. The schematic alone (no wiring) now
-tunes 2.80 GHz at code 16, g = 6, so schematic-only runs pick g near 3 (R_net -12 ohm at code 16,
+a slice the centre moves as about the 0.8th power of the scale. Tried: the 112 uA of a slice
+split as 28 + 28 for the pair and 56 for the notch device instead of 40 + 40 and 32 (gm1 gm2 per
+current is largest there by the square law): f16 2.436 GHz against 2.421 at the same power
+(scratch, tt, g = 6), since the wider notch device and x source add to C_y and C_x; not kept.
+The schematic alone (no wiring) now tunes 2.80 GHz at code 16, g = 6, so schematic-only runs pick g near 3 (R_net -12 ohm at code 16,
 g = 6, no wiring); the rows are for the extracted trap.
 
 **T25. R_net at code 0 stays below -Z_th/2 when R_net at the best code is in its window: -48 ohm at
@@ -237,6 +238,17 @@ both out; the cascodes at half width: spread 51.5 against 54. Left at -48 ohm (R
 best code +7.7, at g - 1 and g + 1 +5.5 and +5.4); -Z_th/2 at the measured Z_th of 98 ohm
 (DR-11) would be -49 ohm. The corners stay as T16 (code 16: -13.8 ohm at ss_hot, +45 at
 ff_cold) and code 0 reads -90 ohm at ss_hot.
+
+**T26. The tune bench with the grouped trap: 8 min 47 s at tt** (`signoff sim signoff/pintrap.toml
+tune --corner tt --samples 0`, the cell of T24, three helpers on the machine), against about 22
+min with 31 slices (T22) and the configuration's 10. The seven 30 ns tone transients took 4 min
+54 s (about 15 min before), the trap-alone scan of 32 codes 54 s, the two AC scans of the whole
+circuit 46 and 48 s. The trap is now 205 devices (122 MOS) and 140 nodes with the resistors'
+internal ones, from 657 (460 MOS) and 488. The schematic carries no wiring, so the bench sees the
+trap of T24 tuned high and picks g = 3: best code 15, f0 / f16 / f31 3.261 / 2.406 / 1.962 GHz,
+tune_span 24.9 %, R_net +6.8 ohm at the best code (+9.3 and +9.0 at the best codes of g - 1 and
+g + 1), Z0 359 ohm, R_net -42.2 ohm at worst (code 0), calm_shift 0.33 %, tone_shift 1.40 % (the
+last two still missed; T21). These are the schematic's rows, not the drawn trap's.
 
 ## LNA and bias
 
