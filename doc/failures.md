@@ -208,14 +208,15 @@ Scratch decks with the wiring:
 | ss_cold, 6 | 3.531 | 2.437 | 2.011 | 1.756 | 16: -0.4, 345 | -61.3 | 7.15 |
 | ff_cold, 1 | 3.288 | 2.470 | 2.082 | 1.579 | 16: +45.1, 482 | -5.8 | 6.72 |
 
-Open: the power. The trap takes 7.9 mW at tt instead of 4.7 mW, so the front end is near 21 mW
-against 20 (the power row's last figure, 18.2 mW, had 4.7 mW of trap). The wiring is not a
+Open: the power. The trap takes 7.9 mW at tt instead of 4.7 mW (the 31 slices), 3.2 mW more,
+against the 1.8 mW that the last power row leaves (18.2 mW in doc/results.md, from commit
+695aa34, an earlier trap): the power row needs a run of the whole circuit to judge. The wiring is not a
 device capacitance, so gm has to grow faster than the slices' own capacitance; at 1.6-1.8 times
-a slice the centre moves as about the 0.8th power of the scale. Not tried: the pair and the notch
-device share 112 uA a slice as 80 (pair, half of whose gm reaches y) and 32; gm1 gm2 per current
-is largest near 28 + 28 and 56, about 20 % more product for the same power, but the trim's replica
-in the bias block copies the pair and would have to follow. The schematic alone (no wiring) now
-tunes 2.80 GHz at code 16, g = 6, so schematic-only runs pick g near 3 (R_net -12 ohm at code 16,
+a slice the centre moves as about the 0.8th power of the scale. Tried: the 112 uA of a slice
+split as 28 + 28 for the pair and 56 for the notch device instead of 40 + 40 and 32 (gm1 gm2 per
+current is largest there by the square law): f16 2.436 GHz against 2.421 at the same power
+(scratch, tt, g = 6), since the wider notch device and x source add to C_y and C_x; not kept.
+The schematic alone (no wiring) now tunes 2.80 GHz at code 16, g = 6, so schematic-only runs pick g near 3 (R_net -12 ohm at code 16,
 g = 6, no wiring); the rows are for the extracted trap.
 
 **T25. R_net at code 0 stays below -Z_th/2 when R_net at the best code is in its window: -48 ohm at
@@ -237,6 +238,17 @@ both out; the cascodes at half width: spread 51.5 against 54. Left at -48 ohm (R
 best code +7.7, at g - 1 and g + 1 +5.5 and +5.4); -Z_th/2 at the measured Z_th of 98 ohm
 (DR-11) would be -49 ohm. The corners stay as T16 (code 16: -13.8 ohm at ss_hot, +45 at
 ff_cold) and code 0 reads -90 ohm at ss_hot.
+
+**T26. The tune bench with the grouped trap: 8 min 47 s at tt** (`signoff sim signoff/pintrap.toml
+tune --corner tt --samples 0`, the cell of T24, three helpers on the machine), against about 22
+min with 31 slices (T22) and the configuration's 10. The seven 30 ns tone transients took 4 min
+54 s (about 15 min before), the trap-alone scan of 32 codes 54 s, the two AC scans of the whole
+circuit 46 and 48 s. The trap is now 205 devices (122 MOS) and 140 nodes with the resistors'
+internal ones, from 657 (460 MOS) and 488. The schematic carries no wiring, so the bench sees the
+trap of T24 tuned high and picks g = 3: best code 15, f0 / f16 / f31 3.261 / 2.406 / 1.962 GHz,
+tune_span 24.9 %, R_net +6.8 ohm at the best code (+9.3 and +9.0 at the best codes of g - 1 and
+g + 1), Z0 359 ohm, R_net -42.2 ohm at worst (code 0), calm_shift 0.33 %, tone_shift 1.40 % (the
+last two still missed; T21). These are the schematic's rows, not the drawn trap's.
 
 ## LNA and bias
 
@@ -585,8 +597,8 @@ fewer tracks than the real run drew. Fix: both runs colour with the same spans.
 **Y9. Magic flags every 0.50 um res_high_po_0p69** (poly.1a, "xhrpoly resistor width", 31
 errors, one a slice, at trap_slice's xrf; KLayout's deck passes). The kit's generator leaves a
 0.01 um sliver at the body's end at that length; a lone generated 0.50 um resistor shows it, 0.52
-and 1.0 um do not. Drawn at 0.52 um, LVS fails on the size (it compares resistor lengths). Open:
-xrf at 0.52 um or more in cells/trap.sp.
+and 1.0 um do not. Drawn at 0.52 um, LVS fails on the size (it compares resistor lengths). Closed
+by the trap's resize (main 880e0d0): every xrf 0.72 um or more (Y23, Y26).
 
 **Y10. Interdigitation lost by the fault patch's regeneration.** The patch was made by editing
 layout/trap.tcl, diffing and `git checkout`, which also threw away the uncommitted pair code.
@@ -668,6 +680,118 @@ slice's own check now run Magic's full rules.
 `make layout` was set to check with Magic's full rules). Switching Magic to its drc(full) style
 before `gds write` changed how it wrote the high-resistance poly, and every res_high_po came out
 as res_generic_po. Fix: the GDS is written first, then the style is switched for the count.
+
+**Y18. The gyrator as five groups: the first drawing still carries about 100 fF of wiring on x**
+(C-only extraction by `signoff extract` on a scratch configuration whose schematic is main's
+cells/trap.sp with xrf at 0.5 um, layout/netcap.py). trap_gyr is one cell of four device rows,
+the five groups side by side in each (g16 nearest the feed, then g8, g4, g2, g1), x's devices on
+the top row and y's on the bottom row, a group's nets met in several rows joined by metal4
+jumpers in its own columns nearest its pins, the ports' tracks to spines at the cell's left; a MOS
+longer than 10 um in parallel parts with a tap wherever a device would stand 14 um from the
+last; the MIM of each group over its resistors; 207 x 80 um. Placed mirrored, y's strap on top
+level with the bank's y lines and x's at the bottom. Steps (x, y, rseries):
+
+| step | x fF | y fF | rseries ohm |
+|---|---|---|---|
+| 31 compact slices (Y15) | 143 | 212 | 6.32 |
+| five groups, C_s left of the spines, source and drain straps side by side on metal2 | 112 | 160 | 8.7 |
+| combs: source and drain leave on opposite sides, each finger risen (x's and y's straight to their strap) | 105 | 153 | 8.3 |
+| the groups' resistors and MIMs at main's sizes (wide bodies, square lead MIMs) | 105 | 150 | 8.2 |
+| y over the bank as metal5 lines along the row gaps (no plate), strap from the middle | 105 | 136 | 8.4 |
+| C_s under x's strap at g16's right end (x fed from the current's middle, no spine) | 98 | 134 | 5.1 |
+| x's strap 1.5 um, y's 2 um (1 um before) | 100 | 138 | 3.04 |
+| y's spine nearest the gyrator (no lead on y's strap) | 100 | 138 | 2.64 |
+| the bank's units of rows 1-2 and 3-4 sharing a via4 a gap, y on two metal5 lines | 100 | 129 | 2.68 |
+| k buses over their own span; the ring's top and bottom dummies joined along their rows (Y24) | 100 | 128 | 2.66 |
+| a comb's columns taken at mid-finger, the generator's metal1 only under their vias (Y22) | 93 | 118.5 | 2.66 |
+| main's resized groups (1.675 um fingers, 3.05 um units, C_s 11.55 um; Y26), 237 x 100 um | 101 | 158 | 2.99 |
+
+Of x's 100 fF, 11 fF is to out across C_s (it adds to C_s) and about 40 fF to the groups' own
+nodes (rx, d3, sg, ts, vcn: the metal of the multi-finger devices beside x's fingers, about
+0.2 fF a finger pair, the same as in 31 slices); x's strap (195 um) is most of the 34 fF to vss.
+Of y's 138 fF, 35.5 fF is to k0..k4 in proportion to the units (the units' own fringe: it
+switches with them), about 30 fF to the groups' own nodes, 52 fF to vss. At tt the extracted trap
+(the x 98 / y 134 drawing) has its notch at 1.92 GHz (code 0) and 1.47 GHz (code 31), f(0)/f(31)
+1.306, against 3.42 and 2.05 GHz, 1.668, on the same schematic (`signoff sim
+build/scratch/trap.toml bank --corner tt`, and signoff/trap.toml with --schematic). Cause: what
+is left is per finger and per um of strap (about 0.09 fF/um, mostly fringe, so a narrower strap
+saves little); the straps' resistance trades against their width. Open: x about 85 fF and y
+about 82 and 86 fF fixed (x less its 10.9 fF to out, y less its 32 fF to k) after the last row,
+against 60 and 80; rseries 2.66 ohm (y's strap, fed from its end, 1.41 ohm).
+
+**Y19. Via2 pads of two risers 0.45 um apart** (`make layout`: 32 met2.2 in g1). A comb's bar
+rose from its middle column, next to the gate's riser on the same side. Fix: a bar rises from
+its first column.
+
+**Y20. A MIM's edge over a resistor's end, and a jog over a wide body** (`make layout`: 4 "Can't
+overlap those layers"; `signoff run ... --only lvs`: s3 joined to vdd and s3w to rx in g16). The
+24.45 um lead MIM of g16 ended over the end contacts of xrs3, and the jog column of an end that
+crosses its body stood 0.6 um right of the last body's centre, inside a 5.73 um body, so the next
+resistor was drawn over it. Fix: a device after a MIM lies under it whole or clear of its edge;
+the jog column 0.255 um past the body's edge.
+
+**Y21. x shorted to vss through a tap between xa's halves** (`signoff run ... --only lvs`: port vss
+also had one nfet_01v8_lvt gate). In g1 the two halves of xa (nf = 1 each) join their gates on
+metal1 across the gap between them, and the automatic substrate tap landed in that gap. Fix: no
+tap between halves whose gates join on metal1.
+
+**Y22. The generator's via coverage anchored to one end** (`make layout`: 380 met1.2). To keep
+metal1 off the neighbouring columns, viadrn and viasrc were set to 45 % and 60 % anchored at
+the via1's end; the anchored metal1 came within 0.14 um of the gate straps. Reverted. Fix, for
+the combs: both vias at mid-finger, the coverage at 15 % (the mcon under the via only): x 99.8 ->
+93.0 fF, y 127.7 -> 118.5 fF. Open for the devices whose source and drain leave on one side (xa,
+xb: strapped on two levels of the finger).
+
+**Y23. xrf below the generator's shortest resistor** (`signoff run signoff/trap.toml --only lvs`
+on main's cells/trap.sp: xrf of g16, g8, g4, g2 at 0.395-0.445 um in the schematic, 0.5 um in
+the layout). Magic's res_high_po generator clamps l to 0.50 um, and at 0.395, 0.445 and 0.5 um it
+also leaves Y9's 0.01 um sliver (poly.1a, 6 bodies). Open: xrf at 0.52 um or more in
+cells/trap.sp (asked of the trap's owner in /work/notes/layout.md); the scratch configuration
+draws and compares 0.5 um. Closed by the trap's resize (main 880e0d0): every xrf 0.72 um or more.
+
+**Y24. The bank's k nodes carry as much of the ratio as x and y** (tt, plain ngspice on copies
+of the bank deck that `signoff sim build/scratch/trap.toml bank --corner tt` wrote, with the
+extraction's wiring capacitors left out by net; the y 129 fF drawing). f(0) / f(31) / ratio:
+all wiring 1.92 / 1.47 GHz / 1.305; none 3.34 / 2.03 / 1.647; none on x and y (but x-out and
+y-k) 2.47 / 1.76 / 1.402; none on the k nodes (but y-k) 2.10 / 1.47 / 1.427; none on the groups'
+own nodes 2.34 / 1.71 / 1.370. An off bit's units see their k node's wiring to vss and vdd in
+series: k0..k4 carried 22, 31, 42, 60 and 85 fF (k4 44 fF to vss: its bus beside the dummies'
+bus, and the dummies' vss line beside it in every channel). Fix, in part: each k bus spans only
+its lines and risers, and the ring's top and bottom dummies join along their rows, so vss runs
+up only the end channels and to the centre dummy: k0..k4 14, 24, 35, 52 and 76 fF, ratio 1.317 at
+tt (1.94 / 1.48 GHz); the dummies' bus moved from beside k4's to below k0's: k0..k4 15, 24, 34,
+51 and 73 fF. Open: k4 and k3 (34 and 17 fF to vss, mostly their lines' and bus's fringe to the
+substrate).
+
+**Y25. A comb for devices whose source and drain leave on one side, tried in the middle rows**
+(`signoff extract` on the scratch configuration, layout/netcap.py). The source's bar on the far
+side, risen past the device's left end, took xt's ts strap away from its gate strap: g16's ts
+73.8 -> 69.3 fF (ts-tg 16.1 -> 14.8 fF, the rest is the gate fingers beside the drain columns),
+but the 0.6 um a device made the cell 7 um wider: x 93.0 -> 93.8 fF, y 118.5 -> 119.4 fF.
+Reverted.
+
+**Y26. The trap's resized groups on a scratch run: g16's lead MIM beyond the generator, and
+a via1 cut off by half-grid fingers** (h-trap 678731f's sizes in a copy of layout/trap.tcl, `signoff
+run` with --only lvs on a scratch configuration). The kit's cap_mim_m3_1 generator clamps w and
+l to 30 um, so g16's 33.24 um lead came out 30 um wide and the bottom plate's riser, placed for
+33.24 um, missed it (LVS: g16's s3w split); and 1.675 um fingers put the gate straps 2.5 nm off
+the 5 nm grid, where a gate via1 lost a sliver and its cut (Magic: 10 via.1a; LVS: g16's xtg and
+xtd gates open). Fix: a MOS's finger edges are snapped to the grid; a lead over 30 um a side is
+drawn as two MIMs 30 um wide of half its area each, one above the other (the generator's ny
+array, its plates joined on metal4): LVS compares a MIM's area after merging parallel ones, so
+g16's 33.24 um lead matches as 2 x 30 x 18.415 um. After main took these sizes (merge of
+880e0d0) `signoff run signoff/trap.toml` passes DRC (the xrf of 0.665 um or more also ends Y9 and
+Y23), LVS and the fault: x 101.1 fF (13.4 to out), y 157.7 fF (49 to k), k0..k4 17-92 fF,
+rseries 2.99 ohm.
+
+**Y27. The least step under half a typical step at ff_cold** (`signoff run signoff/trap.toml`,
+row bank_steps after main's 32-code bank bench: 0.497 % against 0.5 % at ff_cold, between codes 30
+and 31). Bit 0's one unit sees its k0 wiring (17.4 fF, its bus 34 um from its channel line to a
+switch at the row's left end) in series when off, so its on/off difference falls short of a
+sixteenth of bit 4's per-unit difference, and the last bit-0 step is the smallest. Fix: the
+switches' slots in the order 4 3 0 2 1, bit 0's under its unit's channel line, the small
+switches set in so their drivers stay in their slot: k0 11.9 fF, the least step 0.563 % at
+ff_cold (`signoff sim signoff/trap.toml bank --corner ff_cold`).
 
 ## Benches and tools
 
