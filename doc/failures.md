@@ -431,7 +431,9 @@ devices (407 MOS, 47 resistors, 22 MIMs). B - A at the four latches, 31 copies a
 groups, both with the first pass's counter (ss_cold, reset held 40 ns, scratch trim decks):
 0.994 / 1.110 / 1.056 / 1.029 v against 0.998 / 1.110 / 1.056 / 1.030 v. Ramp of vdd and trim_int over 2 us against .op at 1.8 V (tt):
 vbt, vbd, vbp 0.8702 V, vbn 0.8615 V, vbc 1.3237 V, the flops and trim_cmp at 0, 0.677 mA, in
-both.
+both. The whole front end's transient (the cal bench's deck, its first 3 ns at 5 ps, tt, the
+trap of T24): 4.1 ms a Newton iteration and 9.4 ms a time point with the first pass's block, 1.9
+and 5.1 ms with this one.
 
 **BI13. One rise detector on trim_int in place of those on g0-g2 lowered B - A at the latch by
 0.6-2.1 % in trials 2-4** (0.895 / 0.973 / 1.006 v against 0.901 / 0.986 / 1.028 v at g = 4, 6,
