@@ -4,6 +4,8 @@
 #   make sim BENCH=tune CORNER=ss_hot   one bench at one corner while designing
 #   make logic         the calibration logic's bench alone (Icarus)
 #   make layout        the trap's GDS from layout/trap.tcl (Magic), in build/layout/
+#   make extract       the drawn trap's C-only extraction (build/extracted/trap.spice), which the
+#                      whole-circuit benches simulate
 #   make crossings     each block's shortest bench at the crossed corners (not in CI)
 CONFIG  := signoff/pintrap.toml
 TRAP    := signoff/trap.toml
@@ -14,7 +16,7 @@ BUILD   := build
 IVERILOG ?= iverilog
 VVP      ?= vvp
 
-.PHONY: test tcltest logic cal sim layout crossings
+.PHONY: test tcltest logic cal sim layout extract crossings
 
 test:
 	@mkdir -p $(BUILD); status=0; \
@@ -22,6 +24,7 @@ test:
 	$(MAKE) -s logic | tee $(BUILD)/logic.log || status=1; \
 	grep -q '^failures = 0$$' $(BUILD)/logic.log || status=1; \
 	$(MAKE) -s layout || status=1; \
+	$(MAKE) -s extract || status=1; \
 	signoff run $(TRAP) | tee $(BUILD)/signoff_trap.log; \
 	vtrap=$$(tail -n 1 $(BUILD)/signoff_trap.log); \
 	case "$$vtrap" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
@@ -42,14 +45,14 @@ logic: | $(BUILD)
 	@$(IVERILOG) -g2012 -Wall -o $(BUILD)/pintrap_cal_tb.vvp rtl/pintrap_cal.sv tb/pintrap_cal_tb.sv
 	@$(VVP) -n $(BUILD)/pintrap_cal_tb.vvp | grep -v '\$$finish'
 
-cal: | $(BUILD)
+cal: extract | $(BUILD)
 	signoff sim $(CONFIG) cal --corner tt | tee $(BUILD)/cal_tt.log
 	@echo "== make cal: signoff sim $(CONFIG) cal --corner tt, `date -u '+%F %H:%M'` UTC"; \
 	grep -E '^cal tt' $(BUILD)/cal_tt.log | tr ', ' '\n\n' | \
 	  grep -E '^(g|code|best_code|code_error|search_ns|rej_db|rej_band_db|rej_untrimmed_db)=' || \
 	  { echo "make cal: the cal bench printed no figures"; exit 1; }
 
-sim:
+sim: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 layout: | $(BUILD)
@@ -59,7 +62,11 @@ layout: | $(BUILD)
 	@test -s $(BUILD)/layout/trap.gds || { echo "make layout: no build/layout/trap.gds"; exit 1; }
 	@grep -E '^(layout|rseries)' $(BUILD)/layout/magic.log
 
-crossings:
+extract: layout
+	signoff extract $(TRAP) trap
+	@test -s $(BUILD)/extracted/trap.spice || { echo "make extract: no build/extracted/trap.spice"; exit 1; }
+
+crossings: extract
 	signoff run crossings/crossings.toml --out $(BUILD)/crossings
 
 $(BUILD):

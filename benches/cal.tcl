@@ -2,8 +2,9 @@
 # searched code.
 #
 # 1. search   The whole circuit and rtl/pintrap_cal.sv, compiled by Icarus and co-simulated
-#             through ngspice's d_cosim. Reset falls away at 4 ns and the logic trims g first;
-#             ready rises after 53 cycles, and start rises at 280 ns, after it. The 2.44 GHz tone
+#             through ngspice's d_cosim. Reset falls away at 40 ns (the bias block starts cleared,
+#             as at power-on) and the logic trims g first; ready rises 53 cycles later, and start
+#             rises at 320 ns, after it. The 2.44 GHz tone
 #             (-15 dBm available, EMF 112.5 mV peak) is the EMF of the 50 ohm port, gated by the
 #             logic's tone_en, so it is on from start to done. Prints g (the trim's), code and
 #             search_ns (start rising to done rising).
@@ -25,13 +26,13 @@ sim::setup
 set vdd [sim::get vdd]
 
 # ---- 1. the trim and the search, logic in the loop
-set tstart 280e-9     ;# start rises after ready (267.5 ns)
-set tlimit 690e-9     ;# start + 400 ns, the row's limit, and 10 ns: a later done fails the row
+set tstart 320e-9     ;# start rises after ready (about 304 ns)
+set tlimit 730e-9     ;# start + 400 ns, the row's limit, and 10 ns: a later done fails the row
 set half [expr {$vdd / 2.0}]
 set body [sim::frame "bemf emf 0 v = v(tone_en) / $vdd * 0.1125 * sin(2 * pi * 2.44e9 * time)"]
 append body "
 vclk clk 0 pulse(0 $vdd 2.5n 50p 50p 2.45n 5n)
-vrst rst_n 0 pwl(0 0 4n 0 4.05n $vdd)
+vrst rst_n 0 pwl(0 0 40n 0 40.05n $vdd)
 vstart start 0 pwl(0 0 $tstart 0 [expr {$tstart + 50e-12}] $vdd)
 [sim::logic_lines]
 * trapezoidal, reltol 1e-4, 5 ps steps, as in the transient decks (Design failures, B3)

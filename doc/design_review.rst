@@ -1,81 +1,213 @@
-=====================================
-A second review of the plan: the cases
-=====================================
+=============
+Design review
+=============
 
-Six cases were found by reading the plan and the specification, without simulation. Each was
-checked here with the shortest simulation that shows it, where the part exists; each entry says
-what was run, what it showed, and what the project does about it. The status of every case is
-also in the review table (Design review: status). Cases that did not hold for the plan would be
-marked so; all six held.
+The findings of the design reviews of the plan (DR-1 to DR-10 on the plan, DR-11 to DR-26 on the
+trap's range after the first cut) and the six cases of the second review, each with its failing
+case, its severity, the fix or the reason for none, the test or run that covers it, and its status
+after the run named in Results. Severity: *high* breaks a binding row of the specification;
+*medium* breaks a project row or a budget that a binding row rests on; *low* costs margin or time.
+Open items stand in the pending list (``signoff/pending``) with their figures.
 
-1. The calibration tone overdrives the trap's sensing transconductor
----------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 7 26 6 26 20 15
 
-Held. Under the -15 dBm tone with the LNA in calibration mode, the trap's node x carries a few
-hundred millivolts. The first trap that met its small-signal targets at tt had an undegenerated
-nfet pair as its sensing transconductor; in a whole-circuit transient in calibration mode the
-peak-to-peak at out rose monotonically with the code (77, 136, 172, 192 mV at codes 4, 8, 12, 16)
-while the small-signal best code was 12, and the transistor-level search ended at code 1. The
-notch under the tone was not shifted by a few per cent: it was gone.
-
-What the project does: the LNA's calibration mode leaves one sixteenth of its input fingers on
-(at the suggested gm/8 the search still ended three codes low, on code 9 against 12), with a
-switched shunt that keeps out's DC and Z_th; the trap's gm1 pair is degenerated (34 ohm a side)
-and its x source carries 1.6 mA. The tune bench now measures the notch under the tone by
-stepping the tone across it in calibration mode (row tone_shift, 0.1 %): 0.63 % at tt, half a
-code. The transistor-level search lands on the best code there (row code_error, 0;
-23.3 dB of rejection), but its step from code 9 to 10 moved det by only 0.055 mV in the CI run
-of commit 695aa34, because the notch under the tone sits between those codes; code 9 would give
-15.4 dB. The detector's RF gain was not raised by 6 dB: its designer found that the load
-resistors' drop or a third stage costs the headroom and settling it has at 1.71 V; the
-comparator still decides the smaller steps at tt over 20 mismatch samples. The other corners
-are open in signoff/pending.
-
-2. The allowed calm shift breaks the 1 dB search loss
-------------------------------------------------------
-
-Held, as arithmetic: the plan's own numbers (a 1.3 % step, Z0 = 450 ohm, R_net = 3 ohm) give a
-5 dB loss for a 0.3 % shift when the notch lies near the midpoint of two codes, and about 2 dB for
-0.1 %. The project's calm_shift row (0.3 %) bounds the small-signal shift only; the shift under
-the tone is what the search sees, and it is judged through code_error and the rejection rows.
-The search_loss row, which samples notch positions over 20 seeds on the model, is not built yet
-(the real-number model is pending); the rule that the total centre shift, tone included, stays
-under 0.1 % is in its pending row.
-
-3. Capacitance-only extraction leaves out the wiring resistance that sets notch depth
---------------------------------------------------------------------------------------
-
-Held for the plan's drawn trap, which is not built yet. The rule is in the pending row of the
-drawn trap: extract it with resistance as well as capacitance (parasitics = "rc"), or keep
-explicit series resistors, computed from the layout, in the series-capacitor and bank paths.
-
-4. The noise budget omits the current source that feeds the notch transconductor
----------------------------------------------------------------------------------
-
-Held. The trap's notch transconductor needs a DC feed at x, since the series MIM blocks DC; that
-source's noise at x is amplified in band like the gyrator's own. In this trap the notch
-device M3 and its pfet source at x make that noise; the trap's designer estimates 15-20 mS of
-noise conductance at x against the 5 mS the case asks for. With the LNA alone at about 5.2 dB
-NF at tt, the front end's NF is 7.7 dB at tt (row nf, 6 dB); the figures are in
-signoff/pending. The remaining noise is an open item.
-
-5. 25 ns settling covers a 6 dB step, but the search stores after much larger jumps
------------------------------------------------------------------------------------
-
-Held. At tt the detector, loaded by the comparator with store high, was 3.2 mV from its final
-value 25 ns after the tone at out fell from 90 to 6 mV peak, and 1.4 mV after 40 ns, against a
-decision budget of 0.3 mV. The calibration logic's store phase is now 8 cycles (40 ns) and its
-compare phase 5 (25 ns): 72 cycles, 360 ns, inside the 400 ns search_time row. The detector's
-follower bias was made low-impedance, and its output stage became a flipped voltage follower so
-that the comparator's storage, recovering, no longer drags det; the det bench prints the
-residue 40 ns after such a step (row det_bigstep, 0.3 mV), met at every corner, 0.22 mV at
-ss_cold the largest (every corner in Results, from the CI run of 695aa34). The model's detector settling belongs
-to the model, which is not built yet (pending).
-
-6. Both cases of the step bench expect cmp = 1
------------------------------------------------
-
-Held for the bench as first specified. The mirror case now runs in the logic's own order: store
-at best-3, compare best-2, and the comparator must answer 0 (decide upward). step.up prints 1 only
-then; the project's row decision_up holds it at every corner and over the 20 mismatch samples,
-beside the locked decision row, so a circuit pushed towards 1 fails one of the two.
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+     - status
+   * - DR-1
+     - 2 pF of storage on the detector's filter node: a 100-200 ns time constant against a 30 ns window, each decision set by earlier codes
+     - high
+     - an output follower of at most 500 ohm drives det, which carries its own 2 pF; settling measured with the comparator attached and store high
+     - row det_settle (det bench); cal.code_error
+     - @S:DR-1@
+   * - DR-2
+     - the calibration tone compresses the trap at the notch, moving the notch the search sees by several codes
+     - high
+     - calibration mode (calm) cuts the LNA's input gm; the notch device degenerated and biased at twice its peak current
+     - rows calm_shift, tone_shift, code_error; the rejection rows at the searched code
+     - @S:DR-2@
+   * - DR-3
+     - a bare square-law follower (k about 5 /V) and kT/C on a small node cannot resolve the bottom of the notch
+     - high
+     - an RF gain stage ahead of the follower (k_eff >= 50 /V), 2 pF on det, a 0.3 mV decision budget, seeded noise in the model and the cal bench
+     - rows code_error, decision, decision_up; search_loss (model, issue 7)
+     - @S:DR-3@
+   * - DR-4
+     - notch depth budgeted on the open-loop output impedance, not the closed-loop Z_th
+     - high
+     - budget on Z_th; R_net within its window at the best code and above -Z_th/2 at every code
+     - rows rnet_best (tune), ringing (ring bench)
+     - @S:DR-4@
+   * - DR-5
+     - 40 mS at 2-3 mA puts the LNA at gm/ID 13-20: too much capacitance and too little headroom
+     - medium
+     - gm/ID 8-10, cascode at half width, a current-reuse pfet instead of a load carrying all the current, junction areas on every drain
+     - rows gain, s11 and nf at every corner
+     - @S:DR-5@
+   * - DR-6
+     - one offset-stored preamp stage cannot reach a gain of 30 at 1.71 V
+     - high
+     - two cascaded res_high_po-loaded pairs of gain 5-7, each with its offset stored
+     - rows decision, decision_up over 20 seeds; stab_cmp
+     - @S:DR-6@
+   * - DR-7
+     - off bank switches leave floating drains whose capacitance depends on code history
+     - medium
+     - a PMOS pull-up from the inverted bit holds each off drain at vdd
+     - row code_error (transient search against the AC best code)
+     - @S:DR-7@
+   * - DR-8
+     - the trap's noise current reaches out amplified in band
+     - high
+     - the notch transconductor source-degenerated, gm_eff about 3 mS
+     - row nf at every corner
+     - @S:DR-8@
+   * - DR-9
+     - started from a tone-off operating point the step bench decides downward whatever the trap does
+     - high
+     - tone on from t = 0, a stale store from code 0 first, and the mirror case that must decide upward
+     - rows decision and decision_up (step bench)
+     - @S:DR-9@
+   * - DR-10
+     - CI budget arithmetic, tone injection after the DC block, an L = 0.5 um mirror setting an L = 0.15 um device
+     - low
+     - 25 minutes on 8 cores; the tone is the port's EMF; the LNA's bias from a replica at L = 0.15 um
+     - the CI run's time; the benches' sources; cells/bias.sp
+     - @S:DR-10@
+   * - DR-11
+     - R_net of -10 ohm at Z_th = 98 ohm leaves 10.1 dB over the band
+     - high
+     - R_net at the best code within 0 to +10 ohm at every trim code in use
+     - row rnet_best (tune bench, every corner)
+     - @S:DR-11@
+   * - DR-12
+     - with the best code at 29-31 the step bench's codes 32 and 33 do not exist
+     - high
+     - the best code within 3 to 28 at every corner and seed
+     - row best_code (tune bench, every corner)
+     - @S:DR-12@
+   * - DR-13
+     - with the notch at the bank's end the first comparison sits on a flat curve
+     - high
+     - the gm trim keeps the natural centre within 12% of 2.44 GHz
+     - row code_error at every corner; row trim_centre
+     - @S:DR-13@
+   * - DR-14
+     - the built calibration mode carries 22 times less detector signal than the plan's 1 dB argument took
+     - medium
+     - a 0.15 mV decision budget or more detector gain near the notch; tone shift under 0.1%
+     - rows decision, decision_up (20 seeds), tone_shift; search_loss (issue 7)
+     - @S:DR-14@
+   * - DR-15
+     - a bank covering the physics spread of 1.75:1 costs 21 mW and noise at x
+     - high
+     - the gm trim against the clock instead of a wider bank
+     - trim bench; row power
+     - @S:DR-15@
+   * - DR-16
+     - a continuous switched-capacitor servo has no DC operating point for .op, AC and .noise
+     - high
+     - the trim's result is a held digital code, a static input in every deck
+     - every AC row at every corner, with g from the trim's rule or an AC scan
+     - @S:DR-16@
+   * - DR-17
+     - a servo takes microseconds to start and the search would not wait
+     - medium
+     - the trim runs once after reset; the logic holds start until ready
+     - logic bench; cal bench (trim, then search)
+     - @S:DR-17@
+   * - DR-18
+     - a current servo through the degeneration runs out of headroom at ss_hot
+     - high
+     - gm moves by the number of slices on, each at its own fixed current density
+     - trim bench; start bench; tune bench at ss_hot
+     - @S:DR-18@
+   * - DR-19
+     - a current servo starves the notch device at ff_cold (blocker, tone)
+     - high
+     - as DR-18: the per-slice current never falls
+     - rows blocker and tone_shift at ff_cold
+     - @S:DR-19@
+   * - DR-20
+     - a bank ratio of 1.45 gives 18.4% against tune_span's 20%
+     - high
+     - f(0)/f(31) >= 1.55 with junction areas at every corner
+     - row tune_span at every corner; the trap's own bank-ratio row
+     - @S:DR-20@
+   * - DR-21
+     - trap, detector and comparator devices carried no junction areas
+     - medium
+     - ad/as/pd/ps on every device; the drawn trap's extraction carries its own
+     - every row after the fix; LVS of the drawn trap
+     - @S:DR-21@
+   * - DR-22
+     - one trim step of one finger moves R_net across its whole window
+     - high
+     - the trim switches whole slices, C_ff and R_f shares included
+     - tune bench: R_net at g - 1, g and g + 1; row rnet_best
+     - @S:DR-22@
+   * - DR-23
+     - fewer fingers at ff_cold leave the notch device under-biased for the tone and the blocker
+     - high
+     - slices sized so that the fewest in use still bias the notch device at twice its peak
+     - rows blocker and tone_shift at ff_cold
+     - @S:DR-23@
+   * - DR-24
+     - a comparator tripping at half the test voltage, a coarse low-end step and device capacitance give -13.5% at ff_cold
+     - high
+     - a stored-offset comparator tripping at the test voltage itself (>= 200 mV), 4 bits, the target half a step above the centring gm
+     - rows trim_centre (every corner) and trim_centre_seeds (20 seeds)
+     - @S:DR-24@
+   * - DR-25
+     - a start during the trim is lost, or the trim counts in search_time
+     - medium
+     - ready, and a latched early start served once ready rises; search_time from the start the search serves
+     - logic bench: start before ready, start held from reset; cal.search_ns
+     - @S:DR-25@
+   * - DR-26
+     - tail mirrors on the single-ended notch device remove its gm and the DC at x
+     - high
+     - slices switched at their gates, each with its own x and y current sources
+     - start bench; trim bench at every corner
+     - @S:DR-26@
+   * - case 1
+     - the calibration tone overdrives the trap's sensing transconductor: the notch the search sees moves or vanishes
+     - high
+     - calibration mode leaves a small share of the LNA's input on; the trap's gm1 degenerated
+     - rows tone_shift and code_error
+     - @S:case 1@
+   * - case 2
+     - the allowed calm shift of 0.3% costs up to 5 dB of search loss near a code midpoint
+     - medium
+     - the total centre shift, tone included, below 0.1%
+     - rows calm_shift, tone_shift; search_loss (issue 7)
+     - @S:case 2@
+   * - case 3
+     - capacitance-only extraction leaves out the wiring resistance that sets notch depth
+     - high
+     - the layout script's series-resistance estimate from drawn squares and vias, kept under 1 ohm and carried as a resistor at the trap's port in the top cell
+     - make layout (rseries); every row on the extracted trap
+     - @S:case 3@
+   * - case 4
+     - the noise budget omits the current source that feeds the notch transconductor
+     - high
+     - noise at x, the feed included, under about 5 mS
+     - row nf at every corner
+     - @S:case 4@
+   * - case 5
+     - 25 ns covers a 6 dB step, not the search's larger jumps
+     - medium
+     - an 8-cycle store phase and a detector that recovers from large steps
+     - row det_bigstep at every corner
+     - @S:case 5@
+   * - case 6
+     - both step cases expected cmp = 1, so a circuit stuck at 1 passed
+     - high
+     - the mirror case in the logic's own order must answer 0
+     - row decision_up (20 seeds)
+     - @S:case 6@
