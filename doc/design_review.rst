@@ -24,190 +24,190 @@ Open items stand in the pending list (``signoff/pending``) with their figures.
      - high
      - an output follower of at most 500 ohm drives det, which carries its own 2 pF; settling measured with the comparator attached and store high
      - row det_settle (det bench); cal.code_error
-     - @S:DR-1@
+     - built; det_settle in Results
    * - DR-2
      - the calibration tone compresses the trap at the notch, moving the notch the search sees by several codes
      - high
      - calibration mode (calm) cuts the LNA's input gm; the notch device degenerated and biased at twice its peak current
      - rows calm_shift, tone_shift, code_error; the rejection rows at the searched code
-     - @S:DR-2@
+     - built; calm_shift and tone_shift open (pending)
    * - DR-3
      - a bare square-law follower (k about 5 /V) and kT/C on a small node cannot resolve the bottom of the notch
      - high
      - an RF gain stage ahead of the follower (k_eff >= 50 /V), 2 pF on det, a 0.3 mV decision budget, seeded noise in the model and the cal bench
      - rows code_error, decision, decision_up; search_loss (model, issue 7)
-     - @S:DR-3@
+     - built (RF gain stage, 2 pF on det); search_loss and the seeded noise not built (issue 7)
    * - DR-4
      - notch depth budgeted on the open-loop output impedance, not the closed-loop Z_th
      - high
      - budget on Z_th; R_net within its window at the best code and above -Z_th/2 at every code
      - rows rnet_best (tune), ringing (ring bench)
-     - @S:DR-4@
+     - built; R_net window open over the corners (pending)
    * - DR-5
      - 40 mS at 2-3 mA puts the LNA at gm/ID 13-20: too much capacitance and too little headroom
      - medium
      - gm/ID 8-10, cascode at half width, a current-reuse pfet instead of a load carrying all the current, junction areas on every drain
      - rows gain, s11 and nf at every corner
-     - @S:DR-5@
+     - built; s11 and nf open (pending)
    * - DR-6
      - one offset-stored preamp stage cannot reach a gain of 30 at 1.71 V
      - high
      - two cascaded res_high_po-loaded pairs of gain 5-7, each with its offset stored
      - rows decision, decision_up over 20 seeds; stab_cmp
-     - @S:DR-6@
+     - built; decision rows in Results
    * - DR-7
      - off bank switches leave floating drains whose capacitance depends on code history
      - medium
      - a PMOS pull-up from the inverted bit holds each off drain at vdd
      - row code_error (transient search against the AC best code)
-     - @S:DR-7@
+     - built; code_error open (pending)
    * - DR-8
      - the trap's noise current reaches out amplified in band
      - high
      - the notch transconductor source-degenerated, gm_eff about 3 mS
      - row nf at every corner
-     - @S:DR-8@
+     - built; noise at x 28 mS, nf open (pending)
    * - DR-9
      - started from a tone-off operating point the step bench decides downward whatever the trap does
      - high
      - tone on from t = 0, a stale store from code 0 first, and the mirror case that must decide upward
      - rows decision and decision_up (step bench)
-     - @S:DR-9@
+     - built; step bench
    * - DR-10
      - CI budget arithmetic, tone injection after the DC block, an L = 0.5 um mirror setting an L = 0.15 um device
      - low
      - 25 minutes on 8 cores; the tone is the port's EMF; the LNA's bias from a replica at L = 0.15 um
      - the CI run's time; the benches' sources; cells/bias.sp
-     - @S:DR-10@
+     - built; the CI run's time in the closing record of Results
    * - DR-11
      - R_net of -10 ohm at Z_th = 98 ohm leaves 10.1 dB over the band
      - high
      - R_net at the best code within 0 to +10 ohm at every trim code in use
      - row rnet_best (tune bench, every corner)
-     - @S:DR-11@
+     - row built; open over the corners (pending)
    * - DR-12
      - with the best code at 29-31 the step bench's codes 32 and 33 do not exist
      - high
      - the best code within 3 to 28 at every corner and seed
      - row best_code (tune bench, every corner)
-     - @S:DR-12@
+     - row built; figures in Results
    * - DR-13
      - with the notch at the bank's end the first comparison sits on a flat curve
      - high
      - the gm trim keeps the natural centre within 12% of 2.44 GHz
      - row code_error at every corner; row trim_centre
-     - @S:DR-13@
+     - trim built; code_error open (pending)
    * - DR-14
      - the built calibration mode carries 22 times less detector signal than the plan's 1 dB argument took
      - medium
      - a 0.15 mV decision budget or more detector gain near the notch; tone shift under 0.1%
      - rows decision, decision_up (20 seeds), tone_shift; search_loss (issue 7)
-     - @S:DR-14@
+     - open: tone_shift (pending); search_loss with the model (issue 7)
    * - DR-15
      - a bank covering the physics spread of 1.75:1 costs 21 mW and noise at x
      - high
      - the gm trim against the clock instead of a wider bank
      - trim bench; row power
-     - @S:DR-15@
+     - built: the gm trim (trim bench); power open (pending)
    * - DR-16
      - a continuous switched-capacitor servo has no DC operating point for .op, AC and .noise
      - high
      - the trim's result is a held digital code, a static input in every deck
      - every AC row at every corner, with g from the trim's rule or an AC scan
-     - @S:DR-16@
+     - built: g is a static input; every AC deck biased
    * - DR-17
      - a servo takes microseconds to start and the search would not wait
      - medium
      - the trim runs once after reset; the logic holds start until ready
      - logic bench; cal bench (trim, then search)
-     - @S:DR-17@
+     - built: the trim before ready in the logic; logic bench passes
    * - DR-18
      - a current servo through the degeneration runs out of headroom at ss_hot
      - high
      - gm moves by the number of slices on, each at its own fixed current density
      - trim bench; start bench; tune bench at ss_hot
-     - @S:DR-18@
+     - built: slices at fixed density; start bench, trim bench
    * - DR-19
      - a current servo starves the notch device at ff_cold (blocker, tone)
      - high
      - as DR-18: the per-slice current never falls
      - rows blocker and tone_shift at ff_cold
-     - @S:DR-19@
+     - built; blocker open (pending)
    * - DR-20
      - a bank ratio of 1.45 gives 18.4% against tune_span's 20%
      - high
      - f(0)/f(31) >= 1.55 with junction areas at every corner
      - row tune_span at every corner; the trap's own bank-ratio row
-     - @S:DR-20@
+     - row built on the drawn trap (bank_ratio); open (pending)
    * - DR-21
      - trap, detector and comparator devices carried no junction areas
      - medium
      - ad/as/pd/ps on every device; the drawn trap's extraction carries its own
      - every row after the fix; LVS of the drawn trap
-     - @S:DR-21@
+     - built: areas on every device; LVS of the drawn trap passes
    * - DR-22
      - one trim step of one finger moves R_net across its whole window
      - high
      - the trim switches whole slices, C_ff and R_f shares included
      - tune bench: R_net at g - 1, g and g + 1; row rnet_best
-     - @S:DR-22@
+     - built: whole slices switched; rows rnet_best_lo and rnet_best_hi open (pending)
    * - DR-23
      - fewer fingers at ff_cold leave the notch device under-biased for the tone and the blocker
      - high
      - slices sized so that the fewest in use still bias the notch device at twice its peak
      - rows blocker and tone_shift at ff_cold
-     - @S:DR-23@
+     - open: blocker (pending)
    * - DR-24
      - a comparator tripping at half the test voltage, a coarse low-end step and device capacitance give -13.5% at ff_cold
      - high
      - a stored-offset comparator tripping at the test voltage itself (>= 200 mV), 4 bits, the target half a step above the centring gm
      - rows trim_centre (every corner) and trim_centre_seeds (20 seeds)
-     - @S:DR-24@
+     - built: k = 1, v about 250 mV, the replica at v/4 (a departure, Design failures BI2); trim rows in Results
    * - DR-25
      - a start during the trim is lost, or the trim counts in search_time
      - medium
      - ready, and a latched early start served once ready rises; search_time from the start the search serves
      - logic bench: start before ready, start held from reset; cal.search_ns
-     - @S:DR-25@
+     - built: ready and the latched start; logic bench passes
    * - DR-26
      - tail mirrors on the single-ended notch device remove its gm and the DC at x
      - high
      - slices switched at their gates, each with its own x and y current sources
      - start bench; trim bench at every corner
-     - @S:DR-26@
+     - built: each slice group with its own x and y sources; start bench
    * - case 1
      - the calibration tone overdrives the trap's sensing transconductor: the notch the search sees moves or vanishes
      - high
      - calibration mode leaves a small share of the LNA's input on; the trap's gm1 degenerated
      - rows tone_shift and code_error
-     - @S:case 1@
+     - open: tone_shift (pending)
    * - case 2
      - the allowed calm shift of 0.3% costs up to 5 dB of search loss near a code midpoint
      - medium
      - the total centre shift, tone included, below 0.1%
      - rows calm_shift, tone_shift; search_loss (issue 7)
-     - @S:case 2@
+     - open: calm_shift, tone_shift (pending); search_loss with the model (issue 7)
    * - case 3
      - capacitance-only extraction leaves out the wiring resistance that sets notch depth
      - high
      - the layout script's series-resistance estimate from drawn squares and vias, kept under 1 ohm and carried as a resistor at the trap's port in the top cell
      - make layout (rseries); every row on the extracted trap
-     - @S:case 3@
+     - built: rseries 2.99 ohm printed by make layout (above the 1 ohm budget: it trades against wiring capacitance, Design failures Y15) and carried as rtrap in the top cell
    * - case 4
      - the noise budget omits the current source that feeds the notch transconductor
      - high
      - noise at x, the feed included, under about 5 mS
      - row nf at every corner
-     - @S:case 4@
+     - open: nf (pending)
    * - case 5
      - 25 ns covers a 6 dB step, not the search's larger jumps
      - medium
      - an 8-cycle store phase and a detector that recovers from large steps
      - row det_bigstep at every corner
-     - @S:case 5@
+     - built; det_bigstep in Results
    * - case 6
      - both step cases expected cmp = 1, so a circuit stuck at 1 passed
      - high
      - the mirror case in the logic's own order must answer 0
      - row decision_up (20 seeds)
-     - @S:case 6@
+     - built; decision_up in Results

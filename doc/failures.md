@@ -816,3 +816,23 @@ bench's tone decks, tt). Cause: the rectified envelope at det is a small DC left
 waveform, and a high-Q notch is sensitive to the numerical damping and dispersion of gear at
 41 points a period. Fix: the trapezoidal rule, reltol 1e-4, steps of at most 5 ps in every
 transient bench; the step bench then runs through both strobes with the transistor cells.
+
+## Whole circuit
+
+**W1. The bias block's trim was four fifths of every whole-circuit transient.** A 5 ns slice of
+the tune bench's tone deck (tt) took 17.8 s with the first trim (31 replica copies, ten flops)
+and 2.3-3.3 s with the bias block reduced to its mirrors: the same Newton iterations (about
+3000), a matrix load time of 5.7 s against 1.2 s and 656 MB against 180 MB, since each kit
+transistor is its own model instance. Fix: the replica and the trap's slices merged into five
+groups each, the trim's counter cut (Bias BI12-BI14, Trap T23): about 5 ms a time point.
+
+**W2. The LNA's shunt loop at 40.8 degrees on the extracted trap** (stab bench, tt, g = 10 by the
+AC rule, best code 4; 94-180 degrees at the four corners on the first sliced trap's schematic).
+Cause: the trap's R_net is negative at the bank's high end (-48 ohm at code 0, T25), and with
+the notch near 2.9 GHz the loop through out crosses unity there. The crossed corner ss_rc_low
+gave 13.1 degrees on the schematic. Open (stab_lna in the pending list): it needs the trap's
+R_net above -Z_th/2 at every code (T17).
+
+**W3. The start bench compared the supply current with an operating point whose latches sat at
+their metastable midpoints** (123 uA more at .op than after the ramp, tt). Fix: the bench
+compares each mirror gate within 1 mV and x, y, out and det within 1 %, not the supply current.
