@@ -209,7 +209,7 @@ Scratch decks with the wiring:
 | ff_cold, 1 | 3.288 | 2.470 | 2.082 | 1.579 | 16: +45.1, 482 | -5.8 | 6.72 |
 
 Open: the power. The trap takes 7.9 mW at tt instead of 4.7 mW (the 31 slices), 3.2 mW more,
-against the 1.8 mW that the last power row leaves (18.2 mW in doc/results.md, from commit
+against the 1.8 mW that the last power row leaves (18.2 mW in Results, from commit
 695aa34, an earlier trap): the power row needs a run of the whole circuit to judge. The wiring is not a
 device capacitance, so gm has to grow faster than the slices' own capacitance; at 1.6-1.8 times
 a slice the centre moves as about the 0.8th power of the scale. Tried: the 112 uA of a slice
