@@ -250,6 +250,17 @@ tune_span 24.9 %, R_net +6.8 ohm at the best code (+9.3 and +9.0 at the best cod
 g + 1), Z0 359 ohm, R_net -42.2 ohm at worst (code 0), calm_shift 0.33 %, tone_shift 1.40 % (the
 last two still missed; T21). These are the schematic's rows, not the drawn trap's.
 
+**T27. The cal bench with the grouped trap: it finishes (18 min 22 s at tt against its 20), but the
+trim chose g = 15 and the search ended at code 31 with the notch at 3.06 GHz** (`signoff sim
+signoff/pintrap.toml cal --corner tt --samples 0`, the cell of T24, no wiring: rejection 4.1
+dB, NF 15.6 dB, S11 +2.4 dB, gain 9.6 dB, search_time 354 ns, code_error 0; untrimmed
+rejection 12.5 dB at 3.42 GHz). The 690 ns transient ran at about 40 ns a minute (T22: 225 ns in
+11 minutes). Cause: g comes from the bias block's replica, which copies the old slice and
+knows nothing of the wiring (/work/notes/slice.md, update); at g = 15 the bare schematic's trap
+has 31 x 1.675 slices and tunes far above the band's 2.44 GHz, and its negative R_net at those
+frequencies shows at the input as S11 above 0 dB. Open, with the trim's target (bias block) and
+with the question of which trap the rows judge (T24): the schematic carries no wiring.
+
 ## LNA and bias
 
 **L1. Model bins broken at W = 6 um.** An nfet of 3 um x 2 fingers carried a tenth of the expected
