@@ -237,7 +237,9 @@ drains' g_ds put R_net at +80 to +130 at code 16 and there is no resonance at co
 both out; the cascodes at half width: spread 51.5 against 54. Left at -48 ohm (R_net at the
 best code +7.7, at g - 1 and g + 1 +5.5 and +5.4); -Z_th/2 at the measured Z_th of 98 ohm
 (DR-11) would be -49 ohm. The corners stay as T16 (code 16: -13.8 ohm at ss_hot, +45 at
-ff_cold) and code 0 reads -90 ohm at ss_hot.
+ff_cold) and code 0 reads -90 ohm at ss_hot, g = 13, against Z_th of 80-98 ohm: the whole circuit
+at ss_hot and code 0 needs a stability run. The 31 slices (no wiring, as drawn then) read -133
+ohm at code 0 and -37 at code 16 there.
 
 **T26. The tune bench with the grouped trap: 8 min 47 s at tt** (`signoff sim signoff/pintrap.toml
 tune --corner tt --samples 0`, the cell of T24, three helpers on the machine), against about 22
