@@ -237,7 +237,9 @@ drains' g_ds put R_net at +80 to +130 at code 16 and there is no resonance at co
 both out; the cascodes at half width: spread 51.5 against 54. Left at -48 ohm (R_net at the
 best code +7.7, at g - 1 and g + 1 +5.5 and +5.4); -Z_th/2 at the measured Z_th of 98 ohm
 (DR-11) would be -49 ohm. The corners stay as T16 (code 16: -13.8 ohm at ss_hot, +45 at
-ff_cold) and code 0 reads -90 ohm at ss_hot.
+ff_cold) and code 0 reads -90 ohm at ss_hot, g = 13, against Z_th of 80-98 ohm: the whole circuit
+at ss_hot and code 0 needs a stability run. The 31 slices (no wiring, as drawn then) read -133
+ohm at code 0 and -37 at code 16 there.
 
 **T26. The tune bench with the grouped trap: 8 min 47 s at tt** (`signoff sim signoff/pintrap.toml
 tune --corner tt --samples 0`, the cell of T24, three helpers on the machine), against about 22
@@ -249,6 +251,17 @@ trap of T24 tuned high and picks g = 3: best code 15, f0 / f16 / f31 3.261 / 2.4
 tune_span 24.9 %, R_net +6.8 ohm at the best code (+9.3 and +9.0 at the best codes of g - 1 and
 g + 1), Z0 359 ohm, R_net -42.2 ohm at worst (code 0), calm_shift 0.33 %, tone_shift 1.40 % (the
 last two still missed; T21). These are the schematic's rows, not the drawn trap's.
+
+**T27. The cal bench with the grouped trap: it finishes (18 min 22 s at tt against its 20), but the
+trim chose g = 15 and the search ended at code 31 with the notch at 3.06 GHz** (`signoff sim
+signoff/pintrap.toml cal --corner tt --samples 0`, the cell of T24, no wiring: rejection 4.1
+dB, NF 15.6 dB, S11 +2.4 dB, gain 9.6 dB, search_time 354 ns, code_error 0; untrimmed
+rejection 12.5 dB at 3.42 GHz). The 690 ns transient ran at about 40 ns a minute (T22: 225 ns in
+11 minutes). Cause: g comes from the bias block's replica, which copies the old slice and
+knows nothing of the wiring (/work/notes/slice.md, update); at g = 15 the bare schematic's trap
+has 31 x 1.675 slices and tunes far above the band's 2.44 GHz, and its negative R_net at those
+frequencies shows at the input as S11 above 0 dB. Open, with the trim's target (bias block) and
+with the question of which trap the rows judge (T24): the schematic carries no wiring.
 
 ## LNA and bias
 
