@@ -32,20 +32,24 @@ foreach line [lrange $lines 1 end] {
     lappend vals($row) [list $where $value $unit $netlist]
 }
 
-# limits, from the configuration files (min / max of each [[spec]])
-set limit [dict create]
-foreach f [list signoff/pintrap.limits.toml signoff/pintrap.toml] {
-    set fh [open [file join $root $f] r]
-    set name ""
-    foreach l [split [read $fh] \n] {
-        if {[regexp {^name = "(.*)"} $l -> n]} { set name $n }
-        if {[regexp {^(min|max) = (\S+)} $l -> k v] && $name ne ""} {
-            dict set limit $name [expr {$k eq "min" ? ">= $v" : "<= $v"}]
+# Limits from configuration FILES (min / max of each [[spec]]), as a dict row -> ">= x" / "<= x".
+proc read_limits {root files} {
+    set limit [dict create]
+    foreach f $files {
+        set fh [open [file join $root $f] r]
+        set name ""
+        foreach l [split [read $fh] \n] {
+            if {[regexp {^name = "(.*)"} $l -> n]} { set name $n }
+            if {[regexp {^(min|max) = (\S+)} $l -> k v] && $name ne ""} {
+                dict set limit $name [expr {$k eq "min" ? ">= $v" : "<= $v"}]
+            }
+            if {[regexp {^\[\[} $l]} { set name "" }
         }
-        if {[regexp {^\[\[} $l]} { set name "" }
+        close $fh
     }
-    close $fh
+    return $limit
 }
+set limit [read_limits $root {signoff/pintrap.limits.toml signoff/pintrap.toml}]
 
 proc fmt {v} {
     if {[string is double -strict $v]} {
@@ -107,17 +111,7 @@ if {$tcsv ne ""} {
     if {[lindex $tlines 0] ne "row,where,value,unit,netlist"} {
         error "results: $tcsv: unexpected header '[lindex $tlines 0]'"
     }
-    set tlim [dict create]
-    set fh [open [file join $root signoff trap.toml] r]
-    set name ""
-    foreach l [split [read $fh] \n] {
-        if {[regexp {^name = "(.*)"} $l -> n]} { set name $n }
-        if {[regexp {^(min|max) = (\S+)} $l -> k v] && $name ne ""} {
-            dict set tlim $name [expr {$k eq "min" ? ">= $v" : "<= $v"}]
-        }
-        if {[regexp {^\[\[} $l]} { set name "" }
-    }
-    close $fh
+    set tlim [read_limits $root {signoff/trap.toml}]
     append d "\n## The drawn trap alone\n\nThe rows of signoff/trap.toml, from the same run.\n\n| row | limit | where | value | unit | view |\n|---|---|---|---|---|---|\n"
     foreach line [lrange $tlines 1 end] {
         lassign [split $line ,] row where value unit netlist
