@@ -1,11 +1,12 @@
 # pintrap: the front end's runs.
 #   make cal           the trim and the start-up search at the typical corner
-#   make test          all that CI runs: tcltests, the logic bench, the layout, both sign-offs, the pending list
+#   make test          all that CI runs: tcltests, the logic bench, the layout, both sign-offs (the
+#                      trap's beside the whole circuit's), the pending list
 #   make sim BENCH=tune CORNER=ss_hot   one bench at one corner while designing
 #   make logic         the calibration logic's bench alone (Icarus)
 #   make layout        the trap's GDS from layout/trap.tcl (Magic), in build/layout/
-#   make extract       the drawn trap's C-only extraction (build/extracted/trap.spice), which the
-#                      whole-circuit benches simulate
+#   make extract       the drawn trap's C-only extraction (build/extracted/trap.spice) and its
+#                      fingers merged (trap_merged.spice), which the whole-circuit benches simulate
 #   make crossings     each block's shortest bench at the crossed corners (not in CI)
 CONFIG  := signoff/pintrap.toml
 TRAP    := signoff/trap.toml
@@ -25,10 +26,11 @@ test:
 	grep -q '^failures = 0$$' $(BUILD)/logic.log || status=1; \
 	$(MAKE) -s layout || status=1; \
 	$(MAKE) -s extract || status=1; \
-	signoff run $(TRAP) | tee $(BUILD)/signoff_trap.log; \
+	signoff run $(TRAP) > $(BUILD)/signoff_trap.log 2>&1 & trap_pid=$$!; \
+	signoff run $(CONFIG) | tee $(BUILD)/signoff.log; \
+	wait $$trap_pid; cat $(BUILD)/signoff_trap.log; \
 	vtrap=$$(tail -n 1 $(BUILD)/signoff_trap.log); \
 	case "$$vtrap" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
-	signoff run $(CONFIG) | tee $(BUILD)/signoff.log; \
 	verdict=$$(tail -n 1 $(BUILD)/signoff.log); \
 	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
 	echo "== signoff/pending (open items, printed with their figures and reasons) =="; \
@@ -41,9 +43,12 @@ test:
 tcltest:
 	tclsh tests/all.tcl
 
+# under signoff each run compiles in its own folder ($$SIGNOFF_DIR), so runs side by side do not
+# share one vvp file
 logic: | $(BUILD)
-	@$(IVERILOG) -g2012 -Wall -o $(BUILD)/pintrap_cal_tb.vvp rtl/pintrap_cal.sv tb/pintrap_cal_tb.sv
-	@$(VVP) -n $(BUILD)/pintrap_cal_tb.vvp | grep -v '\$$finish'
+	@d=$${SIGNOFF_DIR:-$(BUILD)}; \
+	$(IVERILOG) -g2012 -Wall -o $$d/pintrap_cal_tb.vvp rtl/pintrap_cal.sv tb/pintrap_cal_tb.sv && \
+	$(VVP) -n $$d/pintrap_cal_tb.vvp | grep -v '\$$finish'
 
 cal: extract | $(BUILD)
 	signoff sim $(CONFIG) cal --corner tt | tee $(BUILD)/cal_tt.log
@@ -65,6 +70,7 @@ layout: | $(BUILD)
 extract: layout
 	signoff extract $(TRAP) trap
 	@test -s $(BUILD)/extracted/trap.spice || { echo "make extract: no build/extracted/trap.spice"; exit 1; }
+	python3 layout/merge.py $(BUILD)/extracted/trap.spice $(BUILD)/extracted/trap_merged.spice
 
 crossings: extract
 	signoff run crossings/crossings.toml --out $(BUILD)/crossings

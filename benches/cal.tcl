@@ -4,7 +4,7 @@
 # 1. search   The whole circuit and rtl/pintrap_cal.sv, compiled by Icarus and co-simulated
 #             through ngspice's d_cosim. Reset falls away at 40 ns (the bias block starts cleared,
 #             as at power-on) and the logic trims g first; ready rises 53 cycles later, and start
-#             rises at 320 ns, after it. The 2.44 GHz tone
+#             rises at 310 ns, after it. The 2.44 GHz tone
 #             (-15 dBm available, EMF 112.5 mV peak) is the EMF of the 50 ohm port, gated by the
 #             logic's tone_en, so it is on from start to done. Prints g (the trim's), code and
 #             search_ns (start rising to done rising).
@@ -26,8 +26,8 @@ sim::setup
 set vdd [sim::get vdd]
 
 # ---- 1. the trim and the search, logic in the loop
-set tstart 320e-9     ;# start rises after ready (about 304 ns)
-set tlimit 730e-9     ;# start + 400 ns, the row's limit, and 10 ns: a later done fails the row
+set tstart 310e-9     ;# start rises after ready (303.6 ns: 53 cycles after reset, at every corner)
+set tlimit 720e-9     ;# start + 400 ns, the row's limit, and 10 ns: a later done fails the row
 set half [expr {$vdd / 2.0}]
 set body [sim::frame "bemf emf 0 v = v(tone_en) / $vdd * 0.1125 * sin(2 * pi * 2.44e9 * time)"]
 append body "
@@ -35,8 +35,9 @@ vclk clk 0 pulse(0 $vdd 2.5n 50p 50p 2.45n 5n)
 vrst rst_n 0 pwl(0 0 40n 0 40.05n $vdd)
 vstart start 0 pwl(0 0 $tstart 0 [expr {$tstart + 50e-12}] $vdd)
 [sim::logic_lines]
-* trapezoidal, reltol 1e-4, 5 ps steps, as in the transient decks (Design failures, B3)
-.option method=trap reltol=1e-4
+* trapezoidal, reltol 1e-4, 5 ps steps, as in the transient decks (Design failures, B3); KLU,
+* which ngspice offers for transients but not for .noise (Design failures, W4)
+.option method=trap reltol=1e-4 klu
 .control
 set num_threads=1
 save v(done) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(g0) v(g1) v(g2) v(g3) v(xdut.det) v(cmp) v(store) v(strobe) v(trim_int) v(trim_cmp)

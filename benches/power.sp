@@ -30,7 +30,7 @@ vstrobe strobe 0 pulse(0 {vdd} 15n 50p 50p 5n 20n)
 * Integration: trapezoidal, reltol 1e-4, steps of at most 5 ps (82 a period at 2.44 GHz).
 * Gear at 10 ps steps moved the notch that a transient sees by 0.6 codes against AC, and
 * 20 ps steps moved det by millivolts (Design failures, B3).
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-4 klu
 .control
 set num_threads=1
 save vdd#branch vdd

@@ -44,7 +44,8 @@ vstrobe strobe 0 pwl(0 0 90n 0 90.05n {calmv} 95n {calmv} 95.05n 0 185n 0 185.05
 * Integration: trapezoidal, reltol 1e-4, steps of at most 5 ps (82 a period at 2.44 GHz).
 * Gear at 10 ps steps moved the notch that a transient sees by 0.6 codes against AC, and
 * 20 ps steps moved det by millivolts (Design failures, B3).
-.option method=trap reltol=1e-4
+* KLU: 18 % less time than Sparse 1.3 on the whole circuit (Design failures, W4)
+.option method=trap reltol=1e-4 klu
 .control
 set num_threads=1
 op

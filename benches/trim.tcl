@@ -31,7 +31,7 @@ vrst rst_n 0 pwl(0 0 40n 0 40.05n $vdd)
 vstart start 0 dc 0
 vcmp cmp 0 dc 0
 [sim::logic_lines]
-.option method=trap reltol=1e-3
+.option method=trap reltol=1e-3 klu
 .control
 set num_threads=1
 save v(ready) v(g0) v(g1) v(g2) v(g3) v(trim_int) v(trim_cmp)

@@ -7,7 +7,8 @@
 #            halfspan_pct = (f(0) - f(31)) / (f(0) + f(31)), step_max_pct and step_mean_pct
 #            (the relative step between adjacent codes), calm_shift_pct (the largest
 #            |f(calm high) / f(calm low) - 1| over the 32 codes) and calm_shift_best_pct (at the
-#            best code, the least gain at 2.44 GHz with calm low).
+#            best code, the least gain at 2.44 GHz with calm low). A code with no notch in the
+#            sweep is counted in codes_without_notch, and the figures that need it are not printed.
 # 2. tone    The whole circuit in calibration mode under the -15 dBm tone, at the small-signal
 #            best code with calm high, the tone stepped over the notch: tone_shift_pct, the
 #            notch's move under the tone (second review, case 1).
@@ -16,7 +17,8 @@
 #            is Re Z there. Prints rnet_best_ohm (at the best code) and rnet_min_ohm (over the
 #            codes), and z0_ohm at the best code, from the slope of Im Z: Z0 = (w / 2) dX/dw;
 #            then R_net at the best code of g - 1 and of g + 1 (rnet_best_lo_ohm,
-#            rnet_best_hi_ohm), where those trim codes exist (DR-22).
+#            rnet_best_hi_ohm), where those trim codes exist (DR-22). codes_without_resonance
+#            counts the codes where Im Z does not cross zero in the sweep.
 set root [pwd]
 source [file join $root tcl raw.tcl]
 source [file join $root tcl notch.tcl]
@@ -33,19 +35,33 @@ foreach calm {0 1} {
     lappend plots {*}[sim::scan notch$calm "[sim::frame {vemf emf 0 dc 0 ac 1} {calm 0 0}]
 [sim::code_sources 0 $calm][sim::g_sources $g]" "ac lin 1041 0.8e9 6.0e9"]
 }
+# A code with no notch inside the sweep leaves its centre out; the figures that need it are then
+# not printed (their rows get no value) and codes_without_notch counts them.
 set i 0
+set missing {}
 foreach calm {0 1} {
     for {set k 0} {$k < 32} {incr k} {
         set pl [lindex $plots $i]
         set f [sim::reals [raw::vector $pl frequency]]
         set h [sim::mags [raw::vector $pl v(out)]]
         if {[catch {notch::find $f $h} n]} {
-            error "tune: code $k, calm $calm: $n"
+            puts "tune: code $k, calm $calm: $n"
+            lappend missing "$k/$calm"
+        } else {
+            set centre($calm,$k) [dict get $n centre]
         }
-        set centre($calm,$k) [dict get $n centre]
         set g244($calm,$k) [notch::gain_db $f $h 2.44e9]
         incr i
     }
+}
+sim::figure codes_without_notch [llength $missing]
+proc have {args} {
+    foreach key $args {
+        if {![info exists ::centre($key)]} {
+            return 0
+        }
+    }
+    return 1
 }
 set best 0
 set best_calm 0
@@ -57,25 +73,34 @@ for {set k 1} {$k < 32} {incr k} {
         set best_calm $k
     }
 }
-set steps {}
-for {set k 0} {$k < 31} {incr k} {
-    lappend steps [expr {100.0 * ($centre(0,$k) - $centre(0,[expr {$k + 1}])) / $centre(0,$k)}]
-}
-set shift_max 0
-for {set k 0} {$k < 32} {incr k} {
-    set s [expr {100.0 * abs($centre(1,$k) / $centre(0,$k) - 1)}]
-    set shift_max [expr {max($shift_max, $s)}]
-}
 sim::figure best_code $best
-sim::figure f0_ghz [expr {$centre(0,0) / 1e9}]
-sim::figure f16_ghz [expr {$centre(0,16) / 1e9}]
-sim::figure f31_ghz [expr {$centre(0,31) / 1e9}]
-sim::figure halfspan_pct [expr {100.0 * ($centre(0,0) - $centre(0,31)) / ($centre(0,0) + $centre(0,31))}]
-sim::figure step_max_pct [tcl::mathfunc::max {*}$steps]
-sim::figure step_min_pct [tcl::mathfunc::min {*}$steps]
-sim::figure step_mean_pct [expr {[::tcl::mathop::+ {*}$steps] / 31.0}]
-sim::figure calm_shift_pct $shift_max
-sim::figure calm_shift_best_pct [expr {100.0 * abs($centre(1,$best) / $centre(0,$best) - 1)}]
+foreach k {0 16 31} {
+    if {[have 0,$k]} {
+        sim::figure f${k}_ghz [expr {$centre(0,$k) / 1e9}]
+    }
+}
+if {[have 0,0 0,31]} {
+    sim::figure halfspan_pct [expr {100.0 * ($centre(0,0) - $centre(0,31)) / ($centre(0,0) + $centre(0,31))}]
+}
+if {[llength $missing] == 0} {
+    set steps {}
+    set shift_max 0
+    for {set k 0} {$k < 32} {incr k} {
+        if {$k < 31} {
+            lappend steps [expr {100.0 * ($centre(0,$k) - $centre(0,[expr {$k + 1}])) / $centre(0,$k)}]
+        }
+        set shift_max [expr {max($shift_max, 100.0 * abs($centre(1,$k) / $centre(0,$k) - 1))}]
+    }
+    sim::figure step_max_pct [tcl::mathfunc::max {*}$steps]
+    sim::figure step_min_pct [tcl::mathfunc::min {*}$steps]
+    sim::figure step_mean_pct [expr {[::tcl::mathop::+ {*}$steps] / 31.0}]
+    sim::figure calm_shift_pct $shift_max
+} else {
+    puts "tune: steps and calm_shift_pct not measured: no notch at code/calm [join $missing {, }]"
+}
+if {[have 0,$best 1,$best]} {
+    sim::figure calm_shift_best_pct [expr {100.0 * abs($centre(1,$best) / $centre(0,$best) - 1)}]
+}
 
 # ---- 2. the notch under the calibration tone: calm high, the -15 dBm tone on, at the
 # small-signal best code with calm high. The tone is stepped over the small-signal notch,
@@ -83,12 +108,15 @@ sim::figure calm_shift_best_pct [expr {100.0 * abs($centre(1,$best) / $centre(0,
 # its Fourier component over the last whole periods in 20-30 ns of a 30 ns transient. The
 # notch finder's centre of that amplitude against f_c is the notch's move under the tone. A
 # least amplitude at either end of the steps makes 3 % a lower bound (tone_min_at_edge = 1).
+if {![have 1,$best_calm]} {
+    error "tune: no notch at the calm-high best code $best_calm for the tone runs"
+}
 set fc $centre(1,$best_calm)
 set dlist {-0.03 -0.02 -0.01 0 0.01 0.02 0.03}
 set body "[sim::frame {vemf emf 0 dc 0 sin(0 0.1125 2.44e9 0 0 0)} {calm 0 0}]
 [sim::code_sources $best_calm 1][sim::g_sources $g]
 * trapezoidal, reltol 1e-4, 5 ps steps, as in the transient decks (Design failures, B3)
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-4 klu
 .control
 set num_threads=1
 "
@@ -170,14 +198,25 @@ proc resonance {pl code} {
 
 set plots [sim::scan ztrap [trap_alone $g 0] "ac lin 1041 0.8e9 6.0e9"]
 set rmin 1e99
+set nores {}
 for {set k 0} {$k < 32} {incr k} {
-    lassign [resonance [lindex $plots $k] $k] fres($k) rnet($k) z0($k)
+    if {[catch {resonance [lindex $plots $k] $k} r]} {
+        puts $r
+        lappend nores $k
+        continue
+    }
+    lassign $r fres($k) rnet($k) z0($k)
     set rmin [expr {min($rmin, $rnet($k))}]
 }
-sim::figure rnet_best_ohm $rnet($best)
-sim::figure rnet_min_ohm $rmin
-sim::figure z0_ohm $z0($best)
-sim::figure fres_best_ghz [expr {$fres($best) / 1e9}]
+sim::figure codes_without_resonance [llength $nores]
+if {[info exists rnet($best)]} {
+    sim::figure rnet_best_ohm $rnet($best)
+    sim::figure z0_ohm $z0($best)
+    sim::figure fres_best_ghz [expr {$fres($best) / 1e9}]
+}
+if {[llength $nores] == 0} {
+    sim::figure rnet_min_ohm $rmin
+}
 foreach {dg name} {-1 lo 1 hi} {
     set gx [expr {$g + $dg}]
     if {$gx < 0 || $gx > 15} {
@@ -193,5 +232,9 @@ write [sim::raw zg$name.raw] v(out)
 .endc
 " [list zg$name.raw]
     sim::figure best_code_$name $bx
-    sim::figure rnet_best_${name}_ohm [lindex [resonance [raw::plot [sim::raw zg$name.raw]] $bx] 1]
+    if {[catch {resonance [raw::plot [sim::raw zg$name.raw]] $bx} r]} {
+        puts $r
+    } else {
+        sim::figure rnet_best_${name}_ohm [lindex $r 1]
+    }
 }
