@@ -48,13 +48,13 @@ Open items stand in the pending list (``signoff/pending``) with their figures.
      - medium
      - gm/ID 8-10, cascode at half width, a current-reuse pfet instead of a load carrying all the current, junction areas on every drain
      - rows gain, s11 and nf at every corner
-     - built; s11 and nf open (pending)
+     - built; s11 open (pending), nf met at every corner in Results
    * - DR-6
      - one offset-stored preamp stage cannot reach a gain of 30 at 1.71 V
      - high
      - two cascaded res_high_po-loaded pairs of gain 5-7, each with its offset stored
      - rows decision, decision_up over 20 seeds; stab_cmp
-     - built; decision rows in Results
+     - built; decision and decision_up open (pending): the notch below the band (Design failures T28, T30)
    * - DR-7
      - off bank switches leave floating drains whose capacitance depends on code history
      - medium
@@ -66,7 +66,7 @@ Open items stand in the pending list (``signoff/pending``) with their figures.
      - high
      - the notch transconductor source-degenerated, gm_eff about 3 mS
      - row nf at every corner
-     - built; noise at x 28 mS, nf open (pending)
+     - built; nf met at every corner in Results (the noise at x, 28 mS on the schematic, not measured again)
    * - DR-9
      - started from a tone-off operating point the step bench decides downward whatever the trap does
      - high
@@ -78,7 +78,7 @@ Open items stand in the pending list (``signoff/pending``) with their figures.
      - low
      - 25 minutes on 8 cores; the tone is the port's EMF; the LNA's bias from a replica at L = 0.15 um
      - the CI run's time; the benches' sources; cells/bias.sp
-     - built; the CI run's time in the closing record of Results
+     - not met: about 45 minutes on 8 cores (Design failures W4)
    * - DR-11
      - R_net of -10 ohm at Z_th = 98 ohm leaves 10.1 dB over the band
      - high
@@ -162,7 +162,7 @@ Open items stand in the pending list (``signoff/pending``) with their figures.
      - high
      - a stored-offset comparator tripping at the test voltage itself (>= 200 mV), 4 bits, the target half a step above the centring gm
      - rows trim_centre (every corner) and trim_centre_seeds (20 seeds)
-     - built: k = 1, v about 250 mV, the replica at v/4 (a departure, Design failures BI2); trim rows in Results
+     - built: k = 1, v about 250 mV, the replica at v/4 (a departure, Design failures BI2); trim rows open (pending)
    * - DR-25
      - a start during the trim is lost, or the trim counts in search_time
      - medium
@@ -198,7 +198,7 @@ Open items stand in the pending list (``signoff/pending``) with their figures.
      - high
      - noise at x, the feed included, under about 5 mS
      - row nf at every corner
-     - open: nf (pending)
+     - open: the noise at x not measured again (28 mS on the schematic, Design failures T18); the row nf met at every corner in Results
    * - case 5
      - 25 ns covers a 6 dB step, not the search's larger jumps
      - medium
@@ -210,4 +210,4 @@ Open items stand in the pending list (``signoff/pending``) with their figures.
      - high
      - the mirror case in the logic's own order must answer 0
      - row decision_up (20 seeds)
-     - built; decision_up in Results
+     - built; decision_up open (pending)

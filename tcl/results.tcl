@@ -97,7 +97,7 @@ puts -nonewline $fh $readme
 close $fh
 
 # doc/results.md: every corner and sample
-set d "<!-- results:begin -->\n_${stamp}_\n\nEach row of the specification and of the project, at every corner (and\nmismatch sample at tt) where it was run. The view column is signoff's: the netlist that\nmade the figure (the schematic, or the drawn trap's extraction with the other blocks'\nschematics).\n\n| row | limit | where | value | unit | view |\n|---|---|---|---|---|---|\n"
+set d "<!-- results:begin -->\n_${stamp}_\n\nEach row of the specification and of the project, at every corner (and\nmismatch sample at tt) where it was run. The view column is signoff's: it reads 'schematic' for a\nwhole-circuit figure while any block of its bench is a schematic, as lna, det, cmp and bias\nare; the trap in those benches is its drawn layout's C-only extraction (the trap cell of\nsignoff/pintrap.toml), and 'configured' marks the logic's own bench.\n\n| row | limit | where | value | unit | view |\n|---|---|---|---|---|---|\n"
 foreach row $rows {
     foreach v $vals($row) {
         lassign $v where value unit netlist

@@ -17,10 +17,14 @@ gyrator on). Then ready rises and the search for the bank code may start.
 This is the trimmed, drawn pintrap: every block at transistor level, the trap drawn in Magic
 (DRC and LVS in signoff) and simulated from its C-only extraction with its wiring resistance at
 its port, the gm trim and the search co-simulated with the transistors (the SystemVerilog logic
-through ngspice's d_cosim and Icarus). Several rows are still open at some corners; every open
-item stands in `signoff/pending` with its best figure and reason, and the figures of every
-corner are in [Results](doc/results.md). The real-number model, the logic's flow and the
-datasheet are not built yet.
+through ngspice's d_cosim and Icarus). It does not yet do its main job: on the extracted trap
+the notch stops below about 2.3 GHz at the typical and slow corners and half the bank's codes
+have none, because the drawn wiring on the gyrator's internal nodes drives the trap's loss
+negative (Design failures, T28 and T30), so rejection and the rows that rest on the notch are
+open. Every open item stands in `signoff/pending` with its best figure and reason, and the
+figures of every corner are in [Results](doc/results.md). The real-number model, the logic's
+flow and the datasheet are not built yet, and a CI run takes about 45 minutes on 8 cores
+against the plan's 25 (Design failures, W4).
 
 ```
  bench: signal + (tone_en ? 2.44 GHz -15 dBm : 0), both as the EMF of the 50 ohm rf_port
@@ -43,7 +47,8 @@ datasheet are not built yet.
 ## Results at the typical corner
 
 The rows of the specification and the project's own rows, at tt (1.80 V, 27 C); the view
-column names the netlist that made each figure. Every corner and mismatch sample is in [Results](doc/results.md); what is not met is in
+column is signoff's, which reads 'schematic' while any block of a bench is one (lna, det, cmp
+and bias are; the trap is simulated from its extraction). Every corner and mismatch sample is in [Results](doc/results.md); what is not met is in
 `signoff/pending`.
 
 <!-- results:begin -->
@@ -128,7 +133,8 @@ locked limits `signoff/pintrap.limits.toml` and simulates the trap from its extr
                 decks, det.sp and bank.sp (decks), fixtures/ (locked)
     tcl/        raw.tcl (ngspice raw reader), notch.tcl (notch finder), sim.tcl (deck runner),
                 results.tcl (writes the results tables from a run)
-    layout/     trap.tcl (Magic), its plot script
+    layout/     trap.tcl (Magic), merge.py (the extraction's parallel fingers merged for simulation),
+                netcap.py (wiring capacitance by net), plot.py (the layout's PNG)
     tests/      tcltest suite (all.tcl), faults/ (deliberate test bugs that signoff plants)
     signoff/    pintrap.toml, pintrap.limits.toml (locked), trap.toml, pending
     crossings/  the crossed-corner configuration (make crossings)

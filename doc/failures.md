@@ -263,6 +263,64 @@ has 31 x 1.675 slices and tunes far above the band's 2.44 GHz, and its negative 
 frequencies shows at the input as S11 above 0 dB. Open, with the trim's target (bias block) and
 with the question of which trap the rows judge (T24): the schematic carries no wiring.
 
+**T28. On the extracted trap the notch vanishes above about 2.3 GHz, and R_net at the best code is
+-114 ohm at tt** (`signoff run signoff/pintrap.toml` on the trap extracted from layout/trap.tcl and
+merged by finger, ee2540d's benches in a scratch copy, 11:06 UTC; trim and tune benches). The
+AC rule's scan at code 16 gives 1.49-2.23 GHz over g = 0-10 at tt and no notch for g = 11-15;
+ss_hot reaches 1.94 GHz (g = 12), ss_cold 2.27 GHz (g = 10), and only ff_cold spans 1.92-2.92
+GHz over all 16 g. At tt and g = 10 codes 0-15 make no notch in 0.8-6.0 GHz (the least gain lies
+at 6 GHz; 8.9 dB at 2.44 GHz), codes 16-31 tune only 2.23-2.09 GHz, and R_net at the best code
+(4) is -114 ohm; over the corners R_net at the best code runs from -114 to -4.5 ohm. The
+extraction puts 101.1 fF of wiring on x and 157.7 fF on y (layout/netcap.py), against the 60
+and 80 fF that the slices were sized for (T24). At the bank's low-capacitance codes the gain at out has no minimum
+inside the sweep at all. Cause (T30): the wiring on the gyrator's internal nodes, which drives
+R_net negative, the more so the higher the centre; that on x and y costs only a few ohms. Open
+with T30; the rows trim_centre, best_code, notch_every_code, decision and those of the pending
+list stand on it.
+
+**T29. The lead MIM scaled on the extracted netlist leaves R_net far below its window** (tune
+bench at tt, the six s3-s3w MIMs of trap_merged.spice scaled in scratch copies of ee2540d's
+parent, 12:05 UTC). Area x 2: the AC rule took g = 4 (f16 1.91 GHz), 14 codes without a notch,
+R_net at the best code (31) -10.2 ohm, the least R_net -104 ohm. Area x 0.5: g = 12 (f16 2.30
+GHz), 11 codes without a notch, R_net at the best code (10) -64.8 ohm, the least -134 ohm. The
+drawn lead gave -114 ohm at code 4 (T28). Cause: the larger lead lowers the centre, so the AC
+rule moves to a smaller g and the best code to the bank's end, and neither size gives a notch at
+every code. Not adopted; with T16's three attempts on the schematic this closes the lead as a
+fix for the drawn trap.
+
+**T30. What in the drawn wiring drives R_net negative: the gyrator's own nodes, not x and y**
+(the tune bench's trap-alone impedance deck with the bias block, copied from `signoff sim
+signoff/pintrap.toml tune --corner tt --samples 0` on ee2540d, at tt on the nominal die, with
+trap_merged.spice's wiring capacitors removed or kept by net; the copy reproduces the bench:
+g = 10, code 4 at 2.991 GHz, -114.4 ohm). R_net at the code whose resonance lies nearest 2.44 GHz:
+
+| wiring kept | g = 6: code, R_net ohm | g = 10: code, R_net ohm | codes with no resonance (g = 10) |
+|---|---|---|---|
+| all, as extracted | 4, -67.2 | 16, -60.1 | 2 |
+| none | 25, +5.8 | 31, -9.2 | 2 |
+| x's and y's only (101 and 158 fF) | 12, +6.1 | 23, +4.6 | 0 |
+| all but x's and y's | 17, -57.3 | not run | not run |
+| all but x's | 11, -57.7 | 27, -50.1 | 4 |
+| all but y's | 9, -65.9 | 24, -57.3 | 7 |
+| all, x's and y's couplings moved to vss | 3, -74.4 | 15, -66.3 | 2 |
+| all, scaled by 0.5 | 14, -27.7 | 27, -25.7 | 2 |
+| all, scaled by 0.25 | 19, -11.1 | not run | not run |
+| schematic, 60 / 80 fF lumped on x / y | 16, +7.7 | 29, +6.6 | 0 |
+| schematic, 100 / 160 fF lumped on x / y | 9, +2.1 | 21, +3.2 | 0 |
+
+Leaving out one group of the gyrator's internal nodes at a time (g = 6, against -67.2 ohm): d3,
+the notch device's drain under its cascode (90 fF), -35.2 ohm; ts, the pair's tails (204 fF),
+-50.3; s3, the degenerated source (329 fF, 106 fF of it s3 to s3w across the lead MIM), -51.8;
+g3 (76 fF), -52.9; the bias nodes (583 fF), -60.5; rx, s3w, ry and sg 2-6 ohm each. Cause: the
+wiring on x and y costs a few ohms and its couplings none; the loss of the notch comes from
+capacitance on the loop's internal nodes, each a pole or an extra lead in the gyrator's loop (d3
+most), which cells/trap.sp never carried. The lead MIM scaled on the same deck (every group, g =
+6): x 2, -97.7 ohm (g = 10: -90.7, 9 codes with no resonance); x 0.5, f16 1.92 GHz and -60.2
+ohm at code 0; x 0.25, no code reaches 2.44 GHz. Open: the internal nodes would have to carry at
+most 10-20 % of their drawn wiring (a few fF each), or the loop resized with the extraction's
+internal-node capacitance in the schematic; both are a new drawing of the gyrator groups. Not
+run: the other corners, mismatch, the whole circuit's notch for these variants.
+
 ## LNA and bias
 
 **L1. Model bins broken at W = 6 um.** An nfet of 3 um x 2 fingers carried a tenth of the expected
@@ -496,6 +554,17 @@ changed: C_int is centred for the drawn trap. Open for the lead: the row needs t
 bench's AC scan (the extracted trap, or the helper's estimate), or a schematic target. Also open:
 the trap's pair fingers are now 1.675 um and the replica's 1 um (half of the first pass's slice);
 a replica at the new finger width takes 1.675 times the current and C_int.
+
+**BI18. C_int 10 % larger for the drawn trap's wiring (49 to 51.4 um a side) moves ss_cold's g
+from 8 to 15** (trim bench, extracted and merged trap, ee2540d's parent in scratch copies, 11:00
+UTC). Before, at 49 um: tt g = 6 (AC 10), -17.0 %; ss_hot 15 (AC 12), no notch at code 16;
+ss_cold 8 (AC 10), -9.3 %; ff_cold 0 (AC 4), -21.2 %. At 51.4 um: tt 9, -10.2 %; ss_hot 15, no
+notch; ss_cold 15, no notch; ff_cold 2, -11.3 %. A 10 % larger target taking ss_cold from 24 to
+31 slices means the replica's gm rises by barely 10 % over those 7 slices there; the replica was
+not simulated alone to confirm it. With KLU in place of Sparse 1.3 the trim at tt chose 8 in
+place of 6 at 49 um (-10.2 %): its first decision lies within the solvers' round-off. Reverted
+to 49 um. Open with T28: no C_int centres the trim where the trap's centre at code 16 stops at
+1.94-2.27 GHz at the slow corners.
 
 ## Detector
 
@@ -849,3 +918,25 @@ R_net above -Z_th/2 at every code (T17).
 **W3. The start bench compared the supply current with an operating point whose latches sat at
 their metastable midpoints** (123 uA more at .op than after the ramp, tt). Fix: the bench
 compares each mirror gate within 1 mV and x, y, out and det within 1 %, not the supply current.
+
+**W4. The whole CI run takes about 45 minutes on 8 cores, against the 25 of the plan (DR-10).** The
+clean-clone CI of 3a7c2c8 took 84 minutes (exit 2): the cal bench ran past its 40 minutes at every
+corner. Cuts made: the extracted trap's parallel fingers merged into one instance each with m and
+mult (layout/merge.py; 878 instances to 235, 765 MOS to 122; the trim bench's f16 at tt 2.0264 GHz
+both ways, its run 65 to 39 s); KLU in every transient deck (34.6 against 42.1 s on 20 ns of the
+cal deck with Sparse 1.3; KLU refuses .noise, so it stays out of the shared options; at tt the
+trim's first decision, which lies within the solvers' round-off, went the other way and g came out
+8 in place of 6, BI18); the cal bench's start at 310 ns, just after ready (303.6 ns at every
+corner), and its end at 720 ns, the start plus the row's 400 ns and 10 ns. A `stop when` on done
+was tried in the cal deck and taken out: ngspice printed "doAnalyses: Too many iterations without
+convergence" at the stop at tt, ss_cold and ff_cold. In `signoff run signoff/pintrap.toml` on a
+scratch clone with this commit's benches (15:03-15:47 UTC, 44 minutes, the spec check 2356 s) the
+benches took: cal 874-908 s at tt and the slow corners and 1693 s at ff_cold; step 214-289 s in
+each of its 24 runs (20 seeds and 4 corners), 96 CPU-minutes; det 556-648 s; tune 502-659 s; trim
+38-63 s in each of 24; stab 122-185 s; blocker 169-203 s; ring 67-105 s; start 34-58 s; power 60 s;
+298 CPU-minutes in all. Cause: the spec check is about 300 CPU-minutes, mostly transistor-level
+transients of the whole circuit (a 190 ns step transient at 5 ps steps for each of 20 seeds and 4
+corners, a 720 ns transient of the trim and the search co-simulated with the logic at each corner),
+so 8 cores take at least 38 minutes, and the cal bench at ff_cold alone 28. Unmet: a shorter run
+needs fewer devices in the whole-circuit decks or shorter transients, which only a smaller circuit
+gives; no bench's steps or tolerances were eased for it.
