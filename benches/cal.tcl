@@ -28,16 +28,7 @@ set vdd [sim::get vdd]
 # ---- 1. the trim and the search, logic in the loop
 set tstart 310e-9     ;# start rises after ready (303.6 ns: 53 cycles after reset, at every corner)
 set tlimit 720e-9     ;# start + 400 ns, the row's limit, and 10 ns: a later done fails the row
-set half [expr {$vdd / 2.0}]
-set body [sim::frame "bemf emf 0 v = v(tone_en) / $vdd * 0.1125 * sin(2 * pi * 2.44e9 * time)"]
-append body "
-vclk clk 0 pulse(0 $vdd 2.5n 50p 50p 2.45n 5n)
-vrst rst_n 0 pwl(0 0 40n 0 40.05n $vdd)
-vstart start 0 pwl(0 0 $tstart 0 [expr {$tstart + 50e-12}] $vdd)
-[sim::logic_lines]
-* trapezoidal, reltol 1e-4, 5 ps steps, as in the transient decks (Design failures, B3); KLU,
-* which ngspice offers for transients but not for .noise (Design failures, W4)
-.option method=trap reltol=1e-4 klu
+set body "[sim::cal_circuit $tstart]
 .control
 set num_threads=1
 save v(done) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(g0) v(g1) v(g2) v(g3) v(xdut.det) v(cmp) v(store) v(strobe) v(trim_int) v(trim_cmp)

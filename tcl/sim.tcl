@@ -17,6 +17,9 @@
 #                                 nearest 2.44 GHz (the ideal trim); returns {g centres}
 #   sim::best_code G           -> the code of least gain at 2.44 GHz, normal operation
 #   sim::deep_code G           -> the code of the deepest notch over 1.5-3.5 GHz (highest Q)
+#   sim::cal_circuit TSTART    -> the whole circuit with the calibration logic in the loop, as the
+#                                 cal bench runs it, start rising at TSTART
+#   sim::g_by_trim             -> the g that the whole circuit's own trim reaches from reset
 #
 # Every failure is an error that names the deck and its log, so the bench exits non-zero.
 
@@ -417,4 +420,40 @@ proc sim::bus_value {p name n} {
         }
     }
     return $v
+}
+
+# The whole circuit with rtl/pintrap_cal.sv in the loop, as the cal bench runs it: reset falls
+# away at 40 ns (the bias block starts cleared, as at power-on), the 200 MHz clock runs, start
+# rises at TSTART, and the 2.44 GHz tone (-15 dBm available, EMF 112.5 mV peak) is the EMF of the
+# port, gated by the logic's tone_en. Trapezoidal, reltol 1e-4, at most 5 ps steps (Design
+# failures, B3), KLU. Returns the deck's lines up to its .control.
+proc sim::cal_circuit {tstart} {
+    set vdd [get vdd]
+    return "[frame "bemf emf 0 v = v(tone_en) / $vdd * 0.1125 * sin(2 * pi * 2.44e9 * time)"]
+vclk clk 0 pulse(0 $vdd 2.5n 50p 50p 2.45n 5n)
+vrst rst_n 0 pwl(0 0 40n 0 40.05n $vdd)
+vstart start 0 pwl(0 0 $tstart 0 [expr {$tstart + 50e-12}] $vdd)
+[logic_lines]
+.option method=trap reltol=1e-4 klu
+"
+}
+
+# The g that the whole circuit's trim reaches: sim::cal_circuit with start held low, run until
+# ready has risen (53 cycles after reset, 303.6 ns at every corner); g is read at 306 ns.
+proc sim::g_by_trim {} {
+    set body "[cal_circuit 1]
+.control
+set num_threads=1
+save v(ready) v(g0) v(g1) v(g2) v(g3)
+tran 5p 306n 0 5p
+set filetype=binary
+write [raw trim.raw] v(ready) v(g0) v(g1) v(g2) v(g3)
+.endc
+"
+    run trim $body {trim.raw}
+    set p [::raw::plot [raw trim.raw] "Transient*"]
+    if {[rise_time $p v(ready)] eq ""} {
+        error "sim: the whole circuit's trim did not raise ready within 306 ns"
+    }
+    return [bus_value $p g 4]
 }

@@ -321,6 +321,22 @@ most 10-20 % of their drawn wiring (a few fF each), or the loop resized with the
 internal-node capacitance in the schematic; both are a new drawing of the gyrator groups. Not
 run: the other corners, mismatch, the whole circuit's notch for these variants.
 
+**T31. The front end oscillates at the bank's codes without a notch, and the ring bench never
+stepped them** (ring bench, `signoff sim signoff/pintrap.toml ring --corner tt` and `--corner
+ss_hot --samples 0` on the extracted trap, 2026-12-25). The ring bench stepped only the code of
+the deepest notch at g by the AC rule and read raw out over 24 ns: 0.07 at tt, a pass. Stepped
+at the codes without a notch, at the g that the whole circuit's own trim reaches and at g by the
+AC rule, out less its 1 ns mean: tt (trim g 12, AC g 10; 22 and 16 codes without a notch) codes
+0 and 1 hold a limit cycle of 123-151 mV pp, ratio 1.006-1.023; ss_hot (trim g 15, AC g 12; 24
+and 13 codes without a notch) 120-196 mV pp, ratio 1.006-1.116. The codes with a notch decay
+(least damped 0.009 at tt). In place at ss_hot, g 15, code 16, calm high, det does not settle
+within 1 % in the 60 ns after the calibration tone falls 6 dB at the input, and takes 36.5 ns
+after it rises (23.3 ns at tt, g 12). Cause: R_net at the bank's low-capacitance codes lies below
+-Z_th (T28, T30), so the trap with the LNA's output is a resonator with negative loss, and the
+deepest notch marks the best-damped code, not the least. Fix of the bench: every code without a
+notch and the least-damped code with one are stepped at both g, and det is stepped in place (row
+det_settle_place). The circuit: open.
+
 ## LNA and bias
 
 **L1. Model bins broken at W = 6 um.** An nfet of 3 um x 2 fingers carried a tenth of the expected
