@@ -3,11 +3,12 @@ Design review
 =============
 
 The findings of the design reviews of the plan (DR-1 to DR-10 on the plan, DR-11 to DR-26 on the
-trap's range after the first cut) and the six cases of the second review, each with its failing
-case, its severity, the fix or the reason for none, the test or run that covers it, and its status
-after the run named in Results. Severity: *high* breaks a binding row of the specification;
-*medium* breaks a project row or a budget that a binding row rests on; *low* costs margin or time.
-Open items stand in the pending list (``signoff/pending``) with their figures.
+trap's range after the first cut) and the six cases of the second review, and DR-27 on the ringing
+bench, each with its failing case, its severity, the fix or the reason for none, the test or run
+that covers it, and its status after the run named in Results. Severity: *high* breaks a binding
+row of the specification; *medium* breaks a project row or a budget that a binding row rests on;
+*low* costs margin or time. Open items stand in the pending list (``signoff/pending``) with their
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -211,3 +212,9 @@ Open items stand in the pending list (``signoff/pending``) with their figures.
      - the mirror case in the logic's own order must answer 0
      - row decision_up (20 seeds)
      - built; decision_up open (pending)
+   * - DR-27
+     - the ringing bench stepped only the deepest notch, so codes with R_net below -Z_th oscillated unseen
+     - high
+     - every code without a notch and the least-damped one stepped, at the trim's g
+     - rows ringing, det_settle_place
+     - built; both open (pending)

@@ -14,17 +14,20 @@ integrator for a fixed number of clock cycles, a comparator with its offset stor
 gm N T_clk / C_int passed 1, and a 4-step binary search sets the trim code g (16 + g slices of the
 gyrator on). Then ready rises and the search for the bank code may start.
 
-This is the trimmed, drawn pintrap: every block at transistor level, the trap drawn in Magic
-(DRC and LVS in signoff) and simulated from its C-only extraction with its wiring resistance at
-its port, the gm trim and the search co-simulated with the transistors (the SystemVerilog logic
-through ngspice's d_cosim and Icarus). It does not yet do its main job: on the extracted trap
-the notch stops below about 2.3 GHz at the typical and slow corners and half the bank's codes
-have none, because the drawn wiring on the gyrator's internal nodes drives the trap's loss
-negative (Design failures, T28 and T30), so rejection and the rows that rest on the notch are
-open. Every open item stands in `signoff/pending` with its best figure and reason, and the
-figures of every corner are in [Results](doc/results.md). The real-number model, the logic's
-flow and the datasheet are not built yet, and a CI run takes 43 minutes on 8 cores (the
-clean-clone run named in the results below) against the plan's 25 (Design failures, W4).
+This is the trimmed, drawn pintrap: every block at transistor level, the trap drawn in Magic (DRC
+and LVS in signoff) and simulated from its C-only extraction with its wiring resistance at its
+port, the gm trim and the search co-simulated with the transistors (the SystemVerilog logic through
+ngspice's d_cosim and Icarus). It does not yet do its main job: on the extracted trap the notch
+stops below about 2.3 GHz at the typical and slow corners and half the bank's codes have none,
+because the drawn wiring on the gyrator's internal nodes drives the trap's loss negative (Design
+failures, T28 and T30), so rejection and the rows that rest on the notch are open. At those codes
+the front end is an oscillator: after an input step out holds a limit cycle of 120-200 mV pp (ring
+bench, Design failures T31); a mend of the trap that stops it at tt and ss_hot (T32, drawn in Y29)
+loses the blocker row at both and is not adopted. Every open item stands in `signoff/pending` with
+its best figure and reason, and the figures of every corner are in [Results](doc/results.md). The
+real-number model, the logic's flow and the datasheet are not built yet, and a CI run takes 43
+minutes on 8 cores (the clean-clone run named in the results below) against the plan's 25 (Design
+failures, W4).
 
 ```
  bench: signal + (tone_en ? 2.44 GHz -15 dBm : 0), both as the EMF of the 50 ohm rf_port

@@ -335,7 +335,111 @@ after it rises (23.3 ns at tt, g 12). Cause: R_net at the bank's low-capacitance
 -Z_th (T28, T30), so the trap with the LNA's output is a resonator with negative loss, and the
 deepest notch marks the best-damped code, not the least. Fix of the bench: every code without a
 notch and the least-damped code with one are stepped at both g, and det is stepped in place (row
-det_settle_place). The circuit: open.
+det_settle_place). The circuit: the mend of T32, drawn in Y28 and Y29, was not adopted (Y29).
+
+**T32. A mend of the trap's oscillation at its low-capacitance codes, not adopted (Y29): a shorter
+tail, half the bypass and a lead from x into the cascode's source in g8 and g4, sized on the
+condition that the drawing cuts the gyrator's internal nodes' wiring to about 20 %** (scratch decks: the tune bench's
+trap-alone impedance deck, run on cells/trap.sp's devices with every wiring capacitor of
+build/extracted/trap_merged.spice laid on the same nets, the internal nodes' (d3, ts, s3, g3, db,
+tg of every group) scaled by 0.2 and s3's coupling to s3w left out; the same overlay at 1
+reproduces the extracted trap within 5 ohm: -62.7 against -67.2 ohm at tt, g = 6, code 4).
+Whole circuit with the trap drawn as extracted: tt, g = 15, code 4 holds a 178 mV pp limit cycle
+after a 20 mV EMF step, as the issue says. Cause: R_net falls with frequency by 50-90 ohm per GHz
+(ov02, the old cell with the internal wiring at 0.2: +12.6 ohm at 2.23 GHz and -70.6 at 3.41 GHz,
+tt, g = 10), so the codes and g that tune highest reach -105 ohm (ss_hot, g = 15, code 0) and
+-111 (tt, g = 15, code 3; codes 0-2 have no resonance), against -(Re Z_th + 3 ohm of rtrap):
+the LNA's Re Z_th, from an AC current into out with the trap left out, is 77-84 ohm over 2-4 GHz
+at tt, 82-90 at ss_cold, 95-102 at ss_hot and 60-65 at ff_cold. Three terms make the fall: the
+bypass of the notch device's degeneration (zero 1.3 GHz, pole 2.1 GHz at g16: above the pole its
+lead falls as 1/w and its share of R_net as 1/w^2), the loss at x (mostly the x source's
+output conductance, about 0.5 mS by estimate; R = g_x / (w C_s)^2) and the bank switches' resistance (about 10 ohm
+at code 31, probe with the switches doubled); a cut of the bypass to a tenth still left -40 ohm
+per GHz. Fix, with the power unchanged (10.92 mW at tt, g = 15, against 10.94):
+(1) the tails at l = 0.5 (w 145.6 um at g16, set so that the tail carries 2.155 mA against 2.163
+at l = 1): half the drain and overlap capacitance on ts, +13 ohm at every code and +1 % in
+centre; (2) the bypass MIMs at half area (zero and pole about 2.6 and 4.3 GHz): -50 ohm per GHz at tt,
+g = 15, against -58 with the tails alone, for 7 % of centre; (3) a MIM from x to the pair cascode's source db, 9.2 fF in
+g8 and 16 fF in g4, none in g16, g2, g1: x's current jwC v_x enters y through the cascode and adds
+to gm1 as a lead that grows with w; db's low impedance keeps y from driving x back. It sits only
+in the groups that are on at high g, where code 0 reaches 3.6-4.6 GHz: the lead grows with g
+against an R_net that falls with frequency, and the best code at the trim's g keeps its R_net.
+Trap alone, internal wiring at 0.2 (the best code: resonance nearest 2.44 GHz):
+
+| corner, g | best code: R_net ohm, Z0 ohm | least R_net ohm (code) | f0 / f16 / f31 GHz | trap mW |
+|---|---|---|---|---|
+| tt, 0 | 0: +50.3, 518 | +50.3 (0) | 1.907 / 1.471 / 1.275 | 5.82 |
+| tt, 11 | 17: +13.7, 410 (16: +12.1) | -30.0 (0) | 3.192 / 2.456 / 2.132 | 9.56 |
+| tt, 15 | 31: +19.4, 406 | -43.3 (0) | 3.656 / 2.807 / 2.438 | 10.92 |
+| ss_hot, 0 | 0: +101, 542 | +101 (0); 30, 31 no resonance | 1.527 / 1.155 / -- | 5.36 |
+| ss_hot, 15 | 8: +6.1, 350 | -28.8 (0) | 2.875 / 2.184 / 1.887 | 10.07 |
+| ss_cold, 0 | 0: +47.5, 418 | +47.5 (0) | 1.927 / 1.432 / 1.219 | 5.02 |
+| ss_cold, 11 | 16: +23.0, 337 | -27.0 (0) | 3.289 / 2.435 / 2.079 | 8.25 |
+| ss_cold, 15 | 28: +29.8, 342 | -41.1 (0) | 3.792 / 2.790 / 2.385 | 9.42 |
+| ff_cold, 0 | 0: +37.9, 491 | +37.9 (0) | 2.377 / 1.881 / 1.649 | 6.16 |
+| ff_cold, 5 | 16: +41.0, 476 | +8.3 (0) | 3.086 / 2.450 / 2.151 | 7.96 |
+| ff_cold, 15 | 31: +13.4, 377 | -35.6 (0) | 4.529 / 3.572 / 3.139 | 11.55 |
+
+Whole circuit (cells/pintrap.sp with the fixtures, this trap, 20 mV EMF step with a 50 ps edge
+at 1 ns, 41 ns, trap, reltol 1e-4, KLU, 5 ps steps; the ringing is v(out) less its 1 ns running
+mean, so the LNA's slow settling of out's DC after the step does not count): every run
+decays, by 200 times or more in 20 ns (the 2 ns windows' pp at 23-25 ns over that at 3-5 ns at
+most 0.005, down to the integration's floor of 1-2 uV): tt, g = 15, codes 0, 4, 31; tt, g = 10
+and 11, code 0; ss_hot, g = 15, codes 0 and 16, g = 0, code 31; ss_cold, g = 15, codes 0 and 1,
+g = 12, codes 0 and 16; ff_cold, g = 15 and 4, code 0. The old cell, internal wiring at 0.2, at
+tt, g = 15, code 3 holds a 166 mV pp limit cycle in the same deck. At the tails' new length the
+tail keeps 0.106 V above its saturation voltage at ss_hot, g = 15 (0.063 V at l = 1).
+Open: (a) the centre at ss_hot: g = 15 puts code 16 at 2.184 GHz (the old cell, internal wiring
+at 0.2: 2.351), the notch at 2.44 GHz there is code 8; (b) R_net at the best code is +12 to +14
+ohm at tt, +23 to +30 at ss_cold and +41 at ff_cold (whole circuit at tt, g = 11: the notch of code 16 at 2.46 GHz, gain
+at 2.44 GHz +0.9 dB against +14.2 at code 0, about 13 dB of rejection); (c)
+with the internal wiring as drawn now the trap still oscillates (trap alone, overlay at 1: R_net at the best
+code -37.6 ohm and -77.3 at code 0, tt, g = 11; -121 at code 0, tt, g = 15; -78.5 at code 0,
+ss_hot, g = 15; whole circuit at tt, g = 15, code 0: a 138 mV pp limit cycle): the fix needs the new drawing of the groups.
+
+**T33. A C_ff from x to y adds little lead** (the scratch deck of T32, tt, g = 10, the old cell
+with a 50 fF MIM from x to y): +2 to +6 ohm at the same frequencies and the centre 8 % lower
+(f16 2.367 against 2.577 GHz). Cause: y swings about 1.4 times x and 90 degrees behind it, so its
+current back into x through C_ff is in phase with v_x and negative (about -1 mS at x): it
+cancels most of the forward lead. Fix: the lead capacitor lands on db (T32), where no swing
+drives it back.
+
+**T34. The bypass cut alone costs centre, and more degeneration costs more** (the scratch deck of
+T32, tt, g = 10, the old cell). A quarter of the area: R_net -25.8 ohm at the best code, -50.1 at
+code 0 (2.97 GHz), f16 2.285 GHz against 2.577; with the degeneration doubled too: +17.6 and -8.2
+ohm but f16 2.190 and still -64 ohm per GHz; a tenth (tail at l = 0.5): -40 ohm per GHz and
+f16 2.272 at g = 10, R_net -43 ohm at 2.45 GHz. Cause: the bypass carries gm2 at RF: each halving
+of its area takes about 7 % of the centre while R_net at the top codes rises by about 40 ohm.
+Kept at half area (T32).
+
+**T35. Shorting the degeneration does not raise the centre** (the scratch deck of T32, tt, g = 10,
+tails at l = 0.5, a lead of 60 fF from x to db in g16 and its share in the other groups, the
+degeneration resistors at 1 % of their length and the bypass removed): f16 2.326 GHz against
+2.426 with the resistors and the bypass, R_net at code 16 -42.5 ohm against +42.7. Cause: the
+bypass already gives about 0.85 gm at 2.44 GHz, the resistors' ends and the switch under the
+notch device keep about 35 ohm of degeneration at g16, and what goes is the bypass's lead
+(about 13 degrees). Not adopted.
+
+**T36. Pair, cascodes and notch devices at half width lose a third of the centre** (the scratch
+deck of T32, tt, g = 10): f16 1.739 GHz against 2.577. Cause: the reference stacks (vref, vcas,
+vcn) copy the old current densities, so the halved devices leave their operating points. A
+higher current density needs the copies resized with them; not pursued.
+
+**T37. The same lead in every group lifts R_net at the trim's g as much as at high g** (the scratch
+deck of T32, the cell of T32 with 16, 9.2 and 9.2 fF from x to db in g16, g8 and g4): at the best
+code +18.1 ohm at tt (g = 11), +29.3 at ss_cold (g = 11), +45.1 at ff_cold (g = 5), least R_net
+-40 ohm (tt, g = 15); whole circuit at tt, g = 11: the notch at code 16 is only 12 dB deep. Without
+any lead (the cell of T32 less the x-db MIMs): +11.0 ohm at tt, g = 9, but -53.4 ohm at ss_cold,
+g = 15, code 0 (3.94 GHz), and there the whole circuit's ringing after the step grows from 17 to
+57 mV pp between 5 and 15 ns (at 4.1-4.2 GHz) before the LNA's drift of out's DC (0.645 to 0.718
+V) damps it: R_net + Re Z_th > 0 is not margin enough, Re Z_th being 90 ohm there. Fix: the lead only in g8 and g4 (T32): ss_cold, g = 15 at -41.1 ohm, and tt at
+g = 11 at +12 to +14.
+
+**T38. Smaller steps that were not kept** (the scratch deck of T32, tt). The tails at l = 0.35
+(w for the same current): R_net within 2.5 ohm of l = 0.5 at g = 9 and 15. R_f at half and at
+1.4 times its length: +3 and -1.5 ohm at every code; R_f is a weak knob at these sizes. The bank
+switches at twice their width: R_net at code 31 11 ohm lower, -43 instead of -52 ohm per GHz at
+g = 15, but f(0)/f(31) 1.45 instead of 1.49.
 
 ## LNA and bias
 
@@ -892,6 +996,55 @@ sixteenth of bit 4's per-unit difference, and the last bit-0 step is the smalles
 switches' slots in the order 4 3 0 2 1, bit 0's under its unit's channel line, the small
 switches set in so their drivers stay in their slot: k0 11.9 fF, the least step 0.563 % at
 ff_cold (`signoff sim signoff/trap.toml bank --corner ff_cold`).
+
+**Y28. The gyrator's loop nodes drawn short: d3 to 38 % of its wiring, no further with the kit's
+generators; with Y29, not adopted** (layout/trap.tcl redrawn for T30 on a side branch, commit
+741f20a; `signoff run signoff/trap.toml`: DRC, LVS, pex and
+the faults pass; layout/netcap.py on the extraction, the five groups summed, before and after):
+d3 90.6 to 34.8 fF, ts 204 to 123, tg 190 to 95, db 146 to 107, s3 less its coupling to s3w 115
+to 75, g3 76.3 to 85.2 (it now crosses the lead MIMs' row); x 101.1 to 82.0, y 157.7 to 138.0;
+rseries 2.99 to 2.95 ohm. What is left sits in the devices' own source and drain metal and
+gates: d3 lower needs the notch device and its cascode on one diffusion with no contact on d3,
+which the generator cannot draw (the notch device has twice the cascode's fingers). The s3-s3w
+coupling (99 fF in g16) is the lead MIM's plate edges, about 5 % of the lead, and no routing
+removes it. Failures on the way: with gates contacted on one side only the generator's cell box
+starts 0.31 um (nfet) or 0.15 um (pfet) higher, so the gate straps missed the contacts (482
+met1.2 errors; the box offset by those amounts); strap levels 0.3 um either side of mid-finger
+fell on a half grid for 1.675 um fingers (228 via.1a errors; snapped to the grid); a variant with
+the notch device in row 2 joined d3 to vss through a tap's riser (LVS 97 nets against 98) and was
+dropped, as was one with R_f in row 2, which lowered g3 by 25 fF but raised y by 26 fF. On the
+trap alone (the tune bench's impedance deck, tt) R_net at the code nearest 2.44 GHz moved from
+-67.2 to -37.8 ohm at g 6 and from -60.1 to -33.8 ohm at g 10; codes 0-1 still oscillate in place
+at ss_hot (ring bench, g 15: ratio 1.022, 14 codes without a notch; det in place 25.2 ns against
+60 or more before).
+
+**Y29. The trap of T32 drawn, and not adopted: it stops the oscillation at tt and ss_hot but
+loses rows that held** (layout/trap.tcl on a side branch, commit c3f4cc9, `signoff run signoff/trap.toml`: DRC, LVS, pex and the faults pass). Each xcl
+sits on row 0 over Mb's two halves, its top edge with the 1.34 um MIM-to-metal3 clearance on the
+row's edge line so x's strap does not move; its x plate reaches x's strap by one metal4 riser,
+its db plate Mb's drain strap by a via2 beside the MIM (about 1 fF less on db than a riser).
+Wiring after (five groups summed): ts 112 fF, tg 61, s3 164 (with its coupling to s3w), g3 76,
+db 104, d3 35, x 83.5, y 137.2; rseries 2.92 ohm; the cell 336.9 x 180.3 um. Failures: a via2 on a
+one-column drain strap (g1, in a scratch run with an xcl in every group) came within met2.2 of the
+source beside it (8 errors); the via2 is used only on a strap of two columns or more, a riser
+otherwise. The ring bench at ss_cold on the trap of T32 with the lead in g8 and g4 only read 0.711
+at g 14, code 0 (38.6 mV pp after the step, 27.5 mV 20 ns later): R_net at code 0 -57.9 ohm (trap
+alone, 3.55 GHz). With xcl also in g16 (2.68 um) and g2 (2 um), the same deck on the extraction
+gave 29.9 mV pp after the step and 0.29 mV 10 ns later, and R_net at code 0 -45.6 ohm; that is
+the cell. It costs bank_ratio: f(0)/f(31) at g = 6 reads 1.393-1.526 over the corners against
+1.422-1.599 before (the schematic falls alike, 1.808 to 1.778 at tt with the lead in g4 alone),
+so ss_cold, where it held, now misses too; the lead's share in the ratio was not analysed
+further. The whole circuit on this trap (`signoff sim ... ring` at tt and ss_hot; a scratch
+`signoff run signoff/pintrap.toml` of c3f4cc9, stopped after its cal, blocker, step, det and power
+benches): no code without a notch at the g stepped, every code stepped decays (tt, g 8 and 12:
+0.0002; ss_hot, g 15: 0.00008), det settles in place in 20.9 ns at tt; cal: rejection 14.8 dB at
+ss_cold (g 14) and 8.5 at ff_cold (g 4), -0.5 at tt and -1.1 at ss_hot, where the trim's g (8
+and 15) leaves the search at code 31; gain 14.3-16.9 dB, NF 4.59-5.39 dB, S11 -5.24 dB at ss_hot
+(-7.46 at tt). But the blocker row, met at tt (-0.28 dB) and ss_hot in Results, reads 1.19 dB at
+tt and 2.03 at ss_hot (1.46 at ss_cold, 0.99 at ff_cold), and power 22.8 mW against 22.1: rows
+that held would be lost, so the trap stays as it was. Not run on this trap: the ring bench at
+ss_cold and ff_cold in the whole sign-off, tune, stab, start (ss_hot alone: met), trim, mismatch.
+Open: why the blocker's drop grew (T19's compression of the notch devices not run again).
 
 ## Benches and tools
 
