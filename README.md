@@ -21,13 +21,13 @@ ngspice's d_cosim and Icarus). It does not yet do its main job: on the extracted
 stops below about 2.3 GHz at the typical and slow corners and half the bank's codes have none,
 because the drawn wiring on the gyrator's internal nodes drives the trap's loss negative (Design
 failures, T28 and T30), so rejection and the rows that rest on the notch are open. At those codes
-the front end is an oscillator: after an input step out holds a limit cycle of 120-200 mV pp (ring
-bench, Design failures T31); a mend of the trap that stops it at tt and ss_hot (T32, drawn in Y29)
-loses the blocker row at both and is not adopted. Every open item stands in `signoff/pending` with
-its best figure and reason, and the figures of every corner are in [Results](doc/results.md). The
-real-number model, the logic's flow and the datasheet are not built yet, and a CI run takes 55
-minutes on 8 cores (the clean-clone run named in the results below) against the plan's 25 (Design
-failures, W4).
+the front end is an oscillator: after an input step out holds a limit cycle of 120-200 mV pp (the
+ring bench at tt, ss_hot and ss_cold in the clean-clone CI named below; Design failures T31); a
+mend of the trap that stops it at tt and ss_hot (T32, drawn in Y29) loses the blocker row at both
+and is not adopted. Every open item stands in `signoff/pending` with its best figure and reason,
+and the figures of every corner are in [Results](doc/results.md). The real-number model, the
+logic's flow and the datasheet are not built yet, and a CI run takes 55 minutes on 8 cores (the
+clean-clone run named in the results below) against the plan's 25 (Design failures, W4).
 
 ```
  bench: signal + (tone_en ? 2.44 GHz -15 dBm : 0), both as the EMF of the 50 ohm rf_port
