@@ -3,8 +3,8 @@ Design review
 =============
 
 The findings of the design reviews of the plan (DR-1 to DR-10 on the plan, DR-11 to DR-26 on the
-trap's range after the first cut) and the six cases of the second review, and DR-27 on the ringing
-bench, each with its failing case, its severity, the fix or the reason for none, the test or run
+trap's range after the first cut) and the six cases of the second review, DR-27 on the ringing
+bench and DR-28 on the waits and trim figures that the documents give, each with its failing case, its severity, the fix or the reason for none, the test or run
 that covers it, and its status after the run named in Results. Severity: *high* breaks a binding
 row of the specification; *medium* breaks a project row or a budget that a binding row rests on;
 *low* costs margin or time. Open items stand in the pending list (``signoff/pending``) with their
@@ -218,3 +218,9 @@ figures.
      - every code without a notch and the least-damped one stepped, at the trim's g
      - rows ringing, det_settle_place
      - built; both open (pending)
+   * - DR-28
+     - no wait was given before rst_n or start, nor when rows hold after done; the trim's figures were the trim bench's
+     - medium
+     - the waits, and the whole circuit's trim g, in the README
+     - start and cal benches
+     - built

@@ -10,9 +10,25 @@ code to the next, judged by an offset-stored comparator.
 
 The trap's centre moves with process and temperature as gm / C, so after reset the logic first
 trims the trap's gm against the 200 MHz clock: a replica of the gyrator's slices charges a MIM
-integrator for a fixed number of clock cycles, a comparator with its offset stored tells whether
-gm N T_clk / C_int passed 1, and a 4-step binary search sets the trim code g (16 + g slices of the
-gyrator on). Then ready rises and the search for the bank code may start.
+integrator for a fixed number of clock cycles, the trim comparator (its offset stored) decides
+each trial, and a 4-step binary search, one integration a bit, sets the trim code g (16 + g
+slices of the gyrator on). In the whole circuit the trials read gm low: each one connects the
+newly enabled slice groups' tail gates, in the trap as in the replica, to vbt, which has not
+settled when the next integration starts (Design failures, BI19). So
+the trim that the cal bench runs lands on g 12 at tt, 15 at ss_hot, 14 at ss_cold and 4 at
+ff_cold (the clean-clone CI named below), where the trim bench, which leaves the trap out, lands
+on 8, 15, 12 and 0. Then ready rises and the search for the bank code may start.
+
+rst_n may rise once the bias has settled after power-up: with the supply and iref ramped from 0
+over 1 us, every bias line, the trap's x and y, out and det are within 1 mV or 1 % of their
+operating point 1.04 us after the ramp starts at tt (the start bench's settle_ns, run with
+`signoff sim` on commit c6dab40). start may follow ready, but no sooner than 6 ms after power-up:
+the LNA's 10 kohm gate bias charges the board's DC block (100 nF in the specification's rf_port)
+with a time constant of 1 ms, 14 % more with the resistor at its high corner, which the start
+bench sets aside, and the search reads det through the LNA's bias. After done, out's 1 ns mean
+comes within 1 % of its normal-mode level 67 ns (ff_cold) to 298 ns (ss_cold) after calm falls
+(113 ns at tt, 192 at ss_hot: the cal bench's circuit run on to 1.4 us after reset, outside CI,
+on commit c6dab40), so the normal-mode figures below apply from 300 ns after done.
 
 This is the trimmed, drawn pintrap: every block at transistor level, the trap drawn in Magic (DRC
 and LVS in signoff) and simulated from its C-only extraction with its wiring resistance at its

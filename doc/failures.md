@@ -686,6 +686,17 @@ place of 6 at 49 um (-10.2 %): its first decision lies within the solvers' round
 to 49 um. Open with T28: no C_int centres the trim where the trap's centre at code 16 stops at
 1.94-2.27 GHz at the slow corners.
 
+**BI19. In the whole circuit the trim reads gm low and lands above the trim bench's g.** The cal
+bench's trim, from reset with the trap in place, lands on g 12 at tt, 15 at ss_hot, 14 at
+ss_cold and 4 at ff_cold (clean-clone CI of 8f788f4), and on 8 at ff, 85 C, 1.71 and 1.89 V
+(signoff sim on c6dab40); the trim bench, which leaves the trap out, lands on 8, 15, 12 and 0.
+Cause: each trial connects the newly enabled slice groups' tail gates, in the trap (xt up to
+214 um by 1 um) as in the replica, to vbt (about 1 pF and the 5 um diode xmt). The cal bench's
+circuit run on c6dab40 (outside CI, vbt probed) finds vbt below its settled level (870, 881,
+893 and 862 mV at tt, ss_hot, ss_cold and ff_cold) by 97-123 mV when the first integration
+starts, by 186 mV at ff_cold's second and by 3-24 mV at the others, so the comparisons read gm
+low. The trim bench carries no trap on vbt and never sees that charge. Open with trim_centre.
+
 ## Detector
 
 **D1. det settled in 41 ns.** Two equal-impedance RC sections: the second loaded the first, giving
