@@ -15,8 +15,10 @@
 #             2.44 GHz), rej_band_db (less the largest gain over 2.40-2.48 GHz), s11_max_db,
 #             nf_max_db.
 # 4. reset    AC at the reset code 16, trimmed g: rej_untrimmed_db, rej_band_untrimmed_db.
-# Gain is |v(out) / (emf / 2)|; S11 = 2 v(src) / emf - 1 at the port's 50 ohm node; NF is the
-# input-referred noise over the source resistor's own, 4 k T 50, at the run's temperature.
+# Gain is |v(out) / (emf / 2)|; S11 = 2 v(src) / emf - 1 at the port's 50 ohm node; NF is
+# 1 + N_a / (4 k T0 50), T0 = 290 K, with N_a the noise that the front end adds at the input:
+# .noise's input-referred noise less the port resistor's own 4 k T 50 at the run's temperature,
+# which reaches out exactly as the EMF does. This is the source resistor made noiseless.
 set root [pwd]
 source [file join $root tcl raw.tcl]
 source [file join $root tcl notch.tcl]
@@ -112,9 +114,10 @@ write [sim::raw ${name}_noise.raw] inoise_spectrum
     if {$noise} {
         set np [raw::plot [sim::raw ${name}_noise.raw]]
         set kT4R [expr {4 * 1.380649e-23 * ([sim::get temp] + 273.15) * 50.0}]
+        set kT04R [expr {4 * 1.380649e-23 * 290.0 * 50.0}]
         set nfmax -1e99
         foreach v [raw::vector $np inoise_spectrum] {
-            set nf [expr {10 * log10($v * $v / $kT4R)}]
+            set nf [expr {10 * log10(1 + ($v * $v - $kT4R) / $kT04R)}]
             set nfmax [expr {max($nfmax, $nf)}]
         }
         dict set r nf_max_db $nfmax

@@ -4,8 +4,9 @@ Design review
 
 The findings of the design reviews of the plan (DR-1 to DR-10 on the plan, DR-11 to DR-26 on the
 trap's range after the first cut) and the six cases of the second review, DR-27 on the ringing
-bench and DR-28 on the waits and trim figures that the documents give, each with its failing case, its severity, the fix or the reason for none, the test or run
-that covers it, and its status after the run named in Results. Severity: *high* breaks a binding
+bench, DR-28 on the waits and trim figures that the documents give and DR-29 on the NF's reference
+and corners, each with its failing case, its severity, the fix or the reason for none, the test or
+run that covers it, and its status after the run named in Results. Severity: *high* breaks a binding
 row of the specification; *medium* breaks a project row or a budget that a binding row rests on;
 *low* costs margin or time. Open items stand in the pending list (``signoff/pending``) with their
 figures.
@@ -199,7 +200,7 @@ figures.
      - high
      - noise at x, the feed included, under about 5 mS
      - row nf at every corner
-     - open: the noise at x not measured again (28 mS on the schematic, Design failures T18); the row nf met at every corner in Results
+     - open: the trap is 43-48 % of the added noise at 3.1 GHz on the extraction; nf and nf_ff_hot are met only at the searched code, over 6 dB at the best code (Design failures T39)
    * - case 5
      - 25 ns covers a 6 dB step, not the search's larger jumps
      - medium
@@ -224,3 +225,9 @@ figures.
      - the waits, and the whole circuit's trim g, in the README
      - start and cal benches
      - built
+   * - DR-29
+     - NF read at the run's temperature and never at ff, 85 C
+     - high
+     - NF at T0 = 290 K; row nf_ff_hot
+     - cal bench
+     - built; met only at the searched code (Design failures T39)
