@@ -8,42 +8,44 @@ temperature, so at start-up the front end tunes itself: calibration logic couple
 into the input and searches the bank code on the sign of an envelope detector's change from one
 code to the next, judged by an offset-stored comparator.
 
-The trap's centre moves with process and temperature as gm / C, so after reset the logic first
-trims the trap's gm against the 200 MHz clock: a replica of the gyrator's slices charges a MIM
-integrator for a fixed number of clock cycles, the trim comparator (its offset stored) decides
-each trial, and a 4-step binary search, one integration a bit, sets the trim code g (16 + g
-slices of the gyrator on). In the whole circuit the trials read gm low: each one connects the
-newly enabled slice groups' tail gates, in the trap as in the replica, to vbt, which has not
-settled when the next integration starts (Design failures, BI19). So
-the trim that the cal bench runs lands on g 12 at tt, 15 at ss_hot, 14 at ss_cold and 4 at
-ff_cold (the clean-clone CI named below), where the trim bench, which leaves the trap out, lands
-on 8, 15, 12 and 0. Then ready rises and the search for the bank code may start.
+The trap's centre moves with process and temperature as gm / C, so after reset the logic first trims
+the trap's gm against the 200 MHz clock: a replica of the gyrator's slices charges a MIM integrator
+for a fixed number of clock cycles, the trim comparator (its offset stored) decides each trial, and
+a 4-step binary search, one integration a bit, sets the trim code g (16 + g slices of the gyrator
+on). In the whole circuit the trials read gm low: each one connects the newly enabled slice groups'
+tail gates, in the trap as in the replica, to vbt, which has not settled when the next integration
+starts (Design failures, BI19). So the trim that the cal bench runs lands on g 12 at tt, 15 at
+ss_hot, 14 at ss_cold and 4 at ff_cold (the clean-clone CI named below), where the trim bench, which
+leaves the trap out, lands on 8, 15, 12 and 0. Then ready rises and the search for the bank code may
+start.
 
-rst_n may rise once the bias has settled after power-up: with the supply and iref ramped from 0
-over 1 us, every bias line, the trap's x and y, out and det are within 1 mV or 1 % of their
-operating point 1.04 us after the ramp starts at tt (the start bench's settle_ns, run with
-`signoff sim` on commit c6dab40). start may follow ready, but no sooner than 6 ms after power-up:
-the LNA's 10 kohm gate bias charges the board's DC block (100 nF in the specification's rf_port)
-with a time constant of 1 ms, 14 % more with the resistor at its high corner, which the start
-bench sets aside, and the search reads det through the LNA's bias. After done, out's 1 ns mean
-comes within 1 % of its normal-mode level 67 ns (ff_cold) to 298 ns (ss_cold) after calm falls
-(113 ns at tt, 192 at ss_hot: the cal bench's circuit run on to 1.4 us after reset, outside CI,
-on commit c6dab40), so the normal-mode figures below apply from 300 ns after done.
+rst_n may rise once the bias has settled after power-up: with the supply and iref ramped from 0 over
+1 us, every bias line, the trap's x and y, out and det are within 1 mV or 1 % of their operating
+point 1.02 us (ff_cold) to 1.11 us (ss_cold) after the ramp starts (the start bench's settle_ns in
+the clean-clone CI named below). start may follow ready, but no sooner than 6 ms after power-up: the
+LNA's 10 kohm gate bias charges the board's DC block (100 nF in the specification's rf_port) with a
+time constant of 1 ms, 14 % more with the resistor at its high corner, which the start bench sets
+aside, and the search reads det through the LNA's bias. After done, out's 1 ns mean comes within 1 %
+of its normal-mode level 67 ns (ff_cold) to 298 ns (ss_cold) after calm falls (113 ns at tt, 192 at
+ss_hot: the cal bench's circuit run on to 1.4 us after reset, outside CI, on commit c6dab40), so the
+normal-mode figures below apply from 300 ns after done.
 
 This is the trimmed, drawn pintrap: every block at transistor level, the trap drawn in Magic (DRC
-and LVS in signoff) and simulated from its C-only extraction with its wiring resistance at its
-port, the gm trim and the search co-simulated with the transistors (the SystemVerilog logic through
+and LVS in signoff) and simulated from its C-only extraction with its wiring resistance at its port,
+the gm trim and the search co-simulated with the transistors (the SystemVerilog logic through
 ngspice's d_cosim and Icarus). It does not yet do its main job: on the extracted trap the notch
 stops below about 2.3 GHz at the typical and slow corners and half the bank's codes have none,
 because the drawn wiring on the gyrator's internal nodes drives the trap's loss negative (Design
 failures, T28 and T30), so rejection and the rows that rest on the notch are open. At those codes
 the front end is an oscillator: after an input step out holds a limit cycle of 120-200 mV pp (the
-ring bench at tt, ss_hot and ss_cold in the clean-clone CI named below; Design failures T31); a
-mend of the trap that stops it at tt and ss_hot (T32, drawn in Y29) loses the blocker row at both
-and is not adopted. Every open item stands in `signoff/pending` with its best figure and reason,
-and the figures of every corner are in [Results](doc/results.md). The real-number model, the
-logic's flow and the datasheet are not built yet, and a CI run takes 55 minutes on 8 cores (the
-clean-clone run named in the results below) against the plan's 25 (Design failures, W4).
+ring bench at tt, ss_hot and ss_cold in the clean-clone CI named below; Design failures T31); a mend
+of the trap that stops it at tt and ss_hot (T32, drawn in Y29) loses the blocker row at both and is
+not adopted. The nf rows are met at the codes that the search reaches, far from the best code; at
+the code of least gain at 2.44 GHz NF reads 6.6-7.0 dB at tt, ss_hot and ff, 85 C (Design failures,
+T39). Every open item stands in `signoff/pending` with its best figure and reason, and the figures
+of every corner are in [Results](doc/results.md). The real-number model, the logic's flow and the
+datasheet are not built yet, and a CI run takes 62 minutes on 8 cores (the clean-clone run named in
+the results below) against the plan's 25 (Design failures, W4).
 
 ```
  bench: signal + (tone_en ? 2.44 GHz -15 dBm : 0), both as the EMF of the 50 ohm rf_port
@@ -71,14 +73,14 @@ and bias are; the trap is simulated from its extraction). Every corner and misma
 `signoff/pending`.
 
 <!-- results:begin -->
-_Generated by tcl/results.tcl from .ci/run on a clean clone of commit 8f788f4 (make test: signoff run signoff/pintrap.toml and signoff/trap.toml), 2026-12-25 05:22-06:17 UTC, exit 0 after 3298 s; do not edit by hand._
+_Generated by tcl/results.tcl from .ci/run on a clean clone of commit bc40148 (make test: signoff run signoff/pintrap.toml and signoff/trap.toml), 2026-12-25 08:52-09:54 UTC, exit 0 after 3710 s; do not edit by hand._
 
 | row | limit | tt | unit | view |
 |---|---|---|---|---|
 | gain | >= 8 | 15.37 | dB | schematic |
 | rejection | >= 15 | -5.544 | dB | schematic |
 | rejection_band | >= 10 | -6.09 | dB | schematic |
-| nf | <= 6 | 4.866 | dB | schematic |
+| nf | <= 6 | 4.967 | dB | schematic |
 | s11 | <= -7 | -7.795 | dB | schematic |
 | blocker | <= 1 | -0.2798 | dB | schematic |
 | decision | >= 1 | 0 to 1 over 20 mismatch samples |  | schematic |

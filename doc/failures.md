@@ -1121,11 +1121,12 @@ R_net above -Z_th/2 at every code (T17).
 their metastable midpoints** (123 uA more at .op than after the ramp, tt). Fix: the bench
 compares each mirror gate within 1 mV and x, y, out and det within 1 %, not the supply current.
 
-**W4. The whole CI run takes 55 minutes on 8 cores, against the 25 of the plan (DR-10)** (.ci/run
-on a clean clone of 8f788f4, 2026-12-25 05:22 UTC: exit 0 after 3298 s, its spec check 3274 s;
-the ring bench, which now runs the trim and steps each code without a notch, took 17 minutes at
-tt, 19 at ss_hot and ss_cold and 29 at ff_cold, and ended last; 8e929f0's run, before it: 2578 s,
-its spec check 2555 s). The
+**W4. The whole CI run takes 62 minutes on 8 cores, against the 25 of the plan (DR-10)** (.ci/run
+on a clean clone of bc40148, 2026-12-25 08:52 UTC: exit 0 after 3710 s, its spec check 3691 s;
+the two cal runs of row nf_ff_hot took 17 minutes each, started as the ring bench's runs freed
+their cores, and ended last; 8f788f4's run, before them: 3298 s, the ring bench last, at 17
+minutes at tt, 19 at ss_hot and ss_cold and 29 at ff_cold; 8e929f0's, before the ring bench's
+rework: 2578 s). The
 clean-clone CI of 3a7c2c8 took 84 minutes (exit 2): the cal bench ran past its 40 minutes at every
 corner. Cuts made: the extracted trap's parallel fingers merged into one instance each with m and
 mult (layout/merge.py; 878 instances to 235, 765 MOS to 122; the trim bench's f16 at tt 2.0264 GHz
