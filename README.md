@@ -27,8 +27,9 @@ LNA's 10 kohm gate bias charges the board's DC block (100 nF in the specificatio
 time constant of 1 ms, 14 % more with the resistor at its high corner, which the start bench sets
 aside, and the search reads det through the LNA's bias. After done, out's 1 ns mean comes within 1 %
 of its normal-mode level 67 ns (ff_cold) to 298 ns (ss_cold) after calm falls (113 ns at tt, 192 at
-ss_hot: the cal bench's circuit run on to 1.4 us after reset, outside CI, on commit c6dab40), so the
-normal-mode figures below apply from 300 ns after done.
+ss_hot: a scratch bench that runs the cal bench's circuit on to 1.4 us after reset (ss_cold's
+stopped on a time step at 1.365 us and was read to there), signoff sim at the four corners on commit
+c6dab40, 2026-12-25, outside CI), so the normal-mode figures below apply from 300 ns after done.
 
 This is the trimmed, drawn pintrap: every block at transistor level, the trap drawn in Magic (DRC
 and LVS in signoff) and simulated from its C-only extraction with its wiring resistance at its port,

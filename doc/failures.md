@@ -443,25 +443,25 @@ g = 15, but f(0)/f(31) 1.45 instead of 1.49.
 
 **T39. NF above 6 dB wherever the notch or its peak lies near the band, and three sizings of the
 gyrator that do not mend it, not kept.** NF here is the field's (T0 = 290 K, the source noiseless,
-as the cal bench now reads it). Row nf_ff_hot, the cal bench at ff, 85 C (signoff sim on c6dab40):
-5.75 dB at 1.89 V and 5.76 at 1.71 V, met only because the trim lands on g 8 and the search on
-code 31, where the notch sits at 1.85 GHz (rejection -0.4 dB; BI19). A scratch bench (the cal
-bench's AC and .noise at a held g and code, signoff sim on c6dab40, outside CI) at the code of
-least gain at 2.44 GHz: ff, 85 C, 1.89 V, g 12, code 15, 6.63 dB with 27.6 dB of rejection; 1.71
-V, g 14, code 14, 6.97 dB (rejection 2.5 dB, no notch); tt, g 12, code 10, 6.76 dB; ss_hot, g 15,
-code 0, 6.75 dB; all worst at 3.1 GHz, against 5.44-5.48 dB with the trap cut off. So the nf row
-holds at tt and ss_hot (5.57 dB at ss_hot: the cal bench, signoff sim on c6dab40) only at the searched code 31, far from the best code
-(code_error). Cause: the trap is 43-48 % of the added noise at 3.1 GHz (per-device .noise): the
-notch devices 15 %, the y side (tails, pair, y sources, R_f) 19-22 %, the x sources 3.4 %; where
-R_net is negative (-49 ohm at 1.71 V, g 14) its gain peak amplifies that noise near 3.1 GHz. Tried
-on the extraction at the same currents: (a) notch devices at half width, pair at 1.5 times: 6.26
-dB at 1.89 V, rejection 7.9 dB, 7.13 dB at 1.71 V; (b) pair at twice, bypass at 0.36 of its area:
-6.18 dB, 7.15 dB at 1.71 V, rejection at ss_hot 0.7 dB lower; (c) pair at three times, the
-degeneration switch at half finger width: 5.93 dB at 1.89 V (rejection 10.3 dB), 6.90 at 1.71 V,
-the best code at tt moved from 10 to 0. Each widened pair draws 28-58 uA more (the tails gain
-V_DS). Lowering the notch device's gm at RF lowers the centre with it, and at 1.71 V no sizing
-helps while R_net is negative. Not kept; the pair cascode, in triode at ff, 85 C, raises R_net by
-22 ohm at twice its width (trap alone), untried in the whole circuit.
+as the cal bench now reads it). Row nf_ff_hot, the cal bench at ff, 85 C (clean-clone CI of
+bc40148): 5.75 dB at 1.89 V and 5.76 at 1.71 V, met only because the trim lands on g 8 and the
+search on code 31, where the notch sits at 1.80-1.85 GHz (rejection -0.4 to -0.5 dB; BI19). A
+scratch bench (the cal bench's AC and .noise at a held g and code, signoff sim on c6dab40,
+2026-12-25, outside CI) at the code of least gain at 2.44 GHz: ff, 85 C, 1.89 V, g 12, code 15, 6.63
+dB with 27.6 dB of rejection; 1.71 V, g 14, code 14, 6.97 dB (rejection 2.5 dB, no notch); tt, g 12,
+code 10, 6.76 dB; ss_hot, g 15, code 0, 6.75 dB; all worst at 3.1 GHz, against 5.44-5.48 dB with the
+trap cut off. So the nf row holds at tt and ss_hot (5.57 dB at ss_hot in the same CI) only at the
+searched code 31, far from the best code (code_error). Cause: the trap is 43-48 % of the added noise
+at 3.1 GHz (per-device .noise): the notch devices 15 %, the y side (tails, pair, y sources, R_f)
+19-22 %, the x sources 3.4 %; where R_net is negative (-49 ohm at 1.71 V, g 14) its gain peak
+amplifies that noise near 3.1 GHz. Tried on the extraction at the same currents: (a) notch devices
+at half width, pair at 1.5 times: 6.26 dB at 1.89 V, rejection 7.9 dB, 7.13 dB at 1.71 V; (b) pair
+at twice, bypass at 0.36 of its area: 6.18 dB, 7.15 dB at 1.71 V, rejection at ss_hot 0.7 dB lower;
+(c) pair at three times, the degeneration switch at half finger width: 5.93 dB at 1.89 V (rejection
+10.3 dB), 6.90 at 1.71 V, the best code at tt moved from 10 to 0. Each widened pair draws 28-58 uA
+more (the tails gain V_DS). Lowering the notch device's gm at RF lowers the centre with it, and at
+1.71 V no sizing helps while R_net is negative. Not kept; the pair cascode, in triode at ff, 85 C,
+raises R_net by 22 ohm at twice its width (trap alone), untried in the whole circuit.
 
 ## LNA and bias
 
@@ -709,15 +709,16 @@ to 49 um. Open with T28: no C_int centres the trim where the trap's centre at co
 1.94-2.27 GHz at the slow corners.
 
 **BI19. In the whole circuit the trim reads gm low and lands above the trim bench's g.** The cal
-bench's trim, from reset with the trap in place, lands on g 12 at tt, 15 at ss_hot, 14 at
-ss_cold and 4 at ff_cold (clean-clone CI of 8f788f4), and on 8 at ff, 85 C, 1.71 and 1.89 V
-(signoff sim on c6dab40); the trim bench, which leaves the trap out, lands on 8, 15, 12 and 0.
-Cause: each trial connects the newly enabled slice groups' tail gates, in the trap (xt up to
-214 um by 1 um) as in the replica, to vbt (about 1 pF and the 5 um diode xmt). The cal bench's
-circuit run on c6dab40 (outside CI, vbt probed) finds vbt below its settled level (870, 881,
-893 and 862 mV at tt, ss_hot, ss_cold and ff_cold) by 97-123 mV when the first integration
-starts, by 186 mV at ff_cold's second and by 3-24 mV at the others, so the comparisons read gm
-low. The trim bench carries no trap on vbt and never sees that charge. Open with trim_centre.
+bench's trim, from reset with the trap in place, lands on g 12 at tt, 15 at ss_hot, 14 at ss_cold
+and 4 at ff_cold (clean-clone CI of 8f788f4), and on 8 at ff, 85 C, 1.71 and 1.89 V (clean-clone CI
+of bc40148); the trim bench, which leaves the trap out, lands on 8, 15, 12 and 0. Cause: each trial
+connects the newly enabled slice groups' tail gates, in the trap (xt up to 214 um by 1 um) as in the
+replica, to vbt (about 1 pF and the 5 um diode xmt). The cal bench's circuit run on to 1.4 us (a
+scratch bench, signoff sim on c6dab40, 2026-12-25, outside CI, vbt probed) finds vbt below its
+settled level (870, 881, 893 and 862 mV at tt, ss_hot, ss_cold and ff_cold) by 97-123 mV when the
+first integration starts, by 186 mV at ff_cold's second and by 3-24 mV at the others, so the
+comparisons read gm low. The trim bench carries no trap on vbt and never sees that charge. Open with
+trim_centre.
 
 ## Detector
 
