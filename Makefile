@@ -1,7 +1,8 @@
 # pintrap: the front end's runs.
 #   make cal           the trim and the start-up search at the typical corner
 #   make test          all that CI runs: tcltests, the logic bench, the layout, both sign-offs (the
-#                      trap's beside the whole circuit's), the pending list
+#                      trap's, then the whole circuit's: each runs as many simulations at once
+#                      as there are cores, so neither waits for a core), the pending list
 #   make sim BENCH=tune CORNER=ss_hot   one bench at one corner while designing
 #   make logic         the calibration logic's bench alone (Icarus)
 #   make layout        the trap's GDS from layout/trap.tcl (Magic), in build/layout/
@@ -26,9 +27,8 @@ test:
 	grep -q '^failures = 0$$' $(BUILD)/logic.log || status=1; \
 	$(MAKE) -s layout || status=1; \
 	$(MAKE) -s extract || status=1; \
-	signoff run $(TRAP) > $(BUILD)/signoff_trap.log 2>&1 & trap_pid=$$!; \
+	signoff run $(TRAP) | tee $(BUILD)/signoff_trap.log; \
 	signoff run $(CONFIG) | tee $(BUILD)/signoff.log; \
-	wait $$trap_pid; cat $(BUILD)/signoff_trap.log; \
 	vtrap=$$(tail -n 1 $(BUILD)/signoff_trap.log); \
 	case "$$vtrap" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
 	verdict=$$(tail -n 1 $(BUILD)/signoff.log); \
