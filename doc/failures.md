@@ -1158,10 +1158,15 @@ check 889 s and faults 1179 s); the cal bench's search transient had reached 666
 tt when its 40 minutes ran out, and ss_hot's alike, and signoff counts a time-out as a failure.
 The time a bench takes also follows the machine: the same commit on 6 cores with glibc's libm
 held off its AVX2 and FMA paths (GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-AVX512F, 13:58 UTC)
-took 32 minutes for the cal bench at tt, and its search at ff_cold ran past 40; its figures, where
-they were printed (cal at tt, ss_hot and ss_cold, blocker, det in place, start), equal those of
-the CI of bc40148 in every printed digit. Fix: the trap's sign-off runs first and the whole
+took 32 minutes for the cal bench at tt, and its search at ff_cold ran past 40; it was stopped
+after its cal, blocker, start, step, tune and ring benches, whose figures, where they were printed,
+equal those of the CI of bc40148 in every printed digit. Fix: the trap's sign-off runs first and the whole
 circuit's after it, so no two simulations share a core, and `patience = 3` in
 signoff/pintrap.toml gives each bench three times its minutes. On 2 cores (a clean clone of
-d6676cf, 14:39 UTC) the trap's sign-off took 18 minutes and the cal bench 30 minutes at tt and
-ss_hot.
+d6676cf, 14:39 UTC) the trap's sign-off took 18 minutes, and the cal bench 30 minutes at tt, 29 at
+ss_hot, 26 at ss_cold and 58 at ff_cold. The CI of 505f458 on 6 cores (`taskset -c 2-7`, while
+that 2-core run went on beside it) exited 0 after 8582 s, both sign-offs SIGNOFF OPEN, with the
+same figures as the CI of bc40148; there the cal bench took 62 minutes at ff_cold (28 in W4's
+run) and the ring bench 50 at ff_cold, past their 40 and 45. The 2-core run of d6676cf had passed
+its trap's sign-off and its cal, blocker and step benches, with no time-out, and was in its ring
+bench when this was written; its verdict is not known.
