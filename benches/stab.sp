@@ -119,6 +119,9 @@ ip2cib 0 c8 dc 0 ac 1
 
 * probe copies
 
+* plain Newton never reaches the operating point and gmin stepping starts over from zero:
+* noopiter goes to it at once; KLU, as nothing here runs .noise (Design failures W6)
+.option noopiter klu
 .control
 set num_threads=1
 * --- every loop in one sweep, 100 kHz to 100 GHz

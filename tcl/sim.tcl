@@ -13,6 +13,7 @@
 #   sim::frame EMF ?CTL?       -> the circuit around the front end (supply, port, load, trim pins)
 #   sim::code_sources CODE CALM, sim::g_sources G -> sources holding the bank and trim codes
 #   sim::scan NAME CIRCUIT ANALYSIS -> ANALYSIS at the 32 codes; returns their plots
+#   sim::ac_options            -> the .option line of the AC scans (sim::scan, sim::g_by_ac)
 #   sim::g_by_ac               -> the trim code by the AC rule: the g whose notch at code 16 lies
 #                                 nearest 2.44 GHz (the ideal trim); returns {g centres}
 #   sim::best_code G           -> the code of least gain at 2.44 GHz, normal operation
@@ -189,10 +190,18 @@ end
 "
 }
 
+# Options of the AC scans. Plain Newton never reaches this circuit's operating point, and the gmin
+# stepping that follows starts over from zero, so noopiter goes to it at once; KLU, as no scan
+# runs .noise. An operating point took about 420 iterations (Design failures W6).
+proc sim::ac_options {} {
+    return ".option noopiter klu"
+}
+
 # Run the deck NAME: CIRCUIT, then ANALYSIS at each of the 32 codes, each result written to
 # NAME.raw; returns the 32 plots, code 0 first.
 proc sim::scan {name circuit analysis} {
     run $name "$circuit
+[ac_options]
 .control
 set num_threads=1
 set filetype=binary
@@ -246,6 +255,7 @@ while \$k <= 15
 end
 "
     run gscan "$circuit
+[ac_options]
 .control
 set num_threads=1
 set filetype=binary
@@ -423,10 +433,14 @@ proc sim::bus_value {p name n} {
 }
 
 # The whole circuit with rtl/pintrap_cal.sv in the loop, as the cal bench runs it: reset falls
-# away at 40 ns (the bias block starts cleared, as at power-on), the 200 MHz clock runs, start
-# rises at TSTART, and the 2.44 GHz tone (-15 dBm available, EMF 112.5 mV peak) is the EMF of the
-# port, gated by the logic's tone_en. Trapezoidal, reltol 1e-4, at most 5 ps steps (Design
-# failures, B3), KLU. Returns the deck's lines up to its .control.
+# away at 40 ns (the logic's reset raises trim_int at 3.6 ns, which clears the bias block, as at
+# power-on), the 200 MHz clock runs, start rises at TSTART, and the 2.44 GHz tone (-15 dBm
+# available, EMF 112.5 mV peak) is the EMF of the port, gated by the logic's tone_en.
+# Trapezoidal, reltol 1e-4, at most 5 ps steps (Design failures, B3), KLU. The operating point
+# has the logic's outputs low, so the bias block's StrongARM latch is fired with equal inputs
+# until trim_int rises; .ic puts it on one side, since its balanced point held ff_cold's
+# transient to 25-100 fs steps for its first 0.75 ns (Design failures W6). Returns the deck's
+# lines up to its .control.
 proc sim::cal_circuit {tstart} {
     set vdd [get vdd]
     return "[frame "bemf emf 0 v = v(tone_en) / $vdd * 0.1125 * sin(2 * pi * 2.44e9 * time)"]
@@ -435,6 +449,7 @@ vrst rst_n 0 pwl(0 0 40n 0 40.05n $vdd)
 vstart start 0 pwl(0 0 $tstart 0 [expr {$tstart + 50e-12}] $vdd)
 [logic_lines]
 .option method=trap reltol=1e-4 klu
+.ic v(xdut.xbias.lp)=$vdd v(xdut.xbias.ln)=0
 "
 }
 

@@ -1170,3 +1170,26 @@ same figures as the CI of bc40148; there the cal bench took 62 minutes at ff_col
 run) and the ring bench 50 at ff_cold, past their 40 and 45. The 2-core run of d6676cf had passed
 its trap's sign-off and its cal, blocker and step benches, with no time-out, and was in its ring
 bench when this was written; its verdict is not known.
+
+**W6. The CI of 3d134ce did not end within CI's 7200 s; the ff_cold transients and the AC scans'
+operating points took time that no figure needed.** Read from the CI of 505f458 (W5; 6 cores):
+the cal bench's search took 3605 s at ff_cold against 1882 at tt, and the ring bench's trim
+transient 2343 s against 742. The search's first 0.75 ns at ff_cold took 13,656 of its 160,000
+time points, at steps of 25-100 fs. Cause: the operating point has the logic's outputs low, so
+trim_int is low, the bias block's StrongARM latch is fired with equal inputs and sits at its
+balanced point (lp = ln = 0.848 V, the NOR latch's outputs both near 0), which is a solution; at
+ff_cold the transient left it at 0.72 ns, in steps of tens of femtoseconds, and trim_int, which
+rises at 3.55 ns at every corner, clears the latch anyway. Fix: `.ic` puts lp at vdd and ln at 0
+in sim::cal_circuit (the cal bench's search, the ring bench's trim). Every AC scan's operating
+point took about 420 Newton iterations (gscan 7115 for its 16, cscan 13,440 for its 32, tt):
+plain Newton stops after its 100 without converging, even at 1000, and ngspice's dynamic gmin
+stepping, which starts over from zero, finds the point. Fix: `.option noopiter klu` in the scans
+(sim::scan, sim::g_by_ac) and in the stab and bank decks, none of which runs .noise. Alone on
+the machine, cscan took 26 s against 74 and gscan 31 against 62 at tt, their values within
+1e-6 and 1.4e-5 of the old ones and the best code the same; the bank deck took 104 s against
+139, with the same ratio and least step (ngspice on the CI's decks, 2026-12-26 20:20-21:35 UTC).
+With this commit's benches (`signoff sim` at tt for blocker, step, trim, tune, stab and cal, and
+at ff_cold for cal and ring, 21:15-21:56 UTC, five to seven runs at once) every figure equals the
+CI of 505f458's but the cal bench's ready_ns at ff_cold, 303.555 ns against 303.552 (no row reads
+it); the search took 2334 s at ff_cold against 2279 at tt, and the ring bench's trim 1048 s at
+ff_cold.
