@@ -1192,4 +1192,12 @@ With this commit's benches (`signoff sim` at tt for blocker, step, trim, tune, s
 at ff_cold for cal and ring, 21:15-21:56 UTC, five to seven runs at once) every figure equals the
 CI of 505f458's but the cal bench's ready_ns at ff_cold, 303.555 ns against 303.552 (no row reads
 it); the search took 2334 s at ff_cold against 2279 at tt, and the ring bench's trim 1048 s at
-ff_cold.
+ff_cold. The CI of this commit (.ci/run on a clean clone of 5450c9c, 8 cores, 2026-12-26 21:56
+UTC) exited 0 after 7811 s, both sign-offs SIGNOFF OPEN with the figures of the CI of 505f458,
+845 CPU-minutes: the trap's sign-off 7 minutes, the spec check 123. The cal bench took 37-40
+minutes at each corner, ff_cold included; the two runs of row nf_ff_hot started 84.5 minutes
+into the spec check, once every locked row's runs had started (signoff starts them in row
+order), and ended it 39 minutes later, with six of the eight cores idle for the last 24. Unmet:
+on this machine that evening CI took 130 minutes against CI's 120; a shorter run needs a shorter
+cal bench, whose search transient is most of each of its seven runs, or fewer runs ahead of
+nf_ff_hot's.
