@@ -23,8 +23,7 @@ xt out c0 c1 c2 c3 c4 lo hi hi lo vdd vss vbt trap
 vob ob 0 0.95
 rb out ob 1meg
 iac 0 out dc 0 ac 1
-* plain Newton never reaches the trap's operating point and gmin stepping starts over from zero:
-* noopiter goes to it at once; KLU, as nothing here runs .noise (Design failures W6)
+* the AC scans' options (sim::ac_options, Design failures W6); no .noise here
 .option noopiter klu
 .control
 set num_threads=1

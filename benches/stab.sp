@@ -119,8 +119,7 @@ ip2cib 0 c8 dc 0 ac 1
 
 * probe copies
 
-* plain Newton never reaches the operating point and gmin stepping starts over from zero:
-* noopiter goes to it at once; KLU, as nothing here runs .noise (Design failures W6)
+* the AC scans' options (sim::ac_options, Design failures W6); no .noise here
 .option noopiter klu
 .control
 set num_threads=1
