@@ -7,7 +7,7 @@
 #             rises at 310 ns, after it. The 2.44 GHz tone
 #             (-15 dBm available, EMF 112.5 mV peak) is the EMF of the 50 ohm port, gated by the
 #             logic's tone_en, so it is on from start to done. Prints g (the trim's), code and
-#             search_ns (start rising to done rising).
+#             search_ns (start rising to done rising). The transient stops once done is high.
 # 2. scan     AC at 2.44 GHz at each of the 32 codes, normal operation, at the trimmed g:
 #             best_code (least gain) and code_error = |code - best_code|.
 # 3. trimmed  AC 1.1-5.0 GHz (10 MHz steps) and .noise 3.1-4.8 GHz at the searched code and the
@@ -30,10 +30,14 @@ set vdd [sim::get vdd]
 # ---- 1. the trim and the search, logic in the loop
 set tstart 310e-9     ;# start rises after ready (303.6 ns: 53 cycles after reset, at every corner)
 set tlimit 720e-9     ;# start + 400 ns, the row's limit, and 10 ns: a later done fails the row
+# the transient ends once done is fully high (the code changes on the same clock edge, with the
+# same 50 ps ramp), or at tlimit; a voltage condition moves no time point, so the points up to
+# the stop are those of the whole run
 set body "[sim::cal_circuit $tstart]
 .control
 set num_threads=1
 save v(done) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(g0) v(g1) v(g2) v(g3) v(xdut.det) v(cmp) v(store) v(strobe) v(trim_int) v(trim_cmp)
+stop when v(done) > [expr {0.99 * $vdd}]
 tran 5p $tlimit 0 5p
 set filetype=binary
 write [sim::raw search.raw] v(done) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(g0) v(g1) v(g2) v(g3) v(xdut.det) v(cmp) v(store) v(strobe) v(trim_int) v(trim_cmp)

@@ -43,7 +43,7 @@ figures.
      - notch depth budgeted on the open-loop output impedance, not the closed-loop Z_th
      - high
      - budget on Z_th; R_net within its window at the best code and above -Z_th/2 at every code
-     - rows rnet_best (tune), ringing (ring bench)
+     - rows rnet_best (rnet bench), ringing (ring bench)
      - built; R_net window open over the corners (pending)
    * - DR-5
      - 40 mS at 2-3 mA puts the LNA at gm/ID 13-20: too much capacitance and too little headroom
@@ -85,7 +85,7 @@ figures.
      - R_net of -10 ohm at Z_th = 98 ohm leaves 10.1 dB over the band
      - high
      - R_net at the best code within 0 to +10 ohm at every trim code in use
-     - row rnet_best (tune bench, every corner)
+     - row rnet_best (rnet bench, every corner)
      - row built; open over the corners (pending)
    * - DR-12
      - with the best code at 29-31 the step bench's codes 32 and 33 do not exist
@@ -151,7 +151,7 @@ figures.
      - one trim step of one finger moves R_net across its whole window
      - high
      - the trim switches whole slices, C_ff and R_f shares included
-     - tune bench: R_net at g - 1, g and g + 1; row rnet_best
+     - rnet bench: R_net at g - 1, g and g + 1; row rnet_best
      - built: whole slices switched; rows rnet_best_lo and rnet_best_hi open (pending)
    * - DR-23
      - fewer fingers at ff_cold leave the notch device under-biased for the tone and the blocker

@@ -6,6 +6,7 @@
 #                                 fixtures and the top level, then BODY) and runs ngspice -b on it;
 #                                 fails on a non-zero exit, an error line, or a missing raw file
 #                                 that BODY writes; returns the log
+#   sim::log_error TEXT        -> the first line of an ngspice log that reports a failure, or ""
 #   sim::deck NAME SUBS        -> runs the plain deck benches/NAME.sp through sim::run, each line
 #                                 that begins with a key of SUBS replaced by its value; returns the log
 #   sim::figure NAME VALUE     -> prints "NAME = VALUE", the line that signoff reads
@@ -18,6 +19,8 @@
 #                                 nearest 2.44 GHz (the ideal trim); returns {g centres}
 #   sim::best_code G           -> the code of least gain at 2.44 GHz, normal operation
 #   sim::deep_code G           -> the code of the deepest notch over 1.5-3.5 GHz (highest Q)
+#   sim::notch_scan G CALM     -> the notch centre and the gain at 2.44 GHz at the 32 codes
+#   sim::least_g244 CODES      -> the code of least gain at 2.44 GHz in a sim::notch_scan
 #   sim::cal_circuit TSTART    -> the whole circuit with the calibration logic in the loop, as the
 #                                 cal bench runs it, start rising at TSTART
 #   sim::g_by_trim             -> the g that the whole circuit's own trim reaches from reset
@@ -96,11 +99,9 @@ proc sim::run {name body {raws {}}} {
     if {$rc} {
         error "sim: ngspice failed on $deck (see $log): [string range $msg 0 200]"
     }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [string match "*simulation(s) aborted*" $line]
-            || [string match "*Timestep too small*" $line] || ([string match "*doAnalyses:*" $line] && ![string match "*pause requested*" $line])} {
-            error "sim: $deck: '$line' (see $log)"
-        }
+    set bad [log_error $text]
+    if {$bad ne ""} {
+        error "sim: $deck: '$bad' (see $log)"
     }
     foreach r $raws {
         if {![file exists [file join $dir $r]]} {
@@ -108,6 +109,25 @@ proc sim::run {name body {raws {}}} {
         }
     }
     return $text
+}
+
+# The first line of an ngspice log that reports a failure, or "". A `stop when` whose condition
+# is met ends the analysis, and ngspice 45 reports that on the next line as "doAnalyses: Too many
+# iterations without convergence": there it is the stop's report, not a failure.
+proc sim::log_error {text} {
+    set prev ""
+    foreach line [split $text \n] {
+        set stopped [string match "*condition met: stop*" $prev]
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [string match "*simulation(s) aborted*" $line]
+            || [string match "*Timestep too small*" $line]
+            || ([string match "*doAnalyses:*" $line] && ![string match "*pause requested*" $line] && !$stopped)} {
+            return $line
+        }
+        if {[string trim $line] ne ""} {
+            set prev $line
+        }
+    }
+    return ""
 }
 
 proc sim::raw {name} {
@@ -321,6 +341,39 @@ vstrobe strobe 0 dc 0" "ac lin 401 1.5e9 3.5e9"]
             set best $k
         }
         incr k
+    }
+    return $best
+}
+
+# The whole circuit at trim code G, AC 0.8-6.0 GHz in 5 MHz steps at each of the 32 codes with
+# calm at CALM (the deck notchCALM); returns a dict for each code, code 0 first: g244, the gain at
+# 2.44 GHz in dB, and centre, the notch finder's centre in Hz, or the finder's message as
+# no_notch where the sweep holds no notch.
+proc sim::notch_scan {g calm} {
+    set plots [scan notch$calm "[frame {vemf emf 0 dc 0 ac 1} {calm 0 0}]
+[code_sources 0 $calm][g_sources $g]" "ac lin 1041 0.8e9 6.0e9"]
+    set codes {}
+    foreach pl $plots {
+        set f [reals [::raw::vector $pl frequency]]
+        set h [mags [::raw::vector $pl v(out)]]
+        set c [dict create g244 [::notch::gain_db $f $h 2.44e9]]
+        if {[catch {::notch::find $f $h} n]} {
+            dict set c no_notch $n
+        } else {
+            dict set c centre [dict get $n centre]
+        }
+        lappend codes $c
+    }
+    return $codes
+}
+
+# The code of least gain at 2.44 GHz in a sim::notch_scan.
+proc sim::least_g244 {codes} {
+    set best 0
+    for {set k 1} {$k < 32} {incr k} {
+        if {[dict get [lindex $codes $k] g244] < [dict get [lindex $codes $best] g244]} {
+            set best $k
+        }
     }
     return $best
 }

@@ -175,8 +175,8 @@ spec check's last 39 of its 123 minutes (Design failures, W5, W6).
 
     cells/      lna.sp trap.sp det.sp cmp.sp bias.sp (leaf cells, one block a file), pintrap.sp (top)
     rtl/        pintrap_cal.sv, the gm trim and the start-up search;  tb/ its bench
-    benches/    Tcl command benches (cal tune trim step stab start ring blocker power) around their
-                decks, det.sp and bank.sp (decks), fixtures/ (locked)
+    benches/    Tcl command benches (cal tune tone rnet trim step stab start ring blocker power)
+                around their decks, det.sp and bank.sp (decks), fixtures/ (locked)
     tcl/        raw.tcl (ngspice raw reader), notch.tcl (notch finder), sim.tcl (deck runner),
                 results.tcl (writes the results tables from a run)
     layout/     trap.tcl (Magic), merge.py (the extraction's parallel fingers merged for simulation),
