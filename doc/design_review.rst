@@ -80,7 +80,7 @@ figures.
      - low
      - 25 minutes on 8 cores; the tone is the port's EMF; the LNA's bias from a replica at L = 0.15 um
      - the CI run's time; the benches' sources; cells/bias.sp
-     - not met: 130 minutes on 8 cores in the clean-clone run named in Results (Design failures W4-W6)
+     - not met: 57 minutes on 8 cores in the clean-clone run named in Results, against 25 (Design failures W4-W7)
    * - DR-11
      - R_net of -10 ohm at Z_th = 98 ohm leaves 10.1 dB over the band
      - high

@@ -1201,3 +1201,31 @@ order), and ended it 39 minutes later, with six of the eight cores idle for the 
 on this machine that evening CI took 130 minutes against CI's 120; a shorter run needs a shorter
 cal bench, whose search transient is most of each of its seven runs, or fewer runs ahead of
 nf_ff_hot's.
+
+**W7. The spec check lasted its locked rows' runs over the cores, then one cal run.** Read from
+the CI of 5450c9c (W6). signoff starts a spec check's runs in row order, the locked rows' first,
+each as a core comes free. A first-in-first-out model of that pool (eight workers; outside the
+repository), given each bench's time from `signoff sim` at tt on 2026-12-27 01:55 UTC doubled
+(the cal bench 40 minutes, as in W6), gives that check's 123 minutes and nf_ff_hot's start at 84.5:
+nf_ff_hot's two cal runs start once the runs of every locked row have, and end the check. Fixes,
+which leave every row's figure as it was: (1) the cal bench's search stops once done is high
+(`stop when v(done) > 0.99 vdd`); done rises at 663.6 ns at every corner, and the transient ran
+to 720. The "doAnalyses: Too many iterations without convergence" that took the stop out in W4 is
+ngspice 45's report of a met stop: the cal deck run to 8 ns with and without `stop when
+v(trim_int) > 0.9` gave the same 732 time points to 12 digits, and sim::log_error reads that line
+after a met stop as the stop's. (2) The tune bench's tone deck (5 of its 8 minutes at tt) and its
+trap-alone R_net scans fed only the project's rows tone_shift and rnet_best, rnet_best_lo and
+rnet_best_hi; they are now the tone and rnet benches, and row tone_shift follows nf_ff_hot. At tt
+the cal, tune, tone and rnet benches printed every figure of that morning's runs before the change
+in every digit. Tried and dropped: transparent huge pages for ngspice's heap
+(GLIBC_TUNABLES=glibc.malloc.hugetlb=1), 64-68 s against 61-65 s on 40 ns of the step deck, three
+pairs at once. The CI of 54a96e8 (.ci/run on a clean clone, 8 cores, 2026-12-27 02:38 UTC)
+exited 0 after 3444 s (57 minutes), both sign-offs SIGNOFF OPEN, its results those of the CI of
+5450c9c in every printed digit: the trap's sign-off and the builds before it 3 minutes, the spec
+check 3284 s and about 410 run-minutes (a run a core): the cal bench 15.0-17.5 minutes a run, ring
+16.4-22.2, det 12.8-13.4, step 3.6-5.4 in each of 24, tone 4.8-6.1, tune 1.5-2.0, rnet 1.9-2.7;
+nf_ff_hot's runs started 38.1 minutes into the check and ended it. W6's evening ran every bench at
+about half this speed (the cal bench 37-40 minutes), where the model puts this commit's spec
+check at about 110 minutes (an estimate; no run on such a day). Unmet: the plan's 25 minutes
+(DR-10); the runs ahead of nf_ff_hot's are the locked rows', mostly transistor-level transients
+of the whole circuit at 5 ps steps.
