@@ -1215,7 +1215,9 @@ ngspice 45's report of a met stop: the cal deck run to 8 ns with and without `st
 v(trim_int) > 0.9` gave the same 732 time points to 12 digits, and sim::log_error reads that line
 after a met stop as the stop's. (2) The tune bench's tone deck (5 of its 8 minutes at tt) and its
 trap-alone R_net scans fed only the project's rows tone_shift and rnet_best, rnet_best_lo and
-rnet_best_hi; they are now the tone and rnet benches, and row tone_shift follows nf_ff_hot. At tt
+rnet_best_hi; they are now the tone and rnet benches, and row tone_shift follows nf_ff_hot. Each of the two
+runs g by the AC rule and one calm state's notch scan again, which the tune bench also runs
+(about a minute a corner at tt): work done twice, after nf_ff_hot's start in place of before it. At tt
 the cal, tune, tone and rnet benches printed every figure of that morning's runs before the change
 in every digit. Tried and dropped: transparent huge pages for ngspice's heap
 (GLIBC_TUNABLES=glibc.malloc.hugetlb=1), 64-68 s against 61-65 s on 40 ns of the step deck, three
